@@ -1,0 +1,55 @@
+# Safvane: sizing tables, block benches, the loop and the checks
+
+PYTHON ?= python3
+NGSPICE ?= ngspice
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+BENCH_DECKS := $(wildcard benches/*.sp)
+
+.PHONY: all tables benches plots loop loop-ss loop-ff test signoff check clean
+
+all: check
+
+# Device tables the sizing comments quote
+tables:
+	$(PYTHON) sizing/device_tables.py
+
+# Block benches at the typical corner, by hand
+benches: $(BENCH_DECKS:benches/%.sp=build/benches/%.log)
+
+build/benches/%.log: benches/%.sp spice/*.spice
+	@mkdir -p $(dir $@)
+	$(NGSPICE) -b $< > $@ 2>&1
+	@grep -E '^[a-z_0-9]+ *= ' $@ || true
+
+# Datasheet plots from the tt band bench and the tt loop run
+plots: build/benches/line_tune.log
+	$(PYTHON) scripts/plots.py --tuning build/benches/line_tune.log --loop build/signoff/safvane.sim.loop/spec/loop/tt
+
+# The transistor loop at one corner, printing its figures
+loop:
+	$(SIGNOFF) sim signoff/safvane.toml loop --corner tt
+
+loop-ss:
+	$(SIGNOFF) sim signoff/safvane.toml loop --corner ss
+
+loop-ff:
+	$(SIGNOFF) sim signoff/safvane.toml loop --corner ff
+
+test:
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+# Every configuration, whole; OPEN and PASS exit 0, FAIL and ERROR do not
+signoff:
+	@for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "== $(SIGNOFF) run $$config"; \
+	  $(SIGNOFF) run $$config || exit $$?; \
+	done
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+check: test signoff
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,179 @@
+* select_counter and delay line over ten reference cycles of injection
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include spice/line_bias.spice
+.include spice/delay_line.spice
+.include spice/select_counter.spice
+.include benches/common/drivers.spice
+
+.param vdd=1.8
+.param vctrl=0.85
+.param band=11
+.param n6_in=vdd
+.param b0={band - 2*floor(band/2)}
+.param b1={floor(band/2) - 2*floor(band/4)}
+.param b2={floor(band/4) - 2*floor(band/8)}
+.param b3={floor(band/8)}
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* well at the servo's typical output, VCTRL from a source in place of the loop filter
+vnw vnw 0 {vdd-0.2}
+vctrl vctrl 0 {vctrl}
+xbias vdd vss vnw vctrl vbp vbn vbp_mid line_bias
+* bias wires along the line
+cw_vbp vbp vss 40f
+cw_vbn vbn vss 40f
+
+* Band 11 at 0.85 V runs the free line a little fast for N=8 at tt, so every injection
+* finds FB already high, ahead of REF as in lock (lead_ps). Choose band and vctrl from this deck.
+vb0_in b0_in 0 {vdd*(1 - b0)}
+vb1_in b1_in 0 {vdd*(1 - b1)}
+vb2_in b2_in 0 {vdd*(1 - b2)}
+vb3_in b3_in 0 {vdd*(1 - b3)}
+xb0 b0_in band0 vdd vss bench_level
+xb1 b1_in band1 vdd vss bench_level
+xb2 b2_in band2 vdd vss bench_level
+xb3 b3_in band3 vdd vss bench_level
+
+* 100 MHz reference, first rising edge at 2 ns
+vref_src ref_src 0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
+xref ref_src ref vdd vss bench_clock_driver
+
+* INJ_EN rises just after the first falling edge of REF
+* If it rises within about 0.2 ns after an FB fall, SEL is set without the count advancing and
+* is set again on the first FB fall after that injection. The line recovers within one reference
+* cycle, and the figures come from the injections at 72 ns and later.
+ven_src en_src 0 pwl(0 {vdd} 7.5n {vdd} 7.55n 0)
+xen en_src inj_en vdd vss bench_level
+
+* N6 and BYPASS low, n6_in=0 selects N=6
+vn6_src n6_src 0 {n6_in}
+xn6 n6_src n6 vdd vss bench_level
+xbyp vdd bypass vdd vss bench_level
+
+xline vdd vss vnw ref sel selb vbp vbn band3 band2 band1 band0 a fb delay_line
+xsel vdd vss fb a inj_en n6 bypass sel selb select_counter
+
+* rest of the FB load: pfd replica leg 3.7 fF, line_counter 2 fF, out_buffer 3 fF
+* The select_counter is in the deck, so its own 6 fF is not counted again here.
+cfb fb vss 9f
+
+* the two pfd replica legs take SEL on 1 um NMOS and 2 um PMOS gates
+xsel_n1 vss sel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsel_n2 vss sel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsel_p1 vdd sel vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsel_p2 vdd sel vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* wire from the counter to the line and the pfd
+csel sel vss 3f
+cselb selb vss 2f
+
+* kick the ring off its metastable point
+.ic v(a)=0
+
+.control
+set num_threads=1
+tran 2p 104n
+let vh = v(vdd)[0]/2
+let vlow = v(vdd)[0]/10
+let vtop = v(vdd)[0]*0.75
+
+* FB rising edges per reference cycle
+let fbh = v(fb) gt vh
+let n = length(time)
+let up = (fbh[1,n-1] - fbh[0,n-2]) gt 0.5
+let tt = time[1,n-1]
+
+* injections at the REF edges of 72, 82 and 92 ns, the worst of the three is printed
+* a failed measurement leaves its start value, which shows as a failing figure
+let worst_margin = 1
+let worst_peak = 0
+let worst_set = 0
+let worst_clear = 0
+let cmin = 100
+let worst_lead = 1
+let cmax = 0
+foreach k 8 9 10
+  let tref = -1
+  let tnext = -1
+  let tsr = 1
+  let tff = -1
+  let tfbr = 1
+  let taf = -1
+  let talow = -1
+  let tsf = 1
+  let tfbf = -1
+  let tfbtop = -1
+  let tselbr = -1
+  let apk = 10
+  meas tran tref when v(ref)=$&vh rise=$k
+  let tw = tref + 1n
+  meas tran tnext when v(ref)=$&vh rise=1 td=$&tw
+  let tw = tref - 3n
+  meas tran tsr when v(sel)=$&vh rise=1 td=$&tw
+  let tw = tsr - 0.6n
+  meas tran tff when v(fb)=$&vh fall=1 td=$&tw
+  meas tran tfbr when v(fb)=$&vh rise=1 td=$&tsr
+  meas tran taf when v(a)=$&vh fall=1 td=$&tref
+  meas tran talow when v(a)=$&vlow fall=1 td=$&tref
+  meas tran tsf when v(sel)=$&vh fall=1 td=$&tref
+  meas tran tfbf when v(fb)=$&vh fall=1 td=$&tref
+  meas tran tfbtop when v(fb)=$&vtop fall=1 td=$&tref
+  meas tran tselbr when v(selb)=$&vlow rise=1 td=$&tref
+  let tw = talow
+  if tselbr gt talow
+    let tw = tselbr
+  end
+  meas tran apk max v(a) from=$&tw to=$&tfbtop
+  let win = (tt gt tref) and (tt le tnext)
+  let cyc = mean(up*win)*length(up)
+  let margin = tfbf - tsf
+  let tset = tsr - tff
+  let tclr = tsf - taf
+  let lead = tref - tfbr
+  echo "injection at REF edge $k: lead $&lead cycles $&cyc margin $&margin t_set $&tset t_clear $&tclr a_peak $&apk"
+  if margin lt worst_margin
+    let worst_margin = margin
+  end
+  if apk gt worst_peak
+    let worst_peak = apk
+  end
+  if tset gt worst_set
+    let worst_set = tset
+  end
+  if tclr gt worst_clear
+    let worst_clear = tclr
+  end
+  if lead lt worst_lead
+    let worst_lead = lead
+  end
+  if cyc lt cmin
+    let cmin = cyc
+  end
+  if cyc gt cmax
+    let cmax = cyc
+  end
+end
+
+* sel_clear_margin_ps is t(FB falling) - t(SEL falling) after the injected edge, positive
+* when SEL clears first (the opposite sign of t(SEL low) - t(FB low)). a_peak_clear_v is the
+* highest A from the start of the clear (A below VDD/10 and SELB rising) until FB falls
+* through 3/4 VDD. t_set_ps runs from FB falling to SEL rising, t_clear_ps from A falling
+* to SEL falling, both at VDD/2.
+let sel_clear_margin_ps = worst_margin*1e12
+let a_peak_clear_v = worst_peak
+let t_set_ps = worst_set*1e12
+let t_clear_ps = worst_clear*1e12
+echo "sel_clear_margin_ps = $&sel_clear_margin_ps"
+echo "a_peak_clear_v = $&a_peak_clear_v"
+echo "t_set_ps = $&t_set_ps"
+echo "t_clear_ps = $&t_clear_ps"
+let cycles_per_ref = cmin
+if cmax gt cmin
+  let cycles_per_ref = 0
+end
+let lead_ps = worst_lead*1e12
+echo "cycles_per_ref = $&cycles_per_ref"
+echo "lead_ps = $&lead_ps"
+.endc
+.end

@@ -1,0 +1,209 @@
+"""Measurements on ngspice transient output for the Safvane loop benches."""
+
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _finite(name, *arrays):
+    for array in arrays:
+        if np.isnan(array).any():
+            raise MeasureError(f"{name}: input contains NaN")
+
+
+def read_wrdata(path):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = [(number, line.split())
+             for number, line in enumerate(path.read_text().splitlines(), start=1)
+             if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: empty file")
+
+    names = lines[0][1]
+    if names[0].lower() != "time":
+        raise MeasureError(f"{path}: no header line starting with 'time'")
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}: repeated vector name in header")
+    if len(lines) < 2:
+        raise MeasureError(f"{path}: header but no data")
+
+    rows = []
+    for number, fields in lines[1:]:
+        if len(fields) != len(names):
+            raise MeasureError(
+                f"{path}:{number}: {len(fields)} columns, header has {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: non-numeric value") from None
+    data = np.array(rows)
+
+    numbers = [number for number, _ in lines[1:]]
+    if not np.isfinite(data).all():
+        number = numbers[int(np.argwhere(~np.isfinite(data))[0][0])]
+        raise MeasureError(f"{path}:{number}: NaN or infinite value")
+    steps = np.diff(data[:, 0])
+    if (steps <= 0).any():
+        number = numbers[1 + int(np.argmax(steps <= 0))]
+        raise MeasureError(f"{path}:{number}: time not strictly increasing")
+
+    return {name: data[:, column] for column, name in enumerate(names)}
+
+
+def crossings(time, value, level, edge):
+    """Times where value crosses level, interpolated linearly between samples."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.ndim != 1:
+        raise MeasureError("crossings: time and value differ in length")
+    _finite("crossings", time, value)
+
+    before, after = value[:-1] - level, value[1:] - level
+    if edge == "rise":
+        index = np.flatnonzero((before < 0) & (after >= 0))
+    elif edge == "fall":
+        index = np.flatnonzero((before > 0) & (after <= 0))
+    else:
+        raise MeasureError(f"crossings: edge must be 'rise' or 'fall', not {edge!r}")
+
+    share = before[index] / (before[index] - after[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def injection_errors(ref_edges, fb_edges, window):
+    """Phase error t(FB) - t(REF) at each reference edge; negative when the line leads."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    _finite("injection_errors", ref_edges, fb_edges)
+    if not window > 0:
+        raise MeasureError(f"injection_errors: window must be positive, not {window}")
+    if fb_edges.size == 0:
+        raise MeasureError("injection_errors: no FB edges")
+
+    errors = np.empty(ref_edges.size)
+    for cycle, ref in enumerate(ref_edges):
+        after = np.searchsorted(fb_edges, ref)
+        candidates = fb_edges[max(after - 1, 0):after + 1] - ref
+        nearest = candidates[np.argmin(np.abs(candidates))]
+        if abs(nearest) > window:
+            raise MeasureError(
+                f"injection_errors: no FB edge within {window:.3g} s of "
+                f"reference cycle {cycle} (loop slipped)")
+        errors[cycle] = nearest
+    return errors
+
+
+def _first_after(edges, time, window, what, cycle):
+    index = np.searchsorted(edges, time)
+    if index == edges.size or edges[index] - time > window:
+        raise MeasureError(f"mux_errors: no {what} within {window:.3g} s after reference cycle {cycle}")
+    return edges[index]
+
+
+def mux_errors(ref_edges, fb_rises, a_falls, line_period, window):
+    """Phase error at the mux output A at each reference edge; negative when the line leads.
+
+    The edge that the line would have made at A is its FB rise plus the FB-to-A delay of the free
+    cycle just before, and the injected edge is A's fall after REF rises.
+    """
+    ref_edges, fb_rises, a_falls = (np.asarray(edges, dtype=float) for edges in (ref_edges, fb_rises, a_falls))
+    _finite("mux_errors", ref_edges, fb_rises, a_falls)
+    if not (window > 0 and line_period > window):
+        raise MeasureError(f"mux_errors: need 0 < window < line period, not {window} and {line_period}")
+    would = injection_errors(ref_edges, fb_rises, window) + ref_edges
+    before = injection_errors(ref_edges - line_period, fb_rises, window) + ref_edges - line_period
+
+    errors = np.empty(ref_edges.size)
+    for cycle, (ref, fb, free) in enumerate(zip(ref_edges, would, before)):
+        leg = _first_after(a_falls, free, window, "A fall after the free FB rise", cycle) - free
+        injected = _first_after(a_falls, ref, window, "A fall after REF", cycle)
+        errors[cycle] = fb + leg - injected
+    return errors
+
+
+def lock_error(errors, count=10):
+    """Largest |error| over the last count reference cycles."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < count:
+        raise MeasureError(f"lock_error: {errors.size} errors, need {count}")
+    _finite("lock_error", errors)
+    return float(np.max(np.abs(errors[-count:])))
+
+
+def settling_beta(errors):
+    """Loop gain per reference cycle from a first-order settling sequence."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 4:
+        raise MeasureError(f"settling_beta: {errors.size} points, need 4")
+    _finite("settling_beta", errors)
+    if np.ptp(errors[:-1]) == 0:
+        raise MeasureError("settling_beta: sequence does not settle")
+
+    # e[k+1] = a e[k] + b
+    design = np.column_stack([errors[:-1], np.ones(errors.size - 1)])
+    (slope, _), *_ = np.linalg.lstsq(design, errors[1:], rcond=None)
+    if not np.isfinite(slope):
+        raise MeasureError("settling_beta: fit failed")
+    return float(1.0 - slope)
+
+
+def spur_dbc(edges, n):
+    """Reference spur in dBc from consecutive rising edges of the output clock.
+
+    A clean clock reads far below -150 dBc, or -inf when the pattern
+    fundamental is exactly zero.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if n < 2:
+        raise MeasureError(f"spur_dbc: n must be 2 or more, not {n}")
+    if edges.size < 2 * n + 1:
+        raise MeasureError(f"spur_dbc: {edges.size} edges, need {2 * n + 1}")
+    _finite("spur_dbc", edges)
+    if (np.diff(edges) <= 0).any():
+        raise MeasureError("spur_dbc: edge times not increasing")
+
+    cycles = (edges.size - 1) // n
+    count = cycles * n
+    times = edges[:count + 1] - edges[0]
+    k = np.arange(count + 1)
+
+    # Fit the mean period to edges at one pattern phase only. A fit to every
+    # edge picks up a slope from the pattern itself, worth 1 dB at two cycles.
+    period, offset = np.polyfit(k[::n], times[::n], 1)
+    deviation = times[:count] - (offset + period * k[:count])
+
+    fundamental = np.mean(deviation * np.exp(-2j * np.pi * k[:count] / n))
+    amplitude = 2 * np.pi * abs(fundamental) / period
+    return float(20 * np.log10(amplitude)) if amplitude > 0 else -np.inf
+
+
+def average_power(time, current, vdd, t_start, t_stop):
+    """Mean supply power over [t_start, t_stop].
+
+    current is drawn from the supply as a positive number. ngspice reports
+    i(vsource) flowing into the positive terminal, so negate it first.
+    vdd may be a constant or a vector on the same time axis.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.size < 2 or current.shape != time.shape:
+        raise MeasureError("average_power: time and current differ in length")
+    power = np.broadcast_to(np.asarray(vdd, dtype=float), time.shape) * current
+    _finite("average_power", time, power)
+    if not time[0] <= t_start < t_stop <= time[-1]:
+        raise MeasureError(
+            f"average_power: window {t_start:.4g} to {t_stop:.4g} s is empty "
+            f"or outside data {time[0]:.4g} to {time[-1]:.4g} s")
+
+    inside = (time > t_start) & (time < t_stop)
+    grid = np.concatenate([[t_start], time[inside], [t_stop]])
+    values = np.interp(grid, time, power)
+    energy = np.sum(np.diff(grid) * (values[1:] + values[:-1]) / 2)
+    return float(energy / (t_stop - t_start))

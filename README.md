@@ -1,0 +1,91 @@
+# Safvane
+
+Safvane is a multiplying DLL on SKY130 that makes the 800 MHz transmit clock of a 1.6 Gb/s serial-link PHY from a
+100 MHz reference (600 MHz at N=6 for 1.2 Gb/s, and a bypass), from one 1.8 V ±5 % supply over −40 to 125 °C.
+A three-stage ring runs free for N−1 cycles and takes the reference edge in place of every N-th, so its phase is
+reset once per reference cycle and a charge pump only has to trim its frequency. A threshold-monitor current
+reference and a well servo hold the strength of every PMOS in the line, so the line's frequency at a fixed band
+and control moves less over process and temperature.
+
+```
+            REFCLK ──────────────┬──────────────────────────────┐
+                                 │                              │
+  bias_vtmon ──IREF──> well_servo ──VNW (all line PMOS wells)   │
+      │                  ^ VBP_MID       │                      v
+      │          line_bias <── VCTRL ──┐ │   ┌──────── delay_line ──────────┐
+      │            │ VBP VBN           │ └──>│ inj_mux ─> stage1 ─> stage2 ─┼─FB──┬─> out_buffer ─> CLKOUT
+      │            └──────────────────────-->│   ^ SEL      band caps BAND    │     │
+      │                                │     └───┼────────────────────────────┘     │
+      └─IREF─> charge_pump ──> loop_filter       │                                  │
+                 ^ UP DN         (MIM, preset)   │                                  │
+                 pfd <── REF, FB gated by SEL    │                                  │
+                                                 │                                  │
+           select_counter (TSPC, N=6/8) ─────────┘ <──────────────────────── FB ────┤
+           line_counter (TSPC ripple, 9 bit) <────────────────────────────── FB ────┘
+```
+
+## Results
+
+Each figure names its row of the specification (or "design" for a figure no row holds), the limit, the corner
+and its source. "Schematic" means the hand-written SPICE of spice/ simulated with junction areas and estimated
+wire loads. No block is drawn yet, so nothing here is extracted.
+
+| figure | row | limit | value | corner | source, run |
+|---|---|---|---|---|---|
+| largest phase error at injection, last 10 cycles | lock_typical | 50 ps | LOCK_TT | tt | schematic, bench loop |
+| the same | lock | 50 ps | LOCK_SS (ss), LOCK_FF (ff) | ss, ff | schematic, bench loop |
+| reference spur from the period sequence | ref_spur | −35 dBc | SPUR_TT (tt), SPUR_SS (ss), SPUR_FF (ff) | all | schematic, bench loop |
+| supply power of the locked loop, CLKOUT into 200 fF | power | 8 mW | POWER_TT | tt | schematic, bench loop |
+| line frequency in lock | design | 800 MHz | FREQ_TT | tt | schematic, bench loop |
+| loop gain per reference cycle, fitted to the settling | design | 0.061 to 0.172 | BETA_TT | tt | schematic, bench loop |
+| band set, free-running, VCTRL 0.45 to 1.35 V | band_bottom, band_top | 560 MHz, 880 MHz | 381.5 to 1281.9 MHz | tt | schematic, benches/line_tune.sp |
+| KVCO at 800 MHz (band 11, VCTRL 0.9 V) | design | 250 to 450 MHz/V | 300 MHz/V | tt | schematic, benches/line_tune.sp |
+| line at mid control, band 8, servo on | servo_slowest, servo_fastest | ratio 1.8 | 666.9 (tt), 583.9 (ss), 802.7 (ff) MHz, ratio 1.37 | all | schematic, benches/line_servo.sp |
+| the same with the wells held at the typical servo voltage | open_slowest, open_fastest | printed | 664.2 (tt), 588.6 (ss), 828.9 (ff) MHz, ratio 1.41 | all | schematic, benches/line_servo.sp |
+| SEL set path, FB fall to SEL rise | design | 300 ps at ss | 189 ps (tt), 211 ps (ss) | tt, ss | schematic, benches/select_cycles.sp |
+| SEL cleared before FB falls, and the peak of A during the clear | design | positive, near 0 V | 238 ps, 0.064 V (tt); 206 ps, 0.12 V (ss) | tt, ss | schematic, benches/select_cycles.sp |
+| SEL clear path, A fall to SEL fall | design | 280 ps at ss | 188 ps (tt), 243 ps (ss) | tt, ss | schematic, benches/select_cycles.sp |
+| output edges into 200 fF, 20 to 80 % | design | | 57 ps rise, 42 ps fall | tt | schematic, benches/out_buffer.sp |
+
+The tt figures of every bench come from `signoff sim signoff/safvane.toml BENCH --corner tt`, and the ss and
+ff figures of benches/line_servo.sp from the same command at those corners. The ss figures of
+benches/select_cycles.sp come from a copy of the deck run by hand with the kit's ss section at 125 °C and
+1.71 V (nominal passives), band 12 and VCTRL 0.75 V, because that bench needs a band and VCTRL chosen for each
+corner. The loop figures come from `benches/mdll.py loop` at each corner. The servo lowers the corner ratio only from 1.41 to 1.37, because VBP follows VDD and already lines up
+the PMOS strength, so the servo mostly tracks IREF.
+
+The rows that are not met yet, and the parts not built yet, are in signoff/pending, which CI prints.
+
+## Running it
+
+The project needs the machine's stock tools on PATH: ngspice, the SKY130 kit under `$PDK_ROOT`, and `signoff`,
+the sign-off command. signoff's last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means that everything that failed is on the pending list.
+
+On a fresh machine, the typical transistor loop runs and prints its figures with
+
+```
+bash scripts/setup && make loop
+```
+
+and the tests (pytest of the measurements, then `signoff run` on every configuration in signoff/) pass with
+
+```
+bash .ci/run
+```
+
+`make benches` runs every block bench at the typical corner, and `make tables` remakes the device tables in
+sizing/tables/. `make loop-ss` and `make loop-ff` run the loop at the slow and fast corners.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| spice/ | one subcircuit a block, and safvane_core.spice joining them |
+| benches/ | ngspice benches of the blocks, and mdll.py, the loop bench |
+| benches/behavioural/ | ideal stand-ins used only while designing, never in a signoff bench |
+| model/ | the measurements on ngspice output (edge times, phase error, spur, power, loop gain) |
+| sizing/ | the device-table generator and its tables |
+| signoff/ | the locked specification limits, the configuration and the pending list |
+| doc/ | design review, design failures, and the rules of the logic still to build |
+| tests/ | pytest known-answer tests, with their inputs in tests/cases/ |
