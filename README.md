@@ -32,12 +32,12 @@ wire loads. No block is drawn yet, so nothing here is extracted.
 
 | figure | row | limit | value | corner | source, run |
 |---|---|---|---|---|---|
-| largest phase error at injection, last 10 cycles | lock_typical | 50 ps | LOCK_TT | tt | schematic, bench loop |
-| the same | lock | 50 ps | LOCK_SS (ss), LOCK_FF (ff) | ss, ff | schematic, bench loop |
-| reference spur from the period sequence | ref_spur | −35 dBc | SPUR_TT (tt), SPUR_SS (ss), SPUR_FF (ff) | all | schematic, bench loop |
-| supply power of the locked loop, CLKOUT into 200 fF | power | 8 mW | POWER_TT | tt | schematic, bench loop |
-| line frequency in lock | design | 800 MHz | FREQ_TT | tt | schematic, bench loop |
-| loop gain per reference cycle, fitted to the settling | design | 0.061 to 0.172 | BETA_TT | tt | schematic, bench loop |
+| largest phase error at injection, last 10 cycles | lock_typical | 50 ps | 17.3 ps | tt | schematic, bench loop |
+| the same | lock | 50 ps | 33.5 ps (ss), LOCK_FF (ff) | ss, ff | schematic, bench loop |
+| reference spur from the period sequence | ref_spur | −35 dBc | −39.0 dBc (tt), −30.7 dBc (ss), SPUR_FF (ff) | all | schematic, bench loop |
+| supply power of the locked loop, CLKOUT into 200 fF | power | 8 mW | 1.86 mW | tt | schematic, bench loop |
+| line frequency in lock | design | 800 MHz | 799.99 MHz | tt | schematic, bench loop |
+| loop gain per reference cycle, fitted to the settling (cycles 3 to 60) | design | 0.061 to 0.172 | 0.033 | tt | schematic, bench loop |
 | band set, free-running, VCTRL 0.45 to 1.35 V | band_bottom, band_top | 560 MHz, 880 MHz | 381.5 to 1281.9 MHz | tt | schematic, benches/line_tune.sp |
 | KVCO at 800 MHz (band 11, VCTRL 0.9 V) | design | 250 to 450 MHz/V | 300 MHz/V | tt | schematic, benches/line_tune.sp |
 | line at mid control, band 8, servo on | servo_slowest, servo_fastest | ratio 1.8 | 666.9 (tt), 583.9 (ss), 802.7 (ff) MHz, ratio 1.37 | all | schematic, benches/line_servo.sp |
