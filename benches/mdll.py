@@ -77,6 +77,10 @@ def for_design(corner, stand_ins, folder):
         source = ROOT / ("benches/behavioural" if cell in stand_ins else "spice") / f"{cell}.spice"
         blocks.append(source.read_text())
     folder.mkdir(parents=True, exist_ok=True)
+    # signoff starts ngspice with these settings, and without them the fast corner's operating point
+    # fails to converge where signoff's converges.
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+                                       "set ngbehavior=hsa\n")
     return Setup(header, "\n".join(blocks), folder, vdd, corner)
 
 

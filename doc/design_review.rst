@@ -40,7 +40,7 @@ First review
      - high
      - INJ_EN from a REFCLK falling-edge register, first SEL on the next FB fall, pump off until the second
        injection.
-     - The loop bench starts this way (in place at tt). The INJ_EN phase sweep at ss and ff on transistors and
+     - The loop bench starts this way at every corner (in place). The INJ_EN phase sweep at ss and ff on transistors and
        in the logic bench is pending.
    * - R4
      - A 60 MHz reference locks at N=8, so a case that expects CAL_FAIL there cannot pass.

@@ -115,6 +115,15 @@ Double FB load in the ten-cycle bench
    the line by about 3 %, so with the line bias of the time every injection found the line lagging. The explicit
    load is now 9 fF (the PFD replica leg, line_counter and out_buffer).
 
+Loop bench
+----------
+
+Fast corner operating point in design runs
+   A design run of benches/mdll.py at ff (outside signoff) failed to find its operating point (gmin and source
+   stepping both failed), and ngspice's transient fallback ran past the 45-minute limit. signoff starts ngspice
+   with ``ngbehavior=hsa`` and a few other settings, under which the same deck converges at once. Design runs now
+   write the same settings into their folder's .spiceinit.
+
 Line counter
 ------------
 
@@ -144,9 +153,11 @@ Loop response is not first order
    strongly at first than its static tuning says. The settling from the start shows the same slow tail. The
    suspected cause is the bias of the starving devices: VBP is a resistive divider tap of about 55 kΩ with no
    decoupling, it ripples by about ±25 mV at 850 MHz, and how long the ring waits for REF before each injection
-   changes that ripple and so the speed of the next cycles. This has not been confirmed by a separate run. A
-   buffered, decoupled VBP and VBN is the first thing to try, and it must be fixed before the model can agree
-   with the transistors.
+   changes that ripple and so the speed of the next cycles. This has not been confirmed by a separate run. At ff
+   the same step makes the loop ring, with errors of +73, −67, +56, −48 and +44 ps about the locked error,
+   decaying by only about 15 % a cycle, so the fast path there is close to instability (the same bench in the
+   clean-clone CI run). A buffered, decoupled VBP and VBN is the first thing to try, and it must be fixed before
+   the model can agree with the transistors.
 
 First PFD offset trimmed at tt only
    The PFD and pump offset was trimmed to −4 ps at tt by driver strength, including a 0.42/1.3 NMOS pull-down
@@ -158,3 +169,17 @@ Pump mismatch at the ends of its range
    At ss the PMOS cascode runs out of headroom at VCTRL 1.35 V, so UP and DN differ by 6.7 % there. The DAC's
    end codes are 20 % (code 1) and 4 % (code 31) off, from the width effects of single-device bits and the
    shared cascode. Bits built from repeated unit devices with a cascode each should fix both.
+
+Attempts at the reference spur
+------------------------------
+
+The row ref_spur (−35 dBc at every corner) is not met at ss. Each attempt so far, with the figure it gave:
+
+1. The PFD and pump offset was trimmed by driver strength to −4.3 ps at tt (benches/pfd_pump.sp skew sweep, with
+   the first replica legs). It read +29.7 ps at ss and about −16 ps at ff, so the trim does not hold.
+2. The mux was rebuilt from two tristate legs, which removed the 5 % period pattern that REF's level put on the
+   free-running line. In the closed loop (bench loop, signoff run of the clean-clone CI) the spur is −39.0 dBc at
+   tt, −31.0 dBc at ss and −35.5 dBc at ff, with static errors at injection of −17, −31 and −27 ps.
+
+The next attempt is the offset bench at each corner and matched, untrimmed pump switches with charge-cancelling
+dummies, aimed at the static error.

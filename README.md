@@ -33,11 +33,11 @@ wire loads. No block is drawn yet, so nothing here is extracted.
 | figure | row | limit | value | corner | source, run |
 |---|---|---|---|---|---|
 | largest phase error at injection, last 10 cycles | lock_typical | 50 ps | 17.3 ps | tt | schematic, bench loop |
-| the same | lock | 50 ps | 33.5 ps (ss), LOCK_FF (ff) | ss, ff | schematic, bench loop |
-| reference spur from the period sequence | ref_spur | −35 dBc | −39.0 dBc (tt), −30.7 dBc (ss), SPUR_FF (ff) | all | schematic, bench loop |
-| supply power of the locked loop, CLKOUT into 200 fF | power | 8 mW | 1.86 mW | tt | schematic, bench loop |
-| line frequency in lock | design | 800 MHz | 799.99 MHz | tt | schematic, bench loop |
-| loop gain per reference cycle, fitted to the settling (cycles 3 to 60) | design | 0.061 to 0.172 | 0.033 | tt | schematic, bench loop |
+| the same | lock | 50 ps | 32.2 ps (ss), 27.4 ps (ff) | ss, ff | schematic, bench loop |
+| reference spur from the period sequence | ref_spur | −35 dBc | −39.0 dBc (tt), −31.0 dBc (ss), −35.5 dBc (ff) | all | schematic, bench loop |
+| supply power of the locked loop, CLKOUT into 200 fF | power | 8 mW | 1.86 mW (tt), 1.69 mW (ss), 2.05 mW (ff) | all | schematic, bench loop |
+| line frequency in lock | design | 800 MHz | 799.99 MHz (tt), 799.98 MHz (ss), 800.00 MHz (ff) | all | schematic, bench loop |
+| loop gain per reference cycle, fitted to the settling (cycles 3 to 60) | design | 0.061 to 0.172 | 0.033 (tt), 0.022 (ss); ff rings, see below | all | schematic, bench loop |
 | band set, free-running, VCTRL 0.45 to 1.35 V | band_bottom, band_top | 560 MHz, 880 MHz | 381.5 to 1281.9 MHz | tt | schematic, benches/line_tune.sp |
 | KVCO at 800 MHz (band 11, VCTRL 0.9 V) | design | 250 to 450 MHz/V | 300 MHz/V | tt | schematic, benches/line_tune.sp |
 | line at mid control, band 8, servo on | servo_slowest, servo_fastest | ratio 1.8 | 666.9 (tt), 583.9 (ss), 802.7 (ff) MHz, ratio 1.37 | all | schematic, benches/line_servo.sp |
@@ -51,8 +51,19 @@ The tt figures of every bench come from `signoff sim signoff/safvane.toml BENCH 
 ff figures of benches/line_servo.sp from the same command at those corners. The ss figures of
 benches/select_cycles.sp come from a copy of the deck run by hand with the kit's ss section at 125 °C and
 1.71 V (nominal passives), band 12 and VCTRL 0.75 V, because that bench needs a band and VCTRL chosen for each
-corner. The loop figures come from `benches/mdll.py loop` at each corner. The servo lowers the corner ratio only from 1.41 to 1.37, because VBP follows VDD and already lines up
+corner. The loop figures come from the bench loop (`benches/mdll.py loop`) in the `signoff run` of a clean clone
+made by `.ci/run`, with ICP code 15 at every corner and no trim. They are the same run's figures at all three
+corners, and the bench takes 20 to 22 minutes a corner. The servo lowers the corner ratio only from 1.41 to 1.37, because VBP follows VDD and already lines up
 the PMOS strength, so the servo mostly tracks IREF.
+
+![Band set at tt](doc/tuning_tt.png) ![Lock transient at tt](doc/lock_tt.png)
+
+The plots are made by scripts/plots.py (`make plots`) from the tt output of benches/line_tune.sp and of the
+loop bench. The loop locks at every corner, but its dynamics are not yet those of the architecture. The error decays by only
+2 to 3 % a cycle at tt and ss, against the 10 % that the loop gain aims at, and the answer to the 100 ps
+reference step is not first order: at ff it rings with alternating errors (+73, −67, +56, −48 ps and so on,
+decaying by about 15 % a cycle). doc/failures.rst has the suspected cause. The reference spur at ss follows its
+static error of −31 ps, which the first PFD and pump do not hold to 10 ps at every corner.
 
 The rows that are not met yet, and the parts not built yet, are in signoff/pending, which CI prints.
 
