@@ -47,20 +47,24 @@ wire loads. No block is drawn yet, so nothing here is extracted.
 | SEL clear path, A fall to SEL fall | design | 280 ps at ss | 188 ps (tt), 243 ps (ss) | tt, ss | schematic, benches/select_cycles.sp |
 | output edges into 200 fF, 20 to 80 % | design | | 57 ps rise, 42 ps fall | tt | schematic, benches/out_buffer.sp |
 
-The tt figures of every bench come from `signoff sim signoff/safvane.toml BENCH --corner tt`, and the ss and
-ff figures of benches/line_servo.sp from the same command at those corners. The ss figures of
-benches/select_cycles.sp come from a copy of the deck run by hand with the kit's ss section at 125 °C and
-1.71 V (nominal passives), band 12 and VCTRL 0.75 V, because that bench needs a band and VCTRL chosen for each
-corner. The loop figures come from the bench loop (`benches/mdll.py loop`) in the `signoff run` of a clean clone
-made by `.ci/run`, with ICP code 15 at every corner and no trim. They are the same run's figures at all three
-corners, and the bench takes 20 to 22 minutes a corner. The servo lowers the corner ratio only from 1.41 to 1.37, because VBP follows VDD and already lines up
-the PMOS strength, so the servo mostly tracks IREF.
+The tt figures of the block benches come from `signoff sim signoff/safvane.toml BENCH --corner tt`, except
+benches/line_tune.sp, which was run as `ngspice -b benches/line_tune.sp` from the repository's root. The ss and
+ff figures of benches/line_servo.sp come from `signoff sim` at those corners. The ss figures of
+benches/select_cycles.sp come from a copy of the deck run by hand with the kit's ss section at 125 °C and 1.71 V
+(nominal passives), band 12 and VCTRL 0.75 V, because that bench needs a band and VCTRL chosen for each corner.
+The loop figures come from the bench loop (`benches/mdll.py loop`) in the `signoff run` of a clean clone made by
+`.ci/run`, with ICP code 15 at every corner and no trim, and the bench takes 20 to 22 minutes a corner. The servo
+lowers the corner ratio only from 1.41 to 1.37, because VBP follows VDD and already lines up the PMOS strength,
+so the servo mostly tracks IREF.
 
 ![Band set at tt](doc/tuning_tt.png) ![Lock transient at tt](doc/lock_tt.png)
 
-The plots are made by scripts/plots.py (`make plots`) from the tt output of benches/line_tune.sp and of the
-loop bench. The loop locks at every corner, but its dynamics are not yet those of the architecture. The error decays by only
-2 to 3 % a cycle at tt and ss, against the 10 % that the loop gain aims at, and the answer to the 100 ps
+The plots are made by scripts/plots.py (`make plots`) from the tt output of benches/line_tune.sp and of a
+design run of the loop bench at tt (`benches/mdll.py loop --corner tt`), whose figures equal those of the signoff
+run to the last digit printed.
+
+The loop locks at every corner, but its dynamics are not yet those of the architecture. The error decays by
+only 2 to 3 % a cycle at tt and ss, against the 10 % that the loop gain aims at, and the answer to the 100 ps
 reference step is not first order: at ff it rings with alternating errors (+73, −67, +56, −48 ps and so on,
 decaying by about 15 % a cycle). doc/failures.rst has the suspected cause. The reference spur at ss follows its
 static error of −31 ps, which the first PFD and pump do not hold to 10 ps at every corner.
