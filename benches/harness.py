@@ -1,0 +1,201 @@
+"""Shared pieces of the Safvane command benches: set-up, decks, drivers and the core instance."""
+
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import measure  # noqa: E402
+
+# The leaf blocks are listed once, in the sign-off configuration.
+CELLS = tomllib.loads((ROOT / "signoff/safvane.toml").read_text())["library"]["cells"]
+KIT_LIBRARY = "/sky130A/libs.tech/combined/sky130.lib.spice"
+CORNERS = {"tt": ("tt", 1.8, 27, "nom"), "ss": ("ss", 1.71, 125, "high"), "ff": ("ff", 1.89, -40, "low")}
+
+F_REF = 100e6
+T_REF = 1 / F_REF
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass
+class Setup:
+    header: str
+    netlist: str
+    folder: Path
+    vdd: float
+    corner: str
+
+
+# Set-up
+
+def from_signoff():
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+               if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not run by signoff: {', '.join(missing)} unset (use --corner for a design run)")
+    return Setup(Path(os.environ["SIGNOFF_HEADER"]).read_text(), Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
+                 Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]),
+                 os.environ.get("SIGNOFF_CORNER", "?"))
+
+
+def for_design(corner, stand_ins, folder):
+    """A run outside signoff: the kit section and our schematics, with behavioural stand-ins where asked."""
+    process, vdd, temp, passives = CORNERS[corner]
+    library = Path(os.environ["PDK_ROOT"] + KIT_LIBRARY)
+    section = re.search(rf"^\.lib {process}\s*$(.*?)^\.endl", library.read_text(), re.S | re.M)[1]
+    # The kit pairs its passive corners with typical devices only, so they are swapped in here.
+    if passives != "nom":
+        section = section.replace("res_nom", f"res_{passives}").replace("cap_nom", f"cap_{passives}")
+        section = section.replace("res_typical__cap_typical", f"res_{passives}__cap_{passives}")
+    section = re.sub(r"(?m)^\.include (\S+)", lambda match: f".include {library.parent / match[1]}", section)
+    header = f"{section}\n.temp {temp}\n.param vdd={vdd}\n"
+    blocks = []
+    for cell in CELLS:
+        source = ROOT / ("benches/behavioural" if cell in stand_ins else "spice") / f"{cell}.spice"
+        blocks.append(source.read_text())
+    folder.mkdir(parents=True, exist_ok=True)
+    # signoff starts ngspice with these settings, and without them the fast corner's operating point
+    # fails to converge where signoff's converges.
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+                                       "set ngbehavior=hsa\n")
+    return Setup(header, "\n".join(blocks), folder, vdd, corner)
+
+
+def at_conditions(setup, temp=None, vdd=None):
+    """The same corner at another temperature or supply, for benches that reach the range's ends themselves."""
+    header = setup.header
+    if temp is not None:
+        header, count = re.subn(r"(?mi)^\.temp\s+\S+", f".temp {temp}", header)
+        if count != 1:
+            raise BenchError(f"header has {count} .temp lines, expected 1")
+    if vdd is not None:
+        header, count = re.subn(r"(?mi)^\.param\s+vdd\s*=\s*\S+", f".param vdd={vdd}", header)
+        if count != 1:
+            raise BenchError(f"header has {count} vdd parameters, expected 1")
+    return Setup(header, setup.netlist, setup.folder, setup.vdd if vdd is None else vdd, setup.corner)
+
+
+def run_deck(setup, name, body, minutes):
+    """Run one ngspice deck in the bench folder, and fail on any error it reports."""
+    deck = setup.folder / f"{name}.sp"
+    (setup.folder / f"{name}.cells.spice").write_text(setup.netlist)
+    (setup.folder / f"{name}.header.spice").write_text(setup.header)
+    deck.write_text(f"* Safvane {name} run\n.include {name}.header.spice\n.include {name}.cells.spice\n"
+                    f".include {ROOT}/spice/safvane_core.spice\n{body}\n.end\n")
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=setup.folder, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{name}: ngspice ran past {minutes} minutes") from None
+    log = done.stdout + done.stderr
+    (setup.folder / f"{name}.log").write_text(log)
+    trouble = [line for line in log.splitlines()
+               if re.search(r"^\s*(Error|error:|Fatal)|Timestep too small|aborted|singular matrix", line)]
+    if done.returncode != 0 or trouble:
+        raise BenchError(f"{name}: ngspice failed ({trouble[:2] or done.returncode}); see {setup.folder / name}.log")
+    return log
+
+
+# Test bench around the core
+
+def levels(band, icp, preset, inj_en, pd_en, n6=0):
+    """Static control levels at the bench boundary, as the logic's registers would hold them."""
+    bits = {f"BAND{i}": band >> i & 1 for i in range(4)}
+    bits |= {f"ICP{i}": icp >> i & 1 for i in range(5)}
+    bits |= {f"VPRE{i}": preset >> i & 1 for i in range(5)}
+    bits |= {"VPRE_EN": 0, "N6": n6, "BYPASS": 0, "PD": 0, "CNT_EN": 0, "CNT_CLR": 1}
+    bits |= {"INJ_EN": inj_en, "PD_EN": pd_en}
+    return "\n".join(f"v_{name.lower()} {name.lower()} 0 {{{'vdd' if value else '0'}}}" for name, value in bits.items()
+                     if not isinstance(value, str)) + "\n"
+
+
+def core_instance():
+    return ("xcore vdd 0 refclk clkout pd inj_en n6 bypass pd_en icp4 icp3 icp2 icp1 icp0\n"
+            "+ vpre4 vpre3 vpre2 vpre1 vpre0 vpre_en band3 band2 band1 band0 cnt_en cnt_clr\n"
+            "+ cnt8 cnt7 cnt6 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0 lead lag safvane_core\n"
+            "cload clkout 0 200f\n"
+            "vdd vdd 0 {vdd}\nvbench vbench 0 {vdd}\n")
+
+
+def reference_source(edges):
+    """REFCLK from an ideal pulse train behind the kit driver, so the line sees a real edge and impedance."""
+    rise = 50e-12
+    points = ["0 0"]
+    for start in edges:
+        points += [f"{start:.6e} 0", f"{start + rise:.6e} {{vdd}}",
+                   f"{start + T_REF / 2:.6e} {{vdd}}", f"{start + T_REF / 2 + rise:.6e} 0"]
+    lines, row = [], "vref refsrc 0 pwl("
+    for point in points:
+        if len(row) > 200:
+            lines.append(row)
+            row = "+ "
+        row += point + " "
+    lines.append(row + ")")
+    return "\n".join(lines) + "\nxrefdrv refsrc refclk vbench 0 bench_clock_driver\n"
+
+
+def drivers():
+    return f".include {ROOT}/benches/common/drivers.spice\n"
+
+
+# Free-running line frequency
+
+TUNE_STOP = 25e-9
+TUNE_FROM = 8e-9
+
+
+tuned = {}
+
+
+def line_frequency(setup, band, vctrl):
+    """Free-running frequency of the line in the core, injection and pump off, VCTRL held by the filter cap."""
+    name = f"tune_b{band}_v{int(round(vctrl * 1000))}"
+    if name in tuned:
+        return tuned[name]
+    body = (drivers() + core_instance() + levels(band, 15, 16, 0, 0) +
+            "vrefsrc refsrc 0 0\nxrefdrv refsrc refclk vbench 0 bench_clock_driver\n"
+            f".ic v(xcore.vctrl)={vctrl} v(xcore.a)=0\n"
+            ".save v(xcore.fb)\n"
+            ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+            f"tran 8p {TUNE_STOP} 0 8p\nwrdata {name}.txt v(xcore.fb)\n.endc\n")
+    run_deck(setup, name, body, 5)
+    data = measure.read_wrdata(setup.folder / f"{name}.txt")
+    edges = measure.crossings(data["time"], data["v(xcore.fb)"], setup.vdd / 2, "rise")
+    edges = edges[edges > TUNE_FROM]
+    if len(edges) < 5:
+        raise BenchError(f"{name}: the line gave {len(edges)} edges after {TUNE_FROM * 1e9:g} ns; it does not run")
+    tuned[name] = (len(edges) - 1) / (edges[-1] - edges[0])
+    return tuned[name]
+
+
+def choose_start(setup, n, lead):
+    """Band and VCTRL from which the first injection finds the line leading by about `lead`."""
+    target = n / (T_REF - lead)
+    band = 0
+    for bit in (3, 2, 1, 0):
+        if line_frequency(setup, band | 1 << bit, 0.9) <= target:
+            band |= 1 << bit
+    if band < 15 and abs(line_frequency(setup, band + 1, 0.9) - target) < abs(line_frequency(setup, band, 0.9) - target):
+        band += 1
+
+    # VCTRL from a quadratic through three points of the band
+    controls = (0.75, 0.9, 1.05)
+    with ThreadPoolExecutor(len(controls)) as pool:
+        frequencies = list(pool.map(lambda vctrl: line_frequency(setup, band, vctrl), controls))
+    fit = np.polyfit(controls, frequencies, 2)
+    candidates = [root.real for root in np.roots(fit - [0, 0, target]) if abs(root.imag) < 1e-9]
+    vctrl = float(np.clip(min(candidates, key=lambda root: abs(root - 0.9)) if candidates else 0.9, 0.45, 1.35))
+    kvco = float(np.polyval(np.polyder(fit), vctrl))
+    return band, vctrl, float(np.polyval(fit, vctrl)), kvco
