@@ -1,47 +1,361 @@
 Control logic
 =============
 
-The control logic (safvane_ctrl) is synchronous SystemVerilog on REFCLK. It is not built yet, so this page holds
-the rules that the RTL and its bench must follow. The rules for calibration failure and bypass correct two faults
-of the first design (C6 and C5 in doc/design_review.rst).
+safvane_ctrl (rtl/safvane_ctrl.sv) brings the loop up from reset, watches its lock and holds the registers. It
+is synchronous SystemVerilog on REFCLK with an asynchronous active-low reset, and it drives the analog core with
+static levels. Every flop uses REFCLK's rising edge except the two that launch INJ_EN and PD_EN, which use the
+falling edge.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - use
+   * - refclk, rst_n
+     - in
+     - reference clock, asynchronous reset (active low)
+   * - addr[3:0], wdata[7:0], wr
+     - in
+     - register bus, written on the rising edge while wr is high
+   * - rdata[7:0]
+     - out
+     - the register at the address of the previous cycle
+   * - pd
+     - out
+     - power-down of the bias, servo and line
+   * - band[3:0]
+     - out
+     - band code, higher is faster
+   * - vpre[4:0], vpre_en
+     - out
+     - preset code (0.55 V plus 22.6 mV a step) and the switch that puts it on VCTRL
+   * - icp[4:0]
+     - out
+     - pump current code, 3 µA a step at typical
+   * - inj_en, pd_en
+     - out
+     - injection enable and PFD enable, from falling-edge flops
+   * - n6, bypass
+     - out
+     - mode levels of select_counter
+   * - cnt_en, cnt_clr
+     - out
+     - count window of line_counter
+   * - cnt[8:0], lead, lag
+     - in
+     - line cycle count and the PFD's window flags, from the FB domain
+   * - lock, cal_fail
+     - out
+     - status pins
 
 Start-up sequence
 -----------------
 
-After reset the sequencer runs these steps:
+After reset the state machine runs the states below in order. The state code is readable in the status register.
 
-1. Hold VCTRL at the mid preset and wait for bias_vtmon and well_servo to settle (3 us, cold start only).
-2. Search the 4-bit band, counting line cycles over an 8-cycle window against 8·N.
-3. Search the 5-bit preset over 16-cycle windows and end on the fast side, at the lowest-voltage code whose count
-   is at least 16·N+1.
-4. Trim the pump. KVCO comes from two counts at preset codes 6 and 25, and the ICP code is set in proportion to
-   N/Δcount to hold β at 0.10.
-5. Restore the searched preset for 5·R·C, release it, and start injection aligned (INJ_EN from a register on
-   REFCLK's falling edge, PD_EN one reference cycle later).
+.. list-table::
+   :header-rows: 1
 
-A mode change between N=8 and N=6 runs steps 2 to 5. LOCK rises after 32 consecutive cycles without LEAD or LAG,
-and four consecutive flags raise loss of lock, which restarts at step 2 when auto-relock is set.
+   * - code
+     - state
+     - what happens
+     - length in REFCLK cycles
+   * - 0
+     - IDLE
+     - PD high, preset on at the mid code 16
+     - until enable is set
+   * - 1
+     - SETTLE
+     - bias and well servo settle, preset at the mid code (cold start only)
+     - 4 × settle time + 1 (301 after reset, 3 µs at 100 MHz)
+   * - 2
+     - BAND
+     - band search at the mid preset
+     - 4 windows of 8 + 4
+   * - 3
+     - PRESET
+     - preset search
+     - 5 windows of 16 + 4, a sixth at code 31 where needed
+   * - 4
+     - TRIM
+     - counts at preset codes 6 and 25
+     - 2 windows of 16 + 4
+   * - 5
+     - RESTORE
+     - searched preset back on VCTRL while the divider runs
+     - 7
+   * - 6
+     - TRACK
+     - preset released, injection on, waiting for lock
+     - until 32 clean cycles
+   * - 7
+     - LOCKED
+     - LOCK high
+     - until four flagged cycles in a row
+   * - 8
+     - BYPASS
+     - see Bypass
+     - while the bypass bit is set
+   * - 9
+     - FAILED
+     - CAL_FAIL high, injection off, preset on
+     - until a mode change, bypass or power-down
+
+Every count window has the same shape. The new code is applied while CNT_CLR is high for three cycles, which
+also lets VCTRL settle to a new preset through the DAC's resistance (about 5 kΩ into 2 pF, so 10 ns). CNT_EN is
+then high for the window's 8 or 16 cycles, and one more cycle with both low follows, at whose end CNT is read.
+A window of W cycles therefore takes W + 4.
+
+The band search is a successive approximation over four bits. It keeps the highest band whose count at the mid
+preset is at most 8·N + N/4 (66 at N=8, 49 at N=6). That target lies about 3 % above the line's goal, so the
+chosen band meets the goal close to the mid preset, and the preset search has room on both sides even with a
+10 % band step and a KVCO of 250 MHz/V. The preset search then looks for the lowest code whose count is at
+least 16·N + 1, which leaves the line slightly fast at the first injection. A lead is harmless there, because
+the ring simply waits for REF. The search is a successive approximation too, but each step counts the code one
+below the trial value. After five steps the result has been counted and found fast, except when every code up
+to 30 was slow, and then code 31 is counted in a sixth window.
+
+As an example, the nominal run at N=8 (100 MHz reference, lock_n8 below) counts bands 8, 12, 10 and 11 as 54,
+70, 61 and 65 against 66 and keeps band 11. The preset search counts codes 15, 7, 11, 13 and 14 as 129, 120,
+124, 127 and 128 against 129, so it ends on code 15, the lowest code found fast. The first injected error is
+then a lead of 80 ps.
+
+If the preset search ends on code 0 with the line still fast, and the band is not 0, the band is lowered by one
+and the preset search runs again. Code 31 with the line still slow raises the band in the same way. The band
+keeps moving in one direction until the preset search brackets the target or an end band is reached, so the
+search cannot loop. If two adjacent bands leave a gap around the target, the search ends on the upper band at
+code 0, the faster side, so the first injection is still a lead and the loop can pull VCTRL below the preset
+range.
+
+Pump trim
+---------
+
+The loop gain is β = KVCO·ICP/(C·N·fref²), and we hold it at 0.10. The two trim windows give KVCO as
+Δcount·fref/(16·ΔV), where ΔV is the 0.429 V between presets 6 and 25. Putting this into β gives an ICP code of
+45.8·N/Δcount with C = 2 pF, fref = 100 MHz and an LSB of 3 µA. The logic computes
+
+   ICP code = round(T·N / (4·Δcount)), held to 1 to 31,
+
+with the trim target register T = 183 (45.75 in quarter steps). A Δcount of zero or less gives 31. The division
+is a six-step restoring divider that runs during RESTORE. In the nominal N=8 run the two counts are 119 and 140,
+so Δcount = 21 and the code is round(17.4) = 17.
+
+Injection and lock
+------------------
+
+RESTORE puts the searched code back on VCTRL for 7 cycles, longer than 5·R·C (50 ns). TRACK then releases the
+preset and requests injection. INJ_EN rises on the next falling edge of REFCLK, so select_counter's first SEL
+comes while REF is low and the ring waits for the next REF edge. PD_EN follows one reference cycle later, so the
+pump is off at that first, aligned injection and starts at the second.
+
+LEAD and LAG are ignored for the first three cycles of TRACK, while the synchroniser fills. LOCK rises after 32
+consecutive cycles without either flag. In LOCKED, four consecutive flagged cycles set the sticky loss bit and
+drop LOCK. With auto-relock set the sequence restarts at the band search. Without it the loop keeps injecting
+and TRACK counts clean cycles again.
 
 Calibration failure
 -------------------
 
-A higher VCTRL makes the line faster, and a higher band code does too. The search cannot bracket the target
+A higher VCTRL makes the line faster, and so does a higher band code. The search cannot bracket the target
 when even the slowest setting is too fast or even the fastest setting is too slow, so CAL_FAIL is set when:
 
 * the slowest band (code 0) at the lowest preset (code 0) still counts above 16·N, or
 * the fastest band (code 15) at the highest preset (code 31) still counts below 16·N.
 
-With CAL_FAIL, injection stays off and the preset stays on. The bench must include targets just inside both end
-bands, which must lock, next to the unreachable 60 MHz reference at N=6 (360 MHz), which must end in CAL_FAIL. A
-60 MHz reference at N=8 asks for 480 MHz, which the bands reach, so it locks. LOCK does not check the reference
-rate.
+With CAL_FAIL, injection stays off and the preset stays on at the end code. A 60 MHz reference at N=6 asks for
+360 MHz, below every band at typical, and ends here. At N=8 the same reference asks for 480 MHz, which the bands
+reach, so it locks. LOCK does not check the reference rate. Targets just inside both end bands must still lock,
+which the first form of this rule, with the control polarity reversed, would have refused (C6 in the design
+review). CAL_FAIL is cleared when the next band search starts.
 
 Bypass
 ------
 
-Bypass is a state of its own, entered from any state on the mode write. SEL is held high so that REF passes
-through the line and the buffer, injection and the pump are off, the band is frozen, and the lock detector is held
-in reset. VPRE_EN is high for the whole of bypass with the last valid preset code, because the loop capacitor
-would otherwise float with only the pump off. At 125 °C a leakage of 100 pA moves 2 pF by 50 mV per millisecond,
-which takes the starved stages out of their range within about 10 ms. CAL_FAIL and sticky loss keep their values.
-Leaving bypass runs the mode-change sequence.
+Bypass is a state of its own, entered at once from any state when the bypass bit is written. BYPASS is high, so
+select_counter holds SEL high and REF passes through the line and the buffer. Injection and the pump are off,
+the band is frozen, and the lock detector is held in reset with LEAD and LAG ignored, because in bypass FB is
+REF through three inversions and the PFD flags every cycle. CAL_FAIL and the sticky loss bit keep their values.
+
+VPRE_EN is high for the whole of bypass with the last searched preset code (16 before the first search),
+because the loop capacitor would otherwise float with only the pump off. At 125 °C a leakage of 100 pA moves
+2 pF by 50 mV per millisecond, which takes the starved stages out of their range within about 10 ms (C5 in the
+design review, where R8 gives the loss-of-lock trip that the detector's reset avoids).
+
+Leaving bypass runs the mode-change sequence from the band search, or from SETTLE if the bias was powered down.
+Bypass overrides the enable bit, since the line must stay biased to pass REF.
+
+Mode changes and register writes
+--------------------------------
+
+A change between N=8 and N=6 runs the sequence from the band search with injection off. N6 itself moves only
+once INJ_EN is low, so select_counter never changes its modulus while injecting.
+
+A write to the control register that arrives mid-sequence takes effect at the next state boundary. For example,
+N=6 written during the bias settle applies when SETTLE ends, and N=8 written back during the preset search lets
+that search finish its five windows and then restarts at the band search. In IDLE, TRACK, LOCKED, BYPASS and
+FAILED the control register applies at once. Two bits act at once from any state: bypass, and enable, whose
+clearing powers the core down. The settle time is loaded when SETTLE starts, the trim target when the trim
+ends, and the override codes when their search step comes round. The ICP override also applies in TRACK and
+LOCKED, so the bandwidth can be changed in lock.
+
+Clock-domain crossings
+----------------------
+
+CNT, LEAD and LAG come from the FB domain. CNT needs no synchroniser, because it is read only at the end of the
+cycle after the window, a whole reference period after CNT_EN fell, when the ripple counter has long stopped.
+LEAD and LAG are set by the PFD within a few hundred picoseconds of REFCLK's rising edge, so each passes two
+flops before the lock detector sees it.
+
+Registers
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - address
+     - register
+     - access
+     - reset
+     - contents
+   * - 0
+     - control
+     - read and write
+     - 0x09
+     - bit 0 enable, 1 N=6, 2 bypass, 3 auto-relock, 4 band override, 5 preset override, 6 ICP override
+   * - 1
+     - status
+     - read, write 1 to bit 1 to clear it
+     - 0x00
+     - bit 0 lock, 1 sticky loss, 2 cal fail, 7:4 state code
+   * - 2
+     - band
+     - read the band in use, write the override code
+     - 8
+     - bits 3:0
+   * - 3
+     - ICP
+     - read the code in use, write the override code
+     - 15
+     - bits 4:0
+   * - 4
+     - preset
+     - read VPRE, write the override code
+     - 16
+     - bits 4:0
+   * - 5
+     - last count
+     - read
+     - 0
+     - CNT[7:0] of the last window
+   * - 6
+     - last count, high bit
+     - read
+     - 0
+     - bit 0 is CNT[8]
+   * - 7
+     - trim target
+     - read and write
+     - 183
+     - T of the pump trim, in quarters
+   * - 8
+     - settle time
+     - read and write
+     - 75
+     - bias settle in units of 4 REFCLK cycles
+
+Other addresses read 0.
+
+Verification
+------------
+
+The logic bench (benches/logic/run.py, bench logic) runs the RTL in Icarus under cocotb, closed around the
+discrete-time model of the analog core (model/loop.py). The bench drives REFCLK itself. Each cycle it reads the
+RTL's outputs just before the rising edge, calls Analog.cycle, and drives CNT, LEAD and LAG back 1 ns after the
+edge. The model runs at the nominal parameters of tests/cases/logic_nominal.json, a typical-like table of 16
+bands from 385 to 1300 MHz with about 300 MHz/V at 800 MHz and a top band step of 9 %, 3 µA per ICP step and
+2 pF. Every case counts its checks, and a case that fails stays in and is listed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - what it checks
+   * - lock_n8, lock_n6
+     - lock from reset within 10 µs; in every lock of every case also: INJ_EN and PD_EN move only on the falling
+       edge, the pump is off at the first injection, the first injected error is a lead under a quarter of the
+       line period, the ICP code follows the rounding above, β after trim lies in 0.061 to 0.172, and the line
+       runs within 0.6 % of N·fref
+   * - bypass
+     - 100 cycles of bypass from lock with auto-relock set and the PFD flagging every cycle, then 30 more entered
+       during a preset search with the sticky loss set: VPRE_EN high, band and preset unchanged, no loss trip,
+       status kept, lock at N=8 within 3 µs after leaving
+   * - mode_change
+     - relock from N=8 to N=6 and back within 3 µs each, N6 moving only with injection off
+   * - loss_relock
+     - three flagged cycles keep LOCK, four drop it and start the search; the sticky bit and its clearing; loss
+       without auto-relock; a 3 % reference step
+   * - registers
+     - reset values, write and read back, writes mid-sequence, overrides, last count, settle time
+   * - reference_60mhz_n6
+     - CAL_FAIL with injection off and the preset on, kept through bypass, cleared by a change to N=8
+   * - reference_60mhz_n8
+     - lock at 480 MHz
+   * - end_bands
+     - targets 1 % inside the bottom and top of the band set lock, targets 1 % outside end in CAL_FAIL
+   * - injection_phase
+     - lock from eight start phases of the line (the model's start_phase)
+   * - preset_step
+     - targets at ten points across one preset step, at KVCO 250 and 450 MHz/V
+   * - trim_range
+     - the ICP code from KVCO 5 to 1500 MHz/V, saturation included
+   * - band_gap
+     - a target in a gap between two bands, reached from either band, ends on the faster side
+
+The reset test (benches/logic/reset_test.sv) asserts reset with every input at a defined level, releases it and
+counts the output bits that are ever x or z. Bench model calls closed_loop.run_case("lock_n8" or "relock_n6",
+params, folder) to get the lock and relock times at each corner's fitted parameters.
+
+The planted fault tests/faults/logic_loss_count.patch sets the loss-of-lock count to three flags. The bench
+catches it in loss_relock (two failed checks).
+
+Results
+-------
+
+All figures come from the model closed around the RTL, in `python3 benches/logic/run.py` (the same as
+`signoff sim signoff/safvane.toml logic --corner tt`), at the nominal parameters above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - value
+   * - failed checks (logic.failures)
+     - 0
+     - 0 of 717
+   * - cases (logic.cases)
+     - at least 7
+     - 13
+   * - unknown output bits after reset (logic.unknown_outputs)
+     - 0
+     - 0
+   * - latch cells (logic.latches)
+     - 0
+     - 0
+   * - lock from reset at N=8 (logic.lock_us)
+     - 10 µs
+     - 5.36 µs
+   * - relock from N=8 to N=6 (logic.relock_us)
+     - 3 µs
+     - 2.40 µs
+   * - largest first injected lead over every case (logic.first_lead_max_ps)
+     - a quarter of the line period
+     - 187.8 ps (800 MHz just above a gap between bands in band_gap, where the limit is 312 ps)
+
+Lock from reset takes 301 cycles of bias settle, 48 of band search, 100 of preset search, 40 of trim, 7 of
+restore and 39 in TRACK, where the first lead of 80 ps decays inside the PFD's window and LOCK then waits for
+32 clean cycles.
