@@ -1,52 +1,68 @@
-* bias_vtmon and well_servo from a supply ramp: reference start and well settling
+* bias_vtmon and well_servo from a 10 us supply ramp and from a power-down release
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include spice/bias_vtmon.spice
 .include spice/well_servo.spice
+.include spice/line_bias.spice
 .include benches/common/drivers.spice
 
 .param vdd=1.8
-.param vbp_mid=0.9
 
-* supply ramps from 0 to vdd over the first microsecond
-vdd vdd_ramp 0 pwl(0 0 1u {vdd})
+* supply ramps from 0 over 10 us, behind the package and grid resistance
+vdd vdd_ramp 0 pwl(0 0 10u {vdd})
 rsupply vdd_ramp vdd 10
 
-* power-down held high through the ramp and released at 1.5 us
-vpd_n pd_n 0 pwl(0 0 1.5u 0 1.501u {vdd})
+* power-down is low through the ramp, high from 14 to 16 us
+vpd_n pd_n 0 pwl(0 {vdd} 14u {vdd} 14.001u 0 16u 0 16.001u {vdd})
 xpd pd_n pd vdd 0 bench_level
 
-vvbp vbp_mid 0 {vbp_mid}
+* loop filter node at its mid preset, following the supply
+vctrl vctrl 0 pwl(0 0 10u {vdd/2})
 
-xbias vdd 0 pd iref_servo iref_pump bias_vtmon
+xbias vdd 0 pd iref_servo iref_pump iref_line bias_vtmon
 vsense iref_servo iref_servo_in 0
 xservo vdd 0 pd iref_servo_in vbp_mid vnw well_servo
+xline_bias vdd 0 vnw vctrl vbp vbn vbp_mid iref_line line_bias
 
-* charge pump's reference diode
+* charge pump's reference input
 xpump_diode iref_pump iref_pump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
-* line wells: n-well capacitance of every line PMOS, estimated
-cwell vnw 0 2p
-* line source junctions, about 60 um of source edge, which forward-bias with the well
-xwell1 vdd vdd vdd vnw sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xwell2 vdd vdd vdd vnw sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xwell3 vdd vdd vdd vnw sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* line gates, wells and wire, estimated
+cw_vbp vbp 0 80f
+cw_vbn vbn 0 60f
+cwell vnw 0 60f
 
 .control
 set num_threads=1
-tran 2n 10u 0 5n
-meas tran pd_release when v(pd)={vdd/2} fall=1
+* Gear, because trap rang from step to step by 1 % on IREF after the power-down release at ss, -40 C
+option method=gear
+tran 5n 22u 0 10n
 let iref = -i(vsense)
-meas tran iref_final avg iref from=9.5u to=10u
-meas tran iref_at when iref={0.9*iref_final} rise=1 from=1.5u
-meas tran vnw_final avg v(vnw) from=9.5u to=10u
-* before release the deviation is forced high, so a well that never moves reads 0
-let deviation = abs(v(vnw) - vnw_final)*(time gt pd_release) + (time le pd_release)
-meas tran vnw_at when deviation=0.005 cross=last
-* times count from the power-down release
-let pd_release_us = pd_release*1e6
-let iref_start_us = (iref_at - pd_release)*1e6
-let vnw_settle_us = (vnw_at - pd_release)*1e6
+let drop = v(vdd) - v(vnw)
+meas tran iref_final avg iref from=21.5u to=22u
+meas tran drop_final avg drop from=21.5u to=22u
+meas tran iref_ramp avg iref from=13.5u to=14u
+meas tran drop_ramp avg drop from=13.5u to=14u
+meas tran iref_pd avg iref from=15.5u to=16u
+meas tran drop_pd avg drop from=15.5u to=16u
+
+* from the start of the ramp: IREF within 1 % and the well within 5 mV of their settled values,
+* taken as the last time at which either lies outside
+let ramp_off = (abs(iref/iref_ramp - 1) gt 0.01) + (abs(drop - drop_ramp) gt 0.005)
+let ramp_late = time*(ramp_off gt 0)*(time lt 14u)
+meas tran ramp_at max ramp_late from=0 to=14u
+let supply_settle_us = ramp_at*1e6
+
+* the same from the power-down release at 16 us
+meas tran pd_release when v(pd)={vdd/2} fall=1 from=15u
+let pd_off = (abs(iref/iref_final - 1) gt 0.01) + (abs(drop - drop_final) gt 0.005)
+let pd_late = time*(pd_off gt 0)*(time gt pd_release)
+meas tran pd_at max pd_late from=15u to=22u
+let pd_settle_us = (pd_at - pd_release)*1e6
+
 let iref_final_ua = iref_final*1e6
-print pd_release_us iref_start_us vnw_settle_us iref_final_ua vnw_final
+let iref_pd_ua = iref_pd*1e6
+let vdd_minus_vnw_v = drop_final
+let vdd_minus_vnw_pd_v = drop_pd
+print iref_final_ua vdd_minus_vnw_v iref_pd_ua vdd_minus_vnw_pd_v supply_settle_us pd_settle_us
 .endc
 .end

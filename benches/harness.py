@@ -170,7 +170,7 @@ def line_frequency(setup, band, vctrl):
             ".save v(xcore.fb)\n"
             ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
             f"tran 8p {TUNE_STOP} 0 8p\nwrdata {name}.txt v(xcore.fb)\n.endc\n")
-    run_deck(setup, name, body, 5)
+    run_deck(setup, name, body, 20)
     data = measure.read_wrdata(setup.folder / f"{name}.txt")
     edges = measure.crossings(data["time"], data["v(xcore.fb)"], setup.vdd / 2, "rise")
     edges = edges[edges > TUNE_FROM]
@@ -180,7 +180,7 @@ def line_frequency(setup, band, vctrl):
     return tuned[name]
 
 
-def choose_start(setup, n, lead):
+def choose_start(setup, n, lead, controls=(0.75, 0.9, 1.05)):
     """Band and VCTRL from which the first injection finds the line leading by about `lead`."""
     target = n / (T_REF - lead)
     band = 0
@@ -191,7 +191,6 @@ def choose_start(setup, n, lead):
         band += 1
 
     # VCTRL from a quadratic through three points of the band
-    controls = (0.75, 0.9, 1.05)
     with ThreadPoolExecutor(len(controls)) as pool:
         frequencies = list(pool.map(lambda vctrl: line_frequency(setup, band, vctrl), controls))
     fit = np.polyfit(controls, frequencies, 2)

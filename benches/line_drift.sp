@@ -20,7 +20,7 @@ vdd vdd 0 {vdd}
 * reference and servo, powered up
 vpd_in pd_in 0 {vdd}
 xpd pd_in pd vdd 0 bench_level
-xref_gen vdd 0 pd iref_servo iref_pump bias_vtmon
+xref_gen vdd 0 pd iref_servo iref_pump iref_line bias_vtmon
 xservo vdd 0 pd iref_servo vbp_mid vnw well_servo
 xpump_diode iref_pump iref_pump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
@@ -48,7 +48,7 @@ xb2 b2_in band2 vdd 0 bench_level
 xb3 b3_in band3 vdd 0 bench_level
 
 * blocks under test
-xbias vdd 0 vnw vctrl vbp vbn vbp_mid line_bias
+xbias vdd 0 vnw vctrl vbp vbn vbp_mid iref_line line_bias
 xline vdd 0 vnw ref sel selb vbp vbn band3 band2 band1 band0 a fb delay_line
 
 * loads from the rest of the loop, as in line_tune

@@ -35,7 +35,9 @@ xb1 b1_in band1 vdd 0 bench_level
 xb2 b2_in band2 vdd 0 bench_level
 xb3 b3_in band3 vdd 0 bench_level
 
-xbias vdd 0 vnw vctrl vbp vbn vbp_mid line_bias
+* reference current at the bench boundary, as bias_vtmon sinks it at tt
+iiref iref_line 0 10u
+xbias vdd 0 vnw vctrl vbp vbn vbp_mid iref_line line_bias
 xline vdd 0 vnw ref sel selb vbp vbn band3 band2 band1 band0 a fb delay_line
 
 * loads from the rest of the loop, as in line_tune

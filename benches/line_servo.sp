@@ -24,16 +24,21 @@ vdd vdd 0 {vdd}
 * reference and servo, powered up
 vpd_in pd_in 0 {vdd}
 xpd pd_in pd vdd 0 bench_level
-xref_gen vdd 0 pd iref_servo iref_pump bias_vtmon
+xref_gen vdd 0 pd iref_servo iref_pump iref_line bias_vtmon
 xservo vdd 0 pd iref_servo vbp_mid vnw well_servo
 xpump_diode iref_pump iref_pump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+
+* the held line's own reference, its servo output unused
+xref_open vdd 0 pd iref_unused iref_pump_open iref_line_open bias_vtmon
+xunused_diode iref_unused iref_unused vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xpump_diode_open iref_pump_open iref_pump_open vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
 * held well
 vnw_held vnw_open 0 {vdd - vnw_drop}
 
 * line wells, n-well capacitance estimated
-cwell vnw 0 2p
-cwell_open vnw_open 0 2p
+cwell vnw 0 60f
+cwell_open vnw_open 0 60f
 
 * loop filter node stands in as a source
 vctrl vctrl 0 {vctrl}
@@ -56,7 +61,7 @@ xb2 b2_in band2 vdd 0 bench_level
 xb3 b3_in band3 vdd 0 bench_level
 
 * line with the servo
-xbias vdd 0 vnw vctrl vbp vbn vbp_mid line_bias
+xbias vdd 0 vnw vctrl vbp vbn vbp_mid iref_line line_bias
 xline vdd 0 vnw ref sel selb vbp vbn band3 band2 band1 band0 a fb delay_line
 cl_fb fb 0 14f
 cl_a a 0 2f
@@ -64,7 +69,7 @@ cw_vbp vbp 0 40f
 cw_vbn vbn 0 40f
 
 * line with the well held
-xbias_open vdd 0 vnw_open vctrl vbp_open vbn_open vbp_mid_open line_bias
+xbias_open vdd 0 vnw_open vctrl vbp_open vbn_open vbp_mid_open iref_line_open line_bias
 xline_open vdd 0 vnw_open ref sel selb vbp_open vbn_open band3 band2 band1 band0 a_open fb_open delay_line
 cl_fb_open fb_open 0 14f
 cl_a_open a_open 0 2f

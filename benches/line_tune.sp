@@ -27,7 +27,7 @@ vi_servo vdd vdd_servo 0
 * so one netlist serves both cases.
 vpd_in pd_in 0 {vdd*servo}
 xpd pd_in pd vdd 0 bench_level
-xref_gen vdd_servo 0 pd iref_servo iref_pump bias_vtmon
+xref_gen vdd_servo 0 pd iref_servo iref_pump iref_line bias_vtmon
 xservo vdd_servo 0 pd iref_servo vbp_mid vnw_servo well_servo
 xpump_diode iref_pump iref_pump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 r_servo vnw_servo vnw {1m + (1 - servo)*1e12}
@@ -58,7 +58,7 @@ xb2 b2_in band2 vdd 0 bench_level
 xb3 b3_in band3 vdd 0 bench_level
 
 * blocks under test
-xbias vdd_bias 0 vnw vctrl vbp vbn vbp_mid line_bias
+xbias vdd_bias 0 vnw vctrl vbp vbn vbp_mid iref_line line_bias
 xline vdd_line 0 vnw ref sel selb vbp vbn band3 band2 band1 band0 a fb delay_line
 
 * Loads from the rest of the loop. FB sees select_counter (6 fF), the PFD

@@ -1,5 +1,6 @@
-* pfd and charge_pump: net charge per reference cycle against FB skew
+* pfd and charge_pump: net charge per reference cycle against FB skew, and ICP per code
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include spice/ref_buffer.spice
 .include spice/pfd.spice
 .include spice/charge_pump.spice
 .include spice/loop_filter.spice
@@ -9,15 +10,16 @@
 .param vdd=1.8
 .param skew=0
 * FB path delay, so that skew = 0 lines up the replica outputs
-.param fb_lag=365
+.param fb_lag=301
 .param period=10n
 
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* reference, rising at 5 ns + k * 10 ns
+* reference, rising at 5 ns + k * 10 ns, through the IP's input buffer
 vref ref_in 0 pulse(0 {vdd} 4.975n 50p 50p 4.95n {period})
-xdref ref_in ref vdd vss bench_clock_driver
+xdref ref_in refclk vdd vss bench_clock_driver
+xrefbuf vdd vss refclk ref ref_buffer
 
 * FB, inverted and then slowed by a weak inverter into a MIM load like the line's second stage
 vfb fb_in 0 pulse({vdd} 0 {4.975n + skew*1e-12 - fb_lag*1e-12} 50p 50p 4.95n {period})
@@ -46,14 +48,39 @@ xp1 vss vpre1 vdd vss bench_level
 xp0 vss vpre0 vdd vss bench_level
 xpe vdd vpre_en vdd vss bench_level
 
-* pump current from the project reference, the servo output into a diode
-xbias vdd vss vss iref_servo iref_pump bias_vtmon
+* pump current from the project reference, the other outputs into diodes
+xbias vdd vss vss iref_servo iref_pump iref_line bias_vtmon
 xsload iref_servo iref_servo vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlload iref_line iref_line vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 xpfd vdd vss ref fb sel selb pd_en up upb dn dnb lead lag pfd
 xpump vdd vss iref_pump icp4 icp3 icp2 icp1 icp0 up upb dn dnb vctrl_pump charge_pump
 vsense vctrl_pump vctrl 0
 xfilter vdd vss vctrl vpre4 vpre3 vpre2 vpre1 vpre0 vpre_en loop_filter
+
+* a second pump with static UP and DN and a held output, for the current of each code
+xsbias vdd vss vss siref_servo siref_pump siref_line bias_vtmon
+xssload siref_servo siref_servo vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xslload siref_line siref_line vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vsk4 sk4_in 0 0
+vsk3 sk3_in 0 0
+vsk2 sk2_in 0 0
+vsk1 sk1_in 0 0
+vsk0 sk0_in 0 0
+vsup sup_in 0 0
+vsdn sdn_in 0 0
+xsk4 sk4_in sk4 vdd vss bench_level
+xsk3 sk3_in sk3 vdd vss bench_level
+xsk2 sk2_in sk2 vdd vss bench_level
+xsk1 sk1_in sk1 vdd vss bench_level
+xsk0 sk0_in sk0 vdd vss bench_level
+xsup sup_in sup vdd vss bench_level
+xsupb sup supb vdd vss bench_level
+xsdn sdn_in sdn vdd vss bench_level
+xsdnb sdn sdnb vdd vss bench_level
+xstatic vdd vss siref_pump sk4 sk3 sk2 sk1 sk0 sup supb sdn sdnb sout charge_pump
+vsout sout shold 0
+vshold shold 0 0.9
 
 .ic v(vctrl)=0.9
 
@@ -65,7 +92,7 @@ tran 1p 55n 0 10p
 * skew as the mux would see it, and at the inputs
 meas tran t_ref_r when v(xpfd.ref_r)=0.9 fall=2
 meas tran t_fb_r when v(xpfd.fb_r)=0.9 fall=2
-meas tran t_ref when v(ref)=0.9 rise=2
+meas tran t_ref when v(refclk)=0.9 rise=2
 meas tran t_fb when v(fb)=0.9 rise=2
 meas tran t_fb20 when v(fb)=0.36 rise=2
 meas tran t_fb80 when v(fb)=1.44 rise=2
@@ -102,5 +129,46 @@ echo "reset_pulse_ps = $&reset_pulse_ps"
 echo "lead = $&lead"
 echo "lag = $&lag"
 echo "power_uw = $&power_uw"
+
+* ICP of each bit, the typical code and the full code at VCTRL 0.45, 0.9 and 1.35 V, UP alone and
+* then DN alone. The bits are repeated units, so other codes are sums.
+* The level drivers invert, so a bit is set by holding its input low.
+set high = $&v_supply
+foreach code 1 2 4 8 15 16 31
+  let value = $code
+  let b4 = floor(value/16)
+  let b3 = floor(value/8) - 2*floor(value/16)
+  let b2 = floor(value/4) - 2*floor(value/8)
+  let b1 = floor(value/2) - 2*floor(value/4)
+  let b0 = value - 2*floor(value/2)
+  let in4 = (1 - b4)*$high
+  let in3 = (1 - b3)*$high
+  let in2 = (1 - b2)*$high
+  let in1 = (1 - b1)*$high
+  let in0 = (1 - b0)*$high
+  alter vsk4 dc = $&in4
+  alter vsk3 dc = $&in3
+  alter vsk2 dc = $&in2
+  alter vsk1 dc = $&in1
+  alter vsk0 dc = $&in0
+  alter vsup dc = 0
+  alter vsdn dc = $high
+  dc vshold 0.45 1.35 0.05
+  let at045 = i(vsout)[0]*1e6
+  let at090 = i(vsout)[9]*1e6
+  let at135 = i(vsout)[18]*1e6
+  echo "icp_up_v045_c$code = $&at045"
+  echo "icp_up_v090_c$code = $&at090"
+  echo "icp_up_v135_c$code = $&at135"
+  alter vsup dc = $high
+  alter vsdn dc = 0
+  dc vshold 0.45 1.35 0.05
+  let at045 = -i(vsout)[0]*1e6
+  let at090 = -i(vsout)[9]*1e6
+  let at135 = -i(vsout)[18]*1e6
+  echo "icp_dn_v045_c$code = $&at045"
+  echo "icp_dn_v090_c$code = $&at090"
+  echo "icp_dn_v135_c$code = $&at135"
+end
 .endc
 .end

@@ -1,5 +1,6 @@
 * select_counter and delay line over ten reference cycles of injection
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include spice/bias_vtmon.spice
 .include spice/line_bias.spice
 .include spice/delay_line.spice
 .include spice/select_counter.spice
@@ -19,7 +20,13 @@ vss vss 0 0
 * well at the servo's typical output, VCTRL from a source in place of the loop filter
 vnw vnw 0 {vdd-0.2}
 vctrl vctrl 0 {vctrl}
-xbias vdd vss vnw vctrl vbp vbn vbp_mid line_bias
+xpd vdd pd vdd vss bench_level
+xref_bias vdd vss pd iref_servo iref_pump iref_line bias_vtmon
+xbias vdd vss vnw vctrl vbp vbn vbp_mid iref_line line_bias
+
+* servo and pump inputs
+xservo_in iref_servo iref_servo vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpump_in iref_pump iref_pump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 * bias wires along the line
 cw_vbp vbp vss 40f
 cw_vbn vbn vss 40f
@@ -93,6 +100,8 @@ let worst_clear = 0
 let cmin = 100
 let worst_lead = 1
 let cmax = 0
+let worst_dip = 10
+let worst_share = 0
 foreach k 8 9 10
   let tref = -1
   let tnext = -1
@@ -106,6 +115,7 @@ foreach k 8 9 10
   let tfbtop = -1
   let tselbr = -1
   let apk = 10
+  let adip = -1
   meas tran tref when v(ref)=$&vh rise=$k
   let tw = tref + 1n
   meas tran tnext when v(ref)=$&vh rise=1 td=$&tw
@@ -125,13 +135,18 @@ foreach k 8 9 10
     let tw = tselbr
   end
   meas tran apk max v(a) from=$&tw to=$&tfbtop
+  meas tran adip min v(a) from=$&tsr to=$&tref
   let win = (tt gt tref) and (tt le tnext)
   let cyc = mean(up*win)*length(up)
   let margin = tfbf - tsf
   let tset = tsr - tff
   let tclr = tsf - taf
+  let share = 10
+  if tfbf gt taf
+    let share = tclr/(tfbf - taf)
+  end
   let lead = tref - tfbr
-  echo "injection at REF edge $k: lead $&lead cycles $&cyc margin $&margin t_set $&tset t_clear $&tclr a_peak $&apk"
+  echo "injection at REF edge $k: lead $&lead cycles $&cyc margin $&margin t_set $&tset t_clear $&tclr a_peak $&apk a_min_set $&adip"
   if margin lt worst_margin
     let worst_margin = margin
   end
@@ -146,6 +161,12 @@ foreach k 8 9 10
   end
   if lead lt worst_lead
     let worst_lead = lead
+  end
+  if share gt worst_share
+    let worst_share = share
+  end
+  if adip lt worst_dip
+    let worst_dip = adip
   end
   if cyc lt cmin
     let cmin = cyc
@@ -168,6 +189,12 @@ echo "sel_clear_margin_ps = $&sel_clear_margin_ps"
 echo "a_peak_clear_v = $&a_peak_clear_v"
 echo "t_set_ps = $&t_set_ps"
 echo "t_clear_ps = $&t_clear_ps"
+* clear_share_pct is t_clear as a share of the two stages' delay, A falling to FB falling.
+let clear_share_pct = worst_share*100
+echo "clear_share_pct = $&clear_share_pct"
+* a_min_set_v is the lowest A from SEL rising to REF rising, which must stay near VDD.
+let a_min_set_v = worst_dip
+echo "a_min_set_v = $&a_min_set_v"
 let cycles_per_ref = cmin
 if cmax gt cmin
   let cycles_per_ref = 0

@@ -145,3 +145,86 @@ Second review
      - The case holds on the tuning table of benches/line_tune.sp at tt: 480 MHz (60 MHz at N=8) lies inside bands
        0 to 4, while band 0 at VCTRL 1.35 V runs at 546 MHz, so the first rule would set CAL_FAIL. Rule corrected
        in doc/logic.rst. The logic bench cases are pending with the logic.
+
+Review of the first transistor loop
+-----------------------------------
+
+The first loop on transistors was reviewed by reading its netlists and by runs of that schematic: the core at tt
+and ff with the pump off, VCTRL held and a 100 ps step in the reference's delay; the same at ff with VBP, VBN and
+VNW each held by an ideal 10 nF capacitor in a diagnostic copy; the free line at tt at 1.75, 1.80 and 1.85 V;
+the tt loop with a 1 ns reference edge; the free line at the crossings of process and temperature; bench
+line_servo with 20 mismatch samples. Each finding has a row of the project's configuration or a run that
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, state
+   * - R11
+     - The injected edge is not a full phase reset. With the pump off, 19 % (tt) to 50 % (ff) of a 100 ps
+       reference step comes back at the next injection, alternating in sign, all of it in the first period after
+       injection. FB stands at about 70 % of VDD when REF arrives, still charging through a starving PMOS in
+       triode. Closed, the loop rings at ff and the fitted loop gain is 0.022 to 0.033.
+     - high
+     - Starving devices that stay in saturation over the swing, so each stage output ramps at I/C and reaches its
+       rail before the next edge. Low-impedance, decoupled bias.
+     - Row ``line_memory`` (line.memory_pct, 5 % or less at every corner, N=8 and N=6). The loop bench prints
+       the loop gain fitted to the settling and the errors after the step.
+       STATE_R11
+   * - R12
+     - The static offset moves with the corner (−17, −31 and −27 ps at tt, ss and ff), and the spur is −31 dBc
+       at ss. The pump's dummy node follows VCTRL through a 13 kΩ follower, and the offset was trimmed by driver
+       strength at tt.
+     - high
+     - A replica amplifier that holds the sink equal to the source at VCTRL, a dummy buffer that takes the full
+       pump current, equal drivers, charge-cancelling switches and a short PFD reset.
+     - Rows ``offset_systematic`` (every corner) and ``offset_mismatch`` (ten samples at tt), and ``ref_spur`` in
+       the loop at every corner.
+       STATE_R12
+   * - R13
+     - The line follows temperature and supply. Its extremes are the crossings of process and temperature (slow
+       devices cold, fast devices hot), where 800 MHz or 600 MHz drops out of the band set. The supply moves it
+       by 5.6 % per 100 mV at tt. A kept band leaves the control range (C1).
+     - high
+     - A reference whose slope cancels the line's over the whole range, VBP from a PMOS diode carrying a control
+       current taken from the reference, starving devices in saturation.
+     - Rows ``line_supply`` (2 % per 100 mV or less), ``band_bottom_ends``, ``band_top_ends`` and
+       ``band_overlap_ends`` (both temperature ends and both supply ends of every process corner), and
+       ``drift_fixed_band`` (C1).
+       STATE_R13
+   * - R14
+     - A lag beyond about half a stage delay stalls the ring for a whole reference period, because a FB rise cut
+       by REF before mid-supply leaves SEL set.
+     - medium
+     - A clear that a cut FB edge still fires, and a time-out in the PFD.
+     - Row ``lag_recovery`` (bench lag at every corner), whose figure is the model's slip rule.
+       STATE_R14
+   * - R15
+     - VNW has no decoupling and the line's drains kick it every edge. The servo sits at VDD at 125 °C and 1.89 V.
+     - medium
+     - VNW decoupled to VDD, the servo's settling and range checked again.
+     - Row ``powerup_settle`` (bias, servo and line settling at every corner).
+       STATE_R15
+   * - R16
+     - A 1 ns reference edge moves the static error at tt from −17 to +13 ps and the spur to −31.7 dBc, because
+       the mux's REF leg and the PFD's REF replica time a slow edge differently.
+     - medium
+     - One REFCLK input buffer inside the IP (ref_buffer) feeds both.
+     - Row ``offset_slow_edge`` (bench offset with a 1 ns reference edge, every corner).
+       STATE_R16
+   * - R17
+     - The servo adds its own mismatch to the whole line. In 20 samples at tt VNW spreads with σ = 52 mV, and the
+       line at mid control with σ = 30.5 MHz, against 14.9 MHz with the wells held.
+     - high
+     - The replica, its diode and the mirror sized for matching.
+     - Row ``line_spread_servo`` (σ/μ of the mid-control frequency in ten samples at tt, 2 % or less), printed
+       beside ``line_spread_open``.
+       STATE_R17
+
+The cases C1 to C3 of the second review are rows of the project's configuration too: ``drift_fixed_band`` (C1),
+``powerup_settle`` (C2), and ``n6_cycles`` with ``n6_correction`` (C3).

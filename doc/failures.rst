@@ -36,6 +36,64 @@ Free-running period followed REF
    at ss and 0.003 % at ff (benches/line_ref_level.sp, band 11, VCTRL 0.85 V). With the REF devices next to A the
    shift was still 2.2 %. The PFD's replicas were rebuilt as copies of the new legs.
 
+Injected edge remembered the wait
+   In the two-stage line each stage's switches were driven by the slow ramp of the stage before, so they turned
+   on as that ramp passed a threshold and switched a node back long before it reached its rail. At ff, FB stood
+   near 1.3 V of 1.89 V when REF arrived, and 19 % (tt) to 50 % (ff) of a 100 ps reference step came back at the
+   next injection. Each starved stage now ramps a node of its own (ramp1, ramp2, which carry the band units), and
+   a plain inverter after it gives the next stage a sharp edge. A ramp node is then at its rail a mux and two
+   inverter delays before it is switched again. The memory runs of bench line (``benches/mdll.py line --corner C
+   --part memory``, schematic, design runs with the well servo of the time, VNW about 0.35 V below VDD) give:
+
+   ======  ======  ======  ====================================
+   corner  N=8     N=6     first and free period at N=8
+   ======  ======  ======  ====================================
+   tt      4.19 %  2.08 %  1246.6 and 1242.3 ps
+   ss      2.57 %  0.97 %  1254.2 and 1238.5 ps
+   ff      0.61 %  7.92 %  1250.4 and 1245.5 ps
+   ======  ======  ======  ====================================
+
+   These runs had xr_v of line_bias 40 µm long (it is now 30 µm, for KVCO), and the tt and ff runs took the
+   memory from the error two injections apart, before the bench compared the step run with a run without the
+   step. With the present bias the tt run gives 1.43 % (N=8) and 3.39 % (N=6), and KVCO 288 MHz/V. At ff the 600 MHz point sits in band 0, where the ramp nodes carry all fifteen units, and the next
+   period after the longer wait came out about 8 ps longer. That case is not understood yet and stays open. The
+   first period after each injection is also longer than the free ones, by 16 ps at ss, which repeats every
+   reference cycle in lock. We suspect the same undecoupled well (next entry), but that is not yet shown.
+
+Well ripple carries the wait
+   In the tt memory run VNW moved 134 mV peak to peak within each line period, because the line's PMOS drains
+   kick the well and nothing holds it. The starving PMOS run at low overdrive and follow their well closely, so the
+   first period after an injection was about 4 ps longer than the free ones. In diagnostic copies of the core
+   (scratch decks, tt, N=8, band 10), the error change at the next injection, taken against the mean of the
+   three errors before the step, was 7.1 % of the step as drawn and 2.6 % with 4 pF from VNW to VDD (VCTRL
+   raised from 0.874 to 0.93 V to keep a lead), and most of what was left was the well still settling. With
+   3 pF more on VBP and VBN as well it was 1.7 %. The decoupling of VNW is part of the well servo,
+   and the line's memory must be measured again once it is in.
+
+Supply sensitivity not met
+   With VBP from a PMOS diode that carries the control current, VBP and VBN follow the current and not VDD, and
+   yet the free line moves +5.9 % per 100 mV at tt (807.0 and 855.9 MHz at 1.75 and 1.85 V), +6.2 % at ss and
+   +5.5 % at ff (band 11, VCTRL 0.9 V, wells held 0.2 V below VDD, IREF from bias_vtmon, scratch deck of the two
+   blocks). The specification's 2 % per 100 mV is not met. These were tried:
+
+   - A current that grows with VDD subtracted from the VBN node (a high_po resistor from VDD into an NMOS diode,
+     mirrored): +0.3 % (tt), +4.1 % (ss), +1.0 % (ff). The difference of two currents doubled the reference's
+     temperature slope in the line current. At ss and −40 °C band 15 reached only 830 MHz at VCTRL 1.35 V, and at
+     ff, 125 °C and 1.71 V band 0 started at 649 MHz, so the bands no longer covered 560 to 880 MHz. Removed.
+   - Restoring inverters starved from the same bias: +5.4 % (tt), +5.8 % (ss), +4.5 % (ff).
+   - Switches at the rails and the starving devices next to the ramp node: +4.0 % at tt, and the line fell to
+     295 MHz at band 11 because the switch drop took the starving PMOS's headroom.
+
+   Every delay around the ring shortens with VDD, the ramps included. We think much of each ramp is the step
+   when a switch closes and the starving device's inner node (p_top, n_bot) shares its charge with the ramp
+   node, a step that grows with VDD, but that is not yet shown.
+
+Line faster hot at a fixed reference
+   With IREF held at 10 µA the line runs at 752.3, 811.6 and 864.9 MHz at −40, 27 and 125 °C (tt, band 11,
+   VCTRL 0.9 V, wells held 0.2 V below VDD, scratch deck of the two blocks), 15 % faster over the range. The
+   current no longer falls with mobility, and the lvt control NMOS conducts more when hot. A reference that rises
+   with temperature makes this worse, so IREF_LINE must fall by about 0.09 % per kelvin to hold the line.
+
 Bias and well servo
 -------------------
 
@@ -62,6 +120,49 @@ Replica in triode
 Comparisons in ngspice control scripts
    A ``>`` inside ``let`` redirects output to a file instead of comparing. The benches use ``gt`` and ``le``.
 
+Reference rose with temperature
+   The first reference, a beta multiplier with a res_high_po resistor, gave 8.43, 9.88 and 11.74 µA at −40, 27
+   and 125 °C (bench bias_vtmon at tt with ``--at temp``). The new line carries a current taken from IREF, and
+   a design run of the earlier line with VBP from a PMOS diode on a fixed 37.5 µA already ran 11 % faster at
+   125 °C than at −40 °C, so the two slopes added up. An n-diffusion resistor brings the multiplier to +12 %,
+   and a threshold-referenced core adds a current that falls by about a third over the range. The two are
+   summed in xsum, and the output falls about 13 % from −40 to 125 °C at every process corner. The width ratio
+   of xmb to xmt sets the slope. With a 6 % fall the line with the servo still ran 4 to 9 % faster at 125 °C
+   (bench line_servo with ``--at temp=-40,125`` and ``vdd=1.71,1.89`` at tt, ss and ff). With the 13 % fall it
+   moves by −0.2 to +1.1 % at 1.89 V and by +3.4 to +5.3 % at 1.71 V, and the band-8 line spans 501 MHz
+   (ss, −40 °C, 1.71 V) to 847 MHz (ff, 125 °C, 1.89 V), a ratio of 1.69. What is left follows the supply.
+
+Reference stuck at ss, −40 °C, 1.71 V
+   The start-up device fed vn from vp. At slow and cold with the low supply, the PMOS diode and the NMOS monitor
+   stacked through it took the whole supply at a few nanoamps, with vp and vn both at 0.57 V, and the sense
+   node never fell. The servo then saw no current (design run of bench well_servo at ss, −40 °C, 1.71 V). The
+   start-up device now feeds vn from VDD, and the reference starts at all 27 combinations of process, −40, 27
+   and 125 °C, and 1.71, 1.8 and 1.89 V.
+
+Transient stalled on entering power-down
+   With the new reference, runs of bench bias_powerup stopped advancing at the power-down edge at some crossings
+   (ss at −40 °C, ff at 27 °C). A floating ty let xt2 fight the tz pull-up, and a hard clamp on vn pulled vsrc
+   0.19 V below ground through xwide's gate. ty is now clamped and vn is left to fall through xmon.
+
+Servo spread from a small replica
+   With one 1.375/0.3 replica, VNW spread σ = 47 mV over 10 samples at tt (``signoff sim`` of bench well_servo
+   with ``--samples 10``). Making the k-mirror or the NMOS mirror four times larger left σ at 47 to 50 mV, so
+   the replica dominated. A larger replica at the line's current density costs current in proportion to its
+   area, so the replica is now sixteen copies of mp_starve in series, which gives the area at a sixteenth of
+   the current, and it is compared straight against the reference's sink with no mirror between.
+
+Well without decoupling
+   VNW had only its wire and well capacitance behind the 18.7 kΩ pull-up, a time constant near 1 ns, and the
+   line's drains kicked it every edge. VNW is now decoupled to VDD with 5 pF of MIM, and a source follower
+   from the error node drives it. The error node's 1 pF sets the crossover well below the VNW pole, so the
+   servo settles without ringing.
+
+Servo range with a VBP_MID that followed VDD
+   With the earlier line_bias, whose VBP_MID was a fixed fraction of VDD, the replica's current rose much faster
+   with temperature than IREF. At ff, −40 °C, 1.71 V the well reached the clamp and still delivered only
+   4.8 µA of 10 µA, and at 125 °C it sat within 5 to 17 mV of VDD (bench bias_powerup). With VBP_MID made from
+   IREF the well sits 0.13 to 0.27 V below VDD at every combination of process, temperature and supply.
+
 PFD, pump and loop filter
 -------------------------
 
@@ -76,6 +177,46 @@ Offset from a floating sink node
 Preset settling missed 50 ns
    The first preset string took 52 ns to settle from a 0.3 V step because of the tree and tap capacitance. Paired
    string resistors (1 kΩ at the middle tap) bring it to 44 ns, at the cost of 0.8 mW while the preset is on.
+
+Dead zone in the pump's switch pairs
+   The first replica-biased pump drove its four steering switches from four inverters. While the gates of a
+   pair crossed, both switches were off, because their common source sat only about 0.2 V from VCTRL, and the
+   charge that the DAC units put on that node meanwhile went to VCTRL once the pulse had started. A copy of
+   benches/pfd_pump.sp at tt, with UP and DN aligned, gave +1.9 to +3.0 fC a cycle for several inverter sizes
+   (about 40 to 60 ps at 48 µA). Drivers that turn a switch on fast and off slowly gave +1.4 to +2.3 fC,
+   because the slow edges of the PMOS and NMOS sides cross their switch thresholds at different times. Each pair
+   is now driven by a cross-coupled NOR, so one switch of a pair is always on and a pulse starts and ends on the
+   same kind of NOR edge. The same copy then gives +0.29 fC, most of it from UP leading DN by 8 ps in that bench.
+
+Pump pulses shifted by the PFD's pass gates
+   A first cross-coupled driver switched the NMOS pair on from DNB and off from DN, while the PMOS pair took UP
+   and UPB. The pass-gate outputs lead the inverter outputs by about 38 ps, so UP was shortened and DN lengthened
+   by that much, and the copy above gave −1.46 fC a cycle. Both pairs now start on UP or DN and stop on UPB or
+   DNB, so a skew between the PFD's two outputs shortens UP and DN alike.
+
+Operating point of the held offset runs
+   The offset bench first set VCTRL to its run value by ``.ic``. At tt with VCTRL at 0.848 V, gmin and source
+   stepping both failed and ngspice's transient operating point ran past the 20-minute limit, while the same deck
+   converged at 0.9 V. The bench now finds the operating point at 0.9 V and moves VCTRL within the first
+   nanosecond through a source in series with its bench capacitor. The line bias then needs about 25 ns to
+   follow (2.5 pF on VBP and VBN), so a free run away from 0.9 V counts edges from 20 ns, and the held runs take
+   each measured cycle's error and charge as a point of its own.
+
+LAG window moved out by the faster reset
+   The wider PFD output drivers made UP and DN about 20 ps later, and the LAG flop then stayed low at a lag of
+   100 ps (a copy of benches/pfd_pump.sp at tt with FB skewed). Its clock inverter went from L = 0.34 to 0.6 µm.
+   LAG is now set at +60, +80 and +100 ps and LEAD at −80 and −100 ps, while neither is set at ±40 ps (the
+   ±40 ps case was run before the change) and LEAD is not set at −60 ps.
+
+Offset samples stopped by the deck time limit
+   ``signoff sim ... offset --corner tt`` runs the nominal deck and the ten mismatch samples of offset_mismatch
+   side by side, about 22 ngspice runs on 8 shared cores. A free run of 20 ns then took over 10 minutes and eight
+   samples stopped on the bench's own 10-minute deck limit. Each deck now has 45 minutes and the bench 90.
+
+Reset pulse too long
+   With two weak delay inverters and a weak reset device in each flop, UP and DN overlapped for 262 ps at tt
+   (benches/pfd_pump.sp). The delay inverters were removed and the reset devices, the NAND and the output
+   drivers widened, which gives 186 ps in the same copy.
 
 Select counter
 --------------
@@ -114,6 +255,27 @@ Double FB load in the ten-cycle bench
    benches/select_cycles.sp carried the real select_counter on FB and also 14 fF standing for it, which slowed
    the line by about 3 %, so with the line bias of the time every injection found the line lagging. The explicit
    load is now 9 fF (the PFD replica leg, line_counter and out_buffer).
+
+A lag stalled the ring
+   The clear needed A low and FB high. When REF cut FB's rise before mid-supply, SEL stayed set, REF held A low
+   for 5 ns and the ring stood until the next REF edge, with UP on all that time. A clear fired by A low alone
+   cleared SEL after a cut edge, but a SEL set while REF was already high was then cleared at once, and with the
+   pump off the ring took its phase from the clear in every later period. A clear armed by a TSPC flop that
+   sampled SEL at each FB rise recovered from a lag of 174 ps, but the flop's clock chain delayed the arm past
+   A's fall whenever the line led by less than about 50 ps, so the clear slowed from 267 to 365 ps after REF.
+   The clear is now armed by a static latch once A is seen high with SEL set, about 240 ps after SEL rises,
+   long before REF in lock. A SEL set with REF already high pulls A low first, so the ring still waits for the
+   next REF edge. These figures are from block runs at tt (line_bias, delay_line and select_counter, as in
+   benches/select_cycles.sp, with one REF edge moved early), on the schematic. On the whole core, bench lag
+   (``benches/mdll.py lag --corner tt``, schematic) gives a limit of 303.4 ps with the previous line and
+   284.3 ps with the rebuilt one.
+
+Runt on FB not counted
+   With the clear fixed, a lag of 167 ps at tt gave nine line cycles in the next reference period. The runt on
+   FB peaked at 1.0 V, and the flop clock inverter, which carried about 16 fF of clock gates, only fell to
+   1.1 V, so the count missed a cycle and the next SEL came after REF. The flop clock now starts at a small
+   inverter with an lvt NMOS and an hvt PMOS (0.63 V threshold at tt), followed by two inverters. The same block
+   run then recovers from 174 ps of lag at tt and misses at 200 ps, where the runt peaks near 0.7 V.
 
 Loop bench
 ----------
@@ -163,12 +325,16 @@ First PFD offset trimmed at tt only
    The PFD and pump offset was trimmed to −4 ps at tt by driver strength, including a 0.42/1.3 NMOS pull-down
    (benches/pfd_pump.sp, skew sweep). That trim moves with process and temperature, which gives +30 ps at ss and
    about −16 ps at ff. Equal-strength drivers for matched switches and half-size charge-cancelling dummy
-   switches should replace the trim.
+   switches should replace the trim. The pump has since been rebuilt with no trim (a replica amplifier, a
+   dummy buffer and cross-coupled switch drivers), and bench offset reads +3.9 ps at tt.
 
 Pump mismatch at the ends of its range
    At ss the PMOS cascode runs out of headroom at VCTRL 1.35 V, so UP and DN differ by 6.7 % there. The DAC's
    end codes are 20 % (code 1) and 4 % (code 31) off, from the width effects of single-device bits and the
-   shared cascode. Bits built from repeated unit devices with a cascode each should fix both.
+   shared cascode. Bits built from repeated unit devices with a cascode each should fix both. The rebuilt pump
+   has repeated unit devices and no cascode, and its replica amplifier holds the sink equal to the source at the
+   output voltage. At tt, code 15 gives 48.6 µA up and 48.7 µA down, within 0.3 % of each other from 0.3 to
+   1.5 V (a DC copy of the pump alone, IREF 10 µA).
 
 Attempts at the reference spur
 ------------------------------
@@ -181,5 +347,94 @@ The row ref_spur (−35 dBc at every corner) is not met at ss. Each attempt so f
    free-running line. In the closed loop (bench loop, signoff run of the clean-clone CI) the spur is −39.0 dBc at
    tt, −31.0 dBc at ss and −35.5 dBc at ff, with static errors at injection of −17, −31 and −27 ps.
 
-The next attempt is the offset bench at each corner and matched, untrimmed pump switches with charge-cancelling
-dummies, aimed at the static error.
+3. The pump was rebuilt with a replica amplifier, a dummy buffer that takes the whole ICP, repeated DAC units and
+   cross-coupled switch drivers, the PFD got a shorter reset (186 ps), and REFCLK now reaches the mux and the PFD
+   through one input buffer. Bench offset (design run ``benches/mdll.py offset --corner tt``, schematic) gives a
+   static offset of +3.9 ps with a sharp reference edge and +3.9 ps with a 1 ns edge. The loop has not been rerun
+   with these blocks yet.
+
+Control logic
+-------------
+
+Bus writes seen a cycle late in the logic bench
+   The first logic bench drove addr, wdata and wr in the same time step as REFCLK's rising edge, and Icarus under
+   cocotb applied them after the edge, so every write landed one cycle late. It showed as a sticky loss that a
+   write of 1 did not clear until the next cycle. The bench now drives the bus 200 ps before the edge.
+
+Line benches
+------------
+
+Injected edge remembers the wait
+   With the pump off and VCTRL held, a 100 ps step in the reference's delay came back at the next injection as
+   25.8 % of the step at N=8 (band 11) and 36.5 % at N=6 (band 6), read against the error before the step and
+   alternating in sign over the following cycles (errors −51.1, −150.9, −25.3, −64.5 ps at N=8). The first
+   period after an injected edge was 1264.6 ps against 1245.2 ps free. These are the tt figures of the schematic
+   before the line and its bias were reworked (``benches/mdll.py line --corner tt --part memory``, design run),
+   against the 5 % of line_memory. The cause is
+   the one in R11 of doc/design_review.rst: FB is still charging when REF arrives, so the next cycle starts from a
+   level that depends on how long the ring waited. The fix is in the line, whose stage outputs must reach their
+   rails before the next edge.
+
+Band bits ramped across a whole band
+   The first chained sweep gave each band one pair of PWL points, so every band bit ramped linearly from one
+   band's level to the next over the whole segment. Bands 9 to 12 drifted by 0.8 to 1.8 % inside their windows
+   and band 15 read the frequency of band 14. Each bit now holds its level until the next band starts and then
+   switches within 50 ps.
+
+Slow start of the free line
+   From its operating point the free line takes 12 to 15 ns to settle within 0.05 % (band 0 at 0.9 V, tt: 2034 ps
+   for the first period, 2158.6 ps at 15 ns, 2158.9 ps at the end), because the bias nodes and VNW start at the DC
+   point of a stopped ring. After a band switch the period settles in about 2.5 periods. Every free run therefore
+   waits 12 ns before it counts edges, and the sweeps chain eight bands in one transient so that only the first
+   band pays for the start. On the whole core a free point still costs one to two minutes of ngspice, so bench
+   line takes about 25 minutes a corner with two runs side by side, against an aim of 8.
+
+Runs stopped from outside
+   Two signoff runs of bench line failed with no figures for reasons outside the bench. One ngspice run ended on
+   SIGTERM (return code −15) after 26 minutes at ss. At ff, a deck read safvane_core.spice while its ports were
+   being changed, and ngspice found too many ports on line_bias. A run that ends on a signal is now started once
+   more. A mismatch between the core and the block netlists still fails the bench, as it must.
+
+Held VCTRL creeps at 125 °C
+   In the memory run at ss (pump off, VCTRL held on the loop capacitor), the N=8 error crept by about −2 ps a
+   cycle before and after the step (−72.4, −74.7, −76.8, −78.8, −80.7 ps, band 12 at VCTRL 0.883 V), while the
+   N=6 run at VCTRL 1.056 V stayed within 0.2 ps. At 124 MHz/V that is VCTRL rising by about 1.3 mV a reference
+   cycle, or about 0.26 µA into the 2 pF capacitor, which the pump must return every cycle in lock (signoff sim
+   of bench line at ss). Read against the error before the step, the creep gave 6.6 % of memory where the line
+   returned about 2 %. A straight line through the three errors before the step gave 2.0 % (N=8) and 2.2 % (N=6)
+   from the same run, but it overstated the memory where the errors were still settling rather than creeping
+   (ff, N=6: 6.7 % against 4.3 % read against the last error before the step). The memory is now read from the
+   difference between the step run and a twin run without the step, which holds nothing but the step. The source
+   of the current is not found yet.
+
+Mid-band spread over mismatch
+   In ten fixed-seed mismatch samples at tt, band 8 at mid control ran from 626 to 828 MHz with the servo
+   (σ/μ 0.100) and from 605 to 795 MHz with the wells held at VDD − 0.2 V (σ/μ 0.098), against 0.02 for
+   line_spread_servo (``signoff sim signoff/safvane.toml line_spread --corner tt --samples 10``, schematic as it
+   stood at 03:09 UTC). The servo's VNW ranged from VDD − 0.10 V to VDD − 0.33 V. Because the open line spreads
+   almost as much, most of the spread does not come from the servo.
+
+Model bench
+-----------
+
+Tuning read from a stepped VCTRL
+   The first tuning sweep stepped VCTRL by 0.1 V every 8 ns through a 100 Ω bench resistor in one transient of
+   the free line. The frequency was still moving in every window (band 11 at tt went from 705.6 to 725.5 MHz
+   inside one step), because line_bias and the well servo take 12 to 15 ns to follow VCTRL, so the slope read
+   low and depended on the step time. Every point now runs from its own operating point and counts edges after
+   11 ns. That costs 40 s to a minute of ngspice a point, so the bench measures only the bands that the logic's
+   search visits, and the two chosen bands at presets 6, 16 and 25 (``benches/mdll.py model --corner tt``,
+   design run, schematic).
+
+VCTRL noise read as a charging current
+   The first jitter estimate took the short-circuit noise current of VCTRL at 1 GHz as white and integrated it
+   over the whole reference period, which gave 0.14 ps at tt. That density rises tenfold with every decade of
+   frequency, so it is the pump's and the preset switch's noise coupled through their capacitance, which moves
+   VCTRL by the capacitor ratio instead of charging the loop capacitor. It now enters as a VCTRL voltage, and the
+   pump's white current counts only during the reset pulse, which gives 0.005 ps at tt (design run, schematic,
+   estimate).
+
+Slow bands ran out of edges
+   At ss the band search's first point (band 8 at the mid preset) gave only three FB edges between 11 and 18 ns,
+   so the bench stopped. A point with fewer than five edges in its window now runs once more, long enough for
+   six periods after the start.

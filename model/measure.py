@@ -207,3 +207,101 @@ def average_power(time, current, vdd, t_start, t_stop):
     values = np.interp(grid, time, power)
     energy = np.sum(np.diff(grid) * (values[1:] + values[:-1]) / 2)
     return float(energy / (t_stop - t_start))
+
+
+def step_disagreement(reference, candidate):
+    """Largest difference between two step answers, as a share of the reference's largest error.
+
+    Both are the errors after the step cycle, each less the mean error in lock, reference being the transistor loop.
+    """
+    reference = np.asarray(reference, dtype=float)
+    candidate = np.asarray(candidate, dtype=float)
+    if reference.size == 0 or reference.shape != candidate.shape:
+        raise MeasureError(f"step_disagreement: {reference.size} and {candidate.size} errors")
+    _finite("step_disagreement", reference, candidate)
+    largest = np.max(np.abs(reference))
+    if largest == 0:
+        raise MeasureError("step_disagreement: the reference answer is zero")
+    return float(np.max(np.abs(candidate - reference)) / largest)
+
+
+def injection_memory(errors, reference, step_index, change):
+    """Share of a step in the reference's delay that comes back after the step cycle, in percent.
+
+    errors and reference are the phase errors at injection of two runs with the pump off that differ only in
+    the step, reference being the run without it. Their difference holds the step alone, whatever the line
+    does on its own (a settling bias or a drooping control voltage). change is the move that the step makes in
+    the step cycle's error. A full phase reset leaves every later difference at zero, and the worst cycle after
+    the step is taken.
+    """
+    errors = np.asarray(errors, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    if errors.shape != reference.shape:
+        raise MeasureError(f"injection_memory: {errors.size} errors against {reference.size} without the step")
+    _finite("injection_memory", errors, reference)
+    if not 1 <= step_index < errors.size - 1:
+        raise MeasureError(f"injection_memory: step at {step_index} leaves no cycle before and after it")
+    if change == 0:
+        raise MeasureError("injection_memory: the step is zero")
+    difference = errors - reference
+    if np.max(np.abs(difference[:step_index])) > abs(change) / 100:
+        raise MeasureError("injection_memory: the two runs differ before the step")
+    moved = difference[step_index]
+    if abs(moved - change) > abs(change) / 2:
+        raise MeasureError(f"injection_memory: the step cycle moved {moved:.4g} s, not about {change:.4g} s")
+    return float(100 * np.max(np.abs(difference[step_index + 1:])) / abs(change))
+
+
+def band_overlap_pct(bottoms, tops, low, high):
+    """Smallest overlap of adjacent bands, as a share of the higher band's bottom, negative for a gap.
+
+    bottoms and tops hold each band's frequency at the lowest and highest control, in band order, a higher
+    band being faster. A pair counts when the stretch between the lower band's top and the higher band's
+    bottom meets low to high, because only there can a gap leave a frequency uncovered.
+    """
+    bottoms = np.asarray(bottoms, dtype=float)
+    tops = np.asarray(tops, dtype=float)
+    if bottoms.size < 2 or bottoms.shape != tops.shape:
+        raise MeasureError(f"band_overlap_pct: {bottoms.size} bottoms and {tops.size} tops")
+    _finite("band_overlap_pct", bottoms, tops)
+    if (bottoms <= 0).any() or (tops <= bottoms).any():
+        raise MeasureError("band_overlap_pct: every band needs 0 < bottom < top")
+    if not 0 < low < high:
+        raise MeasureError(f"band_overlap_pct: span {low} to {high} is empty")
+
+    overlaps = [100 * (top - bottom) / bottom for top, bottom in zip(tops[:-1], bottoms[1:])
+                if min(top, bottom) <= high and max(top, bottom) >= low]
+    if not overlaps:
+        raise MeasureError("band_overlap_pct: no pair of adjacent bands meets the span")
+    return float(min(overlaps))
+
+
+def needed_control(controls, frequencies, target):
+    """Control voltage at which a band reaches the target frequency.
+
+    Inside the measured range the answer comes from the quadratic through the points (three or more), outside
+    it from the straight line through the two end points on that side, so a miss still reads how far out it is.
+    """
+    controls = np.asarray(controls, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if controls.size < 2 or controls.shape != frequencies.shape:
+        raise MeasureError(f"needed_control: {controls.size} controls and {frequencies.size} frequencies")
+    _finite("needed_control", controls, frequencies)
+    order = np.argsort(controls)
+    controls, frequencies = controls[order], frequencies[order]
+    if (np.diff(controls) <= 0).any():
+        raise MeasureError("needed_control: repeated control voltage")
+    if (np.diff(frequencies) <= 0).any():
+        raise MeasureError("needed_control: frequency does not rise with the control")
+
+    if frequencies[0] <= target <= frequencies[-1]:
+        if controls.size >= 3:
+            fit = np.polyfit(controls, frequencies, 2)
+            roots = [root.real for root in np.roots(fit - [0, 0, target])
+                     if abs(root.imag) < 1e-9 and controls[0] - 1e-9 <= root.real <= controls[-1] + 1e-9]
+            if len(roots) == 1:
+                return float(roots[0])
+        return float(np.interp(target, frequencies, controls))
+    side = slice(0, 2) if target < frequencies[0] else slice(-2, None)
+    (low, high), (f_low, f_high) = controls[side], frequencies[side]
+    return float(low + (target - f_low) * (high - low) / (f_high - f_low))

@@ -1,55 +1,34 @@
-* Safvane line bias with its mid-control replica
-.subckt line_bias VDD VSS VNW VCTRL VBP VBN VBP_MID
+* Safvane line bias: VBP and VBN carry a control current taken from IREF and VCTRL
+.subckt line_bias VDD VSS VNW VCTRL VBP VBN VBP_MID IREF
 
-* VBP divider
-* VBP sits at a fixed fraction of VDD and the control current drawn from tap x pulls it down.
-* Every resistor here is a string of one xhigh_po unit, so VBP and VBP_MID depend on ratios
-* and the res corner drops out. No PMOS diode sets VBP, because the line's starving PMOS must
-* carry what its own well gives it for the servo to have any effect.
-xra_0 VDD ra_1 VSS sky130_fd_pr__res_xhigh_po w=1 l=13 $ unit, 27.6 kohm
-xra_1 ra_1 x VSS sky130_fd_pr__res_xhigh_po w=1 l=13 $ unit
-xrc_0 x rc_1 VSS sky130_fd_pr__res_xhigh_po w=1 l=13 $ unit
-xrc_1 rc_1 rc_2 VSS sky130_fd_pr__res_xhigh_po w=1 l=13 $ unit
-xrc_2 rc_2 rc_3 VSS sky130_fd_pr__res_xhigh_po w=1 l=13 $ unit
-xrc_3 rc_3 VBP VSS sky130_fd_pr__res_xhigh_po w=1 l=13 $ unit
-xrb_0 VBP rb_1 VSS sky130_fd_pr__res_xhigh_po w=1 l=13 $ unit
-xrb_1 rb_1 rb_2 VSS sky130_fd_pr__res_xhigh_po w=1 l=13 $ unit
-xrb_2 rb_2 VSS VSS sky130_fd_pr__res_xhigh_po w=1 l=13 $ 3 of 9 units, VSG 1.27 V at mid, 13.6 uA/um at tt and ff, 16.6 at ss (gmid_pfet L 0.3, sizing/tables)
+* VNW is not used here. The diodes keep their wells on VDD, so the line's PMOS on VNW still
+* carry more or less current as the servo moves their wells.
+
+* reference in
+xmp_ref IREF IREF VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ IREF_LINE of bias_vtmon sinks 10 uA
+xmp_fix VBN IREF VDD VDD sky130_fd_pr__pfet_01v8 w=4.8 l=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ 1.2 IREF, the current at the bottom of the control range
+xmp_fixm vbn_mid IREF VDD VDD sky130_fd_pr__pfet_01v8 w=7.2 l=1 ad=2.088 as=2.088 pd=14.98 ps=14.98 $ 1.8 IREF, the current at VCTRL 0.9 V at tt
 
 * control current
-xmn_in x VCTRL ndeg VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt and wide, still conducts at VCTRL 0.45 V
-xrd_0 ndeg rd_1 VSS sky130_fd_pr__res_xhigh_po w=1 l=13 $ unit
-xrd_1 rd_1 rd_2 VSS sky130_fd_pr__res_xhigh_po w=1 l=13 $ unit
-xrd_2 rd_2 rd_3 VSS sky130_fd_pr__res_xhigh_po w=1 l=13 $ unit
-xrd_3 rd_3 VSS VSS sky130_fd_pr__res_xhigh_po w=1 l=6.5 $ half unit, 3.5 in all, 0.45 to 7.4 uA over 0.45-1.35 V
+* At VCTRL 1.35 V the source of mn_v sits above VBP, so its current is folded through an lvt
+* mirror into the VBN diode and not drawn from the VBP diode directly.
+xmn_v vdio VCTRL vdeg VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, conducts from about 0.45 V
+xr_v vdeg VSS VSS sky130_fd_pr__res_xhigh_po w=1 l=30 $ about 64 kohm, up to 12 uA at 1.35 V
+xmp_vd vdio vdio VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt leaves mn_v its drain headroom
+xmp_vm VBN vdio VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1
 
-* VBN from a quarter pull-up path into a quarter pull-down path
-* The starving NMOS gate is tied to the top of its stack, so the whole pull-down path, switch
-* included, carries the pull-up path current at the servoed well.
-xmp_rs vbn_p VBP VDD VNW sky130_fd_pr__pfet_01v8 w=2.75 l=0.3 ad=0.7975 as=0.7975 pd=6.08 ps=6.08 $ 1/4 of mp_starve
-xmp_rw VBN VSS vbn_p VNW sky130_fd_pr__pfet_01v8 w=1.375 l=0.15 ad=0.39875 as=0.39875 pd=3.33 ps=3.33 $ 1/4 of mp_sw, held on
-xmn_rw VBN VDD vbn_n VSS sky130_fd_pr__nfet_01v8 w=0.5625 l=0.15 ad=0.163125 as=0.163125 pd=1.705 ps=1.705 $ 1/4 of mn_sw, held on
-xmn_rs vbn_n VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1.125 l=0.3 ad=0.32625 as=0.32625 pd=2.83 ps=2.83 $ 1/4 of mn_starve
+* VBN and VBP
+xmn_d VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1/16 of mn_starve
+xmn_pd VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same as mn_d
+xmp_d VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.3 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ about 1/16 of mp_starve with its forward-biased well
+xc_vbp VBP VDD sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.5 pF to VDD, holds VSG through line edges and supply steps
+xc_vbn VBN VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.5 pF
 
-* mid-supply divider
-xrh_0 VDD vhalf VSS sky130_fd_pr__res_xhigh_po w=1 l=100 $ 210 kohm each, 4 uA, only its own ratio matters
-xrh_1 vhalf VSS VSS sky130_fd_pr__res_xhigh_po w=1 l=100
-
-* mid-control replica, same units
-* VBP_MID is the VBP of VCTRL = VDD/2, which is 0.9 V at 1.8 V and within 8 mV of VBP at 0.9 V
-* at 1.71 and 1.89 V.
-xra_0m VDD ra_1m VSS sky130_fd_pr__res_xhigh_po w=1 l=13
-xra_1m ra_1m xm VSS sky130_fd_pr__res_xhigh_po w=1 l=13
-xrc_0m xm rc_1m VSS sky130_fd_pr__res_xhigh_po w=1 l=13
-xrc_1m rc_1m rc_2m VSS sky130_fd_pr__res_xhigh_po w=1 l=13
-xrc_2m rc_2m rc_3m VSS sky130_fd_pr__res_xhigh_po w=1 l=13
-xrc_3m rc_3m VBP_MID VSS sky130_fd_pr__res_xhigh_po w=1 l=13
-xrb_0m VBP_MID rb_1m VSS sky130_fd_pr__res_xhigh_po w=1 l=13
-xrb_1m rb_1m rb_2m VSS sky130_fd_pr__res_xhigh_po w=1 l=13
-xrb_2m rb_2m VSS VSS sky130_fd_pr__res_xhigh_po w=1 l=13
-xmn_inm xm vhalf ndegm VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrd_0m ndegm rd_1m VSS sky130_fd_pr__res_xhigh_po w=1 l=13
-xrd_1m rd_1m rd_2m VSS sky130_fd_pr__res_xhigh_po w=1 l=13
-xrd_2m rd_2m rd_3m VSS sky130_fd_pr__res_xhigh_po w=1 l=13
-xrd_3m rd_3m VSS VSS sky130_fd_pr__res_xhigh_po w=1 l=6.5
+* mid-control copy for the servo replica
+* VBP_MID is the VBP of 1.8 IREF. It is built from IREF alone, so it follows neither VDD nor the
+* corner of the control NMOS, and the servo compares like with like.
+xmn_dm vbn_mid vbn_mid VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same as mn_d
+xmn_pm VBP_MID vbn_mid VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same as mn_d
+xmp_mid VBP_MID VBP_MID VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.3 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ same as mp_d
+xc_mid VBP_MID VDD sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF
 .ends line_bias

@@ -6,16 +6,17 @@
 + CNT8 CNT7 CNT6 CNT5 CNT4 CNT3 CNT2 CNT1 CNT0 LEAD LAG
 
 * bias and well servo
-xbias VDD VSS PD IREF_SERVO IREF_PUMP bias_vtmon
+xbias VDD VSS PD IREF_SERVO IREF_PUMP IREF_LINE bias_vtmon
 xservo VDD VSS PD IREF_SERVO VBP_MID VNW well_servo
-xlinebias VDD VSS VNW VCTRL VBP VBN VBP_MID line_bias
+xlinebias VDD VSS VNW VCTRL VBP VBN VBP_MID IREF_LINE line_bias
 
 * line and injection
-xline VDD VSS VNW REFCLK SEL SELB VBP VBN BAND3 BAND2 BAND1 BAND0 A FB delay_line
+xrefbuf VDD VSS REFCLK REF ref_buffer
+xline VDD VSS VNW REF SEL SELB VBP VBN BAND3 BAND2 BAND1 BAND0 A FB delay_line
 xselect VDD VSS FB A INJ_EN N6 BYPASS SEL SELB select_counter
 
 * phase loop
-xpfd VDD VSS REFCLK FB SEL SELB PD_EN UP UPB DN DNB LEAD LAG pfd
+xpfd VDD VSS REF FB SEL SELB PD_EN UP UPB DN DNB LEAD LAG pfd
 xpump VDD VSS IREF_PUMP ICP4 ICP3 ICP2 ICP1 ICP0 UP UPB DN DNB VCTRL charge_pump
 xfilter VDD VSS VCTRL VPRE4 VPRE3 VPRE2 VPRE1 VPRE0 VPRE_EN loop_filter
 
@@ -24,9 +25,10 @@ xcount VDD VSS FB CNT_EN CNT_CLR CNT8 CNT7 CNT6 CNT5 CNT4 CNT3 CNT2 CNT1 CNT0 li
 xout VDD VSS FB CLKOUT out_buffer
 
 * wires between blocks, estimated
-* FB and REFCLK run from the line to the PFD, the counters and the buffer
+* FB and REF run from the line to the PFD, the counters and the buffer
 cw_fb FB VSS 6f
-cw_ref REFCLK VSS 5f
+cw_ref REFCLK VSS 2f
+cw_ref_buffered REF VSS 5f
 cw_sel SEL VSS 3f
 cw_selb SELB VSS 3f
 cw_vctrl VCTRL VSS 4f

@@ -5,31 +5,43 @@
 xpdp pdb PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xpdn pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* reference in, k times out
-xsin iref_src VSS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same drop as xson
-xdio IREF IREF iref_src VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt, leaves IREF near 1.1 V for the source
-xson ref_src PD VDD VDD sky130_fd_pr__pfet_01v8 w=4.85 l=0.15 ad=1.4065 as=1.4065 pd=10.28 ps=10.28 $ k times xsin, opens in power-down
-xref sum IREF ref_src VDD sky130_fd_pr__pfet_01v8_lvt w=19.4 l=1 ad=5.626 as=5.626 pd=39.38 ps=39.38 $ k = 2.43, puts VNW at VDD - 0.2 V at tt
-
 * replica pull-up path
-xrst rep_mid VBP_MID VDD VNW sky130_fd_pr__pfet_01v8 w=1.375 l=0.3 ad=0.39875 as=0.39875 pd=3.33 ps=3.33 $ 1/8 of mp_starve
-xrsw rep VSS rep_mid VNW sky130_fd_pr__pfet_01v8 w=0.6875 l=0.15 ad=0.199375 as=0.199375 pd=1.955 ps=1.955 $ 1/8 of mp_sw, held on
+* Sixteen copies of mp_starve in series give the matching of a large device at a sixteenth of
+* the current. They keep the line's width and length, so they fall in the same model bin.
+xrs0 rep1 VBP_MID VDD VNW sky130_fd_pr__pfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ mp_starve
+xrs1 rep2 VBP_MID rep1 VNW sky130_fd_pr__pfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xrs2 rep3 VBP_MID rep2 VNW sky130_fd_pr__pfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xrs3 rep4 VBP_MID rep3 VNW sky130_fd_pr__pfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xrs4 rep5 VBP_MID rep4 VNW sky130_fd_pr__pfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xrs5 rep6 VBP_MID rep5 VNW sky130_fd_pr__pfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xrs6 rep7 VBP_MID rep6 VNW sky130_fd_pr__pfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xrs7 rep8 VBP_MID rep7 VNW sky130_fd_pr__pfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xrs8 rep9 VBP_MID rep8 VNW sky130_fd_pr__pfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xrs9 rep10 VBP_MID rep9 VNW sky130_fd_pr__pfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xrs10 rep11 VBP_MID rep10 VNW sky130_fd_pr__pfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xrs11 rep12 VBP_MID rep11 VNW sky130_fd_pr__pfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xrs12 rep13 VBP_MID rep12 VNW sky130_fd_pr__pfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xrs13 rep14 VBP_MID rep13 VNW sky130_fd_pr__pfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xrs14 rep15 VBP_MID rep14 VNW sky130_fd_pr__pfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xrs15 rep16 VBP_MID rep15 VNW sky130_fd_pr__pfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xrsw IREF PD rep16 VNW sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mp_sw, on like the line's switch, opens in power-down
 
-* replica current onto the summing node
-xrdio rep rep rep_foot VSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ holds rep near VDD/2, where the line edge is timed
-xrdsw rep_foot pdb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xrmsw
-xrm sum rep mirror_foot VSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1:1 with xrdio
-xrmsw mirror_foot pdb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ opens in power-down
+* error node
+* The reference sinks its current straight from the replica's drain, so the node integrates the
+* difference on its own capacitor and no mirror adds its offset.
+xcerr IREF VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, loop crossover near 2 MHz
+xerroff IREF pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ turns the driver off in power-down
 
-* summing node
-xcsum sum VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF dominant pole, unity gain near 1 MHz
-xsumoff sum PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* well driver
+* A follower from the error node pulls VNW down against xrtop. With the follower fully on, the
+* divider leaves VNW at 0.79 VDD, so the line wells never see more than 0.4 V of forward bias.
+xdrv drv IREF VNW VNW sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, holds the error node near VDD/2
+xrtop VDD VNW VSS sky130_fd_pr__res_high_po w=1.41 l=80 $ 18.7 kohm
+xrbot drv VSS VSS sky130_fd_pr__res_high_po w=1.41 l=305 $ 3.8x xrtop
 
-* well divider
-* With the driver fully on, the divider leaves VNW at 0.79 VDD, so the line wells never
-* see more than 0.4 V of forward bias whatever the amplifier does.
-xrtop VDD VNW VSS sky130_fd_pr__res_high_po w=1.41 l=80 $ 18.7 kohm, VNW pole near 4 MHz with the line wells
-xrbot VNW drv VSS sky130_fd_pr__res_high_po w=1.41 l=185 $ with xrdeg, 3.8x xrtop
-xdrv drv sum drv_src VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on resistance small against the divider
-xrdeg drv_src VSS VSS sky130_fd_pr__res_high_po w=1.41 l=120 $ 1.5x xrtop, loop gain near 0.5
+* well decoupling to VDD
+xcnw0 VNW VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcnw1 VNW VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcnw2 VNW VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcnw3 VNW VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 .ends well_servo

@@ -1,5 +1,6 @@
-* Behavioural stand-in for design runs only: two ideal 10 uA sinks
-.subckt bias_vtmon VDD VSS PD IREF_SERVO IREF_PUMP
-iservo IREF_SERVO VSS 10u
+* Behavioural stand-in for design runs only: three ideal sinks at the typical currents
+.subckt bias_vtmon VDD VSS PD IREF_SERVO IREF_PUMP IREF_LINE
+iservo IREF_SERVO VSS 8u
 ipump IREF_PUMP VSS 10u
+iline IREF_LINE VSS 10u
 .ends bias_vtmon

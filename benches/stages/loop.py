@@ -2,8 +2,11 @@
 
 import numpy as np
 
-from harness import (T_REF, BenchError, choose_start, core_instance, drivers, levels, reference_source, run_deck)
+from harness import (T_REF, BenchError, choose_start, core_instance, drivers, levels, line_frequency,
+                     reference_source, run_deck)
+from model import loop as model_loop
 from model import measure
+from stages import model as model_stage
 
 REF_DELAY = 5e-9
 LEAD_START = 100e-12
@@ -16,7 +19,7 @@ POINTS_PER_CYCLE = 100
 
 
 def add_arguments(parser):
-    parser.add_argument("--icp", type=int, default=15)
+    parser.add_argument("--icp", type=int, help="design run: this ICP code in place of the trimmed one")
 
 
 def loop_run(setup, band, vctrl, icp, n, probes=()):
@@ -85,16 +88,48 @@ def loop_figures(setup, data, inject_first, n):
     }
 
 
+def trimmed_code(setup, n, band):
+    """ICP code the logic's trim gives: KVCO from 16-cycle counts at presets 6 and 25, nominal LSB and C."""
+    presets = model_loop.nominal_params().preset_volts
+    low, high = (model_stage.count(line_frequency(setup, band, presets[code]), model_loop.KVCO_WINDOW)
+                 for code in model_loop.KVCO_CODES)
+    return model_loop.trim_code(n, high - low)
+
+
+def model_errors(band, fit, pump_current, c_loop, n):
+    """The model's 29 errors after the step, fed with what this bench measured at its corner."""
+    volts = np.round(np.arange(0.45, 1.3501, 0.025), 4)
+    tuning = {band: (tuple(volts), tuple(np.polyval(fit, volts)))}
+    params = model_loop.Params(tuning=tuning, icp_lsb=pump_current, c_loop=c_loop)
+    return model_loop.step_response(params, n, band, 1, settle=SETTLE_CYCLES, lock=LOCK_CYCLES,
+                                    after=STEP_CYCLES - 1, reference_delay=STEP)
+
+
 def run(setup, options, n=8):
-    icp = options.icp
-    band, vctrl, frequency, kvco = choose_start(setup, n, LEAD_START)
+    presets = model_loop.nominal_params().preset_volts
+    controls = (presets[model_loop.KVCO_CODES[0]], presets[16], presets[model_loop.KVCO_CODES[1]])
+    band, vctrl, frequency, kvco = choose_start(setup, n, LEAD_START, controls=controls)
+    fit = np.polyfit(controls, [line_frequency(setup, band, control) for control in controls], 2)
+
+    # pump and capacitor as built, trim as the logic computes it
+    pump = model_stage.measure_pump(setup)
+    c_loop = model_stage.measure_filter(setup)[2]
+    icp = options.icp if options.icp is not None else trimmed_code(setup, n, band)
     print(f"start_band = {band}")
     print(f"start_vctrl_v = {vctrl:.4f}")
     print(f"start_freq_mhz = {frequency / 1e6:.2f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
+    print(f"icp_code = {icp}")
+    print(f"icp_ua = {pump['current'][icp] * 1e6:.3f}")
+    print(f"c_loop_pf = {c_loop * 1e12:.4f}")
+
     data, inject_first = loop_run(setup, band, vctrl, icp, n)
     figures = loop_figures(setup, data, inject_first, n)
     errors = figures.pop("step_errors_ps")
+    predicted = model_errors(band, fit, pump["current"][icp], c_loop, n) * 1e12
+    figures["model_error_pct"] = 100 * float(np.max(np.abs(predicted - errors)) / np.max(np.abs(errors)))
+    figures["step_sign_changes"] = int(np.sum(np.diff(np.sign(errors)) != 0))
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
     print("step errors after the step cycle (ps): " + " ".join(f"{value:.1f}" for value in errors))
+    print("model errors after the step cycle (ps): " + " ".join(f"{value:.1f}" for value in predicted))
