@@ -34,7 +34,7 @@ First review
      - 5-bit preset DAC in 22.6 mV steps, search ending on the fast side, preset restored for 5·R·C before
        release.
      - benches/loop_filter.sp prints the preset at codes 0, 15 and 31 and its settling (in place). The logic
-       bench cases at ten points across one preset step are pending with the logic.
+       bench case preset_step runs the target at ten points across one preset step at KVCO 250 and 450 MHz/V (in place, met).
    * - R3
      - INJ_EN from REFCLK logic can set SEL while REF is high, giving a runt on A and a long first pump pulse.
      - high
@@ -46,7 +46,7 @@ First review
      - A 60 MHz reference locks at N=8, so a case that expects CAL_FAIL there cannot pass.
      - high
      - The unreachable case runs at N=6 (360 MHz). A 60 MHz reference at N=8 is a case that locks.
-     - Logic bench cases, pending with the logic (doc/logic.rst).
+     - Logic bench cases reference_60mhz_n6 (CAL_FAIL) and reference_60mhz_n8 (locks at 480 MHz), in place and met.
    * - R5
      - Clearing SEL on MID rising loses the race at ss and stretches the first free cycle. SELB = not(SEL) opens
        both mux legs for a moment.
@@ -72,7 +72,7 @@ First review
      - Entering bypass trips loss of lock and CAL_FAIL.
      - high
      - Bypass is a state of its own with the lock detector held in reset.
-     - Logic bench bypass case, pending with the logic.
+     - Logic bench case bypass, with auto-relock set and 100 cycles in bypass (in place, met).
    * - R9
      - The spur window carried the step transient, and the spur formula was 0.22 dB optimistic.
      - medium
@@ -136,7 +136,7 @@ Second review
      - VPRE_EN is high throughout bypass with a valid preset code.
      - The leakage is real: benches/loop_filter.sp at ss (hand run) gives a droop of 49 µV/µs at 0.89 V with
        VPRE_EN low, so VCTRL reaches 0.45 V in about 9 ms. Rule in doc/logic.rst. The logic bench check and a
-       transistor bypass run are pending with the logic.
+       transistor bypass run is not built yet. The logic bench's bypass case checks VPRE_EN high throughout bypass (met).
    * - C6
      - The CAL_FAIL rule has the control polarity reversed and rejects targets inside the end bands.
      - high
@@ -144,7 +144,7 @@ Second review
        preset is too slow. Targets inside both end bands are tested.
      - The case holds on the tuning table of benches/line_tune.sp at tt: 480 MHz (60 MHz at N=8) lies inside bands
        0 to 4, while band 0 at VCTRL 1.35 V runs at 546 MHz, so the first rule would set CAL_FAIL. Rule corrected
-       in doc/logic.rst. The logic bench cases are pending with the logic.
+       in doc/logic.rst. The logic bench case end_bands runs targets just inside both end bands (in place, met).
 
 Review of the first transistor loop
 -----------------------------------
@@ -175,7 +175,7 @@ covers it.
        rail before the next edge. Low-impedance, decoupled bias.
      - Row ``line_memory`` (line.memory_pct, 5 % or less at every corner, N=8 and N=6). The loop bench prints
        the loop gain fitted to the settling and the errors after the step.
-       STATE_R11
+       The rebuilt line gives 1.4 % (N=8) and 3.4 % (N=6) at tt in design runs of bench line; the CI run of bench line gives the figure at every corner, and the row is listed in signoff/pending until it is met.
    * - R12
      - The static offset moves with the corner (−17, −31 and −27 ps at tt, ss and ff), and the spur is −31 dBc
        at ss. The pump's dummy node follows VCTRL through a 13 kΩ follower, and the offset was trimmed by driver
@@ -185,7 +185,7 @@ covers it.
        pump current, equal drivers, charge-cancelling switches and a short PFD reset.
      - Rows ``offset_systematic`` (every corner) and ``offset_mismatch`` (ten samples at tt), and ``ref_spur`` in
        the loop at every corner.
-       STATE_R12
+       The rebuilt pump and PFD give +3.9 ps at tt in a design run of bench offset; the ten samples and the other corners come from the CI run.
    * - R13
      - The line follows temperature and supply. Its extremes are the crossings of process and temperature (slow
        devices cold, fast devices hot), where 800 MHz or 600 MHz drops out of the band set. The supply moves it
@@ -196,27 +196,27 @@ covers it.
      - Rows ``line_supply`` (2 % per 100 mV or less), ``band_bottom_ends``, ``band_top_ends`` and
        ``band_overlap_ends`` (both temperature ends and both supply ends of every process corner), and
        ``drift_fixed_band`` (C1).
-       STATE_R13
+       Open. The supply slope is 5.5 to 7.4 % per 100 mV (three attempts in doc/failures.rst). The band rows at the ends and the drift row take 27 to 29 minutes a corner and run outside CI (make line-ends, make sweeps); both are listed in signoff/pending with their last figures.
    * - R14
      - A lag beyond about half a stage delay stalls the ring for a whole reference period, because a FB rise cut
        by REF before mid-supply leaves SEL set.
      - medium
      - A clear that a cut FB edge still fires, and a time-out in the PFD.
      - Row ``lag_recovery`` (bench lag at every corner), whose figure is the model's slip rule.
-       STATE_R14
+       The clear is armed by a latch once A is seen high with SEL set. Bench lag gives 284 ps at tt (design run). It takes 40 minutes a corner, so it runs in make sweeps, outside CI, and lag_recovery is listed in signoff/pending.
    * - R15
      - VNW has no decoupling and the line's drains kick it every edge. The servo sits at VDD at 125 °C and 1.89 V.
      - medium
      - VNW decoupled to VDD, the servo's settling and range checked again.
      - Row ``powerup_settle`` (bias, servo and line settling at every corner).
-       STATE_R15
+       VNW now carries 5 pF of MIM to VDD. After a 50 mV supply step the well overshoots by 1.4 mV and settles to 1 mV in 0.27 to 0.63 µs over the 27 combinations of process, temperature and supply (design runs of benches/well_servo.sp). Rows powerup_settle, servo_range and reference_start run in CI.
    * - R16
      - A 1 ns reference edge moves the static error at tt from −17 to +13 ps and the spur to −31.7 dBc, because
        the mux's REF leg and the PFD's REF replica time a slow edge differently.
      - medium
      - One REFCLK input buffer inside the IP (ref_buffer) feeds both.
      - Row ``offset_slow_edge`` (bench offset with a 1 ns reference edge, every corner).
-       STATE_R16
+       Row offset_slow_edge: +3.9 ps at tt with a 1 ns edge (design run of bench offset).
    * - R17
      - The servo adds its own mismatch to the whole line. In 20 samples at tt VNW spreads with σ = 52 mV, and the
        line at mid control with σ = 30.5 MHz, against 14.9 MHz with the wells held.
@@ -224,7 +224,90 @@ covers it.
      - The replica, its diode and the mirror sized for matching.
      - Row ``line_spread_servo`` (σ/μ of the mid-control frequency in ten samples at tt, 2 % or less), printed
        beside ``line_spread_open``.
-       STATE_R17
+       Open. The servo replica is now 16 stacked copies of the starving PMOS, but in the rebuilt line the line already mirrors a diode fed from IREF, so the servo can only add mismatch (D4 below). σ/μ read 0.100 with the servo and 0.098 with the wells held in ten samples at tt (signoff sim line_spread, on an intermediate design).
 
 The cases C1 to C3 of the second review are rows of the project's configuration too: ``drift_fixed_band`` (C1),
 ``powerup_settle`` (C2), and ``n6_cycles`` with ``n6_correction`` (C3).
+
+Review of the rebuilt line
+--------------------------
+
+The rebuilt line (each stage a starved inverter on its own ramp node, followed by a restoring inverter), its new
+bias (VBP from a PMOS diode carrying 1.2·IREF plus a VCTRL-controlled current) and the REFCLK input buffer
+change the plan, so the changed plan was reviewed by a reviewer who had only the specification and the changed
+plan. The reviewer worked the cases by hand and with a small loop model of its own, and ran no circuit
+simulation. Every finding is open at the time of writing and is listed in signoff/pending
+(``design_review_d1_d11``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A ramp node reaches its rail only a mux and two inverter delays before it is switched again, less a triode
+       tail of about 120 ps (1.3 kΩ across 96 fF). Memory at ff, N=6, is 7.9 % against 5 %.
+     - high
+     - A rail-restore device on each ramp node, or a shorter tail from wider switches and starving devices.
+     - Row line_memory at N=6 and N=8, every corner, with the ramp's residual voltage printed.
+   * - D2
+     - The line moves +5.5 to +6.2 % per 100 mV. At ss a 50 mV droop delays the eighth edge by about 310 ps,
+       past the lag limit, and the loop slips.
+     - high
+     - Cascode the three mirrors of line_bias (or L of 1 µm or more) and replica-bias the diodes at the ramp's
+       mean drain voltage.
+     - Row line_supply; a loop run at ss with a 50 mV supply step.
+   * - D3
+     - The 2.5 pF on VBP and VBN sit on diodes of about 18 µA, poles of 7 to 25 ns inside the loop. A loop model
+       with two such poles answers a phase step with a delayed hump, not a first-order decay.
+     - high
+     - Keep the control path's poles under about 0.5 ns and filter only the fixed 1.2·IREF mirror.
+     - Row model_agreement in the loop bench; a VCTRL step bench of line_bias.
+   * - D4
+     - VBP_MID comes from a PMOS diode that shares the replica's threshold and mobility, so the servo's error is
+       the same at every corner and the servo no longer sees process.
+     - high
+     - Bias the line's PMOS and the replica from a VDD-referred voltage that no PMOS diode makes.
+     - Goals corner_ratio and corner_ratio_open (they must differ); row line_spread_servo.
+   * - D5
+     - KVCO of 154 MHz/V at ss covers only ±8.7 % over the control range, less than a band step with the count
+       resolution, so the lock point can sit at the pump's compliance floor.
+     - high
+     - Choose the band that centres the target, raise KVCO at ss, or add a band bit.
+     - Bench line at ss and at the crossings printing the chosen band's VCTRL at 600 and 800 MHz; drift row.
+   * - D6
+     - At ss the trim needs about 104 µA against a 93 µA DAC, so the trim saturates (β about 0.07 to 0.09).
+     - medium
+     - A 6-bit DAC or a 4 µA LSB, and a V-to-I whose threshold drops out.
+     - Rows bandwidth_n8 and bandwidth_n6 at ss.
+   * - D7
+     - The plan's CAL_FAIL test reads the wrong end of each band.
+     - medium
+     - Already fixed in the logic (C6): the slowest band at the lowest preset, the fastest at the highest.
+     - Logic bench cases end_bands and cal_fail_60mhz_n6.
+   * - D8
+     - Five inversions make the duty cycle depend on the trip point and on P/N skew (about 45/55 % at tt).
+     - medium
+     - Trip points at VDD/2 with matched ramp currents.
+     - Not covered yet; a duty figure in bench line.
+   * - D9
+     - Bias-path noise is about 1.9 ps against 1.5 ps budgeted, and the restoring inverters' flicker is not in
+       the budget.
+     - medium
+     - More diode current, degenerated mirrors, larger restoring-inverter devices.
+     - Row jitter, with each source printed by bench model.
+   * - D10
+     - Tristate mux legs are not the specification's NAND mux, and fight when both are on with unequal inputs.
+     - medium
+     - Keep the legs matched by the PFD replicas, or return to NAND legs.
+     - Rows offset_systematic and offset_mismatch.
+   * - D11
+     - The block table gives IREF a positive slope where the rebuilt line needs a negative one, and the pump's
+       LSB now falls about 11 % at 125 °C.
+     - low
+     - Give the line its own temperature correction and keep the pump on a flat reference.
+     - Bench line at both temperature ends (make line-ends); rows bandwidth_n8 and bandwidth_n6.
