@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 BENCH_DECKS := $(wildcard benches/*.sp)
 
-.PHONY: all tables benches plots loop loop-ss loop-ff logic sweeps line-ends test signoff check clean
+.PHONY: all tables benches plots loop loop-ss loop-ff logic sweeps test signoff check clean
 
 all: check
 
@@ -42,7 +42,7 @@ logic:
 
 # Sweeps too long for CI, one design run a stage and corner, each log kept in build/sweeps/
 SWEEP_CORNERS ?= tt ss ff
-SWEEP_STAGES ?= lag drift model
+SWEEP_STAGES ?= line lag drift model
 sweeps:
 	@mkdir -p build/sweeps
 	@for stage in $(SWEEP_STAGES); do for corner in $(SWEEP_CORNERS); do \
@@ -51,12 +51,6 @@ sweeps:
 	    > build/sweeps/$$stage-$$corner.log 2>&1; echo "exit $$?" >> build/sweeps/$$stage-$$corner.log; \
 	  tail -n 3 build/sweeps/$$stage-$$corner.log; \
 	done; done
-
-# The band set at the temperature and supply ends of one corner
-line-ends:
-	@for at in temp=-40,vdd=1.71 temp=-40,vdd=1.89 temp=125,vdd=1.71 temp=125,vdd=1.89; do \
-	  for corner in $(SWEEP_CORNERS); do $(SIGNOFF) sim signoff/safvane.toml line --corner $$corner --at $$at; done; \
-	done
 
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests

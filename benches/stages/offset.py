@@ -225,6 +225,10 @@ def near_zero(points):
 found = {}
 
 
+def mismatch_sample(setup):
+    return re.search(r"(?mi)^\.param\s+MC_MM_SWITCH\s*=\s*1\b", setup.header) is not None
+
+
 def offsets(setup):
     """Both edges' zero-charge errors, each from held runs aimed at it."""
     key = setup.folder
@@ -245,6 +249,12 @@ def offsets(setup):
             raise BenchError(f"charge falls as the lag grows (slope {slope:.3g} C/s)")
         zero = -intercept / slope
         aimed = control_for(sharp, zero)
+        if mismatch_sample(setup):
+            # A mismatch sample only feeds the sharp-edge row, so the slow-edge runs are left out.
+            sharp += held(("offset_sharp2", band, aimed, "sharp"))
+            result = {"band": band, "vctrl": vctrl, "kvco": kvco, "sharp": near_zero(sharp), "points": {"sharp": sharp}}
+            found[key] = result
+            return result
         results = list(pool.map(held, [("offset_sharp2", band, aimed, "sharp"),
                                       ("offset_slow0", band, vctrl, "slow")]))
         sharp += results[0]
@@ -263,7 +273,10 @@ def measure_offset(setup, edge="sharp"):
     """Static offset in seconds at the mux output A, negative for a line that leads; edge is 'sharp' or 'slow'."""
     if edge not in ("sharp", "slow"):
         raise BenchError(f"measure_offset: edge must be 'sharp' or 'slow', not {edge!r}")
-    return offsets(setup)[edge][0]
+    result = offsets(setup)
+    if edge not in result:
+        raise BenchError(f"measure_offset: no {edge} edge measured in a mismatch sample")
+    return result[edge][0]
 
 
 def run(setup, options):
@@ -271,7 +284,7 @@ def run(setup, options):
     print(f"start_band = {result['band']}")
     print(f"start_vctrl_v = {result['vctrl']:.4f}")
     print(f"kvco_mhz_per_v = {result['kvco'] / 1e6:.1f}")
-    for kind in ("sharp", "slow"):
+    for kind in [kind for kind in ("sharp", "slow") if kind in result]:
         for index, (vctrl, error, charge) in enumerate(result["points"][kind]):
             print(f"{kind}_vctrl{index}_v = {vctrl:.4f}")
             print(f"{kind}_error{index}_ps = {error * 1e12:.3f}")
@@ -280,8 +293,9 @@ def run(setup, options):
         print(f"{kind}_slope_ua = {slope * 1e6:.2f}")
         print(f"{kind}_bracketed = {int(inside)}")
     sharp = result["sharp"][0]
-    slow = result["slow"][0]
     print(f"systematic_ps = {sharp * 1e12:.3f}")
     print(f"static_ps = {abs(sharp) * 1e12:.3f}")
-    print(f"slow_edge_signed_ps = {slow * 1e12:.3f}")
-    print(f"slow_edge_ps = {abs(slow) * 1e12:.3f}")
+    if "slow" in result:
+        slow = result["slow"][0]
+        print(f"slow_edge_signed_ps = {slow * 1e12:.3f}")
+        print(f"slow_edge_ps = {abs(slow) * 1e12:.3f}")

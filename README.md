@@ -73,9 +73,9 @@ The rows that are not met yet, and the parts not built yet, are in signoff/pendi
 
 ## Running it
 
-The project needs the machine's stock tools on PATH: ngspice, the SKY130 kit under `$PDK_ROOT`, and `signoff`,
-the sign-off command. signoff's last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
-means that everything that failed is on the pending list.
+The project needs the machine's stock tools on PATH: ngspice, Icarus Verilog, Yosys, the SKY130 kit under
+`$PDK_ROOT`, and `signoff`, the sign-off command. signoff's last line is its verdict, and only `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, signoff/pending.
 
 On a fresh machine, the typical transistor loop runs and prints its figures with
 
@@ -83,24 +83,36 @@ On a fresh machine, the typical transistor loop runs and prints its figures with
 bash scripts/setup && make loop
 ```
 
-and the tests (pytest of the measurements, then `signoff run` on every configuration in signoff/) pass with
+which takes about 50 to 60 minutes on an idle machine (the band choice and the 120 reference cycles of the whole
+transistor core). It ends in an error while a row it prints is still missed. The tests (pytest of the
+measurements, the model and the logic bench's helpers, then `signoff run` on every configuration in signoff/)
+run with
 
 ```
 bash .ci/run
 ```
 
-`make benches` runs every block bench at the typical corner, and `make tables` remakes the device tables in
-sizing/tables/. `make loop-ss` and `make loop-ff` run the loop at the slow and fast corners.
+| target | what it runs |
+|---|---|
+| `make loop`, `make loop-ss`, `make loop-ff` | the transistor loop at one corner, through `signoff sim` |
+| `make logic` | the control logic's bench around the model, the reset test and the synthesis check |
+| `make sweeps` | the benches too long for CI, as design runs at tt, ss and ff: line (about 27 minutes a corner), lag (about 40), drift (about 30) and the model bench with its lock figures (over 40); logs in build/sweeps/ |
+| `make benches`, `make tables`, `make plots` | block decks at tt, device tables, plots |
+
+While designing, one bench runs at one corner with `signoff sim signoff/safvane.toml BENCH --corner tt`, and a
+stage of the command bench runs outside signoff with `python3 benches/mdll.py STAGE --corner tt --folder DIR`.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | spice/ | one subcircuit a block, and safvane_core.spice joining them |
-| benches/ | ngspice benches of the blocks, and mdll.py, the loop bench |
+| rtl/ | safvane_ctrl.sv, the control logic on REFCLK |
+| benches/ | ngspice decks of the blocks; mdll.py, the command bench, with one stage a file in benches/stages/ and shared code in harness.py and linebench.py |
+| benches/logic/ | the logic's cocotb bench around the model, its runner and the reset test |
 | benches/behavioural/ | ideal stand-ins used only while designing, never in a signoff bench |
-| model/ | the measurements on ngspice output (edge times, phase error, spur, power, loop gain) |
+| model/ | measurements on ngspice output, the discrete-time loop model (loop.py) and the jitter estimate (noise.py) |
 | sizing/ | the device-table generator and its tables |
 | signoff/ | the locked specification limits, the configuration and the pending list |
-| doc/ | design review, design failures, and the rules of the logic still to build |
-| tests/ | pytest known-answer tests, with their inputs in tests/cases/ |
+| doc/ | design review, design failures, the control logic, plots |
+| tests/ | pytest known-answer tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
