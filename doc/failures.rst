@@ -286,6 +286,17 @@ Fast corner operating point in design runs
    with ``ngbehavior=hsa`` and a few other settings, under which the same deck converges at once. Design runs now
    write the same settings into their folder's .spiceinit.
 
+CI over its time aim with the rebuilt blocks
+   The rebuilt core is heavier to simulate: a free-running point of the whole core costs one to two minutes of
+   ngspice at tt on an idle machine, and about twice that with eight benches side by side. A first clean-clone
+   run with every new bench in signoff/safvane.toml started 19 ngspice runs on 8 cores, and after 18 minutes the
+   three loop benches were still choosing their start band, so the run was on course for well over the 120
+   minutes that CI may take. Bench line (27 minutes a corner, two runs side by side), bench lag (40 minutes a
+   corner), bench drift (29 minutes a corner) and the lock part of bench model (over 40 minutes a corner) now run
+   in ``make sweeps`` outside CI, their rows are listed in signoff/pending, and the mismatch samples of bench
+   offset leave out the slow-edge runs, which no sample row reads. Faster fixtures for the free-running line
+   (without the pump and the loop filter, which only hang on VCTRL) are the next step.
+
 Line counter
 ------------
 
