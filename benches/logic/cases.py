@@ -1,6 +1,7 @@
 """Cases of the logic bench, each a cocotb test that counts its checks."""
 
 import os
+from dataclasses import replace
 
 import cocotb
 
@@ -452,7 +453,7 @@ def with_gain(params, kvco):
     for band, (volts, hertz) in params.tuning.items():
         middle = loop.line_frequency(params, band, 0.9)
         tuning[band] = (volts, tuple(middle * (1 + slope * (v - 0.9)) for v in volts))
-    return loop.with_changes(params, tuning=tuning)
+    return replace(params, tuning=tuning)
 
 
 @cocotb.test()
@@ -506,7 +507,7 @@ def with_gap(params, below, above, kvco=None):
             tuning[band] = (volts, tuple(f * scale for f in hertz))
         else:
             tuning[band] = (volts, tuple(middle * (1 + kvco / 800e6 * (v - 0.9)) for v in volts))
-    return loop.with_changes(params, tuning=tuning)
+    return replace(params, tuning=tuning)
 
 
 @cocotb.test()

@@ -7,9 +7,18 @@ reset once per reference cycle and a charge pump only has to trim its frequency.
 reference and a well servo hold the strength of every PMOS in the line, so the line's frequency at a fixed band
 and control moves less over process and temperature.
 
+Each of the two line stages is a current-starved inverter that slews its own ramp node, where the band
+capacitors sit, followed by a plain inverter that gives the next stage a sharp edge. A ramp node is then back at
+its rail before it is switched again, so the line keeps almost nothing of how long it waited for the reference
+(the first line, whose stage outputs were still moving when REF arrived, kept 19 to 50 % of a reference step).
+line_bias makes VBP from a PMOS diode that carries the control current (1.2·IREF plus a current set by VCTRL),
+and both VBP and VBN are decoupled. REFCLK reaches the mux and the PFD through one input buffer (ref_buffer), so
+a slow reference edge is timed alike in both. The control logic (rtl/safvane_ctrl.sv) runs the start-up, band
+search, pump trim, lock detection, modes and registers, and doc/logic.rst describes it.
+
 ```
-            REFCLK ──────────────┬──────────────────────────────┐
-                                 │                              │
+            REFCLK ─> ref_buffer ─REF─┬─────────────────────────┐
+                                      │                         │
   bias_vtmon ──IREF──> well_servo ──VNW (all line PMOS wells)   │
       │                  ^ VBP_MID       │                      v
       │          line_bias <── VCTRL ──┐ │   ┌──────── delay_line ──────────┐
