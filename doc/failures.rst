@@ -218,6 +218,12 @@ Reset pulse too long
    (benches/pfd_pump.sp). The delay inverters were removed and the reset devices, the NAND and the output
    drivers widened, which gives 186 ps in the same copy.
 
+Offset bench start search at ss
+   In the clean-clone CI run the offset bench stopped at ss: its band search keeps the fastest band that is not
+   faster than the target at mid control, which at ss was band 13, and with the low KVCO there that band needs
+   VCTRL 1.535 V for 800 MHz, outside the pump's range. The search must take the band whose needed VCTRL lies
+   nearest mid control (band 14 there), as the loop bench's start does. Not fixed yet.
+
 Select counter
 --------------
 

@@ -37,48 +37,39 @@ search, pump trim, lock detection, modes and registers, and doc/logic.rst descri
 
 Each figure names its row of the specification (or "design" for a figure no row holds), the limit, the corner
 and its source. "Schematic" means the hand-written SPICE of spice/ simulated with junction areas and estimated
-wire loads. No block is drawn yet, so nothing here is extracted.
+wire loads. No block is drawn yet, so nothing here is extracted. Unless a row says otherwise, the figures come
+from the `signoff run` of a clean-clone `.ci/run` on the rebuilt blocks (commit "CI within its time"), and the
+model figures are the discrete-time model fitted to block benches at that corner.
 
 | figure | row | limit | value | corner | source, run |
 |---|---|---|---|---|---|
-| largest phase error at injection, last 10 cycles | lock_typical | 50 ps | 17.3 ps | tt | schematic, bench loop |
-| the same | lock | 50 ps | 32.2 ps (ss), 27.4 ps (ff) | ss, ff | schematic, bench loop |
-| reference spur from the period sequence | ref_spur | −35 dBc | −39.0 dBc (tt), −31.0 dBc (ss), −35.5 dBc (ff) | all | schematic, bench loop |
-| supply power of the locked loop, CLKOUT into 200 fF | power | 8 mW | 1.86 mW (tt), 1.69 mW (ss), 2.05 mW (ff) | all | schematic, bench loop |
-| line frequency in lock | design | 800 MHz | 799.99 MHz (tt), 799.98 MHz (ss), 800.00 MHz (ff) | all | schematic, bench loop |
-| loop gain per reference cycle, fitted to the settling (cycles 3 to 60) | design | 0.061 to 0.172 | 0.033 (tt), 0.022 (ss); ff rings, see below | all | schematic, bench loop |
-| band set, free-running, VCTRL 0.45 to 1.35 V | band_bottom, band_top | 560 MHz, 880 MHz | 381.5 to 1281.9 MHz | tt | schematic, benches/line_tune.sp |
-| KVCO at 800 MHz (band 11, VCTRL 0.9 V) | design | 250 to 450 MHz/V | 300 MHz/V | tt | schematic, benches/line_tune.sp |
-| line at mid control, band 8, servo on | servo_slowest, servo_fastest | ratio 1.8 | 666.9 (tt), 583.9 (ss), 802.7 (ff) MHz, ratio 1.37 | all | schematic, benches/line_servo.sp |
-| the same with the wells held at the typical servo voltage | open_slowest, open_fastest | printed | 664.2 (tt), 588.6 (ss), 828.9 (ff) MHz, ratio 1.41 | all | schematic, benches/line_servo.sp |
-| SEL set path, FB fall to SEL rise | design | 300 ps at ss | 189 ps (tt), 211 ps (ss) | tt, ss | schematic, benches/select_cycles.sp |
-| SEL cleared before FB falls, and the peak of A during the clear | design | positive, near 0 V | 238 ps, 0.064 V (tt); 206 ps, 0.12 V (ss) | tt, ss | schematic, benches/select_cycles.sp |
-| SEL clear path, A fall to SEL fall | design | 280 ps at ss | 188 ps (tt), 243 ps (ss) | tt, ss | schematic, benches/select_cycles.sp |
-| output edges into 200 fF, 20 to 80 % | design | | 57 ps rise, 42 ps fall | tt | schematic, benches/out_buffer.sp |
+| closed transistor loop at tt, ss and ff: lock error, spur, power, loop gain and model error | lock, lock_typical, ref_spur, power, model_agreement | 50 ps, −35 dBc, 8 mW, 20 % | not recorded here: the loop benches of the clean-clone run (about 75 minutes each beside the other benches) had not finished when this page was written; the start gave band 11, 14 and 7 with ICP codes 19, 26 and 15 at tt, ss and ff | all | schematic, bench loop |
+| loop bandwidth after pump trim, N=8 and N=6 | bandwidth_n8, bandwidth_n6 | 1.0 to 3.0 MHz | 1.587 and 1.744 (tt), 1.458 and 1.362 (ss), 2.090 and 2.051 (ff) MHz | all | model, bench model |
+| ICP code after trim, N=8 | design | 1 to 31 | 19 (tt), 31 (ss, the DAC's top), 14 (ff) | all | model, bench model |
+| peaking after pump trim, N=8 and N=6 | peaking_n8, peaking_n6 | 1 dB | 0.37 and 0.39 (tt), 0.34 and 0.30 (ss), 0.48 and 0.45 (ff) dB | all | model, bench model |
+| integrated random jitter, 10 kHz to 50 MHz, N=8 (an estimate) | jitter | 8 ps | 5.85 ps (ss); 3.39 (tt), 2.74 (ff) | all | estimate from .noise and the line's impulse sensitivity, bench model |
+| static offset, ten mismatch samples | offset_mismatch | 20 ps | 1.9 to 17.8 ps | tt | schematic, bench offset |
+| static offset, nominal, sharp and 1 ns reference edge | offset_systematic, offset_slow_edge | 10 ps | +3.9 and +3.9 ps | tt | schematic, `benches/mdll.py offset --corner tt` (design run) |
+| line at band 8 and mid control, ten mismatch samples | line_spread_servo | σ/μ 2 % | σ/μ 10.2 % (608 to 810 MHz) with the servo, 9.7 % with the wells held | tt | schematic, bench line_spread |
+| share of a 100 ps reference step left at the next injection, pump off | line_memory | 5 % | 1.4 % (N=8), 3.4 % (N=6) | tt | schematic, `benches/mdll.py line --part memory` (design run) |
+| supply sensitivity at a fixed band and control | line_supply | 2 % per 100 mV | 5.9 (tt), 7.4 (ss), 3.9 (ff) % | all | schematic, scratch deck (tt) and bench line (ss, ff) before the final bias |
+| band set, free-running, VCTRL 0.45 to 1.35 V | band_bottom, band_top | 560, 880 MHz | 388 to 1104 MHz (ss), 463 to 1551 MHz (ff) | ss, ff | schematic, `signoff sim ... line` on an intermediate bias |
+| line at mid control, band 8, servo on and wells held | goals corner_ratio | 1.8 | 518 and 838 MHz at ss and ff, ratio 1.62 (1.48 with the wells held) | ss, ff | schematic, benches/line_servo.sp |
+| largest lag that recovers within one reference cycle | design (lag_recovery, outside CI) | 100 ps | 284 ps | tt | schematic, `benches/mdll.py lag --corner tt` (design run) |
+| N=6 on transistors: line cycles a reference period, and the sign of the correction | n6_cycles, n6_correction | exactly 6, right sign | 6 in every period, right sign | tt | schematic, `benches/mdll.py loop_n6 --corner tt` (design run) |
+| logic bench closed around the model | logic_bench, logic_cases, logic_reset | 0 failures, 7 cases, 0 unknown bits | 0 of 717 checks failed, 13 cases, 0 unknown bits, 0 latches | tt | RTL in Icarus with the model at nominal parameters, bench logic |
+| lock from reset and relock from N=8 to N=6 | design (lock_time, relock_time need the corner's model) | 10 and 3 µs | 5.36 and 2.40 µs | nominal | RTL with the model at nominal parameters, bench logic |
+| bias, servo and line settling from PD release | powerup_settle | 3 µs | 1.09 µs (ss) | ss | schematic, bench powerup (design run) |
 
-The tt figures of the block benches come from `signoff sim signoff/safvane.toml BENCH --corner tt`, except
-benches/line_tune.sp, which was run as `ngspice -b benches/line_tune.sp` from the repository's root. The ss and
-ff figures of benches/line_servo.sp come from `signoff sim` at those corners. The ss figures of
-benches/select_cycles.sp come from a copy of the deck run by hand with the kit's ss section at 125 °C and 1.71 V
-(nominal passives), band 12 and VCTRL 0.75 V, because that bench needs a band and VCTRL chosen for each corner.
-The loop figures come from the bench loop (`benches/mdll.py loop`) in the `signoff run` of a clean clone made by
-`.ci/run`, with ICP code 15 at every corner and no trim, and the bench takes 20 to 22 minutes a corner. The servo
-lowers the corner ratio only from 1.41 to 1.37, because VBP follows VDD and already lines up the PMOS strength,
-so the servo mostly tracks IREF.
+The jitter is an estimate: ngspice has no periodic noise analysis, so the line's impulse sensitivity comes from
+small charge kicks in one transient and the device noise from .noise at the cycle's bias points. At ss the
+line's flicker noise (4.4 ps), its thermal noise (2.7 ps) and the bias (2.7 ps) lead. The supply sensitivity, the servo's spread and the
+findings D1 to D11 of the review of the rebuilt line (doc/design_review.rst) are the open design work, and
+signoff/pending lists every row not met yet with its reason.
 
 ![Band set at tt](doc/tuning_tt.png) ![Lock transient at tt](doc/lock_tt.png)
 
-The plots are made by scripts/plots.py (`make plots`) from the tt output of benches/line_tune.sp and of a
-design run of the loop bench at tt (`benches/mdll.py loop --corner tt`), whose figures equal those of the signoff
-run to the last digit printed.
-
-The loop locks at every corner, but its dynamics are not yet those of the architecture. The error decays by
-only 2 to 3 % a cycle at tt and ss, against the 10 % that the loop gain aims at, and the answer to the 100 ps
-reference step is not first order: at ff it rings with alternating errors (+73, −67, +56, −48 ps and so on,
-decaying by about 15 % a cycle). doc/failures.rst has the suspected cause. The reference spur at ss follows its
-static error of −31 ps, which the first PFD and pump do not hold to 10 ps at every corner.
-
-The rows that are not met yet, and the parts not built yet, are in signoff/pending, which CI prints.
+The two plots show the first line (before the rebuild). They are made by scripts/plots.py (`make plots`).
 
 ## Running it
 
