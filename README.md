@@ -49,7 +49,7 @@ model figures are the discrete-time model fitted to block benches at that corner
 | peaking after pump trim, N=8 and N=6 | peaking_n8, peaking_n6 | 1 dB | 0.37 and 0.39 (tt), 0.34 and 0.30 (ss), 0.48 and 0.45 (ff) dB | all | model, bench model |
 | integrated random jitter, 10 kHz to 50 MHz, N=8 (an estimate) | jitter | 8 ps | 5.85 ps (ss); 3.39 (tt), 2.74 (ff) | all | estimate from .noise and the line's impulse sensitivity, bench model |
 | static offset, ten mismatch samples | offset_mismatch | 20 ps | 1.9 to 17.8 ps | tt | schematic, bench offset |
-| static offset, nominal, sharp and 1 ns reference edge | offset_systematic, offset_slow_edge | 10 ps | +3.9 and +3.9 ps | tt | schematic, `benches/mdll.py offset --corner tt` (design run) |
+| static offset, nominal, sharp and 1 ns reference edge | offset_systematic, offset_slow_edge | 10 ps | +5.5 and 6.0 ps (tt), −2.5 and 3.0 ps (ff); the bench stops at ss (its start search, doc/failures.rst) | tt, ff | schematic, bench offset |
 | line at band 8 and mid control, ten mismatch samples | line_spread_servo | σ/μ 2 % | σ/μ 10.2 % (608 to 810 MHz) with the servo, 9.7 % with the wells held | tt | schematic, bench line_spread |
 | share of a 100 ps reference step left at the next injection, pump off | line_memory | 5 % | 1.4 % (N=8), 3.4 % (N=6) | tt | schematic, `benches/mdll.py line --part memory` (design run) |
 | supply sensitivity at a fixed band and control | line_supply | 2 % per 100 mV | 5.9 (tt), 7.4 (ss), 3.9 (ff) % | all | schematic, scratch deck (tt) and bench line (ss, ff) before the final bias |
@@ -59,7 +59,8 @@ model figures are the discrete-time model fitted to block benches at that corner
 | N=6 on transistors: line cycles a reference period, and the sign of the correction | n6_cycles, n6_correction | exactly 6, right sign | 6 in every period, right sign | tt | schematic, `benches/mdll.py loop_n6 --corner tt` (design run) |
 | logic bench closed around the model | logic_bench, logic_cases, logic_reset | 0 failures, 7 cases, 0 unknown bits | 0 of 717 checks failed, 13 cases, 0 unknown bits, 0 latches | tt | RTL in Icarus with the model at nominal parameters, bench logic |
 | lock from reset and relock from N=8 to N=6 | design (lock_time, relock_time need the corner's model) | 10 and 3 µs | 5.36 and 2.40 µs | nominal | RTL with the model at nominal parameters, bench logic |
-| bias, servo and line settling from PD release | powerup_settle | 3 µs | 1.09 µs (ss) | ss | schematic, bench powerup (design run) |
+| bias, servo and line settling from PD release | powerup_settle | 3 µs | 2.64 (tt), 1.09 (ss), 0.89 (ff) µs | all | schematic, bench powerup |
+| well drop below VDD and reference start at both temperature and supply ends | servo_range, reference_start | 0.05 to 0.4 V, 3 µs | 0.082 to 0.240 V, 0.66 to 1.52 µs | all, at −40 and 125 °C, 1.71 and 1.89 V | schematic, benches/well_servo.sp and benches/bias_powerup.sp |
 
 The jitter is an estimate: ngspice has no periodic noise analysis, so the line's impulse sensitivity comes from
 small charge kicks in one transient and the device noise from .noise at the cycle's bias points. At ss the
