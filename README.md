@@ -43,7 +43,7 @@ model figures are the discrete-time model fitted to block benches at that corner
 
 | figure | row | limit | value | corner | source, run |
 |---|---|---|---|---|---|
-| closed transistor loop at tt, ss and ff: lock error, spur, power, loop gain and model error | lock, lock_typical, ref_spur, power, model_agreement | 50 ps, −35 dBc, 8 mW, 20 % | not recorded here: the loop benches of the clean-clone run (about 75 minutes each beside the other benches) had not finished when this page was written; the start gave band 11, 14 and 7 with ICP codes 19, 26 and 15 at tt, ss and ff | all | schematic, bench loop |
+| closed transistor loop at tt, ss and ff: lock error, spur, power, loop gain and model error | lock, lock_typical, ref_spur, power, model_agreement | 50 ps, −35 dBc, 8 mW, 20 % | no figure: in the clean-clone run the loop's 120-cycle transient ran past its 60-minute deck limit at tt and ss beside the other benches; the start gave band 11, 14 and 7 with ICP codes 19, 26 and 15 at tt, ss and ff | all | schematic, bench loop |
 | loop bandwidth after pump trim, N=8 and N=6 | bandwidth_n8, bandwidth_n6 | 1.0 to 3.0 MHz | 1.587 and 1.744 (tt), 1.458 and 1.362 (ss), 2.090 and 2.051 (ff) MHz | all | model, bench model |
 | ICP code after trim, N=8 | design | 1 to 31 | 19 (tt), 31 (ss, the DAC's top), 14 (ff) | all | model, bench model |
 | peaking after pump trim, N=8 and N=6 | peaking_n8, peaking_n6 | 1 dB | 0.37 and 0.39 (tt), 0.34 and 0.30 (ss), 0.48 and 0.45 (ff) dB | all | model, bench model |
