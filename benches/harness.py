@@ -121,12 +121,71 @@ def levels(band, icp, preset, inj_en, pd_en, n6=0):
                      if not isinstance(value, str)) + "\n"
 
 
-def core_instance():
+def core_instance(core="safvane_core"):
     return ("xcore vdd 0 refclk clkout pd inj_en n6 bypass pd_en icp4 icp3 icp2 icp1 icp0\n"
             "+ vpre4 vpre3 vpre2 vpre1 vpre0 vpre_en band3 band2 band1 band0 cnt_en cnt_clr\n"
-            "+ cnt8 cnt7 cnt6 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0 lead lag safvane_core\n"
+            f"+ cnt8 cnt7 cnt6 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0 lead lag {core}\n"
             "cload clkout 0 200f\n"
             "vdd vdd 0 {vdd}\nvbench vbench 0 {vdd}\n")
+
+
+# The closed-loop fixture
+
+# The FB counter's devices that FB sees: its input buffer. The rest of the counter is gated off by
+# CNT_EN in every closed-loop run, so it moves nothing and is left out of the loop fixture.
+COUNTER_INPUT = ("xp_fbb", "xn_fbb", "xp_fbd", "xn_fbd")
+LOOP_CORE = "safvane_core_loop"
+
+
+def loop_core(setup):
+    """safvane_core with line_counter cut to its FB input buffer, taken from the netlist being judged.
+
+    A closed-loop run holds CNT_EN low, so the counter's flops, gated clock and outputs stay still; only
+    its FB buffer switches, and that stays. The cut takes a quarter of the core's devices out of a run
+    that is otherwise too long for CI.
+    """
+    counter = re.search(r"(?ims)^\.subckt\s+line_counter\b.*?^\.ends\b", setup.netlist)
+    if not counter:
+        raise BenchError("the netlist holds no line_counter subcircuit")
+    devices = [line for line in counter[0].splitlines() if line.split()[:1] and line.split()[0].lower() in COUNTER_INPUT]
+    if sorted(line.split()[0].lower() for line in devices) != sorted(COUNTER_INPUT):
+        raise BenchError(f"line_counter: expected the input buffer {', '.join(COUNTER_INPUT)}, found "
+                         f"{[line.split()[0] for line in devices]}")
+    core = (ROOT / "spice/safvane_core.spice").read_text()
+    body = re.search(r"(?ms)^\.subckt safvane_core\b.*?^\.ends safvane_core\b", core)
+    if not body:
+        raise BenchError("spice/safvane_core.spice holds no safvane_core subcircuit")
+    text, count = re.subn(r"(?mi)^xcount\s+VDD\s+VSS\s+FB\b.*\bline_counter\s*$", "xcount VDD VSS FB line_counter_input",
+                          body[0])
+    if count != 1:
+        raise BenchError(f"safvane_core: {count} line_counter instances with ports VDD VSS FB first, expected 1")
+    text = text.replace(".subckt safvane_core", f".subckt {LOOP_CORE}", 1).replace(".ends safvane_core", f".ends {LOOP_CORE}")
+    return ".subckt line_counter_input VDD VSS FB\n" + "\n".join(devices) + "\n.ends line_counter_input\n" + text + "\n"
+
+
+# Time steps a line period in the closed-loop runs and in the tuning they start from
+LOOP_POINTS = 50
+
+
+def closed_loop(setup, name, band, vctrl, icp, n, edges, stop, inject_first, vectors, minutes):
+    """The loop fixture closed: INJ_EN half a reference period before the first injection, the pump on
+    half a period after it, VCTRL preset on the loop capacitor. Returns the data written."""
+    step = T_REF / n / LOOP_POINTS
+    inj_on = inject_first - T_REF / 2
+    pd_on = inject_first + T_REF / 2
+    body = (drivers() + loop_core(setup) + core_instance(LOOP_CORE) + reference_source(edges) +
+            levels(band, icp, 16, "x", "x", n6=int(n == 6)) +
+            f"vinjsrc injsrc 0 pwl(0 {{vdd}} {inj_on:.6e} {{vdd}} {inj_on + 50e-12:.6e} 0)\n"
+            "xinjdrv injsrc inj_en vbench 0 bench_level\n"
+            f"vpdsrc pdsrc 0 pwl(0 {{vdd}} {pd_on:.6e} {{vdd}} {pd_on + 50e-12:.6e} 0)\n"
+            "xpddrv pdsrc pd_en vbench 0 bench_level\n"
+            f".ic v(xcore.vctrl)={vctrl} v(xcore.a)=0\n"
+            f".save {vectors}\n"
+            ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+            f"tran {step:.4e} {stop:.6e} 0 {step:.4e}\n"
+            f"wrdata {name}.txt {vectors}\n.endc\n")
+    run_deck(setup, name, body, minutes)
+    return measure.read_wrdata(setup.folder / f"{name}.txt")
 
 
 def reference_source(edges):
@@ -154,47 +213,87 @@ def drivers():
 
 TUNE_STOP = 25e-9
 TUNE_FROM = 8e-9
+# The loop's tuning: the loop fixture at the loop's time step, over a shorter window
+LOOP_TUNE_STOP = 18e-9
+LOOP_TUNE_FROM = 6e-9
 
 
 tuned = {}
 
 
-def line_frequency(setup, band, vctrl):
-    """Free-running frequency of the line in the core, injection and pump off, VCTRL held by the filter cap."""
-    name = f"tune_b{band}_v{int(round(vctrl * 1000))}"
+def line_frequency(setup, band, vctrl, n=None):
+    """Free-running frequency of the line in the core, injection and pump off, VCTRL held by the filter cap.
+
+    With n, the loop fixture at the closed-loop run's time step for that N, so a loop starts from the
+    tuning of the circuit and step it runs on.
+    """
+    name = f"tune_b{band}_v{int(round(vctrl * 1000))}" + (f"_loop{n}" if n else "")
     if name in tuned:
         return tuned[name]
-    body = (drivers() + core_instance() + levels(band, 15, 16, 0, 0) +
+    if n:
+        core, step, stop, start = (loop_core(setup) + core_instance(LOOP_CORE), T_REF / n / LOOP_POINTS,
+                                   LOOP_TUNE_STOP, LOOP_TUNE_FROM)
+    else:
+        core, step, stop, start = core_instance(), 8e-12, TUNE_STOP, TUNE_FROM
+    body = (drivers() + core + levels(band, 15, 16, 0, 0) +
             "vrefsrc refsrc 0 0\nxrefdrv refsrc refclk vbench 0 bench_clock_driver\n"
             f".ic v(xcore.vctrl)={vctrl} v(xcore.a)=0\n"
             ".save v(xcore.fb)\n"
             ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-            f"tran 8p {TUNE_STOP} 0 8p\nwrdata {name}.txt v(xcore.fb)\n.endc\n")
+            f"tran {step:.4e} {stop} 0 {step:.4e}\nwrdata {name}.txt v(xcore.fb)\n.endc\n")
     run_deck(setup, name, body, 20)
     data = measure.read_wrdata(setup.folder / f"{name}.txt")
     edges = measure.crossings(data["time"], data["v(xcore.fb)"], setup.vdd / 2, "rise")
-    edges = edges[edges > TUNE_FROM]
+    edges = edges[edges > start]
     if len(edges) < 5:
-        raise BenchError(f"{name}: the line gave {len(edges)} edges after {TUNE_FROM * 1e9:g} ns; it does not run")
+        raise BenchError(f"{name}: the line gave {len(edges)} edges after {start * 1e9:g} ns; it does not run")
     tuned[name] = (len(edges) - 1) / (edges[-1] - edges[0])
     return tuned[name]
 
 
-def choose_start(setup, n, lead, controls=(0.75, 0.9, 1.05)):
-    """Band and VCTRL from which the first injection finds the line leading by about `lead`."""
+def search_band(at_middle, target, probes=3):
+    """The band whose line at mid control is nearest the target: first the fastest band that is not
+    faster than the target (band 0 the slowest), by rounds of `probes` runs side by side, then it or the
+    band above it. at_middle(band) gives the frequency; returns the band and the frequencies seen."""
+    seen = {}
+
+    def measure_all(bands):
+        bands = [band for band in bands if band not in seen]
+        with ThreadPoolExecutor(max(1, len(bands))) as pool:
+            seen.update(zip(bands, pool.map(at_middle, bands)))
+
+    low, high = 0, 16
+    while high - low > 1:
+        width = high - low
+        points = sorted({low + max(1, k * width // (probes + 1)) for k in range(1, probes + 1)} - {low, high})
+        measure_all(points)
+        for band in points:
+            if seen[band] <= target:
+                low = max(low, band)
+            else:
+                high = min(high, band)
+    candidates = [low, low + 1] if low < 15 else [low]
+    measure_all(candidates)
+    band = min(candidates, key=lambda candidate: abs(seen[candidate] - target))
+    return band, seen
+
+
+def choose_start(setup, n, lead, controls=(0.75, 0.9, 1.05), loop=False):
+    """Band and VCTRL from which the first injection finds the line leading by about `lead`.
+
+    loop=True measures on the loop fixture at the loop's time step. Returns the band, VCTRL, the
+    frequency and KVCO there, and the quadratic fitted through the controls.
+    """
     target = n / (T_REF - lead)
-    band = 0
-    for bit in (3, 2, 1, 0):
-        if line_frequency(setup, band | 1 << bit, 0.9) <= target:
-            band |= 1 << bit
-    if band < 15 and abs(line_frequency(setup, band + 1, 0.9) - target) < abs(line_frequency(setup, band, 0.9) - target):
-        band += 1
+    tune = (lambda band, vctrl: line_frequency(setup, band, vctrl, n)) if loop else \
+        (lambda band, vctrl: line_frequency(setup, band, vctrl))
+    band, _ = search_band(lambda band: tune(band, 0.9), target)
 
     # VCTRL from a quadratic through three points of the band
     with ThreadPoolExecutor(len(controls)) as pool:
-        frequencies = list(pool.map(lambda vctrl: line_frequency(setup, band, vctrl), controls))
+        frequencies = list(pool.map(lambda vctrl: tune(band, vctrl), controls))
     fit = np.polyfit(controls, frequencies, 2)
     candidates = [root.real for root in np.roots(fit - [0, 0, target]) if abs(root.imag) < 1e-9]
     vctrl = float(np.clip(min(candidates, key=lambda root: abs(root - 0.9)) if candidates else 0.9, 0.45, 1.35))
     kvco = float(np.polyval(np.polyder(fit), vctrl))
-    return band, vctrl, float(np.polyval(fit, vctrl)), kvco
+    return band, vctrl, float(np.polyval(fit, vctrl)), kvco, fit

@@ -76,7 +76,7 @@ def measure_lag_limit(setup, n=8, report=None):
 
     The early edge is bisected in thirds, two runs a round.
     """
-    band, vctrl, frequency, _ = choose_start(setup, n, LEAD_START)
+    band, vctrl, frequency, _, _ = choose_start(setup, n, LEAD_START)
     if report:
         report(f"start_band = {band}")
         report(f"start_vctrl_v = {vctrl:.4f}")

@@ -2,8 +2,7 @@
 
 import numpy as np
 
-from harness import (T_REF, BenchError, choose_start, core_instance, drivers, levels, line_frequency,
-                     reference_source, run_deck)
+from harness import LOOP_POINTS, T_REF, BenchError, choose_start, closed_loop, line_frequency
 from model import loop as model_loop
 from model import measure
 from stages import model as model_stage
@@ -11,11 +10,13 @@ from stages import model as model_stage
 REF_DELAY = 5e-9
 LEAD_START = 100e-12
 STEP = 100e-12
-SETTLE_CYCLES = 60
+# 100 ps of start error decays to about 2 ps in 40 cycles at the smallest beta seen (0.088, ss).
+SETTLE_CYCLES = 40
+# The lock window is the last LOCK_CYCLES of the spur window, just before the step.
 SPUR_CYCLES = 20
 LOCK_CYCLES = 10
 STEP_CYCLES = 30
-POINTS_PER_CYCLE = 100
+TOTAL_CYCLES = SETTLE_CYCLES + SPUR_CYCLES + STEP_CYCLES
 
 
 def add_arguments(parser):
@@ -23,30 +24,15 @@ def add_arguments(parser):
 
 
 def loop_run(setup, band, vctrl, icp, n, probes=()):
-    """The whole transistor loop: aligned start, settle, spur and lock windows, then a 100 ps delay step of REF."""
-    cycles = SETTLE_CYCLES + SPUR_CYCLES + LOCK_CYCLES + STEP_CYCLES
+    """The loop fixture closed: aligned start, settle, spur window ending in the lock window, then a
+    100 ps delay step of REF."""
     inject_first = REF_DELAY + 2 * T_REF
-    edges = [REF_DELAY + k * T_REF + (STEP if k >= 2 + SETTLE_CYCLES + SPUR_CYCLES + LOCK_CYCLES else 0)
-             for k in range(cycles + 3)]
-    stop = inject_first + cycles * T_REF + T_REF / 2
-    step = T_REF / n / POINTS_PER_CYCLE
-    # INJ_EN leaves a REFCLK falling-edge register; the pump waits for the second injection.
-    inj_on = inject_first - T_REF / 2
-    pd_on = inject_first + T_REF / 2
+    step_edge = 2 + SETTLE_CYCLES + SPUR_CYCLES
+    edges = [REF_DELAY + k * T_REF + (STEP if k >= step_edge else 0) for k in range(TOTAL_CYCLES + 3)]
+    stop = inject_first + TOTAL_CYCLES * T_REF + T_REF / 2
     vectors = " ".join(["v(refclk) v(xcore.fb) v(xcore.a) v(clkout) v(xcore.vctrl) i(vdd)", *probes])
-    body = (drivers() + core_instance() + reference_source(edges) +
-            levels(band, icp, 16, "x", "x", n6=int(n == 6)) +
-            f"vinjsrc injsrc 0 pwl(0 {{vdd}} {inj_on:.6e} {{vdd}} {inj_on + 50e-12:.6e} 0)\n"
-            "xinjdrv injsrc inj_en vbench 0 bench_level\n"
-            f"vpdsrc pdsrc 0 pwl(0 {{vdd}} {pd_on:.6e} {{vdd}} {pd_on + 50e-12:.6e} 0)\n"
-            "xpddrv pdsrc pd_en vbench 0 bench_level\n"
-            f".ic v(xcore.vctrl)={vctrl} v(xcore.a)=0\n"
-            f".save {vectors}\n"
-            ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-            f"tran {step:.4e} {stop:.6e} 0 {step:.4e}\n"
-            f"wrdata loop.txt {vectors}\n.endc\n")
-    run_deck(setup, "loop", body, 60)
-    return measure.read_wrdata(setup.folder / "loop.txt"), inject_first
+    data = closed_loop(setup, "loop", band, vctrl, icp, n, edges, stop, inject_first, vectors, 75)
+    return data, inject_first
 
 
 def loop_figures(setup, data, inject_first, n):
@@ -56,21 +42,19 @@ def loop_figures(setup, data, inject_first, n):
     a = measure.crossings(t, data["v(xcore.a)"], half, "fall")
     out = measure.crossings(t, data["v(clkout)"], half, "rise")
     ref = ref[ref > inject_first - T_REF / 4]
-    total = SETTLE_CYCLES + SPUR_CYCLES + LOCK_CYCLES + STEP_CYCLES
-    if len(ref) < total:
-        raise BenchError(f"only {len(ref)} reference edges after the first injection, {total} expected")
+    if len(ref) < TOTAL_CYCLES:
+        raise BenchError(f"only {len(ref)} reference edges after the first injection, {TOTAL_CYCLES} expected")
     # The ring waits for REF at the first injection, so its error is not a phase error.
     period = T_REF / n
-    errors = np.concatenate([[np.nan], measure.mux_errors(ref[1:total], fb, a, period, 0.45 * period)])
+    errors = np.concatenate([[np.nan], measure.mux_errors(ref[1:TOTAL_CYCLES], fb, a, period, 0.45 * period)])
 
     spur_from = SETTLE_CYCLES
-    lock_from = spur_from + SPUR_CYCLES
-    step_at = lock_from + LOCK_CYCLES
-    spur_edges = out[(out >= ref[spur_from] - T_REF / (2 * n)) & (out < ref[lock_from] + T_REF / (2 * n))]
+    step_at = spur_from + SPUR_CYCLES
+    spur_edges = out[(out >= ref[spur_from] - T_REF / (2 * n)) & (out < ref[step_at] + T_REF / (2 * n))]
     spur_edges = spur_edges[:SPUR_CYCLES * n + 1]
     if len(spur_edges) != SPUR_CYCLES * n + 1:
         raise BenchError(f"{len(spur_edges)} output edges in the spur window, {SPUR_CYCLES * n + 1} expected")
-    locked = errors[lock_from:step_at]
+    locked = errors[step_at - LOCK_CYCLES:step_at]
     after = errors[step_at + 1:]
     current = -data["i(vdd)"]
     return {
@@ -91,7 +75,7 @@ def loop_figures(setup, data, inject_first, n):
 def trimmed_code(setup, n, band):
     """ICP code the logic's trim gives: KVCO from 16-cycle counts at presets 6 and 25, nominal LSB and C."""
     presets = model_loop.nominal_params().preset_volts
-    low, high = (model_stage.count(line_frequency(setup, band, presets[code]), model_loop.KVCO_WINDOW)
+    low, high = (model_stage.count(line_frequency(setup, band, presets[code], n), model_loop.KVCO_WINDOW)
                  for code in model_loop.KVCO_CODES)
     return model_loop.trim_code(n, high - low)
 
@@ -101,20 +85,20 @@ def model_errors(band, fit, pump_current, c_loop, n):
     volts = np.round(np.arange(0.45, 1.3501, 0.025), 4)
     tuning = {band: (tuple(volts), tuple(np.polyval(fit, volts)))}
     params = model_loop.Params(tuning=tuning, icp_lsb=pump_current, c_loop=c_loop)
-    return model_loop.step_response(params, n, band, 1, settle=SETTLE_CYCLES, lock=LOCK_CYCLES,
+    return model_loop.step_response(params, n, band, 1, settle=SETTLE_CYCLES + SPUR_CYCLES, lock=LOCK_CYCLES,
                                     after=STEP_CYCLES - 1, reference_delay=STEP)
 
 
 def run(setup, options, n=8):
     presets = model_loop.nominal_params().preset_volts
     controls = (presets[model_loop.KVCO_CODES[0]], presets[16], presets[model_loop.KVCO_CODES[1]])
-    band, vctrl, frequency, kvco = choose_start(setup, n, LEAD_START, controls=controls)
-    fit = np.polyfit(controls, [line_frequency(setup, band, control) for control in controls], 2)
+    band, vctrl, frequency, kvco, fit = choose_start(setup, n, LEAD_START, controls=controls, loop=True)
 
     # pump and capacitor as built, trim as the logic computes it
     pump = model_stage.measure_pump(setup)
     c_loop = model_stage.measure_filter(setup)[2]
     icp = options.icp if options.icp is not None else trimmed_code(setup, n, band)
+    print(f"loop_fixture = line_counter cut to its FB buffer (CNT_EN held low), {LOOP_POINTS} steps a line period")
     print(f"start_band = {band}")
     print(f"start_vctrl_v = {vctrl:.4f}")
     print(f"start_freq_mhz = {frequency / 1e6:.2f}")

@@ -1,8 +1,11 @@
-"""Bench loop_n6: ten reference cycles of the transistor loop at N=6, started near lock."""
+"""Bench loop_n6: ten reference cycles of the transistor loop at N=6, started near lock.
+
+The loop fixture of bench loop: the core with line_counter cut to its FB buffer, CNT_EN held low.
+"""
 
 import numpy as np
 
-from harness import (T_REF, BenchError, choose_start, core_instance, drivers, levels, reference_source, run_deck)
+from harness import LOOP_POINTS, T_REF, BenchError, choose_start, closed_loop
 from model import measure
 
 N = 6
@@ -10,7 +13,6 @@ REF_DELAY = 5e-9
 LEAD_START = 100e-12
 CYCLES = 10
 COUNTED = 8
-POINTS_PER_CYCLE = 100
 
 # VCTRL moves about 2 mV a cycle at 100 ps of error, so a smaller change is taken as none.
 LEAST_CHANGE = 1e-3
@@ -21,7 +23,8 @@ def add_arguments(parser):
 
 
 def run(setup, options):
-    band, vctrl, frequency, kvco = choose_start(setup, N, LEAD_START)
+    band, vctrl, frequency, kvco, _ = choose_start(setup, N, LEAD_START, loop=True)
+    print(f"loop_fixture = line_counter cut to its FB buffer (CNT_EN held low), {LOOP_POINTS} steps a line period")
     print(f"start_band = {band}")
     print(f"start_vctrl_v = {vctrl:.4f}")
     print(f"start_freq_mhz = {frequency / 1e6:.2f}")
@@ -30,25 +33,11 @@ def run(setup, options):
     # INJ_EN leaves a REFCLK falling-edge register, and the pump waits for the second injection.
     inject_first = REF_DELAY + 2 * T_REF
     edges = [REF_DELAY + k * T_REF for k in range(CYCLES + 3)]
-    inj_on = inject_first - T_REF / 2
-    pd_on = inject_first + T_REF / 2
     line_period = T_REF / N
     stop = inject_first + CYCLES * T_REF + line_period
-    step = line_period / POINTS_PER_CYCLE
     vectors = "v(refclk) v(xcore.fb) v(xcore.a) v(xcore.vctrl)"
-    body = (drivers() + core_instance() + reference_source(edges) +
-            levels(band, options.icp, 16, "x", "x", n6=1) +
-            f"vinjsrc injsrc 0 pwl(0 {{vdd}} {inj_on:.6e} {{vdd}} {inj_on + 50e-12:.6e} 0)\n"
-            "xinjdrv injsrc inj_en vbench 0 bench_level\n"
-            f"vpdsrc pdsrc 0 pwl(0 {{vdd}} {pd_on:.6e} {{vdd}} {pd_on + 50e-12:.6e} 0)\n"
-            "xpddrv pdsrc pd_en vbench 0 bench_level\n"
-            f".ic v(xcore.vctrl)={vctrl} v(xcore.a)=0\n"
-            f".save {vectors}\n"
-            ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-            f"tran {step:.4e} {stop:.6e} 0 {step:.4e}\n"
-            f"wrdata loop_n6.txt {vectors}\n.endc\n")
-    run_deck(setup, "loop_n6", body, 30)
-    data = measure.read_wrdata(setup.folder / "loop_n6.txt")
+    data = closed_loop(setup, "loop_n6", band, vctrl, options.icp, N, edges, stop, inject_first, vectors, 30)
+    pd_on = inject_first + T_REF / 2
 
     t, half = data["time"], setup.vdd / 2
     ref = measure.crossings(t, data["v(refclk)"], half, "rise")
