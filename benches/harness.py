@@ -129,6 +129,15 @@ def core_instance(core="safvane_core"):
             "vdd vdd 0 {vdd}\nvbench vbench 0 {vdd}\n")
 
 
+def core_subckt():
+    """The text of the safvane_core subcircuit, from .subckt to .ends, for benches that derive a fixture."""
+    body = re.search(r"(?ms)^\.subckt safvane_core\b.*?^\.ends safvane_core\b",
+                     (ROOT / "spice/safvane_core.spice").read_text())
+    if not body:
+        raise BenchError("spice/safvane_core.spice holds no safvane_core subcircuit")
+    return body[0]
+
+
 # The closed-loop fixture
 
 # The FB counter's devices that FB sees: its input buffer. The rest of the counter is gated off by
@@ -151,12 +160,8 @@ def loop_core(setup):
     if sorted(line.split()[0].lower() for line in devices) != sorted(COUNTER_INPUT):
         raise BenchError(f"line_counter: expected the input buffer {', '.join(COUNTER_INPUT)}, found "
                          f"{[line.split()[0] for line in devices]}")
-    core = (ROOT / "spice/safvane_core.spice").read_text()
-    body = re.search(r"(?ms)^\.subckt safvane_core\b.*?^\.ends safvane_core\b", core)
-    if not body:
-        raise BenchError("spice/safvane_core.spice holds no safvane_core subcircuit")
     text, count = re.subn(r"(?mi)^xcount\s+VDD\s+VSS\s+FB\b.*\bline_counter\s*$", "xcount VDD VSS FB line_counter_input",
-                          body[0])
+                          core_subckt())
     if count != 1:
         raise BenchError(f"safvane_core: {count} line_counter instances with ports VDD VSS FB first, expected 1")
     text = text.replace(".subckt safvane_core", f".subckt {LOOP_CORE}", 1).replace(".ends safvane_core", f".ends {LOOP_CORE}")
@@ -254,7 +259,7 @@ def line_frequency(setup, band, vctrl, n=None):
 def search_band(at_middle, target, probes=3):
     """The band whose line at mid control is nearest the target: first the fastest band that is not
     faster than the target (band 0 the slowest), by rounds of `probes` runs side by side, then it or the
-    band above it. at_middle(band) gives the frequency; returns the band and the frequencies seen."""
+    band above it. at_middle(band) gives the frequency."""
     seen = {}
 
     def measure_all(bands):
@@ -274,8 +279,7 @@ def search_band(at_middle, target, probes=3):
                 high = min(high, band)
     candidates = [low, low + 1] if low < 15 else [low]
     measure_all(candidates)
-    band = min(candidates, key=lambda candidate: abs(seen[candidate] - target))
-    return band, seen
+    return min(candidates, key=lambda candidate: abs(seen[candidate] - target))
 
 
 def choose_start(setup, n, lead, controls=(0.75, 0.9, 1.05), loop=False):
@@ -285,9 +289,8 @@ def choose_start(setup, n, lead, controls=(0.75, 0.9, 1.05), loop=False):
     frequency and KVCO there, and the quadratic fitted through the controls.
     """
     target = n / (T_REF - lead)
-    tune = (lambda band, vctrl: line_frequency(setup, band, vctrl, n)) if loop else \
-        (lambda band, vctrl: line_frequency(setup, band, vctrl))
-    band, _ = search_band(lambda band: tune(band, 0.9), target)
+    tune = lambda band, vctrl: line_frequency(setup, band, vctrl, n if loop else None)
+    band = search_band(lambda band: tune(band, 0.9), target)
 
     # VCTRL from a quadratic through three points of the band
     with ThreadPoolExecutor(len(controls)) as pool:

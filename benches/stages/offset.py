@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from harness import ROOT, T_REF, BenchError, core_instance, drivers, levels, run_deck
+from harness import T_REF, BenchError, core_instance, core_subckt, drivers, levels, run_deck
 from model import measure
 
 N = 8
@@ -35,11 +35,7 @@ MEASURE_CYCLES = 2
 
 def core_with_vctrl():
     """The core with VCTRL brought out as a port, so the bench can hold it."""
-    text = (ROOT / "spice/safvane_core.spice").read_text()
-    body = re.search(r"(?ms)^\.subckt safvane_core\b.*?^\.ends safvane_core\b", text)
-    if not body:
-        raise BenchError("spice/safvane_core.spice holds no safvane_core subcircuit")
-    lines = body[0].splitlines()
+    lines = core_subckt().splitlines()
     header_end = 1
     while lines[header_end].startswith("+"):
         header_end += 1
