@@ -230,7 +230,8 @@ def line_frequency(setup, band, vctrl, n=None):
     """Free-running frequency of the line in the core, injection and pump off, VCTRL held by the filter cap.
 
     With n, the loop fixture at the closed-loop run's time step for that N, so a loop starts from the
-    tuning of the circuit and step it runs on.
+    tuning of the circuit and step it runs on. A slow band that gives fewer than five edges in the
+    window runs once more, three times as long.
     """
     name = f"tune_b{band}_v{int(round(vctrl * 1000))}" + (f"_loop{n}" if n else "")
     if name in tuned:
@@ -240,18 +241,22 @@ def line_frequency(setup, band, vctrl, n=None):
                                    LOOP_TUNE_STOP, LOOP_TUNE_FROM)
     else:
         core, step, stop, start = core_instance(), 8e-12, TUNE_STOP, TUNE_FROM
-    body = (drivers() + core + levels(band, 15, 16, 0, 0) +
-            "vrefsrc refsrc 0 0\nxrefdrv refsrc refclk vbench 0 bench_clock_driver\n"
-            f".ic v(xcore.vctrl)={vctrl} v(xcore.a)=0\n"
-            ".save v(xcore.fb)\n"
-            ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-            f"tran {step:.4e} {stop} 0 {step:.4e}\nwrdata {name}.txt v(xcore.fb)\n.endc\n")
-    run_deck(setup, name, body, 20)
-    data = measure.read_wrdata(setup.folder / f"{name}.txt")
-    edges = measure.crossings(data["time"], data["v(xcore.fb)"], setup.vdd / 2, "rise")
-    edges = edges[edges > start]
-    if len(edges) < 5:
-        raise BenchError(f"{name}: the line gave {len(edges)} edges after {start * 1e9:g} ns; it does not run")
+    for run, length in ((name, stop), (name + "_long", start + 3 * (stop - start))):
+        body = (drivers() + core + levels(band, 15, 16, 0, 0) +
+                "vrefsrc refsrc 0 0\nxrefdrv refsrc refclk vbench 0 bench_clock_driver\n"
+                f".ic v(xcore.vctrl)={vctrl} v(xcore.a)=0\n"
+                ".save v(xcore.fb)\n"
+                ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+                f"tran {step:.4e} {length:.4e} 0 {step:.4e}\nwrdata {run}.txt v(xcore.fb)\n.endc\n")
+        run_deck(setup, run, body, 20 if run == name else 45)
+        data = measure.read_wrdata(setup.folder / f"{run}.txt")
+        edges = measure.crossings(data["time"], data["v(xcore.fb)"], setup.vdd / 2, "rise")
+        edges = edges[edges > start]
+        if len(edges) >= 5:
+            break
+    else:
+        raise BenchError(f"{name}: the line gave {len(edges)} edges from {start * 1e9:g} to "
+                         f"{length * 1e9:g} ns; it does not run")
     tuned[name] = (len(edges) - 1) / (edges[-1] - edges[0])
     return tuned[name]
 

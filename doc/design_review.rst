@@ -265,8 +265,10 @@ simulation. Every finding is open at the time of writing and is listed in signof
      - The 2.5 pF on VBP and VBN sit on diodes of about 18 µA, poles of 7 to 25 ns inside the loop. A loop model
        with two such poles answers a phase step with a delayed hump, not a first-order decay.
      - high
-     - Keep the control path's poles under about 0.5 ns and filter only the fixed 1.2·IREF mirror.
-     - Row model_agreement in the loop bench; a VCTRL step bench of line_bias.
+     - Keep the control path's poles under about 0.5 ns and filter only the fixed 1.2·IREF mirror. Partly done:
+       diodes of 1/4 with 1 pF settle a VCTRL step within about two reference cycles (doc/failures.rst).
+     - Row model_agreement in the loop bench (not met, 45 to 123 %); a VCTRL step of the free line (scratch
+       runs, recorded in doc/failures.rst).
    * - D4
      - VBP_MID comes from a PMOS diode that shares the replica's threshold and mobility, so the servo's error is
        the same at every corner and the servo no longer sees process.

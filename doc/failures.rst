@@ -94,6 +94,17 @@ Line faster hot at a fixed reference
    current no longer falls with mobility, and the lvt control NMOS conducts more when hot. A reference that rises
    with temperature makes this worse, so IREF_LINE must fall by about 0.09 % per kelvin to hold the line.
 
+Bias pole inside the loop
+   A charge kick of 20 µA for 2 ns on VCTRL of the free line moved its frequency with a time constant of about
+   35 ns at tt and over 100 ns at ss (scratch runs, schematic), because the line_bias diodes were 1/16 of the
+   starving devices and drove 2.5 pF on VBP and VBN (finding D3 of doc/design_review.rst). The loop's step
+   answer therefore rose for 5 to 10 cycles before it decayed. The diodes are now 1/4 of the starving devices
+   and carry four times the current, and VBP and VBN have 1 pF each. After a −3.4 mV step of VCTRL at tt (band
+   11, 0.83 V) the sum of the next eight periods moves by 4.9 ps in the first reference cycle and by 10.8 to
+   11.5 ps in every later one (scratch run against a twin run without the step, schematic), so the bias now
+   settles within about two reference cycles. The band set moved up by about 3 % (band 11 at tt needs 0.83 V
+   for 808 MHz, 0.91 V before).
+
 Bias and well servo
 -------------------
 
@@ -221,8 +232,12 @@ Reset pulse too long
 Offset bench start search at ss
    In the clean-clone CI run the offset bench stopped at ss: its band search keeps the fastest band that is not
    faster than the target at mid control, which at ss was band 13, and with the low KVCO there that band needs
-   VCTRL 1.535 V for 800 MHz, outside the pump's range. The search must take the band whose needed VCTRL lies
-   nearest mid control (band 14 there), as the loop bench's start does. Not fixed yet.
+   VCTRL 1.535 V for 800 MHz, outside the pump's range. Its free runs were also started at mid control and then
+   moved, so they read the line before its bias had settled (a KVCO of 46 to 63 MHz/V at ss, where the settled
+   line gives about 210). The bench now takes its band and VCTRL from the loop fixture's tuning runs, as the loop
+   bench does (the band whose line at mid control is nearest the target). With the faster line bias it gives
+   +9.1, +3.6 and −2.8 ps with a sharp reference edge and +7.4, +4.0 and +0.2 ps with a 1 ns edge at tt, ss and
+   ff (bands 11, 14 and 5; design runs of ``benches/mdll.py offset``, schematic).
 
 Select counter
 --------------
@@ -303,6 +318,19 @@ CI over its time aim with the rebuilt blocks
    offset leave out the slow-edge runs, which no sample row reads. Faster fixtures for the free-running line
    (without the pump and the loop filter, which only hang on VCTRL) are the next step.
 
+Loop deck past its time limit
+   In the clean-clone run of the rebuilt blocks the 120-cycle loop transient of the whole core ran past its
+   60-minute deck limit at tt and ss beside the other benches. The loop now runs on a fixture in which
+   line_counter is cut to its FB input buffer (CNT_EN is held low in every loop run, so the rest of the counter
+   never moves), at 50 time steps a line period, for 90 reference cycles (40 to settle, 20 for the spur, whose
+   last 10 are the lock window, and 30 after the step). The tuning runs that choose the start use the same
+   fixture and step. One loop bench takes 8 to 11 minutes on an otherwise quiet machine (design runs at tt, ss
+   and ff with the faster line bias).
+
+Slow bands gave too few edges
+   With the faster line bias, band 4 at ss gave only four FB edges in the 12 ns window of a tuning run, and the
+   offset bench stopped. A tuning run with fewer than five edges now runs once more, three times as long.
+
 Line counter
 ------------
 
@@ -356,19 +384,46 @@ Pump mismatch at the ends of its range
 Attempts at the reference spur
 ------------------------------
 
-The row ref_spur (−35 dBc at every corner) is not met at ss. Each attempt so far, with the figure it gave:
+The row ref_spur (−35 dBc at every corner) was not met at ss until the pump was rebuilt. Each attempt, with the
+figure it gave:
 
 1. The PFD and pump offset was trimmed by driver strength to −4.3 ps at tt (benches/pfd_pump.sp skew sweep, with
    the first replica legs). It read +29.7 ps at ss and about −16 ps at ff, so the trim does not hold.
 2. The mux was rebuilt from two tristate legs, which removed the 5 % period pattern that REF's level put on the
    free-running line. In the closed loop (bench loop, signoff run of the clean-clone CI) the spur is −39.0 dBc at
    tt, −31.0 dBc at ss and −35.5 dBc at ff, with static errors at injection of −17, −31 and −27 ps.
-
 3. The pump was rebuilt with a replica amplifier, a dummy buffer that takes the whole ICP, repeated DAC units and
    cross-coupled switch drivers, the PFD got a shorter reset (186 ps), and REFCLK now reaches the mux and the PFD
    through one input buffer. Bench offset (design run ``benches/mdll.py offset --corner tt``, schematic) gives a
    static offset of +3.9 ps with a sharp reference edge and +3.9 ps with a 1 ns edge. The loop has not been rerun
    with these blocks yet.
+4. The same blocks in the loop fixture gave −42.8, −40.7 and −49.7 dBc at tt, ss and ff with the line bias of
+   1/16 diodes, and −43.1, −41.7 and −48.5 dBc with diodes of 1/4 (design runs of ``benches/mdll.py loop``,
+   schematic). The row is met at every corner in these runs.
+
+Attempts at the model agreement
+-------------------------------
+
+The row model_agreement (the model within 20 % of the transistor loop on the 29 errors after a 100 ps step of
+the reference's delay) is not met. Each attempt, with the figure it gave:
+
+1. The first line, whose VBP was a 55 kΩ tap with no decoupling. The step answer at tt was +41, −18, +15, −2 and
+   +7 ps about the locked error, and then a creep of about 0.97 a cycle, and at ff the loop rang (entry "Loop
+   response is not first order"). No model figure was printed by that loop.
+2. The rebuilt line, with VBP from a PMOS diode of 1/16 and 2.5 pF on VBP and VBN. Model error 195, 68 and
+   113 % at tt, ss and ff (design runs of the loop fixture, schematic), because of the bias pole (entry "Bias
+   pole inside the loop").
+3. Diodes of 1/4 with 1 pF. Model error 123, 84 and 45 % at tt, ss and ff (design runs of
+   ``benches/mdll.py loop``, schematic). At tt VCTRL falls by 3.4 mV in the step cycle, and the free line with a
+   kick of that size moves the next eight periods by 4.9 ps, but the first error after the step cycle is −0.1 ps
+   where the model gives 10.1 ps, so about 5 ps of the first cycle is taken back by something the model does
+   not have. A memory of the 100 ps longer wait at the step cycle's injection would do this, but the memory has
+   not been measured with this bias. The errors after that decay from 8.2 ps with about 0.1 a cycle for five
+   cycles and then faster (β from the step 0.23, from the settling 0.11). At ss β from the settling is 0.048,
+   below the plan's 0.061, and at ff 0.20, above its 0.172.
+
+The next step is a model that carries the measured bias settling and the memory of the wait as parameters from
+block runs at the corner, and a memory run of bench line with this bias.
 
 Control logic
 -------------

@@ -30,7 +30,7 @@ xmn_ref n_ref REF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 xmp_starve1 p_top1 VBP VDD VNW sky130_fd_pr__pfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 2x min L for flicker, about 0.25 V of overdrive
 xmp_sw1 ramp1 A p_top1 VNW sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ min L, a sharp gate keeps the tail at the rail short
 xmn_sw1 ramp1 A n_bot1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ min L, a sharp gate keeps the tail at the rail short
-xmn_starve1 n_bot1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2x min L, 16x mn_d of line_bias
+xmn_starve1 n_bot1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2x min L, 4x mn_d of line_bias
 xmp_inv1 MID ramp1 VDD VNW sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ restores the edge for stage 2's switches
 xmn_inv1 MID ramp1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 

@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from harness import T_REF, BenchError, core_instance, core_subckt, drivers, levels, run_deck
+from harness import T_REF, BenchError, choose_start, core_instance, core_subckt, drivers, levels, run_deck
 from model import measure
 
 N = 8
@@ -18,15 +18,7 @@ SLOW_EDGE = 1e-9
 # half a stage delay can stall the ring for a whole reference period.
 AIM_LEAD = 10e-12
 VCTRL_SPREAD = 0.01
-SECOND_VCTRL = 0.12
 START_VCTRL = 0.9
-
-# The free line takes 12 to 15 ns from its operating point to settle, and its bias about 25 ns
-# after VCTRL moves off mid control.
-FREE_STOP = 20e-9
-FREE_FROM = 12e-9
-MOVED_STOP = 30e-9
-MOVED_FROM = 20e-9
 
 REF_DELAY = 2.5e-9
 SETTLE_CYCLES = 1
@@ -76,60 +68,15 @@ def reference_edges(edges):
 
 # Start point
 
-free = {}
-
-
-def free_frequency(setup, band, vctrl):
-    """Free-running line frequency with injection and pump off and VCTRL held."""
-    key = (setup.folder, band, round(vctrl, 4))
-    if key in free:
-        return free[key]
-    name = f"offset_free_b{band}_v{int(round(vctrl * 1000))}"
-    step = T_REF / N / POINTS_PER_CYCLE
-    stop, start = (FREE_STOP, FREE_FROM) if vctrl == START_VCTRL else (MOVED_STOP, MOVED_FROM)
-    body = (held_core(vctrl) + levels(band, 15, 16, 0, 0) +
-            "vrefsrc refsrc 0 0\nxrefdrv refsrc refclk vbench 0 bench_clock_driver\n"
-            ".save v(xcore.fb)\n"
-            ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-            f"tran {step:.4e} {stop} 0 {step:.4e}\nwrdata {name}.txt v(xcore.fb)\n.endc\n")
-    run_deck(setup, name, body, 45)
-    data = measure.read_wrdata(setup.folder / f"{name}.txt")
-    edges = measure.crossings(data["time"], data["v(xcore.fb)"], setup.vdd / 2, "rise")
-    edges = edges[edges > start]
-    if len(edges) < 4:
-        raise BenchError(f"{name}: the line gave {len(edges)} edges after {start * 1e9:g} ns; it does not run")
-    free[key] = (len(edges) - 1) / (edges[-1] - edges[0])
-    return free[key]
-
-
 def start_point(setup):
-    """Band at mid control by a search that runs two bands at a time, then VCTRL by interpolation."""
-    target = N / (T_REF - AIM_LEAD)
-    at_middle = lambda band: free_frequency(setup, band, START_VCTRL)
-    with ThreadPoolExecutor(2) as pool:
-        # The band sought is the fastest whose line is not faster than the target, and band 0 is the slowest.
-        low, high = 0, 16
-        while high - low > 1:
-            probes = sorted({low + (high - low) // 3 or 1, low + 2 * (high - low) // 3} - {low})
-            for band, frequency in zip(probes, pool.map(at_middle, probes)):
-                if frequency <= target:
-                    low = max(low, band)
-                else:
-                    high = min(high, band)
-        band = low
-        candidates = [band, band + 1] if band < 15 else [band]
-        frequencies = dict(zip(candidates, pool.map(at_middle, candidates)))
-    if len(candidates) == 2 and abs(frequencies[band + 1] - target) < abs(frequencies[band] - target):
-        band += 1
-    low = frequencies[band]
-    other = START_VCTRL + SECOND_VCTRL if low < target else START_VCTRL - SECOND_VCTRL
-    slope = (free_frequency(setup, band, other) - low) / (other - START_VCTRL)
-    if not slope > 0:
-        raise BenchError(f"band {band}: the line does not speed up with VCTRL ({slope / 1e6:.1f} MHz/V)")
-    vctrl = START_VCTRL + (target - low) / slope
-    if not 0.45 <= vctrl <= 1.35:
-        raise BenchError(f"band {band} needs VCTRL {vctrl:.3f} V for {target / 1e6:.2f} MHz, outside 0.45 to 1.35 V")
-    return band, vctrl, slope
+    """Band and VCTRL from the loop fixture's tuning runs, as the loop bench starts: the band whose line
+    at mid control is nearest the target, so its VCTRL lies nearest mid control."""
+    band, vctrl, _, kvco, _ = choose_start(setup, N, AIM_LEAD, loop=True)
+    if not 0.45 < vctrl < 1.35:
+        raise BenchError(f"band {band} needs VCTRL at the end of 0.45 to 1.35 V for {N / (T_REF - AIM_LEAD) / 1e6:.2f} MHz")
+    if not kvco > 0:
+        raise BenchError(f"band {band}: the line does not speed up with VCTRL ({kvco / 1e6:.1f} MHz/V)")
+    return band, vctrl, kvco
 
 
 # Held runs

@@ -37,19 +37,25 @@ search, pump trim, lock detection, modes and registers, and doc/logic.rst descri
 
 Each figure names its row of the specification (or "design" for a figure no row holds), the limit, the corner
 and its source. "Schematic" means the hand-written SPICE of spice/ simulated with junction areas and estimated
-wire loads. No block is drawn yet, so nothing here is extracted. Unless a row says otherwise, the figures come
-from the `signoff run` of a clean-clone `.ci/run` on the rebuilt blocks (commit "CI within its time"), and the
-model figures are the discrete-time model fitted to block benches at that corner.
+wire loads. No block is drawn yet, so nothing here is extracted. Figures marked "design run" come from
+`python3 benches/mdll.py STAGE --corner X` outside signoff on the circuits of this commit (line_bias with diodes
+of 1/4 and 1 pF); the others name the run that made them. The model figures are the discrete-time model fitted
+to block benches at that corner.
 
 | figure | row | limit | value | corner | source, run |
 |---|---|---|---|---|---|
-| closed transistor loop at tt, ss and ff: lock error, spur, power, loop gain and model error | lock, lock_typical, ref_spur, power, model_agreement | 50 ps, −35 dBc, 8 mW, 20 % | no figure: in the clean-clone run the loop's 120-cycle transient ran past its 60-minute deck limit at tt and ss beside the other benches; the start gave band 11, 14 and 7 with ICP codes 19, 26 and 15 at tt, ss and ff | all | schematic, bench loop |
-| loop bandwidth after pump trim, N=8 and N=6 | bandwidth_n8, bandwidth_n6 | 1.0 to 3.0 MHz | 1.587 and 1.744 (tt), 1.458 and 1.362 (ss), 2.090 and 2.051 (ff) MHz | all | model, bench model |
-| ICP code after trim, N=8 | design | 1 to 31 | 19 (tt), 31 (ss, the DAC's top), 14 (ff) | all | model, bench model |
-| peaking after pump trim, N=8 and N=6 | peaking_n8, peaking_n6 | 1 dB | 0.37 and 0.39 (tt), 0.34 and 0.30 (ss), 0.48 and 0.45 (ff) dB | all | model, bench model |
-| integrated random jitter, 10 kHz to 50 MHz, N=8 (an estimate) | jitter | 8 ps | 5.85 ps (ss); 3.39 (tt), 2.74 (ff) | all | estimate from .noise and the line's impulse sensitivity, bench model |
+| lock error in the last 10 cycles before the step | lock, lock_typical | 50 ps | 3.3 (tt), 5.5 (ss), 3.5 (ff) ps | all | schematic, design runs of bench loop |
+| reference spur from the loop's period sequence | ref_spur | −35 dBc | −43.1 (tt), −41.7 (ss), −48.5 (ff) dBc | all | schematic, design runs of bench loop |
+| power at 800 MHz | power | 8 mW | 2.19 (tt), 1.94 (ss), 2.54 (ff) mW | all | schematic, design runs of bench loop |
+| model against the transistor loop after a 100 ps reference step | model_agreement | 20 % | 123 (tt), 84 (ss), 45 (ff) %, not met (three attempts in doc/failures.rst) | all | model and schematic, design runs of bench loop |
+| loop gain a cycle fitted to the settling, and to the step | design | plan 0.061 to 0.172 | 0.11 and 0.23 (tt), 0.048 and 0.32 (ss), 0.20 and 0.16 (ff) | all | schematic, design runs of bench loop |
+| start band, VCTRL and ICP code of the loop | design | 0.45 to 1.35 V | band 11, 0.830 V, code 20 (tt); 14, 0.788 V, 26 (ss); band 5, code 17 (ff) | all | schematic, design runs of bench loop |
+| loop bandwidth after pump trim, N=8 and N=6 | bandwidth_n8, bandwidth_n6 | 1.0 to 3.0 MHz | 1.587 and 1.744 (tt), 1.458 and 1.362 (ss), 2.090 and 2.051 (ff) MHz | all | model, bench model in the clean-clone run before the line_bias change |
+| ICP code after trim, N=8 | design | 1 to 31 | 19 (tt), 31 (ss, the DAC's top), 14 (ff) | all | model, bench model in the clean-clone run before the line_bias change; 31 at ss in a design run after it |
+| peaking after pump trim, N=8 and N=6 | peaking_n8, peaking_n6 | 1 dB | 0.37 and 0.39 (tt), 0.34 and 0.30 (ss), 0.48 and 0.45 (ff) dB | all | model, bench model in the clean-clone run before the line_bias change |
+| integrated random jitter, 10 kHz to 50 MHz, N=8 (an estimate) | jitter | 8 ps | 5.44 ps (ss, design run); 5.85 (ss), 3.39 (tt), 2.74 (ff) before the line_bias change | all | estimate from .noise and the line's impulse sensitivity, bench model |
 | static offset, ten mismatch samples | offset_mismatch | 20 ps | 1.9 to 17.8 ps | tt | schematic, bench offset |
-| static offset, nominal, sharp and 1 ns reference edge | offset_systematic, offset_slow_edge | 10 ps | +5.5 and 6.0 ps (tt), −2.5 and 3.0 ps (ff); the bench stops at ss (its start search, doc/failures.rst) | tt, ff | schematic, bench offset |
+| static offset, nominal, sharp and 1 ns reference edge | offset_systematic, offset_slow_edge | 10 ps | +9.1 and +7.4 (tt), +3.6 and +4.0 (ss), −2.8 and +0.2 (ff) ps | all | schematic, design runs of bench offset |
 | line at band 8 and mid control, ten mismatch samples | line_spread_servo | σ/μ 2 % | σ/μ 10.2 % (608 to 810 MHz) with the servo, 9.7 % with the wells held | tt | schematic, bench line_spread |
 | share of a 100 ps reference step left at the next injection, pump off | line_memory | 5 % | 1.4 % (N=8), 3.4 % (N=6) | tt | schematic, `benches/mdll.py line --part memory` (design run) |
 | supply sensitivity at a fixed band and control | line_supply | 2 % per 100 mV | 5.9 (tt), 7.4 (ss), 3.9 (ff) % | all | schematic, scratch deck (tt) and bench line (ss, ff) before the final bias |
@@ -59,7 +65,7 @@ model figures are the discrete-time model fitted to block benches at that corner
 | N=6 on transistors: line cycles a reference period, and the sign of the correction | n6_cycles, n6_correction | exactly 6, right sign | 6 in every period, right sign | tt | schematic, `benches/mdll.py loop_n6 --corner tt` (design run) |
 | logic bench closed around the model | logic_bench, logic_cases, logic_reset | 0 failures, 7 cases, 0 unknown bits | 0 of 717 checks failed, 13 cases, 0 unknown bits, 0 latches | tt | RTL in Icarus with the model at nominal parameters, bench logic |
 | lock from reset and relock from N=8 to N=6 | design (lock_time, relock_time need the corner's model) | 10 and 3 µs | 5.36 and 2.40 µs | nominal | RTL with the model at nominal parameters, bench logic |
-| bias, servo and line settling from PD release | powerup_settle | 3 µs | 2.64 (tt), 1.09 (ss), 0.89 (ff) µs | all | schematic, bench powerup |
+| bias, servo and line settling from PD release | powerup_settle | 3 µs | 1.12 (tt), 1.07 (ss) µs | tt, ss | schematic, design runs of bench powerup |
 | well drop below VDD and reference start at both temperature and supply ends | servo_range, reference_start | 0.05 to 0.4 V, 3 µs | 0.082 to 0.240 V, 0.66 to 1.52 µs | all, at −40 and 125 °C, 1.71 and 1.89 V | schematic, benches/well_servo.sp and benches/bias_powerup.sp |
 
 The jitter is an estimate: ngspice has no periodic noise analysis, so the line's impulse sensitivity comes from
@@ -84,8 +90,8 @@ On a fresh machine, the typical transistor loop runs and prints its figures with
 bash scripts/setup && make loop
 ```
 
-which takes about 50 to 60 minutes on an idle machine (the band choice and the 120 reference cycles of the whole
-transistor core). It ends in an error while a row it prints is still missed. The tests (pytest of the
+which takes about 10 to 15 minutes on an idle machine (the band choice and 90 reference cycles of the loop
+fixture). It ends in an error while a row it prints is still missed. The tests (pytest of the
 measurements, the model and the logic bench's helpers, then `signoff run` on every configuration in signoff/)
 run with
 
