@@ -6,13 +6,20 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 BENCH_DECKS := $(wildcard benches/*.sp)
 
-.PHONY: all tables benches plots loop loop-ss loop-ff logic sweeps test signoff check clean
+.PHONY: all tables layout layout-plot benches plots loop loop-ss loop-ff logic sweeps test signoff check clean
 
 all: check
 
 # Device tables the sizing comments quote
 tables:
 	$(PYTHON) sizing/device_tables.py
+
+# Drawn delay line, and its picture for the docs
+layout:
+	$(PYTHON) layout/delay_line.py
+
+layout-plot: layout
+	$${PYTHON_EXE:-$(PYTHON)} scripts/layout_plot.py
 
 # Block benches at the typical corner, by hand
 benches: $(BENCH_DECKS:benches/%.sp=build/benches/%.log)
@@ -56,7 +63,7 @@ test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # Every configuration, whole; OPEN and PASS exit 0, FAIL and ERROR do not
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== $(SIGNOFF) run $$config"; \

@@ -37,7 +37,8 @@ search, pump trim, lock detection, modes and registers, and doc/logic.rst descri
 
 Each figure names its row of the specification (or "design" for a figure no row holds), the limit, the corner
 and its source. "Schematic" means the hand-written SPICE of spice/ simulated with junction areas and estimated
-wire loads. No block is drawn yet, so nothing here is extracted. Figures marked "design run" come from
+wire loads. Only the delay line is drawn, and only the row drawn_band_top uses its extracted netlist, from a
+`signoff run signoff/line.toml` of the drawn line. Figures marked "design run" come from
 `python3 benches/mdll.py STAGE --corner X` outside signoff on the circuits of this commit (line_bias with diodes
 of 1/4 and 1 pF); the others name the run that made them. The model figures are the discrete-time model fitted
 to block benches at that corner.
@@ -59,6 +60,7 @@ to block benches at that corner.
 | line at band 8 and mid control, ten mismatch samples | line_spread_servo | σ/μ 2 % | σ/μ 10.2 % (608 to 810 MHz) with the servo, 9.7 % with the wells held | tt | schematic, bench line_spread |
 | share of a 100 ps reference step left at the next injection, pump off | line_memory | 5 % | 1.4 % (N=8), 3.4 % (N=6) | tt | schematic, `benches/mdll.py line --part memory` (design run) |
 | supply sensitivity at a fixed band and control | line_supply | 2 % per 100 mV | 5.9 (tt), 7.4 (ss), 3.9 (ff) % | all | schematic, scratch deck (tt) and bench line (ss, ff) before the final bias |
+| top of the drawn line's band set, band code 15, VCTRL 1.35 V | drawn_band_top | 880 MHz | 1030 (tt), 841 (ss), 1249 (ff) MHz, missed at ss | all | extracted layout, bench line of signoff/line.toml |
 | band set, free-running, VCTRL 0.45 to 1.35 V | band_bottom, band_top | 560, 880 MHz | 388 to 1104 MHz (ss), 463 to 1551 MHz (ff) | ss, ff | schematic, `signoff sim ... line` on an intermediate bias |
 | line at mid control, band 8, servo on and wells held | goals corner_ratio | 1.8 | 518 and 838 MHz at ss and ff, ratio 1.62 (1.48 with the wells held) | ss, ff | schematic, benches/line_servo.sp |
 | largest lag that recovers within one reference cycle | design (lag_recovery, outside CI) | 100 ps | 284 ps | tt | schematic, `benches/mdll.py lag --corner tt` (design run) |
@@ -77,6 +79,43 @@ signoff/pending lists every row not met yet with its reason.
 ![Band set at tt](doc/tuning_tt.png) ![Lock transient at tt](doc/lock_tt.png)
 
 The two plots show the first line (before the rebuild). They are made by scripts/plots.py (`make plots`).
+
+## Drawn delay line
+
+layout/delay_line.py draws the line and its injection mux with gdstk into build/gds/delay_line.gds (`make layout`,
+which `make signoff` runs first). The transistors sit in one row: the mux on the left, then the two stages (a
+starved inverter and its output inverter each), and the four band-select inverters on the right. Every PMOS shares
+one n-well, tied to VNW by a tap strip along the bottom edge, and the NMOS bodies are tapped to VSS under the rail
+above the row. Each ramp node has its own array of 15 MIM units (3 columns by 5 rows) right above its stage, with
+each unit's band switch drawn under it. The top plates of an array are joined on met4 and come down to the stage's
+NMOS drain through one stack. Both arrays and their stacks are drawn alike, so ramp1 and ramp2 carry the same wiring.
+The FB and REF legs of the mux are mirror images about A, their shared drain, and the PFD's replica nodes ref_r and
+fb_r must carry the same A strap and gate runs.
+
+Magic's extraction (capacitance only) gives these wire loads, against the estimates in spice/delay_line.spice:
+
+| net | extracted | schematic estimate |
+|---|---|---|
+| A | 2.3 fF | 3 fF (cw_a) |
+| MID | 2.5 fF | 3 fF (cw_mid) |
+| FB | 3.8 fF | 4 fF (cw_fb) |
+| ramp1 | 8.3 fF | none |
+| ramp2 | 8.6 fF | none |
+
+About 3.8 fF of each ramp node's load couples to the bottom plates of its own units. Those plates follow the ramp
+while their switches are off, so that part costs little. What slows the line is the rest of the ramp wiring and the
+fringe of each bottom plate to VSS (0.34 fF a unit), which the plate's minimum size sets.
+
+| check (signoff/line.toml) | result |
+|---|---|
+| DRC, the kit's KLayout deck and Magic's full rules | no violation |
+| LVS | refused, because the schematic still holds cw_a, cw_mid and cw_fb, which are ideal elements. A copy of the tree without them matches (88 devices, 14 ports) |
+| drawn_band_top, at least 880 MHz | 1030 (tt), 841 (ss), 1249 (ff) MHz extracted, against 1288, 1018 and 1606 MHz on the schematic |
+| fault layout_select_pad | caught by Magic's rule licon.9 + psdm.5a |
+
+![Drawn delay line](doc/layout_delay_line.png)
+
+The picture is made by scripts/layout_plot.py (`make layout-plot`, with KLayout's Python in $PYTHON_EXE).
 
 ## Running it
 
@@ -105,6 +144,7 @@ bash .ci/run
 | `make logic` | the control logic's bench around the model, the reset test and the synthesis check |
 | `make sweeps` | the benches too long for CI, as design runs at tt, ss and ff: line (about 27 minutes a corner), lag (about 40), drift (about 30) and the model bench with its lock figures (over 40); logs in build/sweeps/ |
 | `make benches`, `make tables`, `make plots` | block decks at tt, device tables, plots |
+| `make layout`, `make layout-plot` | the drawn delay line's GDS, and its picture |
 
 While designing, one bench runs at one corner with `signoff sim signoff/safvane.toml BENCH --corner tt`, and a
 stage of the command bench runs outside signoff with `python3 benches/mdll.py STAGE --corner tt --folder DIR`.
@@ -120,6 +160,7 @@ stage of the command bench runs outside signoff with `python3 benches/mdll.py ST
 | benches/behavioural/ | ideal stand-ins used only while designing, never in a signoff bench |
 | model/ | measurements on ngspice output, the discrete-time loop model (loop.py) and the jitter estimate (noise.py) |
 | sizing/ | the device-table generator and its tables |
-| signoff/ | the locked specification limits, the configuration and the pending list |
+| layout/ | delay_line.py, the gdstk script of the drawn line |
+| signoff/ | the locked specification limits, the two configurations and the pending list |
 | doc/ | design review, design failures, the control logic, plots |
 | tests/ | pytest known-answer tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
