@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 BENCH_DECKS := $(wildcard benches/*.sp)
 
-.PHONY: all tables layout layout-plot benches plots loop loop-ss loop-ff logic sweeps test signoff check clean
+.PHONY: all tables layout layout-plot benches plots loop loop-ss loop-ff logic sweeps line-ends test signoff check clean
 
 all: check
 
@@ -50,14 +50,28 @@ logic:
 # Sweeps too long for CI, one design run a stage and corner, each log kept in build/sweeps/
 SWEEP_CORNERS ?= tt ss ff
 SWEEP_STAGES ?= line lag drift model
-sweeps:
+sweeps: layout
 	@mkdir -p build/sweeps
+	$(SIGNOFF) extract signoff/line.toml delay_line
 	@for stage in $(SWEEP_STAGES); do for corner in $(SWEEP_CORNERS); do \
 	  echo "== $$stage $$corner"; \
-	  $(PYTHON) benches/mdll.py $$stage --corner $$corner --folder build/sweeps/$$stage-$$corner \
+	  $(PYTHON) benches/mdll.py $$stage --corner $$corner --extracted delay_line --folder build/sweeps/$$stage-$$corner \
 	    > build/sweeps/$$stage-$$corner.log 2>&1; echo "exit $$?" >> build/sweeps/$$stage-$$corner.log; \
 	  tail -n 3 build/sweeps/$$stage-$$corner.log; \
 	done; done
+
+# Band set at both temperature ends and both supply ends of every process corner, extracted line
+END_TEMPS ?= -40 125
+END_SUPPLIES ?= 1.71 1.89
+line-ends: layout
+	@mkdir -p build/sweeps
+	$(SIGNOFF) extract signoff/line.toml delay_line
+	@for corner in $(SWEEP_CORNERS); do for temp in $(END_TEMPS); do for vdd in $(END_SUPPLIES); do \
+	  run=line-$$corner-t$$temp-v$$vdd; echo "== $$run"; \
+	  $(PYTHON) benches/mdll.py line --part bands --corner $$corner --temp $$temp --vdd $$vdd --extracted delay_line \
+	    --folder build/sweeps/$$run > build/sweeps/$$run.log 2>&1; echo "exit $$?" >> build/sweeps/$$run.log; \
+	  tail -n 3 build/sweeps/$$run.log; \
+	done; done; done
 
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests

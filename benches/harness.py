@@ -50,8 +50,9 @@ def from_signoff():
                  os.environ.get("SIGNOFF_CORNER", "?"))
 
 
-def for_design(corner, stand_ins, folder):
-    """A run outside signoff: the kit section and our schematics, with behavioural stand-ins where asked."""
+def for_design(corner, stand_ins, folder, extracted=()):
+    """A run outside signoff: the kit section and our schematics, with behavioural stand-ins where asked,
+    and the netlists that `signoff extract` wrote for the drawn cells in `extracted`."""
     process, vdd, temp, passives = CORNERS[corner]
     library = Path(os.environ["PDK_ROOT"] + KIT_LIBRARY)
     section = re.search(rf"^\.lib {process}\s*$(.*?)^\.endl", library.read_text(), re.S | re.M)[1]
@@ -64,6 +65,10 @@ def for_design(corner, stand_ins, folder):
     blocks = []
     for cell in CELLS:
         source = ROOT / ("benches/behavioural" if cell in stand_ins else "spice") / f"{cell}.spice"
+        if cell in extracted:
+            source = ROOT / "build/extracted" / f"{cell}.spice"
+            if not source.exists():
+                raise BenchError(f"{source} is missing: run `signoff extract signoff/line.toml {cell}` first")
         blocks.append(source.read_text())
     folder.mkdir(parents=True, exist_ok=True)
     # signoff starts ngspice with these settings, and without them the fast corner's operating point

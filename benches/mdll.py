@@ -23,6 +23,10 @@ def main():
     parser.add_argument("--stand-in", action="append", default=[], choices=harness.CELLS,
                         help="design run: use benches/behavioural/CELL.spice for this block")
     parser.add_argument("--folder", help="design run: where the decks and logs go")
+    parser.add_argument("--temp", type=float, help="design run: this temperature in place of the corner's")
+    parser.add_argument("--vdd", type=float, help="design run: this supply in place of the corner's")
+    parser.add_argument("--extracted", action="append", default=[], choices=harness.CELLS,
+                        help="design run: use build/extracted/CELL.spice for this drawn block")
     stage_name = next((word for word in sys.argv[1:] if word in STAGES), None)
     stage = importlib.import_module(f"stages.{stage_name}") if stage_name else None
     if stage and hasattr(stage, "add_arguments"):
@@ -32,10 +36,12 @@ def main():
     started = time.time()
     if options.corner:
         folder = Path(options.folder or tempfile.mkdtemp(prefix="safvane-"))
-        setup = harness.for_design(options.corner, set(options.stand_in), folder)
+        setup = harness.for_design(options.corner, set(options.stand_in), folder, set(options.extracted))
+        if options.temp is not None or options.vdd is not None:
+            setup = harness.at_conditions(setup, options.temp, options.vdd)
     else:
-        if options.stand_in:
-            raise harness.BenchError("behavioural stand-ins are for design runs only")
+        if options.stand_in or options.extracted or options.temp is not None or options.vdd is not None:
+            raise harness.BenchError("--stand-in, --extracted, --temp and --vdd are for design runs only")
         setup = harness.from_signoff()
     try:
         stage.run(setup, options)

@@ -105,6 +105,17 @@ Bias pole inside the loop
    settles within about two reference cycles. The band set moved up by about 3 % (band 11 at tt needs 0.83 V
    for 808 MHz, 0.91 V before).
 
+Top band too slow once drawn
+   The first drawing of the line (layout/delay_line.py) reached 828 MHz at ss on its extracted netlist at band 15
+   and VCTRL 1.35 V, against the 880 MHz of row drawn_band_top and 1018 MHz on the schematic
+   (``signoff sim signoff/line.toml line --corner ss``). Shorter met4 straps from the ramp stacks to the capacitor
+   arrays gave 841 MHz, and with the faster line bias 832 MHz. With every unit off, each band unit still hangs
+   its switch's drain junction and its bottom plate's fringe (0.34 fF) on the ramp node through the MIM, about
+   13 fF a ramp node in all. Raising the line's fixed current by half (mp_fix of line_bias 4.8 to 7.2·IREF) gave
+   only 896 MHz, so the band switches were halved to 0.5 µm instead, which gives 927 MHz at ss, 1172 at tt and
+   1494 at ff on the extracted line. Their on-resistance with a 5 fF unit is a time constant of about 15 ps at ss,
+   short against the ramp.
+
 Bias and well servo
 -------------------
 
@@ -421,6 +432,8 @@ the reference's delay) is not met. Each attempt, with the figure it gave:
    not been measured with this bias. The errors after that decay from 8.2 ps with about 0.1 a cycle for five
    cycles and then faster (β from the step 0.23, from the settling 0.11). At ss β from the settling is 0.048,
    below the plan's 0.061, and at ff 0.20, above its 0.172.
+   On the drawn line (extracted, band switches of 0.5 µm) the same bench gives 99, 144 and 52 % at tt, ss and ff
+   (design runs with ``--extracted delay_line``).
 
 The next step is a model that carries the measured bias settling and the memory of the wait as parameters from
 block runs at the corner, and a memory run of bench line with this bias.

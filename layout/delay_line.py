@@ -36,6 +36,7 @@ RIGHT = SLICE_X[1] + 10.7
 ROW_BITS = ((3, 3, 3), (3, 3, 3), (3, 3, 2), (2, 2, 2), (1, 1, 0))
 ROW_SLOTS = ((3, None), (3, None), (3, 2), (2, None), (1, 0))
 SLOT_Y = (0.2, 0.585)
+SWITCH_WIDTH = 0.5
 
 cell = gdstk.Cell("delay_line")
 npc_boxes = []
@@ -147,17 +148,18 @@ def mim(x, y, slot):
         square("via3", x + dx, y + 1.62, 0.2)
 
     # switch: source to the row's tap, drain up to the bottom plate, gate down to its band line
-    centres, spans = strip(x + 1.255, y + 1.45, 1.0, (0.29, 0.29), (0.15,))
+    bottom = y + 1.95 - SWITCH_WIDTH / 2
+    centres, spans = strip(x + 1.255, bottom, SWITCH_WIDTH, (0.29, 0.29), (0.15,))
     source, drain = centres
-    diffusion_contacts(source, y + 1.45, y + 2.45)
-    box("li", source - 0.085, y + 2.3, source + 0.085, y + 3.04)
-    diffusion_contacts(drain, y + 1.45, y + 2.45)
+    diffusion_contacts(source, bottom, bottom + SWITCH_WIDTH)
+    box("li", source - 0.085, y + 1.95, source + 0.085, y + 3.04)
+    diffusion_contacts(drain, bottom, bottom + SWITCH_WIDTH)
     mcon(drain, y + 1.95)
     via1(drain, y + 1.95)
     square("via2", drain + 0.04, y + 1.95, 0.2)
     box("met2", drain - 0.185, y + 1.765, drain + 0.225, y + 2.135)
     gate = sum(spans[0]) / 2
-    box("poly", spans[0][0], y + 1.0, spans[0][1], y + 1.45)
+    box("poly", spans[0][0], y + 1.0, spans[0][1], bottom)
     gate_contact(gate, y + 1.085)
     box("li", gate - 0.085, slot_y - 0.085, gate + 0.085, y + 1.26)
     square("mcon", gate, slot_y, 0.17)

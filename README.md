@@ -36,38 +36,38 @@ search, pump trim, lock detection, modes and registers, and doc/logic.rst descri
 ## Results
 
 Each figure names its row of the specification (or "design" for a figure no row holds), the limit, the corner
-and its source. "Schematic" means the hand-written SPICE of spice/ simulated with junction areas and estimated
-wire loads. Only the delay line is drawn, and only the row drawn_band_top uses its extracted netlist, from a
-`signoff run signoff/line.toml` of the drawn line. Figures marked "design run" come from
-`python3 benches/mdll.py STAGE --corner X` outside signoff on the circuits of this commit (line_bias with diodes
-of 1/4 and 1 pF); the others name the run that made them. The model figures are the discrete-time model fitted
-to block benches at that corner.
+and its source. The delay line is drawn (layout/delay_line.py), and every bench of signoff/safvane.toml simulates
+its extracted netlist (capacitance only) with the other blocks as schematics; such figures say "extracted line".
+"Schematic" means the hand-written SPICE of spice/ alone, simulated with junction areas and estimated wire loads,
+before the line was drawn. Figures marked "design run" come from `python3 benches/mdll.py STAGE --corner X
+--extracted delay_line` outside signoff on the circuits of this commit; the others name the run that made them.
+The model figures are the discrete-time model fitted to block benches at that corner.
 
 | figure | row | limit | value | corner | source, run |
 |---|---|---|---|---|---|
-| lock error in the last 10 cycles before the step | lock, lock_typical | 50 ps | 3.3 (tt), 5.5 (ss), 3.5 (ff) ps | all | schematic, design runs of bench loop |
-| reference spur from the loop's period sequence | ref_spur | −35 dBc | −43.1 (tt), −41.7 (ss), −48.5 (ff) dBc | all | schematic, design runs of bench loop |
-| power at 800 MHz | power | 8 mW | 2.19 (tt), 1.94 (ss), 2.54 (ff) mW | all | schematic, design runs of bench loop |
-| model against the transistor loop after a 100 ps reference step | model_agreement | 20 % | 123 (tt), 84 (ss), 45 (ff) %, not met (three attempts in doc/failures.rst) | all | model and schematic, design runs of bench loop |
-| loop gain a cycle fitted to the settling, and to the step | design | plan 0.061 to 0.172 | 0.11 and 0.23 (tt), 0.048 and 0.32 (ss), 0.20 and 0.16 (ff) | all | schematic, design runs of bench loop |
-| start band, VCTRL and ICP code of the loop | design | 0.45 to 1.35 V | band 11, 0.830 V, code 20 (tt); 14, 0.788 V, 26 (ss); band 5, code 17 (ff) | all | schematic, design runs of bench loop |
-| loop bandwidth after pump trim, N=8 and N=6 | bandwidth_n8, bandwidth_n6 | 1.0 to 3.0 MHz | 1.587 and 1.744 (tt), 1.458 and 1.362 (ss), 2.090 and 2.051 (ff) MHz | all | model, bench model in the clean-clone run before the line_bias change |
-| ICP code after trim, N=8 | design | 1 to 31 | 19 (tt), 31 (ss, the DAC's top), 14 (ff) | all | model, bench model in the clean-clone run before the line_bias change; 31 at ss in a design run after it |
-| peaking after pump trim, N=8 and N=6 | peaking_n8, peaking_n6 | 1 dB | 0.37 and 0.39 (tt), 0.34 and 0.30 (ss), 0.48 and 0.45 (ff) dB | all | model, bench model in the clean-clone run before the line_bias change |
-| integrated random jitter, 10 kHz to 50 MHz, N=8 (an estimate) | jitter | 8 ps | 5.44 ps (ss, design run); 5.85 (ss), 3.39 (tt), 2.74 (ff) before the line_bias change | all | estimate from .noise and the line's impulse sensitivity, bench model |
-| static offset, ten mismatch samples | offset_mismatch | 20 ps | 1.9 to 17.8 ps | tt | schematic, bench offset |
-| static offset, nominal, sharp and 1 ns reference edge | offset_systematic, offset_slow_edge | 10 ps | +9.1 and +7.4 (tt), +3.6 and +4.0 (ss), −2.8 and +0.2 (ff) ps | all | schematic, design runs of bench offset |
-| line at band 8 and mid control, ten mismatch samples | line_spread_servo | σ/μ 2 % | σ/μ 10.2 % (608 to 810 MHz) with the servo, 9.7 % with the wells held | tt | schematic, bench line_spread |
+| lock error in the last 10 cycles before the step | lock, lock_typical | 50 ps | 2.6 (tt), 4.8 (ss), 2.4 (ff) ps | all | extracted line, design runs of bench loop |
+| reference spur from the loop's period sequence | ref_spur | −35 dBc | −48.5 (tt), −43.9 (ss), −50.0 (ff) dBc | all | extracted line, design runs of bench loop |
+| power at 800 MHz | power | 8 mW | 2.19 (tt), 1.92 (ss), 2.48 (ff) mW | all | extracted line, design runs of bench loop |
+| model against the transistor loop after a 100 ps reference step | model_agreement | 20 % | 99 (tt), 144 (ss), 52 (ff) %, not met (three attempts in doc/failures.rst) | all | model and extracted line, design runs of bench loop |
+| loop gain a cycle fitted to the settling, and to the step | design | plan 0.061 to 0.172 | 0.128 and 0.237 (tt), 0.079 and 0.588 (ss), 0.177 and 0.216 (ff) | all | extracted line, design runs of bench loop |
+| start band, VCTRL and ICP code of the loop | design | 0.45 to 1.35 V | band 12, 0.933 V, code 18 (tt); 15, 0.775 V, 24 (ss); 8, 0.847 V, 15 (ff) | all | extracted line, design runs of bench loop |
+| loop bandwidth after pump trim, N=8 and N=6 | bandwidth_n8, bandwidth_n6 | 1.0 to 3.0 MHz | 1.670 and 1.609 (tt), 1.405 and 1.422 (ss), 2.211 and 2.265 (ff) MHz | all | model, bench model in the clean-clone run of commit 0f11ce7 |
+| ICP code after trim, N=8 and N=6 | design | 1 to 31 | 20 and 17 (tt), 31 (the DAC's top) and 25 (ss), 16 and 14 (ff) | all | model, bench model in the clean-clone run of commit 0f11ce7 |
+| peaking after pump trim, N=8 and N=6 | peaking_n8, peaking_n6 | 1 dB | 0.39 and 0.36 (tt), 0.33 and 0.32 (ss), 0.51 and 0.50 (ff) dB | all | model, bench model in the clean-clone run of commit 0f11ce7 |
+| integrated random jitter, 10 kHz to 50 MHz, N=8 (an estimate) | jitter | 8 ps | 5.44 ps (ss); 4.24 (tt), 2.58 (ff) | all | estimate from .noise and the line's impulse sensitivity, bench model in the clean-clone run of commit 0f11ce7 |
+| static offset, ten mismatch samples | offset_mismatch | 20 ps | 0.6 to 17.3 ps | tt | schematic, bench offset in the clean-clone run of commit 0f11ce7 |
+| static offset, nominal, sharp and 1 ns reference edge | offset_systematic, offset_slow_edge | 10 ps | +2.8 and +3.2 (tt), +6.9 and +7.4 (ss), −5.8 and +0.4 (ff) ps | all | extracted line, design runs of bench offset |
+| line at band 8 and mid control, ten mismatch samples | line_spread_servo | σ/μ 2 % | σ/μ 6.0 % with the servo, 3.6 % with the wells held | tt | schematic, bench line_spread in the clean-clone run of commit 0f11ce7 |
 | share of a 100 ps reference step left at the next injection, pump off | line_memory | 5 % | 1.4 % (N=8), 3.4 % (N=6) | tt | schematic, `benches/mdll.py line --part memory` (design run) |
 | supply sensitivity at a fixed band and control | line_supply | 2 % per 100 mV | 5.9 (tt), 7.4 (ss), 3.9 (ff) % | all | schematic, scratch deck (tt) and bench line (ss, ff) before the final bias |
-| top of the drawn line's band set, band code 15, VCTRL 1.35 V | drawn_band_top | 880 MHz | 1030 (tt), 841 (ss), 1249 (ff) MHz, missed at ss | all | extracted layout, bench line of signoff/line.toml |
+| top of the drawn line's band set, band code 15, VCTRL 1.35 V | drawn_band_top | 880 MHz | 1172 (tt), 927 (ss), 1494 (ff) MHz | all | extracted layout, `signoff run signoff/line.toml` |
 | band set, free-running, VCTRL 0.45 to 1.35 V | band_bottom, band_top | 560, 880 MHz | 388 to 1104 MHz (ss), 463 to 1551 MHz (ff) | ss, ff | schematic, `signoff sim ... line` on an intermediate bias |
 | line at mid control, band 8, servo on and wells held | goals corner_ratio | 1.8 | 518 and 838 MHz at ss and ff, ratio 1.62 (1.48 with the wells held) | ss, ff | schematic, benches/line_servo.sp |
 | largest lag that recovers within one reference cycle | design (lag_recovery, outside CI) | 100 ps | 284 ps | tt | schematic, `benches/mdll.py lag --corner tt` (design run) |
-| N=6 on transistors: line cycles a reference period, and the sign of the correction | n6_cycles, n6_correction | exactly 6, right sign | 6 in every period, right sign | tt | schematic, `benches/mdll.py loop_n6 --corner tt` (design run) |
+| N=6 on transistors: line cycles a reference period, and the sign of the correction | n6_cycles, n6_correction | exactly 6, right sign | 6 in every period, right sign | all | extracted line, design runs of bench loop_n6 |
 | logic bench closed around the model | logic_bench, logic_cases, logic_reset | 0 failures, 7 cases, 0 unknown bits | 0 of 717 checks failed, 13 cases, 0 unknown bits, 0 latches | tt | RTL in Icarus with the model at nominal parameters, bench logic |
 | lock from reset and relock from N=8 to N=6 | design (lock_time, relock_time need the corner's model) | 10 and 3 µs | 5.36 and 2.40 µs | nominal | RTL with the model at nominal parameters, bench logic |
-| bias, servo and line settling from PD release | powerup_settle | 3 µs | 1.12 (tt), 1.07 (ss) µs | tt, ss | schematic, design runs of bench powerup |
+| bias, servo and line settling from PD release | powerup_settle | 3 µs | 1.12 (tt), 1.07 (ss), 0.88 (ff) µs | all | schematic, bench powerup in the clean-clone run of commit 0f11ce7 |
 | well drop below VDD and reference start at both temperature and supply ends | servo_range, reference_start | 0.05 to 0.4 V, 3 µs | 0.082 to 0.240 V, 0.66 to 1.52 µs | all, at −40 and 125 °C, 1.71 and 1.89 V | schematic, benches/well_servo.sp and benches/bias_powerup.sp |
 
 The jitter is an estimate: ngspice has no periodic noise analysis, so the line's impulse sensitivity comes from
@@ -92,26 +92,30 @@ NMOS drain through one stack. Both arrays and their stacks are drawn alike, so r
 The FB and REF legs of the mux are mirror images about A, their shared drain, and the PFD's replica nodes ref_r and
 fb_r must carry the same A strap and gate runs.
 
-Magic's extraction (capacitance only) gives these wire loads, against the estimates in spice/delay_line.spice:
+Magic's extraction (capacitance only) gives these wire loads, against the estimates that spice/delay_line.spice
+carried before the line was drawn (they are gone from it now):
 
-| net | extracted | schematic estimate |
+| net | extracted | former estimate |
 |---|---|---|
-| A | 2.3 fF | 3 fF (cw_a) |
-| MID | 2.5 fF | 3 fF (cw_mid) |
-| FB | 3.8 fF | 4 fF (cw_fb) |
+| A | 2.3 fF | 3 fF |
+| MID | 2.5 fF | 3 fF |
+| FB | 3.8 fF | 4 fF |
 | ramp1 | 8.3 fF | none |
 | ramp2 | 8.6 fF | none |
 
 About 3.8 fF of each ramp node's load couples to the bottom plates of its own units. Those plates follow the ramp
-while their switches are off, so that part costs little. What slows the line is the rest of the ramp wiring and the
-fringe of each bottom plate to VSS (0.34 fF a unit), which the plate's minimum size sets.
+while their switches are off, so that part costs little. What slows the line is the rest of the ramp wiring, and
+the switch junction and bottom-plate fringe that every unit hangs on the ramp even when off, which is why the band
+switches are 0.5 µm wide.
 
 | check (signoff/line.toml) | result |
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | no violation |
-| LVS | refused, because the schematic still holds cw_a, cw_mid and cw_fb, which are ideal elements. A copy of the tree without them matches (88 devices, 14 ports) |
-| drawn_band_top, at least 880 MHz | 1030 (tt), 841 (ss), 1249 (ff) MHz extracted, against 1288, 1018 and 1606 MHz on the schematic |
+| LVS | match, 88 devices and 14 ports |
+| drawn_band_top, at least 880 MHz | 1172 (tt), 927 (ss), 1494 (ff) MHz on the extracted line |
 | fault layout_select_pad | caught by Magic's rule licon.9 + psdm.5a |
+
+Every bench of signoff/safvane.toml simulates the extracted line (its `layout` key there).
 
 ![Drawn delay line](doc/layout_delay_line.png)
 
@@ -142,9 +146,10 @@ bash .ci/run
 |---|---|
 | `make loop`, `make loop-ss`, `make loop-ff` | the transistor loop at one corner, through `signoff sim` |
 | `make logic` | the control logic's bench around the model, the reset test and the synthesis check |
-| `make sweeps` | the benches too long for CI, as design runs at tt, ss and ff: line (about 27 minutes a corner), lag (about 40), drift (about 30) and the model bench with its lock figures (over 40); logs in build/sweeps/ |
+| `make sweeps` | the benches too long for CI, as design runs on the extracted line at tt, ss and ff: line (about 27 minutes a corner), lag (about 40), drift (about 30) and the model bench with its lock figures (over 40); logs in build/sweeps/ |
 | `make benches`, `make tables`, `make plots` | block decks at tt, device tables, plots |
 | `make layout`, `make layout-plot` | the drawn delay line's GDS, and its picture |
+| `make line-ends` | the band set on the extracted line at −40 and 125 °C and at 1.71 and 1.89 V of tt, ss and ff (12 design runs of bench line's bands); logs in build/sweeps/ |
 
 While designing, one bench runs at one corner with `signoff sim signoff/safvane.toml BENCH --corner tt`, and a
 stage of the command bench runs outside signoff with `python3 benches/mdll.py STAGE --corner tt --folder DIR`.
