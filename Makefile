@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 BENCH_DECKS := $(wildcard benches/*.sp)
 
-.PHONY: all tables layout layout-plot benches plots loop loop-ss loop-ff logic sweeps line-ends test signoff check clean
+.PHONY: all tables layout layout-plot benches plots loop loop-ss loop-ff logic sweeps line-ends datasheet-figures test signoff check clean
 
 all: check
 
@@ -29,9 +29,14 @@ build/benches/%.log: benches/%.sp spice/*.spice
 	$(NGSPICE) -b $< > $@ 2>&1
 	@grep -E '^[a-z_0-9]+ *= ' $@ || true
 
-# Datasheet plots from the tt band bench and the tt loop run
-plots: build/benches/line_tune.log
-	$(PYTHON) scripts/plots.py --tuning build/benches/line_tune.log --loop build/signoff/safvane.sim.loop/spec/loop/tt
+# Datasheet plots and figures: the loop and model from the last `make signoff`, the line from `make sweeps`
+plots:
+	$(PYTHON) scripts/plots.py --loop build/signoff/safvane/spec/loop/tt \
+	  --model build/signoff/safvane/spec/model/CORNER/command.log \
+	  --bands build/sweeps/line-CORNER.log --mid build/sweeps/line-CORNER.log
+
+datasheet-figures:
+	$(PYTHON) scripts/datasheet_figures.py
 
 # The transistor loop at one corner, printing its figures
 loop:

@@ -130,7 +130,7 @@ def core_instance(core="safvane_core"):
     return ("xcore vdd 0 refclk clkout pd inj_en n6 bypass pd_en icp4 icp3 icp2 icp1 icp0\n"
             "+ vpre4 vpre3 vpre2 vpre1 vpre0 vpre_en band3 band2 band1 band0 cnt_en cnt_clr\n"
             f"+ cnt8 cnt7 cnt6 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0 lead lag {core}\n"
-            "cload clkout 0 200f\n"
+            "xcload clkout 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10\n"
             "vdd vdd 0 {vdd}\nvbench vbench 0 {vdd}\n")
 
 

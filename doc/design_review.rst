@@ -290,7 +290,7 @@ simulation. Every finding is open at the time of writing and is listed in signof
      - The plan's CAL_FAIL test reads the wrong end of each band.
      - medium
      - Already fixed in the logic (C6): the slowest band at the lowest preset, the fastest at the highest.
-     - Logic bench cases end_bands and cal_fail_60mhz_n6.
+     - Logic bench cases end_bands and reference_60mhz_n6.
    * - D8
      - Five inversions make the duty cycle depend on the trip point and on P/N skew (about 45/55 % at tt).
      - medium

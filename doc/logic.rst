@@ -26,7 +26,7 @@ Ports
      - the register at the address of the previous cycle
    * - pd
      - out
-     - power-down of the bias, servo and line
+     - power-down of the bias and the servo
    * - band[3:0]
      - out
      - band code, higher is faster
@@ -178,14 +178,15 @@ Bypass
 Bypass is a state of its own, entered at once from any state when the bypass bit is written. BYPASS is high, so
 select_counter holds SEL high and REF passes through the line and the buffer. Injection and the pump are off,
 the band is frozen, and the lock detector is held in reset with LEAD and LAG ignored, because in bypass FB is
-REF through three inversions and the PFD flags every cycle. CAL_FAIL and the sticky loss bit keep their values.
+REF through the mux and four inversions and the PFD flags every cycle. CAL_FAIL and the sticky loss bit keep their values.
 
 VPRE_EN is high for the whole of bypass with the last searched preset code (16 before the first search),
 because the loop capacitor would otherwise float with only the pump off. At 125 °C a leakage of 100 pA moves
 2 pF by 50 mV per millisecond, which takes the starved stages out of their range within about 10 ms (C5 in the
 design review, where R8 gives the loss-of-lock trip that the detector's reset avoids).
 
-Leaving bypass runs the mode-change sequence from the band search, or from SETTLE if the bias was powered down.
+Leaving bypass runs the mode-change sequence from the band search once a bias settle has finished since the last
+IDLE, and from SETTLE otherwise (bypass entered during SETTLE also returns through SETTLE).
 Bypass overrides the enable bit, since the line must stay biased to pass REF.
 
 Mode changes and register writes
@@ -356,6 +357,6 @@ All figures come from the model closed around the RTL, in `python3 benches/logic
      - a quarter of the line period
      - 187.8 ps (800 MHz just above a gap between bands in band_gap, where the limit is 312 ps)
 
-Lock from reset takes 301 cycles of bias settle, 48 of band search, 100 of preset search, 40 of trim, 7 of
+Lock from reset takes one cycle in IDLE after reset, 301 cycles of bias settle, 48 of band search, 100 of preset search, 40 of trim, 7 of
 restore and 39 in TRACK, where the first lead of 80 ps decays inside the PFD's window and LOCK then waits for
 32 clean cycles.

@@ -21,10 +21,11 @@ RAMP = 10e-6
 RUN_ON = 4e-6
 FINAL = 0.5e-6
 # ngspice picks its own steps below this, and runs several times faster than with a fixed 25 ps
-# step. Single periods then scatter by about 5 %, so the period is averaged over AVERAGE cycles
-# (about 100 ns), which leaves 0.5 % of scatter.
-LARGEST_STEP = 100e-12
-AVERAGE = 64
+# step. Single periods then scatter, so the period is averaged over AVERAGE cycles (about 150 ns).
+# With 100 ps steps the drawn line at ff (about 13 steps a period) still scattered by 1.1 % after
+# 64 cycles, more than the 1 % it must settle within.
+LARGEST_STEP = 50e-12
+AVERAGE = 128
 SMOOTHING = 100e-9
 
 IREF_TOLERANCE = 0.01

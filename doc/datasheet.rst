@@ -1,0 +1,574 @@
+Safvane datasheet
+=================
+
+Safvane is a multiplying DLL on SKY130 that makes the transmit clock of a serial-link PHY. From a 100 MHz
+reference it gives 800 MHz at N=8 or 600 MHz at N=6, and in bypass it passes the reference through. It runs from
+one 1.8 V ±5 % supply over −40 to 125 °C.
+
+The line is an injection mux followed by two current-starved stages. It runs free for N−1 cycles, and in the
+N-th the mux hands the reference edge to the line in place of the line's next edge, so the line's phase is reset
+once per reference cycle. A tristate PFD compares the reference edge with the edge that the line would have made,
+and a charge pump trims the line's frequency on a MIM loop capacitor. The line's speed at a fixed band and control
+is set by a threshold-monitor current reference, and a servo moves the n-well of the line's PMOS to hold their
+strength over process and temperature. Sixteen switched-capacitor bands cover the rest.
+
+The IP comes in two parts. The analog core is hand-written SPICE (spice/safvane_core.spice, one subcircuit a
+block in spice/). The control logic is SystemVerilog on REFCLK (rtl/safvane_ctrl.sv). It powers the core up,
+picks the band and the preset by counting line cycles, trims the pump current, starts injection and watches the
+lock. A discrete-time model of the loop (model/loop.py) comes with them.
+
+Block diagram
+-------------
+
+The upper part is the core as spice/safvane_core.spice joins it, and the lower part is the logic with the
+signals it exchanges with the core. Signals that carry the same name are connected.
+
+::
+
+                                PD         REFCLK ─> ref_buffer ─REF────────┐
+                                 v                                          │
+    PD ─> bias_vtmon ─IREF─> well_servo ─VNW (line PMOS wells)───┐          │
+            │    │               ^ VBP_MID                       v          v
+            │    │               │                       ┌──────── delay_line ─────────┐
+            │    └─IREF─> line_bias ─VBP, VBN───────────>│ mux ─> stage 1 ─> stage 2   ├─FB─┬─> out_buffer ─> CLKOUT
+            │               ^ VCTRL                      │  ^ SEL, SELB   ^ BAND[3:0]  │    │
+            │                                            └──┼──┬───────────────────────┘    │
+            │                                               │  v A                          │
+            └─IREF─> charge_pump ─> VCTRL <─ loop_filter  select_counter <─ FB ─────────────┤
+                     ^ UP, DN  ^ ICP[4:0]    ^ VPRE[4:0], VPRE_EN  ^ INJ_EN, N6, BYPASS     │
+                     pfd <─ REF, FB, SEL, PD_EN                                             │
+                     v LEAD, LAG                          line_counter <─ FB ───────────────┘
+                                                           ^ CNT_EN, CNT_CLR  v CNT[8:0]
+
+    rst_n, addr[3:0], wdata[7:0], wr ─> ┌──── safvane_ctrl, on REFCLK ──────┐ ─> rdata[7:0], lock, cal_fail
+                                        │ sequencer, lock detector,         │
+                                        │ registers, modes                  │
+                                        └───────────────────────────────────┘
+          to the core:   PD, BAND[3:0], ICP[4:0], VPRE[4:0], VPRE_EN, INJ_EN, PD_EN, N6, BYPASS, CNT_EN, CNT_CLR
+          from the core: CNT[8:0], LEAD, LAG
+
+bias_vtmon has three mirrored outputs (IREF_SERVO, IREF_LINE and IREF_PUMP). line_bias turns VCTRL into a
+control current added to a fixed current from IREF, and makes VBP and VBN from it. It also makes VBP_MID, the
+mid-control bias that the servo's replica compares against IREF. The PFD sees REF and FB only while SEL is high,
+each through a replica of its mux leg. line_counter is a 9-bit ripple counter of FB (bit 0 TSPC, the others
+static).
+
+There is no top cell that joins the core and the logic in the repository, so the chip team connects them. The
+netlist names are upper case and its buses are split into bits (ICP4 is icp[4] of the logic).
+
+Pins
+----
+
+These pins leave the IP.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 10 22 40
+
+   * - pin
+     - part
+     - direction
+     - level
+     - description
+   * - VDD
+     - core
+     - supply
+     - 1.8 V ±5 %
+     - supply of the analog blocks
+   * - VSS
+     - core
+     - ground
+     - 0 V
+     - ground of the analog blocks, and the NMOS bodies
+   * - REFCLK (refclk)
+     - core and logic
+     - in
+     - 1.8 V CMOS clock
+     - 100 MHz reference, the same net into the core and the logic
+   * - CLKOUT
+     - core
+     - out
+     - 1.8 V CMOS clock
+     - line output through out_buffer, usable while LOCK is high or in bypass
+   * - rst_n
+     - logic
+     - in
+     - 1.8 V CMOS
+     - asynchronous reset, active low
+   * - addr[3:0], wdata[7:0], wr
+     - logic
+     - in
+     - 1.8 V CMOS
+     - register bus, written on REFCLK's rising edge while wr is high
+   * - rdata[7:0]
+     - logic
+     - out
+     - 1.8 V CMOS
+     - the register at the address of the previous cycle
+   * - lock
+     - logic
+     - out
+     - 1.8 V CMOS
+     - LOCK, the same as bit 0 of the status register
+   * - cal_fail
+     - logic
+     - out
+     - 1.8 V CMOS
+     - CAL_FAIL, the same as bit 2 of the status register
+
+These signals stay inside the IP, between the logic and the core. All of them are 1.8 V CMOS levels, and
+none of the core's analog nodes (IREF, VNW, VBP, VBN, VCTRL) is brought out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 60
+
+   * - signal (logic, core)
+     - direction
+     - description
+   * - pd, PD
+     - logic to core
+     - power-down of bias_vtmon and well_servo, high in IDLE
+   * - band[3:0], BAND3 to BAND0
+     - logic to core
+     - band code of the line, higher is faster
+   * - icp[4:0], ICP4 to ICP0
+     - logic to core
+     - pump current code, 3 µA a step at typical
+   * - vpre[4:0], VPRE4 to VPRE0
+     - logic to core
+     - preset code, 0.55 V plus 22.6 mV a step
+   * - vpre_en, VPRE_EN
+     - logic to core
+     - puts the preset on VCTRL and turns the preset string on
+   * - inj_en, INJ_EN
+     - logic to core
+     - injection enable, from a flop on REFCLK's falling edge, taken again on FB inside select_counter
+   * - pd_en, PD_EN
+     - logic to core
+     - PFD enable, one reference cycle after INJ_EN
+   * - n6, N6
+     - logic to core
+     - select_counter counts 6 when high and 8 when low
+   * - bypass, BYPASS
+     - logic to core
+     - holds SEL high so that REF passes through the line
+   * - cnt_en, CNT_EN
+     - logic to core
+     - count window of line_counter, taken again on FB
+   * - cnt_clr, CNT_CLR
+     - logic to core
+     - clears line_counter
+   * - cnt[8:0], CNT8 to CNT0
+     - core to logic
+     - FB cycles counted in the last window, held still after it
+   * - lead, LEAD
+     - core to logic
+     - the line's edge came more than about 60 ps before REF at the last injection
+   * - lag, LAG
+     - core to logic
+     - the line's edge came more than about 60 ps after REF at the last injection
+
+Registers
+---------
+
+The registers sit on a synchronous bus clocked by REFCLK. A write takes addr and wdata on the rising edge while
+wr is high, and rdata shows the register addressed at the previous rising edge. Unused bits read 0, and so do
+addresses 9 to 15, and writes to read-only bits are ignored. Registers 2 to 4 read the code in use and write the
+override code, so an override code cannot be read back before it applies.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 16 8 22 10 36
+
+   * - address
+     - register
+     - bits
+     - access
+     - reset
+     - contents
+   * - 0
+     - control
+     - 6:0
+     - read and write, bit 7 reads 0
+     - 0x09
+     - mode and control bits, below
+   * - 1
+     - status
+     - 7:4, 2:0
+     - read, write 1 to bit 1 to clear it
+     - 0x00
+     - state code, cal fail, sticky loss, lock (below)
+   * - 2
+     - band
+     - 3:0
+     - read the band in use, write the override code
+     - 8
+     - band code
+   * - 3
+     - ICP
+     - 4:0
+     - read the code in use, write the override code
+     - 15
+     - pump current code
+   * - 4
+     - preset
+     - 4:0
+     - read VPRE, write the override code
+     - 16
+     - preset code
+   * - 5
+     - last count
+     - 7:0
+     - read
+     - 0
+     - CNT[7:0] of the last count window
+   * - 6
+     - last count, high bit
+     - 0
+     - read
+     - 0
+     - CNT[8] of the last count window
+   * - 7
+     - trim target
+     - 7:0
+     - read and write
+     - 183
+     - T of the pump trim, in quarters
+   * - 8
+     - settle time
+     - 7:0
+     - read and write
+     - 75
+     - bias settle in units of 4 REFCLK cycles
+
+.. list-table:: Control register (address 0)
+   :header-rows: 1
+   :widths: 8 18 10 64
+
+   * - bit
+     - name
+     - reset
+     - effect
+   * - 0
+     - enable
+     - 1
+     - starts the sequence from IDLE. Clearing it powers the core down at once from any state but BYPASS.
+   * - 1
+     - N=6
+     - 0
+     - 1 selects N=6 and 0 selects N=8. A change reruns the search at the next state boundary.
+   * - 2
+     - bypass
+     - 0
+     - enters BYPASS at once from any state
+   * - 3
+     - auto-relock
+     - 1
+     - after a loss of lock, restart at the band search instead of tracking on
+   * - 4
+     - band override
+     - 0
+     - skip the band search and use the code written to address 2
+   * - 5
+     - preset override
+     - 0
+     - skip the preset search and use the code written to address 4
+   * - 6
+     - ICP override
+     - 0
+     - skip the pump trim and use the code written to address 3, also at once in TRACK and LOCKED
+
+.. list-table:: Status register (address 1)
+   :header-rows: 1
+   :widths: 8 18 74
+
+   * - bit
+     - name
+     - meaning
+   * - 0
+     - lock
+     - LOCKED state, the same as the lock pin
+   * - 1
+     - sticky loss
+     - set when lock is lost, kept until a 1 is written to this bit
+   * - 2
+     - cal fail
+     - FAILED state, the same as the cal_fail pin
+   * - 7:4
+     - state
+     - state code of the sequencer (table below)
+
+Bits 1 and 3 to 6 of the control register take effect at the next state boundary when they are written in
+SETTLE, BAND, PRESET, TRIM or RESTORE. In IDLE, TRACK, LOCKED, BYPASS and FAILED they take effect at once. Enable
+and bypass always act at once. For example, N=6 written during the bias settle applies when SETTLE ends.
+The settle time is loaded when SETTLE starts, the trim target when the trim ends, and an override code when its
+step of the sequence comes round.
+
+Operation
+---------
+
+Modes
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 26 34
+
+   * - mode
+     - control bits 2 and 1
+     - CLKOUT at 100 MHz
+     - what the core does
+   * - N=8
+     - 0 and 0 (reset)
+     - 800 MHz
+     - select_counter injects one edge in 8
+   * - N=6
+     - 0 and 1
+     - 600 MHz
+     - select_counter injects one edge in 6
+   * - bypass
+     - 1, bit 1 ignored
+     - REFCLK, inverted
+     - SEL held high, REF passes through the mux, the line and out_buffer
+
+A change between N=8 and N=6 stops injection and runs the sequence again from the band search. N6 itself moves
+only once INJ_EN is low, so select_counter does not change its count while it injects. Bypass is described below.
+
+Start-up
+~~~~~~~~
+
+The control register resets to enable and auto-relock at N=8, so the IP starts by itself once rst_n is
+released. The sequencer then steps through the states below. The cycle counts come from the RTL, and the times
+are at a 100 MHz reference.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 48 20 16
+
+   * - code
+     - state
+     - what happens
+     - REFCLK cycles
+     - time
+   * - 0
+     - IDLE
+     - PD high, preset on VCTRL at the mid code 16
+     - 1 after reset
+     - 10 ns
+   * - 1
+     - SETTLE
+     - PD low, bias and well servo settle, line free at band 8 and the mid preset
+     - 4 × settle time + 1 (301)
+     - 3.01 µs
+   * - 2
+     - BAND
+     - band search, 4 windows of 8 + 4 cycles
+     - 48
+     - 0.48 µs
+   * - 3
+     - PRESET
+     - preset search, 5 windows of 16 + 4 cycles, a sixth at code 31 when all lower codes are slow
+     - 100 (120)
+     - 1.0 µs (1.2 µs)
+   * - 4
+     - TRIM
+     - counts at preset codes 6 and 25, ICP code from their difference
+     - 40
+     - 0.4 µs
+   * - 5
+     - RESTORE
+     - searched preset back on VCTRL while the ICP division runs
+     - 7
+     - 70 ns
+   * - 6
+     - TRACK
+     - preset released, injection on, LOCK waits for 32 clean cycles
+     - 3 + 32 at least
+     - 0.35 µs at least
+   * - 7
+     - LOCKED
+     - LOCK high
+     - until lock is lost
+     -
+   * - 8
+     - BYPASS
+     - see Bypass
+     - while the bypass bit is set
+     -
+   * - 9
+     - FAILED
+     - CAL_FAIL high, injection off, preset on
+     - until a mode change, bypass or power-down
+     -
+
+From reset to LOCK this is at least 532 cycles (5.32 µs), and TRACK takes a few cycles more while the first
+error decays into the PFD's window. SETTLE runs only on a cold start, so a relock or a mode change starts at BAND
+and takes at least 230 cycles (2.30 µs).
+
+Each count window has the same shape. The new code is applied while CNT_CLR is high for three cycles, which also
+lets VCTRL settle to a new preset through the DAC (about 5 kΩ into 2 pF). CNT_EN is then high for the 8 or 16
+cycles of the window, and after one more cycle the logic reads CNT. A window of W cycles therefore takes W + 4.
+
+The band search is a successive approximation from band 8. It keeps the highest band whose count at the mid
+preset is at most 8·N + N/4 (66 at N=8, 49 at N=6), about 3 % above the goal, so the preset search has room on
+both sides. The preset search looks for the lowest code whose 16-cycle count is at least 16·N + 1 (129 at N=8,
+97 at N=6). That leaves the line slightly fast at the first injection, which is harmless because a fast ring
+simply waits for REF. If the search ends on code 0 with the line still fast, the band is lowered by one and the
+preset search runs again, and code 31 with the line still slow raises the band. Each such step adds another
+100 or 120 cycles. If two adjacent bands leave a gap around the target, the search ends on the upper band at
+code 0.
+
+The trim sets the pump current for a loop gain β = KVCO·ICP/(C·N·fref²) of 0.10. The two trim windows give the
+line's gain as a count difference Δcount over the 0.429 V between presets 6 and 25, and the logic sets
+
+   ICP code = round(T·N / (4·Δcount)), held to 1 to 31,
+
+with T from the trim target register (183 for C = 2 pF, 3 µA a step and 100 MHz). A Δcount of zero or less gives
+code 31. For example, counts of 119 and 140 at N=8 give Δcount = 21 and code round(17.4) = 17. T scales the loop
+gain in proportion.
+
+Injection starts aligned. TRACK releases the preset and requests injection, INJ_EN rises on the next falling
+edge of REFCLK, and select_counter's first SEL then comes while REF is low, so the ring waits for the next REF
+edge. PD_EN follows one reference cycle later, so the pump is off at the first injection and starts at the
+second. LEAD and LAG pass two flops on REFCLK and are ignored for the first three cycles of TRACK. LOCK rises
+after 32 consecutive cycles with neither flag.
+
+Loss of lock and relock
+~~~~~~~~~~~~~~~~~~~~~~~
+
+In LOCKED, a cycle counts as flagged when LEAD or LAG is set. Four flagged cycles in a row drop LOCK and set the
+sticky loss bit, and one clean cycle starts the count again. With auto-relock set (the reset value) the sequence
+restarts at the band search without a bias settle, and LOCK returns no sooner than 230 cycles later. With
+auto-relock clear the loop keeps injecting with its codes as they are, and TRACK counts 3 + 32 clean cycles
+again. The sticky loss bit stays set until a 1 is written to bit 1 of the status register.
+
+Calibration failure
+~~~~~~~~~~~~~~~~~~~
+
+CAL_FAIL means that the search could not bracket N times the reference rate with the band set. It is set when:
+
+* the slowest band (code 0) at the lowest preset (code 0) still counts above 16·N, or
+* the fastest band (code 15) at the highest preset (code 31) still counts below 16·N.
+
+The sequencer then stays in FAILED with injection off and the preset on at its end code, so the line runs free
+at an end of the band set. Auto-relock does not retry. A mode change, entering bypass or clearing enable leaves
+FAILED, and CAL_FAIL clears when the next band search starts. A 60 MHz reference at N=6 asks for 360 MHz, below
+every band at typical, and ends here. With the band override set the search does not change the band, so it
+ends in FAILED only at band 0 or 15. At any other band it stops at preset code 0 or 31 and goes on to lock.
+
+Bypass
+~~~~~~
+
+Bypass is a separate state, entered at once from any state when the bypass bit is written. BYPASS holds SEL
+high, and REF passes through the mux, both stages and out_buffer, so CLKOUT is REFCLK inverted and delayed.
+Injection and the pump are off, and the band stays as it was. VPRE_EN stays high with the last searched preset
+(16 before the first search), because the loop capacitor would otherwise leak. The lock detector is held in
+reset, because the PFD flags every cycle in bypass, so LOCK is low. CAL_FAIL and the sticky loss bit keep their
+values, and bypass keeps the core powered even with enable clear.
+
+Leaving bypass runs the sequence from the band search. If the bias had not finished SETTLE since its last
+power-down, it runs from SETTLE, and with enable clear the logic goes to IDLE. Entering and leaving bypass is
+also a way to force a new band search without a bias settle. Bypass has been run in the logic bench around the
+model only. No transistor run has passed a running reference through the core in bypass.
+
+What LOCK does not check
+------------------------
+
+LOCK only says that the PFD's window flags stayed low for 32 reference cycles. These are not checked:
+
+* The reference rate. The search compares line cycles with N times the reference cycles, so a reference whose
+  N-th multiple lies inside the band set calibrates and locks at N times its rate. A 60 MHz reference at N=8
+  locks at 480 MHz in the logic bench (case reference_60mhz_n8). Only a multiple outside the band set ends in
+  CAL_FAIL.
+* The multiplication factor. line_counter is idle in TRACK and LOCKED, and the PFD sees only the edge that
+  select_counter injects, so a count of the wrong length would lock as well. The count of N line cycles per
+  reference cycle is checked by transistor runs, not in the chip.
+* Errors inside the window. The window flops flag an error of more than about ±60 ps at injection. That is the
+  PFD's design value and no row measures it. LOCK says nothing about jitter, the reference spur or the duty
+  cycle of CLKOUT.
+* Short or intermittent errors. A loss needs four flagged cycles in a row, so a loop that flags every other
+  cycle keeps LOCK high. Flags in the first three cycles of TRACK are ignored.
+* A loop that never locks. TRACK has no time-out and no status bit for this case, and LOCK simply stays low
+  while injection goes on. The chip team should time out on LOCK itself.
+* A stopped reference. The logic runs on REFCLK, so if REFCLK stops, LOCK and the other outputs keep their last
+  value.
+* Drift after lock. VCTRL is not watched. A line that drifts toward an end of the pump's range with temperature
+  or supply keeps LOCK high until the error leaves the window, and only then is the band searched again (with
+  auto-relock).
+* The trim and the bias. A trim that ends at ICP code 1 or 31 is not flagged (read address 3). SETTLE is a fixed
+  wait, and a bias that has not started shows up only through the counts of the search.
+
+Performance
+-----------
+
+.. include:: datasheet_figures.rst
+
+Estimates
+---------
+
+Random jitter and phase noise are estimates, not simulated noise. ngspice has no periodic noise analysis, and its
+devices make no noise in a transient run. In the estimate (model/noise.py, run by bench model) we take the line's
+impulse sensitivity from small charge kicks (0.5 fC into A, MID and FB, at eight phases of the period), all in
+one transient of the free line. The device noise comes from .noise analyses at the bias points of that cycle. The
+model turns both into noise of the line's period and of the output edges, resets the phase at each injection,
+closes the loop and integrates from 10 kHz to 50 MHz.
+
+The jitter figures in Performance are such estimates. A transient run is noiseless, so the spread of
+its periods is deterministic (the reference spur, the line's memory of the wait, settling) and is not given as
+random jitter.
+
+Integration notes
+-----------------
+
+Supply and ground
+   The core has one VDD and one VSS, shared by the bias, the line, the pump and the output buffer. The line's
+   frequency follows the supply more than the specification allows (row line_supply, open), and at ss a 50 mV
+   droop can move the eighth edge past the lag that the loop recovers from (D2 in doc/design_review.rst). We
+   therefore need a quiet, well decoupled 1.8 V supply for the core, kept apart from the PHY's switching
+   supplies. The RTL has no power pins. It is meant for the kit's 1.8 V standard cells on the same supply.
+
+Power-down
+   Clearing enable puts the logic in IDLE, where PD switches off bias_vtmon and well_servo only. VPRE_EN stays
+   high in IDLE, so the preset string keeps drawing current and holds VCTRL at the mid code. line_bias takes
+   part of the line's current from VCTRL and not from the reference, so the line may keep running while PD is
+   high. No run has looked at CLKOUT or the supply current in IDLE.
+
+Loop filter and other MIM
+   The loop capacitor is four cap_mim_m3_1 units of 15.66 µm × 15.66 µm (981 µm², 2 pF) from VCTRL to VSS. The
+   core holds about 5800 µm² of MIM in all. Most of it is in well_servo (about 3000 µm², the VNW decoupling and
+   the error node) and in line_bias (about 1160 µm² on VBP, VBN and VBP_MID). In lock VCTRL is a high-impedance
+   node fed only by pump pulses, so clock and data routes must be kept off the loop capacitor.
+
+Output load
+   out_buffer is four tapered inverters whose last stage (32 µm PMOS, 16 µm NMOS) is sized for 200 fF, the PHY's
+   clock input and its wire, and the benches load CLKOUT with 200 fF. A heavier load slows the edges and moves
+   the duty cycle. CLKOUT runs during the search at the frequency of each band and preset tried, and in FAILED
+   at an end of the band set, so the PHY must use it only while LOCK is high (or in bypass).
+
+REFCLK input
+   REFCLK enters through ref_buffer, two plain inverters (the first 1 µm PMOS and 0.5 µm NMOS) that feed the mux
+   and the PFD from one edge, so a slow reference edge is timed alike in both. REFCLK must be a full-swing 1.8 V
+   CMOS clock. The benches drive it at 50 % duty through a 200 Ω kit resistor and two kit inverters, and bench
+   offset also runs it with 1 ns edges behind a kit resistor. No other duty cycle has been run. The logic must
+   be clocked from the same REFCLK net. INJ_EN and PD_EN change on its falling edge to reach the core while REF
+   is low, so the skew between the logic's clock and the core's REFCLK pin must stay small against half a
+   reference period.
+
+Logic
+   There is no reset synchroniser in the RTL, so rst_n must be released synchronously to REFCLK. CNT, LEAD and
+   LAG come from the FB domain and are false paths for timing. LEAD and LAG pass two flops, and CNT is read a
+   whole reference period after the window closes. The core takes INJ_EN and CNT_EN again on FB, and the other
+   outputs to the core are static levels, so those paths are false paths as well. The logic has not been
+   through the OpenROAD flow yet, so its timing at 100 MHz, its area and its routing are not known.
+
+Layout
+   The delay line with its mux is drawn by layout/delay_line.py (gdstk, ``make layout``). It passes the DRC and
+   LVS of signoff/line.toml, and all benches of signoff/safvane.toml simulate its extracted netlist (capacitance
+   only). Its PMOS share one n-well tied to VNW, which sits up to 0.4 V below VDD, so that well must not merge
+   with any n-well on VDD. The other blocks are schematics and are not drawn yet, so there is no layout, abstract
+   or timing view of the whole core.
+
+Open rows
+   signoff/pending lists the rows of the specification that are not met yet and the parts not done, each with
+   its reason.

@@ -30,7 +30,7 @@ search, pump trim, lock detection, modes and registers, and doc/logic.rst descri
                  pfd <── REF, FB gated by SEL    │                                  │
                                                  │                                  │
            select_counter (TSPC, N=6/8) ─────────┘ <──────────────────────── FB ────┤
-           line_counter (TSPC ripple, 9 bit) <────────────────────────────── FB ────┘
+           line_counter (ripple, 9 bit)   <────────────────────────────── FB ────┘
 ```
 
 ## Results
@@ -76,9 +76,13 @@ line's flicker noise (4.4 ps), its thermal noise (2.7 ps) and the bias (2.7 ps) 
 findings D1 to D11 of the review of the rebuilt line (doc/design_review.rst) are the open design work, and
 signoff/pending lists every row not met yet with its reason.
 
-![Band set at tt](doc/tuning_tt.png) ![Lock transient at tt](doc/lock_tt.png)
+![Band set](doc/bands.png) ![Lock transient at tt](doc/lock_tt.png)
 
-The two plots show the first line (before the rebuild). They are made by scripts/plots.py (`make plots`).
+![Jitter by source](doc/jitter_sources.png) ![Spread with and without the servo](doc/spread_servo.png)
+
+scripts/plots.py makes these plots (`make plots`): the lock transient and the jitter by source from the
+clean-clone CI run of commit 5d8b32a, the band set and the spread from design runs of bench line on the
+extracted line (`make sweeps` repeats them). doc/datasheet.rst is the datasheet.
 
 ## Drawn delay line
 
