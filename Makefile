@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 BENCH_DECKS := $(wildcard benches/*.sp)
 
-.PHONY: all tables layout layout-plot benches plots loop loop-ss loop-ff logic sweeps line-ends test signoff check clean
+.PHONY: all tables layout layout-plot benches plots loop loop-ss loop-ff logic flow sweeps line-ends test signoff check clean
 
 all: check
 
@@ -46,6 +46,10 @@ loop-ff:
 # Control logic bench, reset test and synthesis
 logic:
 	$(PYTHON) benches/logic/run.py
+
+# Control logic through the stock OpenROAD flow, in build/flow/
+flow:
+	$(PYTHON) flow/run.py
 
 # Sweeps too long for CI, one design run a stage and corner, each log kept in build/sweeps/
 SWEEP_CORNERS ?= tt ss ff

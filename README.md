@@ -66,6 +66,12 @@ The model figures are the discrete-time model fitted to block benches at that co
 | largest lag that recovers within one reference cycle | design (lag_recovery, outside CI) | 100 ps | 284 ps | tt | schematic, `benches/mdll.py lag --corner tt` (design run) |
 | N=6 on transistors: line cycles a reference period, and the sign of the correction | n6_cycles, n6_correction | exactly 6, right sign | 6 in every period, right sign | all | extracted line, design runs of bench loop_n6 |
 | logic bench closed around the model | logic_bench, logic_cases, logic_reset | 0 failures, 7 cases, 0 unknown bits | 0 of 717 checks failed, 13 cases, 0 unknown bits, 0 latches | tt | RTL in Icarus with the model at nominal parameters, bench logic |
+| detailed-route violations | route_violations | 0 | 0 | both flow corners | logic, stock OpenROAD flow, `signoff sim signoff/safvane.toml flow` (design run) |
+| worst setup slack, 5 % derate | setup_slow | at least 0 ns | 0.055 ns | slow (ss, 100 °C, 1.60 V) | logic, stock OpenROAD flow, `signoff sim signoff/safvane.toml flow` (design run) |
+| worst hold slack, 5 % derate | hold_slow | at least 0 ns | 0.338 ns | slow (ss, 100 °C, 1.60 V) | logic, stock OpenROAD flow, `signoff sim signoff/safvane.toml flow` (design run) |
+| worst setup slack, 5 % derate | setup_fast | at least 0 ns | 1.236 ns | fast (ff, −40 °C, 1.95 V) | logic, stock OpenROAD flow, `signoff sim signoff/safvane.toml flow` (design run) |
+| worst hold slack, 5 % derate | hold_fast | at least 0 ns | 0.152 ns | fast (ff, −40 °C, 1.95 V) | logic, stock OpenROAD flow, `signoff sim signoff/safvane.toml flow` (design run) |
+| derate on cell and net delays, read back from the flow's final timing | flow_derate | at least 5 % | 5 % | both flow corners | logic, stock OpenROAD flow, `signoff sim signoff/safvane.toml flow` (design run) |
 | lock from reset and relock from N=8 to N=6 | design (lock_time, relock_time need the corner's model) | 10 and 3 µs | 5.36 and 2.40 µs | nominal | RTL with the model at nominal parameters, bench logic |
 | bias, servo and line settling from PD release | powerup_settle | 3 µs | 1.12 (tt), 1.07 (ss), 0.88 (ff) µs | all | schematic, bench powerup in the clean-clone run of commit 0f11ce7 |
 | well drop below VDD and reference start at both temperature and supply ends | servo_range, reference_start | 0.05 to 0.4 V, 3 µs | 0.082 to 0.240 V, 0.66 to 1.52 µs | all, at −40 and 125 °C, 1.71 and 1.89 V | schematic, benches/well_servo.sp and benches/bias_powerup.sp |
@@ -121,6 +127,32 @@ Every bench of signoff/safvane.toml simulates the extracted line (its `layout` k
 
 The picture is made by scripts/layout_plot.py (`make layout-plot`, with KLayout's Python in $PYTHON_EXE).
 
+## Control logic through the OpenROAD flow
+
+flow/run.py takes rtl/safvane_ctrl.sv through the stock OpenROAD flow for sky130hd, from Yosys (with its slang
+front end) to detailed routing and the final report. The flow's own files stay in $FLOW_HOME, and everything it
+writes goes to build/flow/. The design's part is flow/config.mk and flow/constraint.sdc, which holds REFCLK at
+100 MHz, the 5 % derate and the budgets of every port, each with its reason. The flow repairs the slow
+(ss_100C_1v60) and fast (ff_n40C_1v95) corners together, with 0.1 ns of hold margin.
+
+The script reads its figures from the flow's reports. Violations come from the detailed router's DRC report,
+checked against the count in its log. After the final extraction, flow/corner_reports.tcl writes the worst
+path of each path group at each corner and the constraints as the timer holds them, so the derate is read back
+from what was applied. Recovery and removal of the asynchronous reset count with setup and hold. A missing
+report or a line the script cannot read stops it with an error. The flow's `make lvs` fails as installed, so
+its DRC report and routing check stand for the layout, and no GDS from it is judged.
+
+In the run of the results table, the flow took 286 s with two threads. It placed 1,987 cells (190 flops, 247
+repair buffers and 390 taps among them) on 14,787 µm², about half of a 29,875 µm² core. Two choices, found
+in design runs of the flow, got the slow corner to close. With the kit's full adders, which take 0.75 ns a bit
+there, the slowest path between registers kept 0.17 ns, and with adders built by ABC it keeps 1.7 ns. Keeping
+ABC off or3, or4, nor3 and nor4, whose PMOS stacks took up to 1.1 ns, then moved the paths from CNT from
+−0.16 to +0.20 ns. The worst path left is INJ_EN from the falling edge to its port.
+
+The port budgets are requirements on the core as much as on the logic, and the core's side has not been
+simulated. The tightest is CNT, which must settle within 4 ns of the edge that lowers CNT_EN. The logic's CNT_EN
+reaches the core within 2.5 ns, so the counter's gate and ripple must finish within 1.5 ns at the slow corner.
+
 ## Running it
 
 The project needs the machine's stock tools on PATH: ngspice, Icarus Verilog, Yosys, the SKY130 kit under
@@ -146,6 +178,7 @@ bash .ci/run
 |---|---|
 | `make loop`, `make loop-ss`, `make loop-ff` | the transistor loop at one corner, through `signoff sim` |
 | `make logic` | the control logic's bench around the model, the reset test and the synthesis check |
+| `make flow` | the control logic through the stock OpenROAD flow (about 5 minutes), with its DRC, slacks and derate |
 | `make sweeps` | the benches too long for CI, as design runs on the extracted line at tt, ss and ff: line (about 27 minutes a corner), lag (about 40), drift (about 30) and the model bench with its lock figures (over 40); logs in build/sweeps/ |
 | `make benches`, `make tables`, `make plots` | block decks at tt, device tables, plots |
 | `make layout`, `make layout-plot` | the drawn delay line's GDS, and its picture |
@@ -160,6 +193,7 @@ stage of the command bench runs outside signoff with `python3 benches/mdll.py ST
 |---|---|
 | spice/ | one subcircuit a block, and safvane_core.spice joining them |
 | rtl/ | safvane_ctrl.sv, the control logic on REFCLK |
+| flow/ | the OpenROAD flow's design configuration and constraints, and run.py, which runs it and reads its reports |
 | benches/ | ngspice decks of the blocks; mdll.py, the command bench, with one stage a file in benches/stages/ and shared code in harness.py and linebench.py |
 | benches/logic/ | the logic's cocotb bench around the model, its runner and the reset test |
 | benches/behavioural/ | ideal stand-ins used only while designing, never in a signoff bench |
