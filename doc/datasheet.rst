@@ -504,6 +504,82 @@ Performance
 
 .. include:: datasheet_figures.rst
 
+The table above is generated from the rows of a clean-clone CI run. These figures come from runs outside CI, on
+the extracted line with the other blocks as schematics, at the commit that added this section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 30 22
+
+   * - Figure
+     - Row, limit
+     - Value
+     - Run
+   * - band set, lowest and highest band from VCTRL 0.45 to 1.35 V
+     - band_bottom ≤ 560, band_top ≥ 880 MHz
+     - 358 to 1176 MHz (tt), 266 to 929 MHz (ss), 494 to 1495 MHz (ff); smallest overlap 20.2 % (tt), 29.8 % (ff)
+     - ``benches/mdll.py line --part bands --extracted delay_line``, design runs
+   * - top of the drawn line's band set, the line alone
+     - drawn_band_top ≥ 880 MHz
+     - 1172 (tt), 927 (ss), 1494 (ff) MHz
+     - ``signoff run signoff/line.toml``
+   * - line at band 8 and mid control, servo on and wells held at the typical servo voltage
+     - goal corner_ratio ≤ 1.8 (stretch 1.4)
+     - see the table below
+     - ``benches/mdll.py line --part mid --extracted delay_line``, design runs
+
+The well servo was meant to shrink the line's spread over process and temperature. On the rebuilt line it does
+not: its replica compares against a PMOS diode that shares the replica's threshold and mobility (finding D4 of
+doc/design_review.rst), so it cannot see the process, and the spread is larger with the servo than without it.
+
+.. list-table:: Line at band 8 and mid control (MHz), extracted line
+   :header-rows: 1
+
+   * - Corner
+     - Servo on
+     - Wells held
+     - VDD − VNW, servo on
+   * - tt
+     - 614.5
+     - 629.8
+     - 0.162 V
+   * - ss
+     - 470.0
+     - 504.8
+     - 0.100 V
+   * - ff
+     - 825.2
+     - 815.7
+     - 0.219 V
+   * - ratio of ff to ss
+     - 1.76
+     - 1.62
+     -
+
+Over ten fixed-seed mismatch samples at tt the same frequency spreads with σ/μ of 5.8 % with the servo and 3.9 %
+with the wells held (bench line_spread in the clean-clone run of commit 5d8b32a), against 2 % for the row
+line_spread_servo.
+
+.. image:: bands.png
+   :alt: Band set at tt, ss and ff, extracted line
+
+.. image:: spread_servo.png
+   :alt: Line at band 8 and mid control, servo on and wells held
+
+.. image:: lock_tt.png
+   :alt: Lock transient at tt
+
+.. image:: jitter_sources.png
+   :alt: Random jitter by source, estimate
+
+.. image:: layout_delay_line.png
+   :alt: Drawn delay line
+
+scripts/plots.py makes the first four plots (``make plots``) from the CI run's loop and model folders and from
+the logs of ``make sweeps``, and scripts/layout_plot.py the last (``make layout-plot``). The jitter plot is the
+integrated jitter of each source, which is what bench model prints. A phase-noise spectrum by source is not
+plotted yet.
+
 Estimates
 ---------
 

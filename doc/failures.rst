@@ -185,6 +185,13 @@ Servo range with a VBP_MID that followed VDD
    4.8 µA of 10 µA, and at 125 °C it sat within 5 to 17 mV of VDD (bench bias_powerup). With VBP_MID made from
    IREF the well sits 0.13 to 0.27 V below VDD at every combination of process, temperature and supply.
 
+Power-up period read from too few steps
+   On the drawn line at ff, bench powerup stopped in the clean-clone run of commit 5d8b32a: "line period still
+   moves in the last 0.5 us". The line had settled by 1.75 µs, but ngspice's own steps of up to 100 ps left about
+   13 points a period of 1224 ps, and the mean of 64 periods still scattered by ±1.1 %, more than the 1 % the
+   period must settle within. The bench now takes steps of at most 50 ps and averages 128 periods, and reads
+   0.88 µs at ff (design run on the extracted line).
+
 PFD, pump and loop filter
 -------------------------
 

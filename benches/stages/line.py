@@ -10,7 +10,7 @@ KVCO_STEP = 0.05
 
 def add_arguments(parser):
     parser.add_argument("--part", action="append", choices=PARTS,
-                        help="design run: only these parts (default every one)")
+                        help="only these parts (default every one)")
 
 
 def print_figure(name, value, digits=2):
