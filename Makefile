@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 BENCH_DECKS := $(wildcard benches/*.sp)
 
-.PHONY: all tables layout layout-plot benches plots loop loop-ss loop-ff logic sweeps line-ends test signoff check clean
+.PHONY: all tables layout layout-plot benches plots loop loop-ss loop-ff logic sweeps line-ends crossings test signoff check clean
 
 all: check
 
@@ -72,6 +72,11 @@ line-ends: layout
 	    --folder build/sweeps/$$run > build/sweeps/$$run.log 2>&1; echo "exit $$?" >> build/sweeps/$$run.log; \
 	  tail -n 3 build/sweeps/$$run.log; \
 	done; done; done
+
+# Each block deck once at the crossings of process and temperature, and of devices and passives, extracted line
+crossings: layout
+	$(SIGNOFF) extract signoff/line.toml delay_line
+	$(PYTHON) scripts/crossings.py
 
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests

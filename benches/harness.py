@@ -50,18 +50,37 @@ def from_signoff():
                  os.environ.get("SIGNOFF_CORNER", "?"))
 
 
+# signoff starts ngspice with these settings, and without them the fast corner's operating point
+# fails to converge where signoff's converges.
+SPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+
+# Lines of an ngspice log that void a run
+TROUBLE = re.compile(r"^\s*(Error|error:|Fatal)|Timestep too small|aborted|singular matrix")
+
+
+def kit_section(process, passives):
+    """The kit's section for a device corner, with its includes made absolute and the passive corner swapped in."""
+    library = Path(os.environ["PDK_ROOT"] + KIT_LIBRARY)
+    found = re.search(rf"^\.lib {process}\s*$(.*?)^\.endl", library.read_text(), re.S | re.M)
+    if not found:
+        raise BenchError(f"{library} has no section {process}")
+    section = found[1]
+    # The kit pairs its passive corners with typical devices only, so they are swapped in here.
+    if passives != "nom":
+        swaps = (("res_nom", f"res_{passives}"), ("cap_nom", f"cap_{passives}"),
+                 ("res_typical__cap_typical", f"res_{passives}__cap_{passives}"))
+        for old, new in swaps:
+            if old not in section:
+                raise BenchError(f"section {process} of {library} names no {old}")
+            section = section.replace(old, new)
+    return re.sub(r"(?m)^\.include (\S+)", lambda match: f".include {library.parent / match[1]}", section)
+
+
 def for_design(corner, stand_ins, folder, extracted=()):
     """A run outside signoff: the kit section and our schematics, with behavioural stand-ins where asked,
     and the netlists that `signoff extract` wrote for the drawn cells in `extracted`."""
     process, vdd, temp, passives = CORNERS[corner]
-    library = Path(os.environ["PDK_ROOT"] + KIT_LIBRARY)
-    section = re.search(rf"^\.lib {process}\s*$(.*?)^\.endl", library.read_text(), re.S | re.M)[1]
-    # The kit pairs its passive corners with typical devices only, so they are swapped in here.
-    if passives != "nom":
-        section = section.replace("res_nom", f"res_{passives}").replace("cap_nom", f"cap_{passives}")
-        section = section.replace("res_typical__cap_typical", f"res_{passives}__cap_{passives}")
-    section = re.sub(r"(?m)^\.include (\S+)", lambda match: f".include {library.parent / match[1]}", section)
-    header = f"{section}\n.temp {temp}\n.param vdd={vdd}\n"
+    header = f"{kit_section(process, passives)}\n.temp {temp}\n.param vdd={vdd}\n"
     blocks = []
     for cell in CELLS:
         source = ROOT / ("benches/behavioural" if cell in stand_ins else "spice") / f"{cell}.spice"
@@ -71,10 +90,7 @@ def for_design(corner, stand_ins, folder, extracted=()):
                 raise BenchError(f"{source} is missing: run `signoff extract signoff/line.toml {cell}` first")
         blocks.append(source.read_text())
     folder.mkdir(parents=True, exist_ok=True)
-    # signoff starts ngspice with these settings, and without them the fast corner's operating point
-    # fails to converge where signoff's converges.
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
-                                       "set ngbehavior=hsa\n")
+    (folder / ".spiceinit").write_text(SPICE_INIT)
     return Setup(header, "\n".join(blocks), folder, vdd, corner)
 
 
@@ -106,8 +122,7 @@ def run_deck(setup, name, body, minutes):
         raise BenchError(f"{name}: ngspice ran past {minutes} minutes") from None
     log = done.stdout + done.stderr
     (setup.folder / f"{name}.log").write_text(log)
-    trouble = [line for line in log.splitlines()
-               if re.search(r"^\s*(Error|error:|Fatal)|Timestep too small|aborted|singular matrix", line)]
+    trouble = [line for line in log.splitlines() if TROUBLE.search(line)]
     if done.returncode != 0 or trouble:
         raise BenchError(f"{name}: ngspice failed ({trouble[:2] or done.returncode}); see {setup.folder / name}.log")
     return log

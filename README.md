@@ -150,6 +150,7 @@ bash .ci/run
 | `make benches`, `make tables`, `make plots` | block decks at tt, device tables, plots |
 | `make layout`, `make layout-plot` | the drawn delay line's GDS, and its picture |
 | `make line-ends` | the band set on the extracted line at −40 and 125 °C and at 1.71 and 1.89 V of tt, ss and ff (12 design runs of bench line's bands); logs in build/sweeps/ |
+| `make crossings` | each block deck once at slow and cold, fast and hot at 1.71 V, and devices against passives, next to tt, on the extracted line (about an hour), written up in doc/crossings.rst |
 
 While designing, one bench runs at one corner with `signoff sim signoff/safvane.toml BENCH --corner tt`, and a
 stage of the command bench runs outside signoff with `python3 benches/mdll.py STAGE --corner tt --folder DIR`.
@@ -167,5 +168,5 @@ stage of the command bench runs outside signoff with `python3 benches/mdll.py ST
 | sizing/ | the device-table generator and its tables |
 | layout/ | delay_line.py, the gdstk script of the drawn line |
 | signoff/ | the locked specification limits, the two configurations and the pending list |
-| doc/ | design review, design failures, the control logic, plots |
+| doc/ | design review, design failures, the control logic, the block benches at the crossings, plots |
 | tests/ | pytest known-answer tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
