@@ -39,13 +39,13 @@ datasheet-figures:
 	$(PYTHON) scripts/datasheet_figures.py
 
 # The transistor loop at one corner, printing its figures
-loop:
+loop: layout
 	$(SIGNOFF) sim signoff/safvane.toml loop --corner tt
 
-loop-ss:
+loop-ss: layout
 	$(SIGNOFF) sim signoff/safvane.toml loop --corner ss
 
-loop-ff:
+loop-ff: layout
 	$(SIGNOFF) sim signoff/safvane.toml loop --corner ff
 
 # Control logic bench, reset test and synthesis

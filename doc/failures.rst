@@ -356,6 +356,13 @@ TSPC bits cannot hold a count
    Bits 1 to 8 of the line counter hold their clock level while the logic reads the count, which TSPC nodes
    cannot do at 125 °C. They are static transmission-gate toggle flops, and only bit 0 is TSPC.
 
+Line counter stuck cold at ss
+   With slow devices at −40 °C the line counter's deck counted 1 of 300 FB cycles at 1 GHz, at 1.71 and 1.8 V and
+   with high or nominal passives, and at 500 MHz too: bit 0 rose once and never toggled again (``make
+   crossings``, extracted line, and scratch runs). Its keeper on s0 (l = 1 µm) beat the hvt PMOS that pulls s0 up
+   once the hvt threshold rose in the cold. The keeper is now 2 µm long, and the deck counts 300 of 300 at
+   slow-cold, tt and fast-hot (scratch runs), and at every crossing in doc/crossings.rst.
+
 Open items
 ----------
 

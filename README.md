@@ -169,8 +169,9 @@ On a fresh machine, the typical transistor loop runs and prints its figures with
 bash scripts/setup && make loop
 ```
 
-which takes about 10 to 15 minutes on an idle machine (the band choice and 90 reference cycles of the loop
-fixture). It ends in an error while a row it prints is still missed. The tests (pytest of the
+which draws the delay line first (`make layout`) and takes about 10 to 15 minutes on an idle machine (the band
+choice and 90 reference cycles of the loop fixture). It ends in an error while a row it prints is still missed
+(model_agreement, listed in signoff/pending). The whole CI run takes about 30 to 40 minutes on 8 cores. The tests (pytest of the
 measurements, the model and the logic bench's helpers, then `signoff run` on every configuration in signoff/)
 run with
 
