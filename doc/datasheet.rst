@@ -556,8 +556,8 @@ doc/design_review.rst), so it cannot see the process, and the spread is larger w
      - 1.62
      -
 
-Over ten fixed-seed mismatch samples at tt the same frequency spreads with σ/μ of 5.8 % with the servo and 3.9 %
-with the wells held (bench line_spread in the clean-clone run of commit 5d8b32a), against 2 % for the row
+Over ten fixed-seed mismatch samples at tt the same frequency spreads with σ/μ of 5.8 % with the servo and 4.0 %
+with the wells held (bench line_spread in the clean-clone run of commit 236f43a), against 2 % for the row
 line_spread_servo.
 
 .. image:: bands.png

@@ -45,35 +45,35 @@ The model figures are the discrete-time model fitted to block benches at that co
 
 | figure | row | limit | value | corner | source, run |
 |---|---|---|---|---|---|
-| lock error in the last 10 cycles before the step | lock, lock_typical | 50 ps | 2.6 (tt), 4.8 (ss), 2.4 (ff) ps | all | extracted line, design runs of bench loop |
-| reference spur from the loop's period sequence | ref_spur | −35 dBc | −48.5 (tt), −43.9 (ss), −50.0 (ff) dBc | all | extracted line, design runs of bench loop |
-| power at 800 MHz | power | 8 mW | 2.19 (tt), 1.92 (ss), 2.48 (ff) mW | all | extracted line, design runs of bench loop |
-| model against the transistor loop after a 100 ps reference step | model_agreement | 20 % | 99 (tt), 144 (ss), 52 (ff) %, not met (three attempts in doc/failures.rst) | all | model and extracted line, design runs of bench loop |
-| loop gain a cycle fitted to the settling, and to the step | design | plan 0.061 to 0.172 | 0.128 and 0.237 (tt), 0.079 and 0.588 (ss), 0.177 and 0.216 (ff) | all | extracted line, design runs of bench loop |
-| start band, VCTRL and ICP code of the loop | design | 0.45 to 1.35 V | band 12, 0.933 V, code 18 (tt); 15, 0.775 V, 24 (ss); 8, 0.847 V, 15 (ff) | all | extracted line, design runs of bench loop |
+| lock error in the last 10 cycles before the step | lock, lock_typical | 50 ps | 3.0 (tt), 5.1 (ss), 4.7 (ff) ps | all | extracted line, bench loop in the clean-clone run of commit 236f43a |
+| reference spur from the loop's period sequence | ref_spur | −35 dBc | −48.6 (tt), −45.7 (ss), −51.6 (ff) dBc | all | extracted line, bench loop in the clean-clone run of commit 236f43a |
+| power at 800 MHz | power | 8 mW | 2.20 (tt), 2.00 (ss), 2.42 (ff) mW | all | extracted line, bench loop in the clean-clone run of commit 236f43a |
+| model against the transistor loop after a 100 ps reference step | model_agreement | 20 % | 103 (tt), 128 (ss), 52 (ff) %, not met (three attempts in doc/failures.rst) | all | model and extracted line, bench loop in the clean-clone run of commit 236f43a |
+| loop gain a cycle fitted to the settling, and to the step | design | plan 0.061 to 0.172 | 0.130 and 0.212 (tt), 0.078 and 0.401 (ss), 0.161 and 0.318 (ff) | all | extracted line, bench loop in the clean-clone run of commit 236f43a |
+| start band, VCTRL and ICP code of the loop | design | 0.45 to 1.35 V | band 12, 0.932 V, code 18 (tt); 15, 0.776 V, 24 (ss); 8, 0.847 V, 15 (ff) | all | extracted line, bench loop in the clean-clone run of commit 236f43a |
 | loop bandwidth after pump trim, N=8 and N=6 | bandwidth_n8, bandwidth_n6 | 1.0 to 3.0 MHz | 1.606 and 1.618 (tt), 1.320 and 1.319 (ss), 2.082 and 2.083 (ff) MHz | all | model fitted to the extracted line, bench model in the clean-clone run of commit 5d8b32a |
 | ICP code after trim, N=8 and N=6 | design | 1 to 31 | 18 and 16 (tt), 26 and 21 (ss), 14 and 13 (ff) | all | model, bench model in the clean-clone run of commit 5d8b32a |
 | peaking after pump trim, N=8 and N=6 | peaking_n8, peaking_n6 | 1 dB | 0.38 and 0.36 (tt), 0.31 and 0.29 (ss), 0.48 and 0.46 (ff) dB | all | model, bench model in the clean-clone run of commit 5d8b32a |
 | integrated random jitter, 10 kHz to 50 MHz, N=8 (an estimate) | jitter | 8 ps | 4.38 ps (ss); 3.56 (tt), 3.22 (ff) | all | estimate from .noise and the line's impulse sensitivity, bench model in the clean-clone run of commit 5d8b32a |
-| static offset, ten mismatch samples | offset_mismatch | 20 ps | 0.5 to 19.3 ps | tt | extracted line, bench offset in the clean-clone run of commit 5d8b32a |
-| static offset, nominal, sharp and 1 ns reference edge | offset_systematic, offset_slow_edge | 10 ps | +2.8 and +3.2 (tt), +6.9 and +7.4 (ss), −5.8 and +0.4 (ff) ps | all | extracted line, design runs of bench offset |
-| line at band 8 and mid control, ten mismatch samples | line_spread_servo | σ/μ 2 % | σ/μ 5.8 % with the servo, 3.9 % with the wells held, not met | tt | extracted line, bench line_spread in the clean-clone run of commit 5d8b32a |
+| static offset, ten mismatch samples | offset_mismatch | 20 ps | 1.3 to 17.2 ps | tt | extracted line, bench offset in the clean-clone run of commit 236f43a |
+| static offset, nominal, sharp and 1 ns reference edge | offset_systematic, offset_slow_edge | 10 ps | +2.7 and +3.2 (tt), +6.6 and +6.8 (ss), −5.6 and +0.5 (ff) ps (absolute values in the run; signs from design runs) | all | extracted line, bench offset in the clean-clone run of commit 236f43a |
+| line at band 8 and mid control, ten mismatch samples | line_spread_servo | σ/μ 2 % | σ/μ 5.8 % with the servo, 4.0 % with the wells held, not met | tt | extracted line, bench line_spread in the clean-clone run of commit 236f43a |
 | share of a 100 ps reference step left at the next injection, pump off, worst of N=8 and N=6 | line_memory | 5 % | 2.30 (tt), 3.16 (ss), 1.50 (ff) % | all | extracted line, design runs of `benches/mdll.py line --part memory --part supply` |
 | supply sensitivity at the band and control of 800 MHz | line_supply | 2 % per 100 mV | 4.33 (tt), 5.27 (ss), 3.16 (ff) %, not met | all | extracted line, the same design runs |
 | top of the drawn line's band set, band code 15, VCTRL 1.35 V | drawn_band_top | 880 MHz | 1172 (tt), 927 (ss), 1494 (ff) MHz | all | extracted layout, `signoff run signoff/line.toml` |
-| band set, free-running, VCTRL 0.45 to 1.35 V | band_bottom, band_top, band_overlap | 560, 880 MHz, 1 % | 358 to 1176 MHz, 20.2 % (tt); 266 to 929 MHz, 13.3 % (ss); 494 to 1495 MHz, 29.8 % (ff) | all | extracted line, design runs of `benches/mdll.py line --part bands` and `signoff sim ... line --corner ss` |
-| line at mid control, band 8, servo on and wells held | goals corner_ratio, corner_ratio_open | 1.8 | 470 (ss) and 825 (ff) MHz with the servo, ratio 1.76; 505 and 816 MHz held, ratio 1.62 | all | extracted line, design runs of `benches/mdll.py line --part mid` |
+| band set, free-running, VCTRL 0.45 to 1.35 V | band_bottom, band_top, band_overlap | 560, 880 MHz, 1 % | 358 to 1176 MHz, 20.2 % (tt); 266 to 929 MHz, 13.3 % (ss); 494 to 1495 MHz, 29.8 % (ff) | all | extracted line, bench line in the clean-clone run of commit 236f43a |
+| line at mid control, band 8, servo on and wells held | goals corner_ratio, corner_ratio_open | 1.8 | 470 (ss) and 825 (ff) MHz with the servo, ratio 1.76; 505 and 816 MHz held, ratio 1.62 | all | extracted line, bench line in the clean-clone run of commit 236f43a |
 | largest lag that recovers within one reference cycle | design (lag_recovery, outside CI) | 100 ps | 284 ps | tt | schematic, `benches/mdll.py lag --corner tt` (design run) |
-| N=6 on transistors: line cycles a reference period, and the sign of the correction | n6_cycles, n6_correction | exactly 6, right sign | 6 in every period, right sign | all | extracted line, design runs of bench loop_n6 |
+| N=6 on transistors: line cycles a reference period, and the sign of the correction | n6_cycles, n6_correction | exactly 6, right sign | 6 in every period, right sign | all | extracted line, bench loop_n6 in the clean-clone run of commit 236f43a |
 | logic bench closed around the model | logic_bench, logic_cases, logic_reset | 0 failures, 7 cases, 0 unknown bits | 0 of 717 checks failed, 13 cases, 0 unknown bits, 0 latches | tt | RTL in Icarus with the model at nominal parameters, bench logic |
-| detailed-route violations | route_violations | 0 | 0 | both flow corners | logic, stock OpenROAD flow, `signoff sim signoff/safvane.toml flow` (design run) |
-| worst setup slack, 5 % derate | setup_slow | at least 0 ns | 0.055 ns | slow (ss, 100 °C, 1.60 V) | logic, stock OpenROAD flow, `signoff sim signoff/safvane.toml flow` (design run) |
-| worst hold slack, 5 % derate | hold_slow | at least 0 ns | 0.338 ns | slow (ss, 100 °C, 1.60 V) | logic, stock OpenROAD flow, `signoff sim signoff/safvane.toml flow` (design run) |
-| worst setup slack, 5 % derate | setup_fast | at least 0 ns | 1.236 ns | fast (ff, −40 °C, 1.95 V) | logic, stock OpenROAD flow, `signoff sim signoff/safvane.toml flow` (design run) |
-| worst hold slack, 5 % derate | hold_fast | at least 0 ns | 0.152 ns | fast (ff, −40 °C, 1.95 V) | logic, stock OpenROAD flow, `signoff sim signoff/safvane.toml flow` (design run) |
-| derate on cell and net delays, read back from the flow's final timing | flow_derate | at least 5 % | 5 % | both flow corners | logic, stock OpenROAD flow, `signoff sim signoff/safvane.toml flow` (design run) |
+| detailed-route violations | route_violations | 0 | 0 | both flow corners | logic, stock OpenROAD flow, bench flow in the clean-clone run of commit 236f43a |
+| worst setup slack, 5 % derate | setup_slow | at least 0 ns | 0.055 ns | slow (ss, 100 °C, 1.60 V) | logic, stock OpenROAD flow, bench flow in the clean-clone run of commit 236f43a |
+| worst hold slack, 5 % derate | hold_slow | at least 0 ns | 0.338 ns | slow (ss, 100 °C, 1.60 V) | logic, stock OpenROAD flow, bench flow in the clean-clone run of commit 236f43a |
+| worst setup slack, 5 % derate | setup_fast | at least 0 ns | 1.236 ns | fast (ff, −40 °C, 1.95 V) | logic, stock OpenROAD flow, bench flow in the clean-clone run of commit 236f43a |
+| worst hold slack, 5 % derate | hold_fast | at least 0 ns | 0.152 ns | fast (ff, −40 °C, 1.95 V) | logic, stock OpenROAD flow, bench flow in the clean-clone run of commit 236f43a |
+| derate on cell and net delays, read back from the flow's final timing | flow_derate | at least 5 % | 5 % | both flow corners | logic, stock OpenROAD flow, bench flow in the clean-clone run of commit 236f43a |
 | lock from reset and relock from N=8 to N=6 | design (lock_time, relock_time need the corner's model) | 10 and 3 µs | 5.36 and 2.40 µs | nominal | RTL with the model at nominal parameters, bench logic |
-| bias, servo and line settling from PD release | powerup_settle | 3 µs | 1.07 (tt), 1.07 (ss) µs in the clean-clone run of commit 5d8b32a; 0.88 µs (ff) in a design run after the bench's fix | all | extracted line, bench powerup |
+| bias, servo and line settling from PD release | powerup_settle | 3 µs | 1.07 (tt), 1.10 (ss), 0.88 (ff) µs | all | extracted line, bench powerup in the clean-clone run of commit 236f43a |
 | well drop below VDD and reference start at both temperature and supply ends | servo_range, reference_start | 0.05 to 0.4 V, 3 µs | 0.082 to 0.240 V, 0.66 to 1.52 µs | all, at −40 and 125 °C, 1.71 and 1.89 V | schematic, benches/well_servo.sp and benches/bias_powerup.sp |
 
 The jitter is an estimate: ngspice has no periodic noise analysis, so the line's impulse sensitivity comes from
@@ -88,7 +88,8 @@ signoff/pending lists every row not met yet with its reason.
 
 scripts/plots.py makes these plots (`make plots`): the lock transient and the jitter by source from the
 clean-clone CI run of commit 5d8b32a, the band set and the spread from design runs of bench line on the
-extracted line (`make sweeps` repeats them). doc/datasheet.rst is the datasheet.
+extracted line (`make sweeps` repeats them). doc/datasheet_figures.rst is generated from the rows of the
+clean-clone run of commit 236f43a by scripts/datasheet_figures.py (`make datasheet-figures`). doc/datasheet.rst is the datasheet.
 
 ## Drawn delay line
 
