@@ -16,6 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 from stages import loop as loop_stage  # noqa: E402
+from stages import model as model_stage  # noqa: E402
 from model import measure  # noqa: E402
 
 
@@ -63,14 +64,8 @@ JITTER_SOURCES = ("line_thermal", "line_flicker", "bias", "vctrl", "buffers")
 
 
 def figures(path, names):
-    text = Path(path).read_text()
-    found = {}
-    for name in names:
-        match = re.search(rf"(?m)^{name} = ([-\d.eE+]+)$", text)
-        if not match:
-            raise SystemExit(f"{path}: no line '{name} = number'")
-        found[name] = float(match[1])
-    return found
+    log = Path(path).read_text()
+    return {name: model_stage.echoed(log, name) for name in names}
 
 
 def bands(logs, output):
