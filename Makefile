@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 BENCH_DECKS := $(wildcard benches/*.sp)
 
-.PHONY: all tables layout layout-plot benches plots loop loop-ss loop-ff logic flow sweeps line-ends crossings datasheet-figures test signoff check clean
+.PHONY: all tables layout layout-plot extracted benches plots loop loop-ss loop-ff logic flow sweeps line-ends crossings datasheet-figures test signoff check clean
 
 all: check
 
@@ -20,6 +20,10 @@ layout:
 
 layout-plot: layout
 	$${PYTHON_EXE:-$(PYTHON)} scripts/layout_plot.py
+
+# The drawn line's extracted netlist, for design runs with --extracted delay_line
+extracted: layout
+	$(SIGNOFF) extract signoff/line.toml delay_line
 
 # Block benches at the typical corner, by hand
 benches: $(BENCH_DECKS:benches/%.sp=build/benches/%.log)
@@ -59,9 +63,8 @@ flow:
 # Sweeps too long for CI, one design run a stage and corner, each log kept in build/sweeps/
 SWEEP_CORNERS ?= tt ss ff
 SWEEP_STAGES ?= line lag drift model
-sweeps: layout
+sweeps: extracted
 	@mkdir -p build/sweeps
-	$(SIGNOFF) extract signoff/line.toml delay_line
 	@for stage in $(SWEEP_STAGES); do for corner in $(SWEEP_CORNERS); do \
 	  echo "== $$stage $$corner"; \
 	  $(PYTHON) benches/mdll.py $$stage --corner $$corner --extracted delay_line --folder build/sweeps/$$stage-$$corner \
@@ -72,9 +75,8 @@ sweeps: layout
 # Band set at both temperature ends and both supply ends of every process corner, extracted line
 END_TEMPS ?= -40 125
 END_SUPPLIES ?= 1.71 1.89
-line-ends: layout
+line-ends: extracted
 	@mkdir -p build/sweeps
-	$(SIGNOFF) extract signoff/line.toml delay_line
 	@for corner in $(SWEEP_CORNERS); do for temp in $(END_TEMPS); do for vdd in $(END_SUPPLIES); do \
 	  run=line-$$corner-t$$temp-v$$vdd; echo "== $$run"; \
 	  $(PYTHON) benches/mdll.py line --part bands --corner $$corner --temp $$temp --vdd $$vdd --extracted delay_line \
@@ -83,8 +85,7 @@ line-ends: layout
 	done; done; done
 
 # Each block deck once at the crossings of process and temperature, and of devices and passives, extracted line
-crossings: layout
-	$(SIGNOFF) extract signoff/line.toml delay_line
+crossings: extracted
 	$(PYTHON) scripts/crossings.py
 
 test:
