@@ -37,7 +37,8 @@ build/benches/%.log: benches/%.sp spice/*.spice
 plots:
 	$(PYTHON) scripts/plots.py --loop build/signoff/safvane/spec/loop/tt \
 	  --model build/signoff/safvane/spec/model/CORNER/command.log \
-	  --bands build/sweeps/line-CORNER.log --mid build/sweeps/line-CORNER.log
+	  --bands build/sweeps/line-CORNER.log --mid build/sweeps/line-CORNER.log \
+	  --phase-noise build/signoff/safvane/spec/model/CORNER/phase_noise.csv
 
 datasheet-figures:
 	$(PYTHON) scripts/datasheet_figures.py
@@ -60,29 +61,14 @@ logic:
 flow:
 	$(PYTHON) flow/run.py
 
-# Sweeps too long for CI, one design run a stage and corner, each log kept in build/sweeps/
-SWEEP_CORNERS ?= tt ss ff
-SWEEP_STAGES ?= line lag drift model
+# Sweeps too long for CI on the extracted line: logs in build/sweeps/, records in doc/sweeps/
+SWEEP_JOBS ?= 3
 sweeps: extracted
-	@mkdir -p build/sweeps
-	@for stage in $(SWEEP_STAGES); do for corner in $(SWEEP_CORNERS); do \
-	  echo "== $$stage $$corner"; \
-	  $(PYTHON) benches/mdll.py $$stage --corner $$corner --extracted delay_line --folder build/sweeps/$$stage-$$corner \
-	    > build/sweeps/$$stage-$$corner.log 2>&1; echo "exit $$?" >> build/sweeps/$$stage-$$corner.log; \
-	  tail -n 3 build/sweeps/$$stage-$$corner.log; \
-	done; done
+	$(PYTHON) scripts/sweeps.py run long --jobs $(SWEEP_JOBS)
 
-# Band set at both temperature ends and both supply ends of every process corner, extracted line
-END_TEMPS ?= -40 125
-END_SUPPLIES ?= 1.71 1.89
+# Band set at both temperature ends and both supply ends of every process corner
 line-ends: extracted
-	@mkdir -p build/sweeps
-	@for corner in $(SWEEP_CORNERS); do for temp in $(END_TEMPS); do for vdd in $(END_SUPPLIES); do \
-	  run=line-$$corner-t$$temp-v$$vdd; echo "== $$run"; \
-	  $(PYTHON) benches/mdll.py line --part bands --corner $$corner --temp $$temp --vdd $$vdd --extracted delay_line \
-	    --folder build/sweeps/$$run > build/sweeps/$$run.log 2>&1; echo "exit $$?" >> build/sweeps/$$run.log; \
-	  tail -n 3 build/sweeps/$$run.log; \
-	done; done; done
+	$(PYTHON) scripts/sweeps.py run ends --jobs $(SWEEP_JOBS)
 
 # Each block deck once at the crossings of process and temperature, and of devices and passives, extracted line
 crossings: extracted

@@ -303,6 +303,8 @@ class Analog:
         self.stalled = False
         self.locked_cycles = 0
         self.error = 0.0
+        self.largest_lag = 0.0
+        self.stalls = 0
 
     def _frequency(self, band):
         settled = 1.0 if self.params.bias_settle <= 0 else min(1.0, self.powered_for / self.params.bias_settle)
@@ -378,6 +380,8 @@ class Analog:
         error = n / frequency - self.t_ref + self.params.offset
         self.error = error
         self.stalled = error > self.params.lag_limit
+        self.largest_lag = max(self.largest_lag, error)
+        self.stalls += self.stalled
         if pd_en:
             lead = error < -WINDOW
             lag = error > WINDOW
@@ -393,4 +397,5 @@ class Analog:
 
     def _report(self, lead, lag):
         return {"count": self.count, "lead": bool(lead), "lag": bool(lag), "vctrl": self.vctrl,
-                "error": self.error, "locked_cycles": self.locked_cycles}
+                "error": self.error, "locked_cycles": self.locked_cycles, "largest_lag": self.largest_lag,
+                "stalls": self.stalls}

@@ -4,7 +4,7 @@ import math
 from dataclasses import dataclass, field
 
 import numpy as np
-from scipy.signal import lfilter
+from scipy.signal import lfilter, welch
 
 BAND = (10e3, 50e6)
 BOLTZMANN = 1.380649e-23
@@ -133,6 +133,21 @@ def integrated_jitter(sources, n, beta, f_ref, cycles=1 << 15, seed=1, band=BAND
     transient, so each source enters as a line-period or edge-time noise sized from .noise."""
     errors = output_errors(sources, n, beta, f_ref, cycles, seed)
     return band_rms(errors, n * f_ref, *band)
+
+
+def phase_noise(sources, n, beta, f_ref, cycles=1 << 15, seed=1, segment=1 << 14):
+    """Single-sideband phase noise of the output, in dBc/Hz against offset frequency, from the edge errors.
+
+    The time error x of the output edges has the one-sided density S_x, so L(f) = S_x(f) (2 pi f0)^2 / 2 with f0
+    the output frequency. Welch segments of 2^14 edges at 800 MHz resolve down to about 50 kHz.
+    """
+    errors = output_errors(sources, n, beta, f_ref, cycles, seed)
+    rate = n * f_ref
+    frequencies, density = welch(errors - np.mean(errors), fs=rate, nperseg=min(segment, errors.size))
+    keep = frequencies > 0
+    with np.errstate(divide="ignore"):
+        level = 10 * np.log10(density[keep] * (2 * math.pi * rate) ** 2 / 2)
+    return frequencies[keep], level
 
 
 # Device noise densities

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet plots from bench output: band set, lock transient, jitter by source and the servo's spread."""
+"""Datasheet plots from bench output: band set, lock transient, jitter and phase noise by source, the servo's spread."""
 
 import argparse
 import re
@@ -100,6 +100,25 @@ def jitter(logs, output):
     figure.savefig(output, dpi=90)
 
 
+def phase_noise(table, output, corner):
+    """Phase noise by source at N=8, from the phase_noise.csv that bench model writes."""
+    data = np.genfromtxt(table, delimiter=",", names=True)
+    if data.size < 10 or "frequency_hz" not in data.dtype.names:
+        raise SystemExit(f"{table}: no phase-noise table")
+    figure, axes = plt.subplots(figsize=(6, 4))
+    for name in data.dtype.names[1:]:
+        source = name.removesuffix("_dbc_hz")
+        axes.semilogx(data["frequency_hz"], data[name], label=source.replace("_", " "),
+                      color="black" if source == "total" else None, linewidth=1.6 if source == "total" else 0.9)
+    axes.set(xlabel="offset frequency (Hz)", ylabel="L(f) (dBc/Hz)", xlim=(5e4, 4e8),
+             title=f"Phase noise by source, N=8, {corner} (estimate)")
+    axes.title.set_fontsize(9)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=8, loc="lower left")
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
 def spread(logs, output):
     """Line frequency at band 8 and mid control at each corner, servo on and wells held."""
     values = {corner: figures(log, ["fmid_mhz", "fmid_open_mhz"]) for corner, log in logs.items()}
@@ -129,6 +148,8 @@ def main():
     parser.add_argument("--bands", help="bench line logs, CORNER standing for tt, ss and ff")
     parser.add_argument("--model", help="bench model logs, CORNER standing for tt, ss and ff")
     parser.add_argument("--mid", help="bench line logs with fmid_mhz and fmid_open_mhz, CORNER as above")
+    parser.add_argument("--phase-noise", help="phase_noise.csv of a bench model run, CORNER as above")
+    parser.add_argument("--noise-corner", default="ss", help="corner of the phase-noise plot")
     parser.add_argument("--out", default="doc")
     arguments = parser.parse_args()
     out = Path(arguments.out)
@@ -140,6 +161,9 @@ def main():
         bands(per_corner(arguments.bands), out / "bands.png")
     if arguments.model:
         jitter(per_corner(arguments.model), out / "jitter_sources.png")
+    if arguments.phase_noise:
+        phase_noise(arguments.phase_noise.replace("CORNER", arguments.noise_corner),
+                    out / "phase_noise.png", arguments.noise_corner)
     if arguments.mid:
         spread(per_corner(arguments.mid), out / "spread_servo.png")
 

@@ -8,7 +8,7 @@ from model.loop import (Analog, Loop, ModelError, Params, bandwidth, line_freque
                         nominal_params, peaking_db, save_params, step_response, trim_code)
 from model.measure import MeasureError, step_disagreement
 from model.noise import (NoiseError, Sources, band_rms, colored_noise, group_densities, integrated_jitter,
-                         kick_shifts, output_errors, read_noise_table, sensitivity)
+                         kick_shifts, output_errors, phase_noise, read_noise_table, sensitivity)
 
 CASES = Path(__file__).parent / "cases"
 PS = 1e-12
@@ -458,3 +458,22 @@ def test_noise_table_rejects_garbled(tmp_path):
         read_noise_table(path)
     with pytest.raises(NoiseError, match="cannot read"):
         read_noise_table(tmp_path / "missing.txt")
+
+
+def test_phase_noise_of_white_edges():
+    # white edge error of 1 ps rms at 800 MHz: S_x = 2 sigma^2 / rate, so L = (2 pi f0)^2 sigma^2 / rate
+    frequency, level = phase_noise(Sources(edge_white=1e-12), 8, 0.1, 100e6)
+    expected = 10 * math.log10((2 * math.pi * 800e6) ** 2 * 1e-24 / 800e6)
+    assert abs(np.median(level) - expected) < 0.5
+    assert frequency[0] > 0 and frequency[-1] <= 400e6
+
+
+def test_phase_noise_integrates_to_the_jitter():
+    # S_x = 2 L / (2 pi f0)^2, and its integral over the band is the band's jitter squared
+    sources = Sources(line_white=1e-13, edge_white=2e-13)
+    frequency, level = phase_noise(sources, 8, 0.1, 100e6)
+    inside = (frequency >= 1e5) & (frequency <= 50e6)
+    density = 2 * 10 ** (level[inside] / 10) / (2 * math.pi * 800e6) ** 2
+    from_spectrum = math.sqrt(np.sum(density) * (frequency[1] - frequency[0]))
+    direct = integrated_jitter(sources, 8, 0.1, 100e6, band=(1e5, 50e6))
+    assert from_spectrum == pytest.approx(direct, rel=0.1)

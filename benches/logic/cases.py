@@ -114,6 +114,12 @@ async def expect_failure(closed, case, label, limit_cycles):
     return True
 
 
+def record_lags(closed, case):
+    """Stalls and the largest lag at injection over the whole case, for the model bench's lag limit."""
+    case.figures["stalls"] = closed.analog.stalls
+    case.figures["largest_lag_ps"] = round(closed.analog.largest_lag * 1e12, 2)
+
+
 def force_flags(closed, flags, lead=True):
     """Flag the next cycles at the RTL's LEAD or LAG input, leaving the model's loop alone."""
     if lead:
@@ -135,6 +141,7 @@ async def lock_n8(dut):
     case.check(all(entry["lock"] for entry in closed.history[-200:]), "LOCK fell in 200 cycles of lock")
     status = await closed.read(ADDR_STATUS)
     case.check(status == (STATES["LOCKED"] << 4 | 0x01), f"status 0x{status:02x} in lock")
+    record_lags(closed, case)
     save_record(case)
 
 
@@ -212,6 +219,7 @@ async def mode_change(dut):
     await closed.write(ADDR_CONTROL, DEFAULT)
     await expect_lock(closed, case, "relock N=6 to N=8", 1000, RELOCK_LIMIT_US)
     case.check(closed.pins()["n6"] == 0, "N6 set after the return to N=8")
+    record_lags(closed, case)
     save_record(case)
 
 

@@ -243,5 +243,5 @@ def run_case(case_name, params_path, folder):
     record = records[0]
     if figure not in record["figures"]:
         raise LogicError(f"{test} gave no {figure}: {'; '.join(record['failed']) or 'no lock'}")
-    return {figure: record["figures"][figure], "checks": record["checks"], "failures": record["failures"],
-            "failed": record["failed"]}
+    return {figure: record["figures"][figure], "figures": record["figures"], "checks": record["checks"],
+            "failures": record["failures"], "failed": record["failed"]}

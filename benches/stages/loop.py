@@ -57,11 +57,19 @@ def loop_figures(setup, data, inject_first, n):
     locked = errors[step_at - LOCK_CYCLES:step_at]
     after = errors[step_at + 1:]
     current = -data["i(vdd)"]
+
+    # CLKOUT's high time over its period in the spur window; the IP has no duty-cycle corrector
+    falls = measure.crossings(t, data["v(clkout)"], half, "fall")
+    highs = [falls[falls > rise][0] - rise for rise in spur_edges[:-1] if np.any(falls > rise)]
+    if len(highs) != len(spur_edges) - 1:
+        raise BenchError(f"{len(highs)} CLKOUT falls in the spur window, {len(spur_edges) - 1} expected")
+    duty = float(np.sum(highs) / (spur_edges[-1] - spur_edges[0]))
     return {
         "lock_error_ps": measure.lock_error(errors[1:step_at], LOCK_CYCLES) * 1e12,
         "spur_dbc": measure.spur_dbc(spur_edges, n),
         "power_mw": measure.average_power(t, current, setup.vdd, ref[spur_from], ref[step_at]) * 1e3,
         "line_freq_mhz": (len(spur_edges) - 1) / (spur_edges[-1] - spur_edges[0]) / 1e6,
+        "clkout_duty_pct": duty * 100,
         "start_error_ps": errors[1] * 1e12,
         "spur_start_error_ps": errors[spur_from] * 1e12,
         "static_error_ps": float(np.mean(locked)) * 1e12,

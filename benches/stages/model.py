@@ -349,6 +349,32 @@ def jitter_sources(setup, band, vctrl, kvco, c_loop):
     }, {"period": period, "isf": isf, "stages": stages}
 
 
+PHASE_NOISE_FILE = "phase_noise.csv"
+
+
+def log_binned(frequency, level, per_decade=20):
+    """Power average of a spectrum in bins of equal width in log frequency, for a readable plot."""
+    edges = 10 ** np.arange(np.floor(np.log10(frequency[0])), np.log10(frequency[-1]) + 1 / per_decade,
+                            1 / per_decade)
+    index = np.digitize(frequency, edges)
+    used = np.unique(index)
+    centres = np.array([np.exp(np.mean(np.log(frequency[index == bin_]))) for bin_ in used])
+    power = np.array([np.mean(10 ** (level[index == bin_] / 10)) for bin_ in used])
+    return centres, 10 * np.log10(power)
+
+
+def write_phase_noise(sources, beta, f_ref, path):
+    """Phase noise of each source and their sum at N=8, in dBc/Hz, for the datasheet's plot."""
+    columns = {}
+    for name, source in sources.items():
+        frequency, level = noise.phase_noise(source, 8, beta, f_ref)
+        frequency, columns[name] = log_binned(frequency, level)
+    columns["total"] = 10 * np.log10(sum(10 ** (level / 10) for level in columns.values()))
+    header = "frequency_hz," + ",".join(f"{name}_dbc_hz" for name in columns)
+    rows = np.column_stack([frequency] + list(columns.values()))
+    np.savetxt(path, rows, delimiter=",", header=header, comments="", fmt="%.6g")
+
+
 # Loop filter: capacitor, preset voltages and preset resistance
 
 def filter_instance(name, code, enable):
@@ -495,24 +521,26 @@ def trimmed(params, tuning_band, n, pump_current):
 
 def add_arguments(parser):
     parser.add_argument("--no-lock", action="store_true",
-                        help="design run: stop before the offset, lag limit, bias settling and lock figures")
+                        help="design run: stop before the offset, bias settling and lock figures")
 
 
 def lock_figures(setup, params):
-    """Lock from reset and relock N=8 to N=6 with the logic closed around the model."""
+    """Lock from reset and relock N=8 to N=6 with the logic closed around the model, and the stalls met on the way."""
     try:
         closed_loop = importlib.import_module("logic.closed_loop")
     except ModuleNotFoundError:
         return None, "benches/logic/closed_loop.py is missing"
     path = setup.folder / "model_params.json"
     loop.save_params(params, path)
-    figures = {}
+    figures = {"stalls": 0, "largest_lag_ps": 0.0}
     for case, name in (("lock_n8", "lock_us"), ("relock_n6", "relock_us")):
         try:
             record = closed_loop.run_case(case, path, setup.folder / f"logic_{case}")
         except closed_loop.LogicError as error:
             raise BenchError(f"logic closed around the model, {case}: {error}") from None
         figures[name] = record[name]
+        figures["stalls"] += record["figures"]["stalls"]
+        figures["largest_lag_ps"] = max(figures["largest_lag_ps"], record["figures"]["largest_lag_ps"])
         for message in record["failed"]:
             print(f"logic {case}: {message}", file=sys.stderr)
     return figures, None
@@ -559,24 +587,37 @@ def run(setup, options):
         total += value ** 2
         print(f"rj_{name}_ps = {value * 1e12:.4f}")
     print(f"rj_ps = {math.sqrt(total) * 1e12:.4f}")
+    write_phase_noise(sources, trims[8]["beta"], params.f_ref, setup.folder / PHASE_NOISE_FILE)
 
     if options.no_lock:
         print("model: stopped before the lock figures", file=sys.stderr)
         return
+    # The lock runs first with a lag limit of zero, so that any lag at an injection stalls the line. With no
+    # stall the sequence never lags and the real limit cannot change it; only a stall calls for bench lag.
     offset = borrowed("offset", "measure_offset", setup, edge="sharp")
-    lag_limit = borrowed("lag", "measure_lag_limit", setup)
-    settle = measure_bias_settle(setup)
-    missing = [name for name, value in (("offset", offset), ("lag limit", lag_limit)) if value is None]
-    if missing:
-        print(f"model: no measuring function for {', '.join(missing)}; no lock figures", file=sys.stderr)
+    if offset is None:
+        print("model: no measuring function for the offset; no lock figures", file=sys.stderr)
         return
-    params = replace(params, offset=offset, lag_limit=lag_limit, bias_settle=settle)
+    settle = measure_bias_settle(setup)
+    params = replace(params, offset=offset, lag_limit=0.0, bias_settle=settle)
     print(f"offset_ps = {offset * 1e12:.3f}")
-    print(f"lag_limit_ps = {lag_limit * 1e12:.1f}")
     print(f"bias_settle_us = {settle * 1e6:.3f}")
     figures, reason = lock_figures(setup, params)
     if reason:
         print(f"model: {reason}; no lock figures", file=sys.stderr)
         return
+    if figures["stalls"]:
+        print(f"model: {figures['stalls']} stalls with no lag allowed; measuring the lag limit", file=sys.stderr)
+        lag_limit = borrowed("lag", "measure_lag_limit", setup)
+        if lag_limit is None:
+            print("model: no measuring function for the lag limit; no lock figures", file=sys.stderr)
+            return
+        print(f"lag_limit_ps = {lag_limit * 1e12:.1f}")
+        figures, reason = lock_figures(setup, replace(params, lag_limit=lag_limit))
+        if reason:
+            print(f"model: {reason}; no lock figures", file=sys.stderr)
+            return
+    print(f"lock_stalls = {figures.pop('stalls')}")
+    print(f"lock_largest_lag_ps = {figures.pop('largest_lag_ps'):.2f}")
     for name, value in figures.items():
         print(f"{name} = {value:.3f}")
