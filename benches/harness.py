@@ -192,9 +192,12 @@ def loop_core(setup):
 LOOP_POINTS = 50
 
 
-def closed_loop(setup, name, band, vctrl, icp, n, edges, stop, inject_first, vectors, minutes):
+def closed_loop(setup, name, band, vctrl, icp, n, edges, stop, inject_first, vectors, minutes, supply=None):
     """The loop fixture closed: INJ_EN half a reference period before the first injection, the pump on
-    half a period after it, VCTRL preset on the loop capacitor. Returns the data written."""
+    half a period after it, VCTRL preset on the loop capacitor. Returns the data written.
+
+    supply, where given, is the source line for VDD in place of the steady one.
+    """
     step = T_REF / n / LOOP_POINTS
     inj_on = inject_first - T_REF / 2
     pd_on = inject_first + T_REF / 2
@@ -209,6 +212,8 @@ def closed_loop(setup, name, band, vctrl, icp, n, edges, stop, inject_first, vec
             ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
             f"tran {step:.4e} {stop:.6e} 0 {step:.4e}\n"
             f"wrdata {name}.txt {vectors}\n.endc\n")
+    if supply:
+        body = body.replace("vdd vdd 0 {vdd}\n", supply.rstrip("\n") + "\n", 1)
     run_deck(setup, name, body, minutes)
     return measure.read_wrdata(setup.folder / f"{name}.txt")
 

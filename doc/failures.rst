@@ -537,3 +537,13 @@ Slow bands ran out of edges
    At ss the band search's first point (band 8 at the mid preset) gave only three FB edges between 11 and 18 ns,
    so the bench stopped. A point with fewer than five edges in its window now runs once more, long enough for
    six periods after the start.
+
+Lock figures waited for the lag limit
+   The lock and relock times need the model's lag limit, and bench model measured it by bisecting the early
+   edge of bench lag, ten transistor runs. With the offset and the bias settling on top, that kept the lock
+   figures out of CI. The logic's sequence starts injection with the line leading and approaches lock from the
+   lead side, so a lag may never occur in it. The model now counts its stalls and the largest lag at injection,
+   and the lock runs first with a lag limit of zero, where any lag stalls. With no stall the sequence never
+   lagged and the real limit cannot change it, so bench lag runs only when a stall shows. At tt the lock part
+   now adds about three minutes (design run ``benches/mdll.py model --corner tt --extracted delay_line``: no
+   stall, lock in 5.32 µs, relock in 2.32 µs).

@@ -24,6 +24,9 @@ OWN_LIMITS = {
     "lag.limit_ps": {"min": 100, "about": "largest lag at injection that recovers in one reference cycle"},
     "drift.misses": {"max": 0, "about": "kept bands that cannot reach their target at another temperature and "
                                         "supply end"},
+    "supply_step.droop_cycles_error": {"max": 0, "about": "line cycles a reference period away from 8 while VDD "
+                                                          "drops by 50 mV in 1 ns"},
+    "supply_step.rise_cycles_error": {"max": 0, "about": "the same while VDD rises by 50 mV"},
 }
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
@@ -35,6 +38,8 @@ def long_runs():
         runs.append((f"line-{corner}", ["line", "--part", "memory", "--part", "supply", "--corner", corner]))
         runs.append((f"lag-{corner}", ["lag", "--corner", corner]))
         runs.append((f"drift-{corner}", ["drift", "--corner", corner]))
+    # the slow corner has the least KVCO and lag limit, so a supply step is run there
+    runs.append(("supply_step-ss", ["supply_step", "--corner", "ss"]))
     return runs
 
 
@@ -46,7 +51,8 @@ def end_runs():
 
 SETS = {
     "long": (long_runs, "Long sweeps", "The line's memory and supply slope, the lag it recovers from, and the drift "
-                                       "of a kept band, at each signed corner."),
+                                       "of a kept band, at each signed corner, and the loop through a 50 mV supply "
+                                       "step at ss."),
     "ends": (end_runs, "Band set at the temperature and supply ends",
              "The band set of the line at both temperature ends and both supply ends of every process corner."),
 }
