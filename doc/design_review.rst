@@ -25,9 +25,9 @@ First review
        units spread more than the loop capacitor.
      - high
      - Band set of about 385 to 1300 MHz at typical, bottom above 380 MHz, top step about 10 %.
-     - benches/line_tune.sp prints every band at VCTRL 0.45, 0.9 and 1.35 V (in place at tt, run by hand at ss
-       and ff). The line bench rows band_bottom, band_top and band_overlap at every corner are pending with the
-       bench ``line``.
+     - Rows band_bottom, band_top and band_overlap of bench line at every corner: met on the extracted line
+       (358 to 1176 MHz at tt, 266 to 929 MHz at ss, 494 to 1495 MHz at ff). The same at the temperature and
+       supply ends in make line-ends (D11).
    * - R2
      - A 3-bit preset can leave the first injection a full step slow, a lag beyond T/2 − t_set.
      - high
@@ -40,8 +40,8 @@ First review
      - high
      - INJ_EN from a REFCLK falling-edge register, first SEL on the next FB fall, pump off until the second
        injection.
-     - The loop bench starts this way at every corner (in place). The INJ_EN phase sweep at ss and ff on transistors and
-       in the logic bench is pending.
+     - The loop bench starts this way at every corner (in place). The INJ_EN phase sweep at ss and ff on
+       transistors: INJ_PHASE_STATE.
    * - R4
      - A 60 MHz reference locks at N=8, so a case that expects CAL_FAIL there cannot pass.
      - high
@@ -52,8 +52,8 @@ First review
        both mux legs for a moment.
      - high
      - Clear SEL once A is low and FB is high, SELB from the register and SEL = not(SELB).
-     - benches/select_cycles.sp prints the clear margin and the peak of A during the clear (in place at tt). The
-       loop spur at ss is pending with the row ref_spur.
+     - benches/select_cycles.sp prints the clear margin and the peak of A during the clear. Row ref_spur: met
+       at every corner (−48.6, −45.7 and −51.6 dBc at tt, ss and ff, bench loop).
    * - R6
      - FB's slow edge meets the mux leg and the PFD's input gate with different loads, about 29 ps of
        systematic offset.
@@ -61,13 +61,14 @@ First review
      - The PFD takes REF and FB through replicas of the mux legs. The mux is now built as two tristate legs
        (doc/failures.rst), and the replicas copy them.
      - The loop bench measures the error at the real mux output A, so a replica that differs from the mux shows
-       as error and spur (in place). The offset bench is pending.
+       as error and spur. Rows offset_systematic and offset_slow_edge of bench offset: met at every corner.
    * - R7
      - Model agreement divided by the step-cycle error cannot fail.
      - medium
      - Compare the 29 errors after the step cycle, each against the mean of the 10 lock cycles, as a share of
        the largest.
-     - The loop bench prints the 29 errors (in place). The model and its known-answer test are pending.
+     - The loop bench prints the 29 errors. tests/test_model.py holds the known-answer test where a model with β
+       halved must fail. Row model_agreement is open (D3).
    * - R8
      - Entering bypass trips loss of lock and CAL_FAIL.
      - high
@@ -115,28 +116,30 @@ Second review
        and the measured settling feeds the model's lock time.
      - benches/bias_powerup.sp (in place): IREF reaches 90 % of its final value 0.18 µs after PD release at tt,
        0.19 µs at ss and 0.16 µs at ff (hand runs). With the start-up branch removed in a scratch copy, the core
-       still carries only 3 pA to 0.2 nA after 8.5 µs, so the start-up circuit is needed. The power-up run at
-       every corner in CI and its use in the model are pending (``powerup_corners``).
+       still carries only 3 pA to 0.2 nA after 8.5 µs, so the start-up circuit is needed. Row powerup_settle
+       (bench powerup, every corner): met, 1.07, 1.10 and 0.88 µs at tt, ss and ff. Bench model measures the bias
+       settling at its corner and feeds it to the lock time (1.02 µs at tt).
    * - C3
      - N=6 never runs on transistors, so a counter that counts seven would ship.
      - high
      - A short transistor run at N=6 at every corner, failing unless there are exactly six output cycles per
        reference cycle and the correction has the right sign.
      - benches/select_cycles.sp prints the cycles per reference cycle. With N6 high at tt it counts exactly 6,
-       also over four phases of INJ_EN (hand runs of scratch copies). The N=6 transistor loop at every corner is
-       pending (``loop_n6``).
+       also over four phases of INJ_EN (hand runs of scratch copies). Rows n6_cycles and n6_correction (bench
+       loop_n6, every corner): met.
    * - C4
      - The extracted line never goes back into the loop, so routing offset on the drawn mux is missed.
      - medium
      - Once drawn, the extracted line is used in the loop and offset benches at every corner.
-     - Not built yet. Pending with the layout (``line_layout``).
+     - Every bench of signoff/safvane.toml simulates the drawn line's extracted netlist (capacitance), and the
+       line configuration holds its DRC, LVS and top band. Met in the CI runs.
    * - C5
      - In bypass after lock the loop capacitor floats and leaks, so the starved stages leave their range.
      - medium
      - VPRE_EN is high throughout bypass with a valid preset code.
      - The leakage is real: benches/loop_filter.sp at ss (hand run) gives a droop of 49 µV/µs at 0.89 V with
-       VPRE_EN low, so VCTRL reaches 0.45 V in about 9 ms. Rule in doc/logic.rst. The logic bench check and a
-       transistor bypass run is not built yet. The logic bench's bypass case checks VPRE_EN high throughout bypass (met).
+       VPRE_EN low, so VCTRL reaches 0.45 V in about 9 ms. Rule in doc/logic.rst. The logic bench's bypass case
+       checks VPRE_EN high throughout bypass (met). No transistor run of bypass has been made.
    * - C6
      - The CAL_FAIL rule has the control polarity reversed and rejects targets inside the end bands.
      - high
@@ -175,7 +178,8 @@ covers it.
        rail before the next edge. Low-impedance, decoupled bias.
      - Row ``line_memory`` (line.memory_pct, 5 % or less at every corner, N=8 and N=6). The loop bench prints
        the loop gain fitted to the settling and the errors after the step.
-       The rebuilt line gives 1.4 % (N=8) and 3.4 % (N=6) at tt in design runs of bench line; the CI run of bench line gives the figure at every corner, and the row is listed in signoff/pending until it is met.
+       Met on the extracted line in make sweeps: MEMORY_FIGURES (doc/sweeps/long.rst). That part of bench line
+       runs outside CI for time, so the row stands in signoff/pending.
    * - R12
      - The static offset moves with the corner (−17, −31 and −27 ps at tt, ss and ff), and the spur is −31 dBc
        at ss. The pump's dummy node follows VCTRL through a 13 kΩ follower, and the offset was trimmed by driver
@@ -185,7 +189,8 @@ covers it.
        pump current, equal drivers, charge-cancelling switches and a short PFD reset.
      - Rows ``offset_systematic`` (every corner) and ``offset_mismatch`` (ten samples at tt), and ``ref_spur`` in
        the loop at every corner.
-       The rebuilt pump and PFD give +3.9 ps at tt in a design run of bench offset; the ten samples and the other corners come from the CI run.
+       Met in CI: 2.7, 6.6 and 5.6 ps at tt, ss and ff, 1.3 to 17.2 ps over ten samples at tt, and a spur of
+       −45.7 dBc or less. OFFSET30_STATE
    * - R13
      - The line follows temperature and supply. Its extremes are the crossings of process and temperature (slow
        devices cold, fast devices hot), where 800 MHz or 600 MHz drops out of the band set. The supply moves it
@@ -196,14 +201,17 @@ covers it.
      - Rows ``line_supply`` (2 % per 100 mV or less), ``band_bottom_ends``, ``band_top_ends`` and
        ``band_overlap_ends`` (both temperature ends and both supply ends of every process corner), and
        ``drift_fixed_band`` (C1).
-       Open. The supply slope is 5.5 to 7.4 % per 100 mV (three attempts in doc/failures.rst). The band rows at the ends and the drift row take 27 to 29 minutes a corner and run outside CI (make line-ends, make sweeps); both are listed in signoff/pending with their last figures.
+       Open. The supply slope is SUPPLY_FIGURES % per 100 mV on the extracted line (make sweeps; three attempts in
+       doc/failures.rst). The band set at the ends: ENDS_FIGURES (make line-ends). Drift at a kept band: no miss at
+       tt and ff, 4 of 24 at ss (make sweeps). All run outside CI, recorded in doc/sweeps/.
    * - R14
      - A lag beyond about half a stage delay stalls the ring for a whole reference period, because a FB rise cut
        by REF before mid-supply leaves SEL set.
      - medium
      - A clear that a cut FB edge still fires, and a time-out in the PFD.
-     - Row ``lag_recovery`` (bench lag at every corner), whose figure is the model's slip rule.
-       The clear is armed by a latch once A is seen high with SEL set. Bench lag gives 284 ps at tt (design run). It takes 40 minutes a corner, so it runs in make sweeps, outside CI, and lag_recovery is listed in signoff/pending.
+     - Bench lag at every corner in make sweeps, against 100 ps (doc/sweeps/long.rst). The clear is armed by a
+       latch once A is seen high with SEL set. LAG_FIGURES. Bench model counts the stalls of the lock sequence
+       with no lag allowed, and finds none at any corner, so the lock time does not depend on the limit.
    * - R15
      - VNW has no decoupling and the line's drains kick it every edge. The servo sits at VDD at 125 °C and 1.89 V.
      - medium
@@ -216,7 +224,7 @@ covers it.
      - medium
      - One REFCLK input buffer inside the IP (ref_buffer) feeds both.
      - Row ``offset_slow_edge`` (bench offset with a 1 ns reference edge, every corner).
-       Row offset_slow_edge: +3.9 ps at tt with a 1 ns edge (design run of bench offset).
+       Met in CI: 3.2, 6.8 and 0.5 ps at tt, ss and ff.
    * - R17
      - The servo adds its own mismatch to the whole line. In 20 samples at tt VNW spreads with σ = 52 mV, and the
        line at mid control with σ = 30.5 MHz, against 14.9 MHz with the wells held.
@@ -224,7 +232,9 @@ covers it.
      - The replica, its diode and the mirror sized for matching.
      - Row ``line_spread_servo`` (σ/μ of the mid-control frequency in ten samples at tt, 2 % or less), printed
        beside ``line_spread_open``.
-       Open. The servo replica is now 16 stacked copies of the starving PMOS, but in the rebuilt line the line already mirrors a diode fed from IREF, so the servo can only add mismatch (D4 below). σ/μ read 0.100 with the servo and 0.098 with the wells held in ten samples at tt (signoff sim line_spread, on an intermediate design).
+       Open. The servo replica is now 16 stacked copies of the starving PMOS, but in the rebuilt line the line
+       already mirrors a diode fed from IREF, so the servo can only add mismatch (D4 below). σ/μ reads 5.8 % with
+       the servo and 4.0 % with the wells held in ten samples at tt (bench line_spread, CI).
 
 The cases C1 to C3 of the second review are rows of the project's configuration too: ``drift_fixed_band`` (C1),
 ``powerup_settle`` (C2), and ``n6_cycles`` with ``n6_correction`` (C3).
@@ -236,8 +246,8 @@ The rebuilt line (each stage a starved inverter on its own ramp node, followed b
 bias (VBP from a PMOS diode carrying 1.2·IREF plus a VCTRL-controlled current) and the REFCLK input buffer
 change the plan, so the changed plan was reviewed by a reviewer who had only the specification and the changed
 plan. The reviewer worked the cases by hand and with a small loop model of its own, and ran no circuit
-simulation. Every finding is open at the time of writing and is listed in signoff/pending
-(``design_review_d1_d11``).
+simulation. Each finding now has a row, a bench or a recorded sweep that covers it, named in the last column with
+its state on the drawn and extracted line. D2, D3 and D4 are open, and their rows stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -247,69 +257,84 @@ simulation. Every finding is open at the time of writing and is listed in signof
      - Failing case
      - Severity
      - Fix
-     - Covered by
+     - Covered by, state
    * - D1
      - A ramp node reaches its rail only a mux and two inverter delays before it is switched again, less a triode
        tail of about 120 ps (1.3 kΩ across 96 fF). Memory at ff, N=6, is 7.9 % against 5 %.
      - high
      - A rail-restore device on each ramp node, or a shorter tail from wider switches and starving devices.
-     - Row line_memory at N=6 and N=8, every corner, with the ramp's residual voltage printed.
+     - Row line_memory at N=6 and N=8, every corner. Met: MEMORY_FIGURES (make sweeps, doc/sweeps/long.rst).
+       The part of bench line that measures it takes about a quarter of an hour a corner, so it runs in make
+       sweeps and the row stands in signoff/pending for CI.
    * - D2
      - The line moves +5.5 to +6.2 % per 100 mV. At ss a 50 mV droop delays the eighth edge by about 310 ps,
        past the lag limit, and the loop slips.
      - high
      - Cascode the three mirrors of line_bias (or L of 1 µm or more) and replica-bias the diodes at the ramp's
        mean drain voltage.
-     - Row line_supply; a loop run at ss with a 50 mV supply step.
+     - Row line_supply: open, SUPPLY_FIGURES % per 100 mV against 2 (make sweeps), after three recorded
+       attempts. Bench supply_step at ss (make sweeps): a 50 mV droop in 1 ns makes the loop slip and it has not
+       recovered seven cycles later, as the finding says (doc/failures.rst). Bench drift at ss misses 4 of 24.
    * - D3
      - The 2.5 pF on VBP and VBN sit on diodes of about 18 µA, poles of 7 to 25 ns inside the loop. A loop model
        with two such poles answers a phase step with a delayed hump, not a first-order decay.
      - high
      - Keep the control path's poles under about 0.5 ns and filter only the fixed 1.2·IREF mirror. Partly done:
        diodes of 1/4 with 1 pF settle a VCTRL step within about two reference cycles (doc/failures.rst).
-     - Row model_agreement in the loop bench (not met, 45 to 123 %); a VCTRL step of the free line (scratch
-       runs, recorded in doc/failures.rst).
+     - Row model_agreement: open after three recorded attempts, 52 to 128 % (bench loop). The bias now follows a
+       VCTRL step within two reference cycles (doc/failures.rst, "Bias pole inside the loop").
    * - D4
      - VBP_MID comes from a PMOS diode that shares the replica's threshold and mobility, so the servo's error is
        the same at every corner and the servo no longer sees process.
      - high
      - Bias the line's PMOS and the replica from a VDD-referred voltage that no PMOS diode makes.
-     - Goals corner_ratio and corner_ratio_open (they must differ); row line_spread_servo.
+     - Open. Goal corner_ratio gives 1.76 with the servo against 1.62 for corner_ratio_open with the wells held,
+       so the servo widens the spread; row line_spread_servo reads σ/μ 5.8 % with the servo and 4.0 % held, in
+       ten samples at tt (bench line_spread). Both stand in signoff/pending.
    * - D5
      - KVCO of 154 MHz/V at ss covers only ±8.7 % over the control range, less than a band step with the count
        resolution, so the lock point can sit at the pump's compliance floor.
      - high
      - Choose the band that centres the target, raise KVCO at ss, or add a band bit.
-     - Bench line at ss and at the crossings printing the chosen band's VCTRL at 600 and 800 MHz; drift row.
+     - Met at the signed corners. At ss bench loop starts 800 MHz in band 15 at VCTRL 0.75 V with KVCO about
+       230 MHz/V, and bench model locks N=8 at 0.82 V, far from the pump's floor at 0.45 V. Bench drift at
+       ss shows where the range runs out once supply and temperature move (D2).
    * - D6
      - At ss the trim needs about 104 µA against a 93 µA DAC, so the trim saturates (β about 0.07 to 0.09).
      - medium
      - A 6-bit DAC or a 4 µA LSB, and a V-to-I whose threshold drops out.
-     - Rows bandwidth_n8 and bandwidth_n6 at ss.
+     - Rows bandwidth_n8 and bandwidth_n6: met at every corner (1.32 MHz at ss, bench model). At ss the trim
+       gives code 26 at N=8 and 21 at N=6 of 31 (bench model, design runs on the extracted line), so the DAC
+       keeps some range there.
    * - D7
      - The plan's CAL_FAIL test reads the wrong end of each band.
      - medium
      - Already fixed in the logic (C6): the slowest band at the lowest preset, the fastest at the highest.
-     - Logic bench cases end_bands and reference_60mhz_n6.
+     - Logic bench cases end_bands and reference_60mhz_n6: met (bench logic).
    * - D8
      - Five inversions make the duty cycle depend on the trip point and on P/N skew (about 45/55 % at tt).
      - medium
      - Trip points at VDD/2 with matched ramp currents.
-     - Not covered yet; a duty figure in bench line.
+     - Bench loop prints CLKOUT's duty cycle over the spur window. From the waveforms of the clean-clone CI run
+       of commit 236f43a it reads 49.4 % at tt, 50.6 % at ss and 47.1 % at ff. The specification sets no limit
+       and names a duty-cycle corrector as later work.
    * - D9
      - Bias-path noise is about 1.9 ps against 1.5 ps budgeted, and the restoring inverters' flicker is not in
        the budget.
      - medium
      - More diode current, degenerated mirrors, larger restoring-inverter devices.
-     - Row jitter, with each source printed by bench model.
+     - Row jitter: met at ss, 4.38 ps against 8 (estimate, bench model), each source printed. The estimate
+       kicks A, MID and FB but not the ramp nodes (signoff/pending, ``jitter_ramp_kicks``).
    * - D10
      - Tristate mux legs are not the specification's NAND mux, and fight when both are on with unequal inputs.
      - medium
      - Keep the legs matched by the PFD replicas, or return to NAND legs.
-     - Rows offset_systematic and offset_mismatch.
+     - Rows offset_systematic and offset_mismatch: met (2.7, 6.6 and 5.6 ps at tt, ss and ff; 1.3 to 17.2 ps
+       over ten samples at tt, bench offset).
    * - D11
      - The block table gives IREF a positive slope where the rebuilt line needs a negative one, and the pump's
        LSB now falls about 11 % at 125 °C.
      - low
      - Give the line its own temperature correction and keep the pump on a flat reference.
-     - Bench line at both temperature ends (make line-ends); rows bandwidth_n8 and bandwidth_n6.
+     - Bench line at both temperature ends and both supply ends of every corner (make line-ends,
+       doc/sweeps/ends.rst): ENDS_FIGURES. Rows bandwidth_n8 and bandwidth_n6 at every corner: met.

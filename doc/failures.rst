@@ -367,15 +367,24 @@ Open items
 ----------
 
 Line drifts out of its control range at a kept band
-   With the band chosen at start-up and kept, the VCTRL that gives 800 MHz leaves 0.45 to 1.35 V at two or more
-   of the other temperature and supply extremes, at every process corner and in both calibration directions
-   (benches/line_drift.sp in wrapper decks at each process with ``.option temp``, schematic). At tt with the band
-   chosen at −40 °C and 1.89 V (band 12, 786 MHz at 0.9 V), the line runs at 914 MHz at 125 °C and 1.71 V even at
-   VCTRL 0.45 V, and at 728 MHz at −40 °C and 1.71 V even at 1.35 V. The line is 20 to 28 % faster at 125 °C and
-   1.71 V than at −40 °C and 1.89 V, which follows bias_vtmon's positive tempco, and the supply moves it by a
-   further 25 to 40 %, because VBP is a fixed fraction of VDD and the servo's replica current does not hold the
-   line's speed against the supply. At 125 °C and 1.89 V the servo sits at VNW = VDD in every process. Fixing this
-   needs a line bias with less supply and temperature slope, and a band search rerun when VCTRL nears either end.
+   A band chosen at start-up at one temperature and supply end, and kept, must still give 800 and 600 MHz within
+   VCTRL 0.45 to 1.35 V at the other three ends. On the first line (schematic) this failed at two or more ends
+   at every process corner. On the rebuilt line, drawn and extracted, bench drift gives no miss at tt (worst
+   margin 17 mV) and ff (185 mV), and 4 misses of 24 at ss (worst −189 mV): band 15, chosen for 800 MHz at
+   −40 °C and 1.71 V, needs 0.26 V at −40 °C and 1.89 V, and band 12, chosen for 600 MHz there, needs 0.43 V
+   at 125 °C and 1.89 V (make sweeps, doc/sweeps/long.rst). At ss the supply alone moves the line by about
+   9.5 % over 1.71 to 1.89 V (row line_supply), while the control range covers about ±8.7 % around a centred
+   band (finding D5), so no band choice holds every end there until the supply slope is met. The logic relocks
+   when LOCK falls, which restores the clock after a band search.
+
+Loop slips on a fast supply droop at ss
+   With the loop near lock at ss (band 15, ICP code 24), VDD falling by 50 mV in 1 ns a quarter period after a
+   reference edge slows the line by about 2.6 %, which puts the eighth edge well past the lag the line recovers
+   from (222 ps at ss, bench lag). The loop slips and does not recover within seven reference cycles: 7, 1, 8, 1,
+   7, 7 and 1 line cycles a period (bench supply_step, design run on the extracted line). The same step upward
+   gives a lead of 338 ps that the loop takes back, 8 cycles every period. This is finding D2 of
+   doc/design_review.rst on transistors. It follows from the line's supply slope (row line_supply, open), and the
+   datasheet asks for a quiet, decoupled core supply until that is fixed.
 
 Loop response is not first order
    After the 100 ps delay step of the reference, the closed loop at tt answers with +41 ps, then −18, +15, −2 and

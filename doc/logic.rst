@@ -75,15 +75,15 @@ After reset the state machine runs the states below in order. The state code is 
    * - 2
      - BAND
      - band search at the mid preset
-     - 4 windows of 8 + 4
+     - 4 windows of 8 + 5
    * - 3
      - PRESET
      - preset search
-     - 5 windows of 16 + 4, a sixth at code 31 where needed
+     - 5 windows of 16 + 5, a sixth at code 31 where needed
    * - 4
      - TRIM
      - counts at preset codes 6 and 25
-     - 2 windows of 16 + 4
+     - 2 windows of 16 + 5
    * - 5
      - RESTORE
      - searched preset back on VCTRL while the divider runs
@@ -107,8 +107,9 @@ After reset the state machine runs the states below in order. The state code is 
 
 Every count window has the same shape. The new code is applied while CNT_CLR is high for three cycles, which
 also lets VCTRL settle to a new preset through the DAC's resistance (about 5 kΩ into 2 pF, so 10 ns). CNT_EN is
-then high for the window's 8 or 16 cycles, and one more cycle with both low follows, at whose end CNT is read.
-A window of W cycles therefore takes W + 4.
+then high for the window's 8 or 16 cycles. One more cycle with both low follows, at whose end CNT goes into a
+register, and the decision is taken from that register at the end of the next cycle. A window of W cycles
+therefore takes W + 5.
 
 The band search is a successive approximation over four bits. It keeps the highest band whose count at the mid
 preset is at most 8·N + N/4 (66 at N=8, 49 at N=6). That target lies about 3 % above the line's goal, so the
@@ -206,8 +207,12 @@ LOCKED, so the bandwidth can be changed in lock.
 Clock-domain crossings
 ----------------------
 
-CNT, LEAD and LAG come from the FB domain. CNT needs no synchroniser, because it is read only at the end of the
-cycle after the window, a whole reference period after CNT_EN fell, when the ripple counter has long stopped.
+CNT, LEAD and LAG come from the FB domain. CNT needs no synchroniser, because it is taken a whole reference
+period after CNT_EN fell, by a register with no logic in front of it. The counter may still take one FB edge
+after CNT_EN falls and then ripples through its nine bits, which at the slowest band at ss ends about 9 ns after
+the REFCLK edge that lowered CNT_EN (2.5 ns for CNT_EN to arrive, one FB period of 3.8 ns and 2.5 ns of ripple,
+bench line_counter). flow/constraint.sdc gives CNT an input delay of 9 ns to match, and the comparisons work on
+the register a cycle later.
 LEAD and LAG are set by the PFD within a few hundred picoseconds of REFCLK's rising edge, so each passes two
 flops before the lock detector sees it.
 
@@ -349,14 +354,14 @@ All figures come from the model closed around the RTL, in `python3 benches/logic
      - 0
    * - lock from reset at N=8 (logic.lock_us)
      - 10 µs
-     - 5.36 µs
+     - 5.47 µs
    * - relock from N=8 to N=6 (logic.relock_us)
      - 3 µs
-     - 2.40 µs
+     - 2.43 µs
    * - largest first injected lead over every case (logic.first_lead_max_ps)
      - a quarter of the line period
      - 187.8 ps (800 MHz just above a gap between bands in band_gap, where the limit is 312 ps)
 
-Lock from reset takes one cycle in IDLE after reset, 301 cycles of bias settle, 48 of band search, 100 of preset search, 40 of trim, 7 of
+Lock from reset takes one cycle in IDLE after reset, 301 cycles of bias settle, 52 of band search, 105 of preset search, 42 of trim, 7 of
 restore and 39 in TRACK, where the first lead of 80 ps decays inside the PFD's window and LOCK then waits for
 32 clean cycles.

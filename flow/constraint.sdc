@@ -25,9 +25,10 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__inv_1 -pin Y [concat $count_bits $pf
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $chip_inputs
 set_load 0.02 [concat $count_controls $core_outputs $chip_outputs]
 
-# CNT stops once CNT_EN has fallen, settles within 4 ns of that edge, and is read one edge later.
-# Its earliest move after a read is the clear that the same edge starts through CNT_CLR, 0.6 ns at the fast corner.
-set_input_delay -clock REFCLK -max 4.0 $count_bits
+# CNT may take one more FB edge after CNT_EN falls and then ripples, which ends about 9 ns after the edge that
+# lowered CNT_EN at the slowest band at ss. It goes straight into a register one edge later.
+# Its earliest move after that is the clear that the next edge starts through CNT_CLR, 0.6 ns at the fast corner.
+set_input_delay -clock REFCLK -max 9.0 $count_bits
 set_input_delay -clock REFCLK -min 0.6 $count_bits
 
 # LEAD and LAG are set within the PFD's reset pulse, at most 1 ns after REF, and may move at the edge itself.
@@ -38,7 +39,8 @@ set_input_delay -clock REFCLK -min 0.0 $pfd_flags
 set_input_delay -clock REFCLK -max 4.0 $chip_inputs
 set_input_delay -clock REFCLK -min 0.5 $chip_inputs
 
-# CNT_EN and CNT_CLR reach the line counter within 2.5 ns of the edge, so the count's gate and ripple get 1.5 ns.
+# CNT_EN and CNT_CLR reach the line counter within 2.5 ns of the edge, which leaves the count's gate and ripple
+# 6.5 ns of the 9 ns above.
 set_output_delay -clock REFCLK -max 7.5 $count_controls
 set_output_delay -clock REFCLK -min 0.0 $count_controls
 

@@ -90,6 +90,7 @@ module safvane_ctrl (
   logic       warm;
   logic       inject_request;
   logic [8:0] last_count;
+  logic [8:0] cnt_held;
 
   logic [9:0] settle_left;
   logic [4:0] slot;
@@ -125,7 +126,8 @@ module safvane_ctrl (
                                       : {3'd0, trim_target} << 3;
   wire        flag          = lead_sync || lag_sync;
   wire [4:0]  window        = state == BAND ? BAND_WINDOW : PRESET_WINDOW;
-  wire        window_done   = slot == window + 5'd3;
+  wire        cnt_capture   = slot == window + 5'd3;
+  wire        window_done   = slot == window + 5'd4;
 
   // Register bus
   always_ff @(posedge refclk or negedge rst_n) begin
@@ -166,8 +168,9 @@ module safvane_ctrl (
   end
 
   // LEAD and LAG are set by the PFD within a few hundred picoseconds of REFCLK's rising edge, so they pass
-  // two flops before any decision. CNT needs no such care: it is read only at the end of the cycle after the
-  // window, a whole reference period after CNT_EN fell, when the ripple counter has long stopped.
+  // two flops before any decision. CNT can still ripple up to about 9 ns after the edge that lowers CNT_EN
+  // (one slow FB period and the ripple), so it goes straight into cnt_held a reference period later and the
+  // decisions use cnt_held one cycle after that.
   always_ff @(posedge refclk or negedge rst_n) begin
     if (!rst_n) begin
       lead_meta <= 1'b0;
@@ -220,6 +223,7 @@ module safvane_ctrl (
       warm            <= 1'b0;
       inject_request  <= 1'b0;
       last_count      <= 9'd0;
+      cnt_held        <= 9'd0;
       settle_left     <= 10'd0;
       slot            <= 5'd0;
       band_bit        <= 4'd0;
@@ -268,10 +272,12 @@ module safvane_ctrl (
         end
         if (slot == window + 5'd2)
           cnt_en <= 1'b0;
+        if (cnt_capture)
+          cnt_held <= cnt;
         if (window_done) begin
           slot       <= 5'd0;
           cnt_clr    <= 1'b1;
-          last_count <= cnt;
+          last_count <= cnt_held;
         end
       end
 
@@ -292,7 +298,7 @@ module safvane_ctrl (
             band   <= band_set;
             target = PRESET;
           end else if (window_done) begin
-            band_found  = cnt <= band_target ? band : band_result;
+            band_found  = cnt_held <= band_target ? band : band_result;
             band_result <= band_found;
             if (band_bit == 4'b0001) begin
               band   <= band_found;
@@ -309,7 +315,7 @@ module safvane_ctrl (
             preset_found  = preset_set;
             finish_preset = 1'b1;
           end else if (window_done && !check_top) begin
-            preset_found  = cnt > preset_target ? preset_result : preset_result + preset_bit;
+            preset_found  = cnt_held > preset_target ? preset_result : preset_result + preset_bit;
             preset_result <= preset_found;
             if (preset_bit != 5'b00001) begin
               preset_bit <= preset_bit >> 1;
@@ -328,7 +334,7 @@ module safvane_ctrl (
               finish_preset = 1'b1;
             end
           end else if (window_done) begin
-            if (cnt >= preset_target || (band_override && band != 4'd15)) begin
+            if (cnt_held >= preset_target || (band_override && band != 4'd15)) begin
               preset_found  = 5'd31;
               finish_preset = 1'b1;
             end else if (band == 4'd15) begin
@@ -351,11 +357,11 @@ module safvane_ctrl (
             icp    <= icp_set;
             target = RESTORE;
           end else if (window_done && !trim_step) begin
-            count_low <= cnt;
+            count_low <= cnt_held;
             trim_step <= 1'b1;
             vpre      <= PRESET_HIGH;
           end else if (window_done) begin
-            delta      = {1'b0, cnt} - {1'b0, count_low};
+            delta      = {1'b0, cnt_held} - {1'b0, count_low};
             saturated  <= delta[9] || delta == 10'd0 || {5'd0, trim_product} >= {delta[8:0], 7'd0};
             remainder  <= trim_product;
             divisor    <= {1'b0, delta[8:0], 6'd0};

@@ -35,6 +35,12 @@ def first_injection(history):
     return None, None
 
 
+def trim_windows(history):
+    """Count of each trim window, read in the first cycle after CNT_EN falls."""
+    return [entry["count"] for before, entry in zip(history, history[1:])
+            if entry["state"] == STATES["TRIM"] and before["cnt_en"] and not entry["cnt_en"] and not entry["cnt_clr"]]
+
+
 def trim_code(n, low, high, target=183):
     """ICP code from the counts at presets 6 and 25, rounded half up and held to 1 to 31."""
     if high <= low:
@@ -72,8 +78,7 @@ async def expect_lock(closed, case, label, limit_cycles, limit_us=None, check_be
                                          f"under T/4 ({quarter * 1e12:.0f} ps)")
 
     # ICP code from the two trim windows
-    windows = [entry["count"] for entry in closed.history[start:]
-               if entry["state"] == STATES["TRIM"] and not entry["cnt_en"] and not entry["cnt_clr"]]
+    windows = trim_windows(closed.history[start:])
     if check_trim and case.check(len(windows) >= 2, f"{label}: trim windows not seen"):
         expected = trim_code(n, windows[-2], windows[-1])
         icp = closed.pins()["icp"]
@@ -313,8 +318,8 @@ async def registers(dut):
     # N=8 written during the band search lets it finish, then runs it again
     await closed.write(ADDR_CONTROL, DEFAULT)
     await closed.run_until(lambda levels: levels["state"] != STATES["BAND"], 200)
-    case.check(closed.cycle == settle_end + 96, f"band search ended at cycle {closed.cycle}, expected two searches "
-                                                f"of 48 cycles from {settle_end}")
+    case.check(closed.cycle == settle_end + 104, f"band search ended at cycle {closed.cycle}, expected two searches "
+                                                 f"of 52 cycles from {settle_end}")
     case.check(closed.pins()["n6"] == 0, "N6 still set after the second band search")
 
     # N=6 written during the preset search sends the sequence back to the band search when it ends
@@ -325,7 +330,7 @@ async def registers(dut):
     await closed.run_until(lambda levels: levels["state"] != STATES["PRESET"], 200)
     after = closed.state()
     case.check(closed.cycle - entered >= 100, f"preset search cut to {closed.cycle - entered} cycles by the mode "
-                                              f"write, expected five windows of 20")
+                                              f"write, expected five windows of 21")
     case.check(after == STATES["BAND"], f"state {after} after the preset search, expected the band search")
     await expect_lock(closed, case, "lock after N=6 written mid-search", 1000)
     case.check(closed.pins()["n6"] == 1, "N6 low after N=6 was written mid-search")
@@ -494,8 +499,7 @@ async def trim_range(dut):
         waited = await closed.run_until(lambda levels: levels["state"] in (STATES["TRACK"], STATES["FAILED"]), 1000)
         if not case.check(waited is not None and closed.state() == STATES["TRACK"], f"{label}: no injection"):
             continue
-        windows = [entry["count"] for entry in closed.history
-                   if entry["state"] == STATES["TRIM"] and not entry["cnt_en"] and not entry["cnt_clr"]]
+        windows = trim_windows(closed.history)
         if case.check(len(windows) == 2, f"{label}: {len(windows)} trim windows"):
             n = 6 if control & MODE_N6 else 8
             expected = trim_code(n, *windows)
