@@ -133,7 +133,11 @@ echo "power_uw = $&power_uw"
 * ICP of each bit, the typical code and the full code at VCTRL 0.45, 0.9 and 1.35 V, UP alone and
 * then DN alone. The bits are repeated units, so other codes are sums.
 * The level drivers invert, so a bit is set by holding its input low.
+* The circuit is reset first. A dc sweep run straight after the transient came back with the second
+* pump's reference sinking 138 uA instead of 10 uA, with KCL broken by 48 uA at the reference's
+* source node, so every code read about twelve times its current.
 set high = $&v_supply
+reset
 foreach code 1 2 4 8 15 16 31
   let value = $code
   let b4 = floor(value/16)
@@ -153,19 +157,19 @@ foreach code 1 2 4 8 15 16 31
   alter vsk0 dc = $&in0
   alter vsup dc = 0
   alter vsdn dc = $high
-  dc vshold 0.45 1.35 0.05
+  dc vshold 0.45 1.35 0.45
   let at045 = i(vsout)[0]*1e6
-  let at090 = i(vsout)[9]*1e6
-  let at135 = i(vsout)[18]*1e6
+  let at090 = i(vsout)[1]*1e6
+  let at135 = i(vsout)[2]*1e6
   echo "icp_up_v045_c$code = $&at045"
   echo "icp_up_v090_c$code = $&at090"
   echo "icp_up_v135_c$code = $&at135"
   alter vsup dc = $high
   alter vsdn dc = 0
-  dc vshold 0.45 1.35 0.05
+  dc vshold 0.45 1.35 0.45
   let at045 = -i(vsout)[0]*1e6
-  let at090 = -i(vsout)[9]*1e6
-  let at135 = -i(vsout)[18]*1e6
+  let at090 = -i(vsout)[1]*1e6
+  let at135 = -i(vsout)[2]*1e6
   echo "icp_dn_v045_c$code = $&at045"
   echo "icp_dn_v090_c$code = $&at090"
   echo "icp_dn_v135_c$code = $&at135"

@@ -1,4 +1,4 @@
-* select_counter and delay line over ten reference cycles of injection
+* select_counter and delay line over ten reference cycles of injection, at a band and VCTRL found first
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include spice/bias_vtmon.spice
 .include spice/line_bias.spice
@@ -7,9 +7,12 @@
 .include benches/common/drivers.spice
 
 .param vdd=1.8
-.param vctrl=0.85
-.param band=11
-.param n6_in=vdd
+.param vctrl=0.9
+.param band=8
+.param t_enable=7.5n
+.param cycles=8
+.param n6_in={vdd*(cycles - 6)/2}
+.csparam cycles={cycles}
 .param b0={band - 2*floor(band/2)}
 .param b1={floor(band/2) - 2*floor(band/4)}
 .param b2={floor(band/4) - 2*floor(band/8)}
@@ -31,8 +34,7 @@ xpump_in iref_pump iref_pump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.2
 cw_vbp vbp vss 40f
 cw_vbn vbn vss 40f
 
-* Band 11 at 0.85 V runs the free line a little fast for N=8 at tt, so every injection
-* finds FB already high, ahead of REF as in lock (lead_ps). Choose band and vctrl from this deck.
+* band code through register-like drivers
 vb0_in b0_in 0 {vdd*(1 - b0)}
 vb1_in b1_in 0 {vdd*(1 - b1)}
 vb2_in b2_in 0 {vdd*(1 - b2)}
@@ -50,10 +52,10 @@ xref ref_src ref vdd vss bench_clock_driver
 * If it rises within about 0.2 ns after an FB fall, SEL is set without the count advancing and
 * is set again on the first FB fall after that injection. The line recovers within one reference
 * cycle, and the figures come from the injections at 72 ns and later.
-ven_src en_src 0 pwl(0 {vdd} 7.5n {vdd} 7.55n 0)
+ven_src en_src 0 pwl(0 {vdd} {t_enable} {vdd} {t_enable + 50p} 0)
 xen en_src inj_en vdd vss bench_level
 
-* N6 and BYPASS low, n6_in=0 selects N=6
+* N6 and BYPASS low, cycles=6 selects N=6
 vn6_src n6_src 0 {n6_in}
 xn6 n6_src n6 vdd vss bench_level
 xbyp vdd bypass vdd vss bench_level
@@ -80,6 +82,138 @@ cselb selb vss 2f
 
 .control
 set num_threads=1
+
+* We find the operating point here, so that it suits every corner and the extracted line. Free
+* runs of the line pick the band and a first VCTRL, and short injected runs then move VCTRL until
+* FB rises 100 ps ahead of the third injected REF edge, as the loop bench starts its loop.
+* Values that outlive a run are kept in shell variables, since each tran starts a new plot.
+set n_line = $&cycles
+set lead_goal = 100e-12
+let f_goal = cycles/(10n - $lead_goal)
+set f_goal = $&f_goal
+
+* band nearest the goal at 0.9 V, free line with INJ_EN held low
+set low = 0
+set high = 16
+set f_low = 0
+set f_high = 1e12
+alterparam t_enable=1
+alterparam vctrl=0.9
+repeat 4
+  let mid = $low + floor(($high - $low)/2)
+  set mid = $&mid
+  alterparam band=$mid
+  reset
+  tran 10p 24n 0 10p
+  let vh = v(vdd)[0]/2
+  let n = length(time)
+  let x0 = v(fb)[0,n-2]
+  let x1 = v(fb)[1,n-1]
+  let t0 = time[0,n-2]
+  let t1 = time[1,n-1]
+  let up = (x0 lt vh) and (x1 ge vh) and (t1 gt 6n)
+  let tc = t0 + (vh - x0)*(t1 - t0)/((x1 - x0)*up + 1 - up)
+  let count = mean(up)*length(up)
+  let f_free = 0
+  if count gt 2
+    let f_free = (count - 1)/(vecmax(tc*up) - vecmin(tc + 1 - up))
+  end
+  echo "free line at band $mid and 0.9 V: $&f_free Hz"
+  if f_free le $f_goal
+    set low = $mid
+    set f_low = $&f_free
+  else
+    set high = $mid
+    set f_high = $&f_free
+  end
+  destroy all
+end
+let pick_high = ($high le 15) and (($f_high - $f_goal) lt ($f_goal - $f_low))
+set band = $low
+set f_band = $f_low
+if pick_high
+  set band = $high
+  set f_band = $f_high
+end
+
+* VCTRL through a second free run 0.15 V towards the goal
+let v_probe = 0.9 + 0.15*(($f_goal gt $f_band) - ($f_goal le $f_band))
+set v_probe = $&v_probe
+alterparam band=$band
+alterparam vctrl=$v_probe
+reset
+tran 10p 24n 0 10p
+let vh = v(vdd)[0]/2
+let n = length(time)
+let x0 = v(fb)[0,n-2]
+let x1 = v(fb)[1,n-1]
+let t0 = time[0,n-2]
+let t1 = time[1,n-1]
+let up = (x0 lt vh) and (x1 ge vh) and (t1 gt 6n)
+let tc = t0 + (vh - x0)*(t1 - t0)/((x1 - x0)*up + 1 - up)
+let count = mean(up)*length(up)
+let f_free = 0
+if count gt 2
+  let f_free = (count - 1)/(vecmax(tc*up) - vecmin(tc + 1 - up))
+end
+echo "free line at band $band and $v_probe V: $&f_free Hz"
+* a floor on KVCO keeps a flat probe from throwing VCTRL to a rail
+let kvco = (f_free - $f_band)/($v_probe - 0.9)
+if kvco lt 1e8
+  let kvco = 1e8
+end
+let v_set = 0.9 + ($f_goal - $f_band)/kvco
+let v_set = v_set*(v_set ge 0.45)*(v_set le 1.35) + 0.45*(v_set lt 0.45) + 1.35*(v_set gt 1.35)
+set kvco = $&kvco
+set vctrl = $&v_set
+destroy all
+
+* VCTRL from the lead at the third injection, at the time step of the main run
+alterparam t_enable=7.5n
+let tries = 0
+let lead_error = 1
+while (tries lt 3) and (abs(lead_error) gt 20p)
+  alterparam vctrl=$vctrl
+  reset
+  tran 2p 34n
+  let vh = v(vdd)[0]/2
+  let n = length(time)
+  let t0 = time[0,n-2]
+  let t1 = time[1,n-1]
+  let x0 = v(ref)[0,n-2]
+  let x1 = v(ref)[1,n-1]
+  let up = (x0 lt vh) and (x1 ge vh)
+  let t_ref = vecmax(up*(t0 + (vh - x0)*(t1 - t0)/((x1 - x0)*up + 1 - up)))
+  let x0 = v(sel)[0,n-2]
+  let x1 = v(sel)[1,n-1]
+  let up = (x0 lt vh) and (x1 ge vh) and (t1 lt t_ref)
+  let t_sel = vecmax(up*(t0 + (vh - x0)*(t1 - t0)/((x1 - x0)*up + 1 - up)))
+  let x0 = v(fb)[0,n-2]
+  let x1 = v(fb)[1,n-1]
+  let up = (x0 lt vh) and (x1 ge vh) and (t0 gt t_sel)
+  let t_fb = vecmin(t0 + (vh - x0)*(t1 - t0)/((x1 - x0)*up + 1 - up) + 1 - up)
+  let lead = t_ref - t_fb
+  echo "injected line at band $band and $vctrl V: lead $&lead s"
+  let lead_error = $lead_goal - lead
+  if abs(lead_error) gt 1n
+    let lead_error = 1n*((lead_error gt 0) - (lead_error lt 0))
+  end
+  let f_line = $f_goal
+  let v_set = $vctrl + lead_error*f_line*f_line/($n_line*$kvco)
+  let v_set = v_set*(v_set ge 0.45)*(v_set le 1.35) + 0.45*(v_set lt 0.45) + 1.35*(v_set gt 1.35)
+  if abs(lead_error) gt 20p
+    set vctrl = $&v_set
+  end
+  let tries = tries + 1
+  set tries = $&tries
+  set lead_error = $&lead_error
+  destroy all
+  let tries = $tries
+  let lead_error = $lead_error
+end
+alterparam vctrl=$vctrl
+reset
+
 tran 2p 104n
 let vh = v(vdd)[0]/2
 let vlow = v(vdd)[0]/10
@@ -202,5 +336,7 @@ end
 let lead_ps = worst_lead*1e12
 echo "cycles_per_ref = $&cycles_per_ref"
 echo "lead_ps = $&lead_ps"
+echo "band = $band"
+echo "vctrl_v = $vctrl"
 .endc
 .end

@@ -257,6 +257,16 @@ Offset bench start search at ss
    +9.1, +3.6 and −2.8 ps with a sharp reference edge and +7.4, +4.0 and +0.2 ps with a 1 ns edge at tt, ss and
    ff (bands 11, 14 and 5; design runs of ``benches/mdll.py offset``, schematic).
 
+Pump currents read after the transient
+   The static sweep of benches/pfd_pump.sp read 37 µA up and 23 µA down at code 1 and 434 and 659 µA at code 31
+   at tt, where the pump gives about 3 µA a code. The sweeps ran as dc analyses straight after the deck's
+   transient, and ngspice came back from them with the second pump's reference sinking 138 µA in place of
+   10.1 µA. That point is no solution of the circuit, because xwide carried 48.7 µA into the reference's source
+   node while its resistor took 0.14 µA. An op, or the same sweep after a reset, gives 10.1 µA and 3.07 µA up
+   and 3.06 µA down at code 1 and VCTRL 0.9 V, as model.measure_pump does. The deck now resets the circuit
+   before the sweeps, and reads 2.56, 3.07 and 3.61 µA a code up at ss, tt and ff. At ss the full code gives
+   69.2 µA up and 73.0 µA down at VCTRL 1.35 V, against 78.1 and 78.4 µA at 0.9 V.
+
 Select counter
 --------------
 
@@ -315,6 +325,16 @@ Runt on FB not counted
    1.1 V, so the count missed a cycle and the next SEL came after REF. The flop clock now starts at a small
    inverter with an lvt NMOS and an hvt PMOS (0.63 V threshold at tt), followed by two inverters. The same block
    run then recovers from 174 ps of lag at tt and misses at 200 ps, where the runt peaks near 0.7 V.
+
+Ten-cycle bench at the schematic line's operating point
+   benches/select_cycles.sp held band 11 at VCTRL 0.85 V, chosen on the schematic line at tt. The extracted line
+   is slower (743 MHz at band 11 and 0.9 V in line_tune), so eight periods outlasted the reference period, and
+   at tt the deck gave 7, 1 and 7 cycles and a failed measure. The deck now finds its own point. Free runs of
+   the line pick the band nearest 8 periods in 9.9 ns at 0.9 V and a first VCTRL, and short injected runs move
+   VCTRL until FB rises 100 ps ahead of the third injected REF edge. On the extracted line (``signoff sim``) it
+   takes band 12 at 0.835 V, band 14 at 0.913 V and band 8 at 0.849 V at tt, ss and ff, and gives 8 cycles in
+   every reference period with FB 114, 109 and 109 ps ahead of REF. With cycles=6 at tt (a scratch run) it takes
+   band 7 at 0.918 V and gives 6 cycles.
 
 Loop bench
 ----------
@@ -405,6 +425,19 @@ Pump mismatch at the ends of its range
    has repeated unit devices and no cascode, and its replica amplifier holds the sink equal to the source at the
    output voltage. At tt, code 15 gives 48.6 µA up and 48.7 µA down, within 0.3 % of each other from 0.3 to
    1.5 V (a DC copy of the pump alone, IREF 10 µA).
+
+Count still moving after its budget
+   flow/constraint.sdc gives the line counter 1.5 ns from CNT_EN's fall to a settled count at the slow corner.
+   benches/line_counter.sp closes its window at the worst FB phase, just after an FB rise at which the enable
+   flop still takes CNT_EN as high. The counter then clocks once more, about an FB period after CNT_EN falls,
+   and that count (255 to 256) ripples through all nine bits. With FB at 1 GHz the last bit crosses VDD/2 2.74,
+   3.44 and 2.27 ns after CNT_EN falls at tt, ss and ff, so the budget is missed at every corner. The ripple
+   from the late FB rise takes 1.77, 2.46 and 1.29 ns of that, over the budget by itself at tt and ss. Because
+   CNT_EN passes two FB flops, the stop time grows with the FB period. At 266 MHz, the bottom of the band set at
+   ss, we expect about 6.2 ns (an estimate from the figures above, not a run). The circuit is unchanged so far.
+   The cheapest fix is in the logic, which reads CNT a whole reference period after CNT_EN falls. A plain
+   register that takes CNT at that edge, with the comparison a cycle later, could take an input delay of about
+   9 ns in place of 4 ns.
 
 Attempts at the reference spur
 ------------------------------

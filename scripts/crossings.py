@@ -13,8 +13,6 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
@@ -64,11 +62,10 @@ class CrossingError(RuntimeError):
 
 # Deck for one crossing
 
-def crossing_deck(text, crossing, line_netlist, params=None):
+def crossing_deck(text, crossing, line_netlist):
     """The deck with the crossing's kit section, passives, temperature and supply, and absolute includes.
 
-    line_netlist replaces spice/delay_line.spice where the deck includes it, and params replaces the
-    values of the deck's own parameters of those names.
+    line_netlist replaces spice/delay_line.spice where the deck includes it.
     """
     kit = re.compile(r"(?mi)^\.lib\s+\S*sky130\.lib\.spice\s+tt\s*$")
     if len(kit.findall(text)) != 1:
@@ -78,10 +75,9 @@ def crossing_deck(text, crossing, line_netlist, params=None):
     header = harness.kit_section(crossing.process, crossing.passives) + f"\n.temp {crossing.temp}\n"
     text = kit.sub(lambda _: header, text)
 
-    for name, value in {"vdd": crossing.vdd, **(params or {})}.items():
-        text, count = re.subn(rf"(?mi)^\.param\s+{name}\s*=\s*\S+\s*$", f".param {name}={value}", text)
-        if count != 1:
-            raise CrossingError(f"{count} parameters {name}, expected 1")
+    text, count = re.subn(r"(?mi)^\.param\s+vdd\s*=\s*\S+\s*$", f".param vdd={crossing.vdd}", text)
+    if count != 1:
+        raise CrossingError(f"{count} parameters vdd, expected 1")
 
     def absolute(match):
         path = match[1]
@@ -155,7 +151,6 @@ def parse_figures(log, patterns, measured):
 class Run:
     deck: str
     crossing: str
-    params: dict = field(default_factory=dict)
     seconds: float = 0.0
     exit_code: int | None = None
     timed_out: bool = False
@@ -165,11 +160,11 @@ class Run:
     findings: list | None = None
 
 
-def run_one(deck, crossing, line_netlist, minutes, params=None):
-    run = Run(deck, crossing.name, params or {})
+def run_one(deck, crossing, line_netlist, minutes):
+    run = Run(deck, crossing.name)
     folder = FOLDER / crossing.name
     try:
-        text = crossing_deck((ROOT / "benches" / f"{deck}.sp").read_text(), crossing, line_netlist, params)
+        text = crossing_deck((ROOT / "benches" / f"{deck}.sp").read_text(), crossing, line_netlist)
     except (CrossingError, harness.BenchError) as error:
         run.setup_error = str(error)
         return run
@@ -222,32 +217,7 @@ def read_run(run, minutes):
     return run
 
 
-# select_cycles starts each injection with the line 100 ps ahead, as the loop bench starts its loop.
-SELECT_LEAD = 100e-12
-SELECT_N = 8
-
-
-def select_point(tune):
-    """Band and VCTRL at which the free line of a line_tune run gives N periods SELECT_LEAD short of the
-    reference period: the band nearest the target at mid control, then a quadratic through its three controls."""
-    target = SELECT_N / (harness.T_REF - SELECT_LEAD) / 1e6
-    try:
-        middle = [tune[f"f_b{band}_v090"] for band in range(16)]
-        slower = [band for band in range(16) if middle[band] <= target]
-        low = max(slower) if slower else 0
-        band = min({low, min(low + 1, 15)}, key=lambda candidate: abs(middle[candidate] - target))
-        frequencies = [tune[f"f_b{band}_v{tag}"] for tag in ("045", "090", "135")]
-    except KeyError as missing:
-        raise CrossingError(f"line_tune printed no {missing.args[0]}") from None
-    fit = np.polyfit((0.45, 0.9, 1.35), frequencies, 2)
-    roots = [root.real for root in np.roots(fit - [0, 0, target]) if abs(root.imag) < 1e-9]
-    vctrl = min(roots, key=lambda root: abs(root - 0.9)) if roots else 0.9
-    return band, round(float(np.clip(vctrl, 0.45, 1.35)), 3)
-
-
 def run_all(decks, crossings, line_netlist, jobs, minutes):
-    if "select_cycles" in decks and "line_tune" not in decks:
-        raise CrossingError("select_cycles takes its band and VCTRL from line_tune, so both must run")
     for crossing in crossings + SIGNED:
         folder = FOLDER / crossing.name
         folder.mkdir(parents=True, exist_ok=True)
@@ -262,34 +232,18 @@ def run_all(decks, crossings, line_netlist, jobs, minutes):
     def one(deck, crossing):
         return finished(run_one(deck, crossing, line_netlist, minutes))
 
-    def selecting(crossing):
-        tune = runs[("line_tune", crossing.name)]
-        try:
-            if tune.problems:
-                raise CrossingError("line_tune failed, so there is no band and VCTRL")
-            band, vctrl = select_point(tune.figures)
-        except CrossingError as error:
-            return finished(Run("select_cycles", crossing.name, setup_error=str(error)))
-        return finished(run_one("select_cycles", crossing, line_netlist, minutes, {"band": band, "vctrl": vctrl}))
-
-    # line_tune goes first, since select_cycles waits for it
-    first = sorted((deck for deck in decks if deck != "select_cycles"), key=lambda deck: deck != "line_tune")
-    cases = [(deck, crossing) for deck in first for crossing in crossings]
+    cases = [(deck, crossing) for deck in decks for crossing in crossings]
     if "line_servo" in decks:
         cases += [("line_servo", corner) for corner in SIGNED]
     with ThreadPoolExecutor(jobs) as pool:
-        done = pool.map(lambda case: one(*case), cases)
-        runs = {(run.deck, run.crossing): run for run in done}
-        if "select_cycles" in decks:
-            runs |= {(run.deck, run.crossing): run for run in pool.map(selecting, crossings)}
-    return list(runs.values())
+        return list(pool.map(lambda case: one(*case), cases))
 
 
 def saved_runs(minutes):
     record = FOLDER / "runs.json"
     if not record.exists():
         raise CrossingError(f"{record.relative_to(ROOT)} is missing, so there is no run to report")
-    kept = ("deck", "crossing", "params", "seconds", "exit_code", "timed_out", "setup_error")
+    kept = ("deck", "crossing", "seconds", "exit_code", "timed_out", "setup_error")
     return [read_run(Run(**{key: entry[key] for key in kept}), minutes) for entry in json.loads(record.read_text())]
 
 
@@ -392,6 +346,10 @@ def judge_line_fmax(f, crossing):
     fmax = f["fmax_mhz"]
     return [Finding(fmax >= 880, f"the top band reaches {fmax:.0f} MHz"
                     + ("" if fmax >= 880 else ", below the 880 MHz of row drawn_band_top"))]
+
+
+# select_cycles runs at N=8
+SELECT_N = 8
 
 
 def judge_select_cycles(f, crossing):
@@ -539,15 +497,11 @@ def report(runs, crossings, decks, line_netlist, minutes):
         "ngspice runs each copy in batch mode with one thread and the start-up settings that signoff uses, at most "
         f"two runs at a time. A run that passes {minutes:g} minutes is stopped and counts as failed, as does a run "
         "whose log holds an ngspice error, a figure that is missing or is not a finite number, or no figure at all.\n")
-    tune = by_key.get(("line_tune", "tt"))
-    stale = (f" The extracted line gives {tune.figures['f_b11_v090']:.0f} MHz at band 11 and 0.9 V (line_tune at "
-             "tt), so eight periods at 0.85 V outlast the reference period." if tune and "f_b11_v090" in tune.figures
-             else "")
     out.append(
-        "select_cycles is the one deck not run at its own operating point. Its band 11 at 0.85 V was chosen on the "
-        f"schematic line at tt, where the free line ran a little faster than 800 MHz.{stale} Each case therefore "
-        f"runs select_cycles at the band and VCTRL where that case's line_tune gives {SELECT_N} periods "
-        f"{SELECT_LEAD * 1e12:.0f} ps short of the 10 ns reference period, as the loop bench starts its loop.\n")
+        "select_cycles finds its own operating point in each case. Free runs of the line pick the band nearest "
+        f"{SELECT_N} periods in 9.9 ns at 0.9 V and a first VCTRL, and short injected runs then move VCTRL until FB "
+        "rises 100 ps ahead of the third injected REF edge, as the loop bench starts its loop. The band and VCTRL "
+        "it used are among its figures (band, vctrl_v).\n")
     currents = [run.figures["iref_line_ua"] for run in runs
                 if run.deck == "bias_vtmon" and "iref_line_ua" in run.figures]
     spread = (f", whose line output lies between {min(currents):.1f} and {max(currents):.1f} uA over these cases"
@@ -571,11 +525,6 @@ def report(runs, crossings, decks, line_netlist, minutes):
     for deck in decks:
         out += ["", deck, "-" * len(deck), ""]
         deck_runs = [by_key.get((deck, name)) for name in names]
-        params = [run.params for run in deck_runs if run and run.params]
-        if params:
-            out.append("Band and VCTRL of each case: " + ", ".join(
-                f"{run.crossing} band {run.params['band']} at {run.params['vctrl']} V"
-                for run in deck_runs if run and run.params) + ".\n")
         figures = list(dict.fromkeys(name for run in deck_runs if run for name in run.figures))
         if figures:
             out.append(table(["Figure"] + names, [[name] + [number(run.figures.get(name)) if run else ""

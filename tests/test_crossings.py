@@ -65,11 +65,11 @@ def test_empty_log_gives_nothing():
 
 def test_deck_takes_the_crossing(monkeypatch):
     monkeypatch.setattr(crossings.harness, "kit_section", lambda process, passives: f"* kit {process} {passives}")
-    text = crossing_deck(DECK, crossings.BY_NAME["fast_hot"], "/lines/drawn.spice", {"band": 12})
+    text = crossing_deck(DECK, crossings.BY_NAME["fast_hot"], "/lines/drawn.spice")
     lines = text.splitlines()
     assert lines[0] == "* title line"
     assert lines[1:3] == ["* kit ff low", ".temp 125"]
-    assert ".param vdd=1.71" in lines and ".param band=12" in lines and ".param vdd=1.8" not in lines
+    assert ".param vdd=1.71" in lines and ".param band=11" in lines and ".param vdd=1.8" not in lines
     assert ".include /lines/drawn.spice" in lines
     assert f".include {crossings.ROOT}/benches/common/drivers.spice" in lines
     assert not re.search(r"(?m)^\.lib", text)
@@ -86,28 +86,3 @@ def test_deck_that_does_not_fit_fails(change, monkeypatch):
     monkeypatch.setattr(crossings.harness, "kit_section", lambda process, passives: "* kit")
     with pytest.raises(CrossingError):
         crossing_deck(change(DECK), crossings.BY_NAME["slow_cold"], None)
-
-
-# Operating point of select_cycles
-
-def tuning(slope=0.4):
-    """Bands 30 MHz apart from 500 MHz at 0.9 V, each moving by slope per volt as a share."""
-    return {f"f_b{band}_v{tag}": (500 + 30 * band) * (1 + slope * (int(tag) / 100 - 0.9))
-            for band in range(16) for tag in ("045", "090", "135")}
-
-
-def test_select_point_known_answer():
-    # 8 periods in 9.9 ns is 808.08 MHz: band 10 gives 800 MHz at 0.9 V and needs 0.925 V
-    assert crossings.select_point(tuning()) == (10, 0.925)
-
-
-def test_select_point_clips_at_the_top_of_the_control():
-    slow = {name: value / 2 for name, value in tuning().items()}
-    assert crossings.select_point(slow) == (15, 1.35)
-
-
-def test_select_point_without_a_band_fails():
-    tune = tuning()
-    del tune["f_b7_v090"]
-    with pytest.raises(CrossingError):
-        crossings.select_point(tune)
