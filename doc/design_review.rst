@@ -41,7 +41,7 @@ First review
      - INJ_EN from a REFCLK falling-edge register, first SEL on the next FB fall, pump off until the second
        injection.
      - The loop bench starts this way at every corner (in place). The INJ_EN phase sweep at ss and ff on
-       transistors: INJ_PHASE_STATE.
+       transistors: met at all eight phases at ss and ff (make inj-phase, doc/sweeps/inj_phase.rst), with no pulse on A narrower than 592 ps against 312 ps, no charge on the first injection and 8 cycles in every period. The logic bench's case injection_phase starts the sequence at eight phases of the line.
    * - R4
      - A 60 MHz reference locks at N=8, so a case that expects CAL_FAIL there cannot pass.
      - high
@@ -178,7 +178,7 @@ covers it.
        rail before the next edge. Low-impedance, decoupled bias.
      - Row ``line_memory`` (line.memory_pct, 5 % or less at every corner, N=8 and N=6). The loop bench prints
        the loop gain fitted to the settling and the errors after the step.
-       Met on the extracted line in make sweeps: MEMORY_FIGURES (doc/sweeps/long.rst). That part of bench line
+       Met on the extracted line in make sweeps: 2.13, 3.16 and 1.51 % at tt, ss and ff, the worst of N=8 and N=6 (doc/sweeps/long.rst). That part of bench line
        runs outside CI for time, so the row stands in signoff/pending.
    * - R12
      - The static offset moves with the corner (−17, −31 and −27 ps at tt, ss and ff), and the spur is −31 dBc
@@ -201,7 +201,7 @@ covers it.
      - Rows ``line_supply`` (2 % per 100 mV or less), ``band_bottom_ends``, ``band_top_ends`` and
        ``band_overlap_ends`` (both temperature ends and both supply ends of every process corner), and
        ``drift_fixed_band`` (C1).
-       Open. The supply slope is SUPPLY_FIGURES % per 100 mV on the extracted line (make sweeps; three attempts in
+       Open. The supply slope is 4.32, 5.27 and 3.15 % per 100 mV on the extracted line (make sweeps; three attempts in
        doc/failures.rst). The band set at the ends: ENDS_FIGURES (make line-ends). Drift at a kept band: no miss at
        tt and ff, 4 of 24 at ss (make sweeps). All run outside CI, recorded in doc/sweeps/.
    * - R14
@@ -263,7 +263,7 @@ its state on the drawn and extracted line. D2, D3 and D4 are open, and their row
        tail of about 120 ps (1.3 kΩ across 96 fF). Memory at ff, N=6, is 7.9 % against 5 %.
      - high
      - A rail-restore device on each ramp node, or a shorter tail from wider switches and starving devices.
-     - Row line_memory at N=6 and N=8, every corner. Met: MEMORY_FIGURES (make sweeps, doc/sweeps/long.rst).
+     - Row line_memory at N=6 and N=8, every corner. Met: 2.13, 3.16 and 1.51 % at tt, ss and ff, the worst of N=8 and N=6 (make sweeps, doc/sweeps/long.rst).
        The part of bench line that measures it takes about a quarter of an hour a corner, so it runs in make
        sweeps and the row stands in signoff/pending for CI.
    * - D2
@@ -272,7 +272,7 @@ its state on the drawn and extracted line. D2, D3 and D4 are open, and their row
      - high
      - Cascode the three mirrors of line_bias (or L of 1 µm or more) and replica-bias the diodes at the ramp's
        mean drain voltage.
-     - Row line_supply: open, SUPPLY_FIGURES % per 100 mV against 2 (make sweeps), after three recorded
+     - Row line_supply: open, 4.32, 5.27 and 3.15 % per 100 mV against 2 (make sweeps), after three recorded
        attempts. Bench supply_step at ss (make sweeps): a 50 mV droop in 1 ns makes the loop slip and it has not
        recovered seven cycles later, as the finding says (doc/failures.rst). Bench drift at ss misses 4 of 24.
    * - D3

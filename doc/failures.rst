@@ -443,10 +443,12 @@ Count still moving after its budget
    3.44 and 2.27 ns after CNT_EN falls at tt, ss and ff, so the budget is missed at every corner. The ripple
    from the late FB rise takes 1.77, 2.46 and 1.29 ns of that, over the budget by itself at tt and ss. Because
    CNT_EN passes two FB flops, the stop time grows with the FB period. At 266 MHz, the bottom of the band set at
-   ss, we expect about 6.2 ns (an estimate from the figures above, not a run). The circuit is unchanged so far.
-   The cheapest fix is in the logic, which reads CNT a whole reference period after CNT_EN falls. A plain
-   register that takes CNT at that edge, with the comparison a cycle later, could take an input delay of about
-   9 ns in place of 4 ns.
+   ss, we expect about 6.2 ns (an estimate from the figures above, not a run). The fix is in the logic, which
+   already read CNT a whole reference period after CNT_EN fell but compared it in the same cycle. A register
+   with no logic in front of it now takes CNT at that edge, and the comparisons use it a cycle later, which
+   adds one cycle to every count window (lock from reset 5.47 µs in place of 5.36 µs, bench logic). CNT's input
+   delay in flow/constraint.sdc is now 9 ns: 2.5 ns for CNT_EN to arrive, one FB period at the slowest band
+   (3.8 ns at ss) and 2.7 ns for the ripple, which row counter_ripple holds at every corner.
 
 Attempts at the reference spur
 ------------------------------

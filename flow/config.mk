@@ -26,6 +26,11 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.1
+
+# INJ_EN and PD_EN leave falling-edge flops with 3 ns to spare, and a port buffer after the flop left INJ_EN
+# 0.01 ns short at the slow corner. The outputs go straight from their flops, and only the inputs are buffered.
+export BUFFER_PORTS_ARGS = -inputs
 export TNS_END_PERCENT = 100
 
 # Floorplan

@@ -73,7 +73,7 @@ The model figures are the discrete-time model fitted to block benches at that co
 | worst hold slack, 5 % derate | hold_fast | at least 0 ns | 0.152 ns | fast (ff, −40 °C, 1.95 V) | logic, stock OpenROAD flow, bench flow in the clean-clone run of commit 236f43a |
 | derate on cell and net delays, read back from the flow's final timing | flow_derate | at least 5 % | 5 % | both flow corners | logic, stock OpenROAD flow, bench flow in the clean-clone run of commit 236f43a |
 | lock from reset and relock from N=8 to N=6 | design (lock_time, relock_time need the corner's model) | 10 and 3 µs | 5.36 and 2.40 µs | nominal | RTL with the model at nominal parameters, bench logic |
-| count stop after CNT_EN falls, FB at 1 GHz at its worst phase | design (flow budget of CNT) | 1.5 ns | 2.74 (tt), 3.44 (ss), 2.27 (ff) ns, not met | all | schematic counter, benches/line_counter.sp through `signoff sim` (design run) |
+| count ripple from the late FB edge after CNT_EN falls, FB at 1 GHz at its worst phase | counter_ripple | 2.7 ns | 1.77 (tt), 2.46 (ss), 1.29 (ff) ns | all | schematic counter, benches/line_counter.sp through `signoff sim` (design run) |
 | bias, servo and line settling from PD release | powerup_settle | 3 µs | 1.07 (tt), 1.10 (ss), 0.88 (ff) µs | all | extracted line, bench powerup in the clean-clone run of commit 236f43a |
 | well drop below VDD and reference start at both temperature and supply ends | servo_range, reference_start | 0.05 to 0.4 V, 3 µs | 0.082 to 0.240 V, 0.66 to 1.52 µs | all, at −40 and 125 °C, 1.71 and 1.89 V | schematic, benches/well_servo.sp and benches/bias_powerup.sp |
 
@@ -156,10 +156,11 @@ ABC off or3, or4, nor3 and nor4, whose PMOS stacks took up to 1.1 ns, then moved
 −0.16 to +0.20 ns. The worst path left is INJ_EN from the falling edge to its port.
 
 The port budgets are requirements on the core as much as on the logic. The tightest is CNT, which must settle
-within 4 ns of the edge that lowers CNT_EN. The logic's CNT_EN reaches the core within 2.5 ns, so the counter's
-gate and ripple must finish within 1.5 ns at the slow corner. benches/line_counter.sp measures the core's side with
-FB at 1 GHz at its worst phase, and the counter misses that budget at every corner (2.74, 3.44 and 2.27 ns at tt,
-ss and ff). doc/failures.rst gives the cause and a fix on the logic's side.
+within 9 ns of the edge that lowers CNT_EN, and goes straight into a register at the next edge. The logic's
+CNT_EN reaches the core within 2.5 ns, the counter may take one more FB edge an FB period later (3.8 ns at the
+slowest band at ss), and its ripple must then end within 2.7 ns. benches/line_counter.sp measures that ripple
+with FB at 1 GHz at its worst phase (row counter_ripple). The first budget of 4 ns was missed at every corner
+(doc/failures.rst, "Count still moving after its budget").
 
 ## Running it
 
