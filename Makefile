@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 BENCH_DECKS := $(wildcard benches/*.sp)
 
-.PHONY: all tables layout layout-plot extracted benches plots loop loop-ss loop-ff logic flow sweeps line-ends crossings datasheet-figures test signoff check clean
+.PHONY: all tables layout layout-plot extracted benches plots loop loop-ss loop-ff logic flow sweeps line-ends crossings inj-phase datasheet-figures test signoff check clean
 
 all: check
 
@@ -87,6 +87,10 @@ line-ends: extracted
 # Each block deck once at the crossings of process and temperature, and of devices and passives, extracted line
 crossings: extracted
 	$(PYTHON) scripts/crossings.py
+
+# The hand-over to injection with INJ_EN at eight phases of FB at ss and ff, extracted line, in doc/sweeps/inj_phase.rst
+inj-phase: extracted
+	$(PYTHON) scripts/inj_phase.py
 
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests

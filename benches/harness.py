@@ -289,7 +289,7 @@ def search_band(at_middle, target, probes=3):
 
     def measure_all(bands):
         bands = [band for band in bands if band not in seen]
-        with ThreadPoolExecutor(max(1, len(bands))) as pool:
+        with ThreadPoolExecutor(max(1, min(probes, len(bands)))) as pool:
             seen.update(zip(bands, pool.map(at_middle, bands)))
 
     low, high = 0, 16
@@ -307,18 +307,19 @@ def search_band(at_middle, target, probes=3):
     return min(candidates, key=lambda candidate: abs(seen[candidate] - target))
 
 
-def choose_start(setup, n, lead, controls=(0.75, 0.9, 1.05), loop=False):
+def choose_start(setup, n, lead, controls=(0.75, 0.9, 1.05), loop=False, workers=3):
     """Band and VCTRL from which the first injection finds the line leading by about `lead`.
 
-    loop=True measures on the loop fixture at the loop's time step. Returns the band, VCTRL, the
-    frequency and KVCO there, and the quadratic fitted through the controls.
+    loop=True measures on the loop fixture at the loop's time step. At most `workers` runs go side by
+    side. Returns the band, VCTRL, the frequency and KVCO there, and the quadratic fitted through the
+    controls.
     """
     target = n / (T_REF - lead)
     tune = lambda band, vctrl: line_frequency(setup, band, vctrl, n if loop else None)
-    band = search_band(lambda band: tune(band, 0.9), target)
+    band = search_band(lambda band: tune(band, 0.9), target, probes=workers)
 
     # VCTRL from a quadratic through three points of the band
-    with ThreadPoolExecutor(len(controls)) as pool:
+    with ThreadPoolExecutor(min(workers, len(controls))) as pool:
         frequencies = list(pool.map(lambda vctrl: tune(band, vctrl), controls))
     fit = np.polyfit(controls, frequencies, 2)
     candidates = [root.real for root in np.roots(fit - [0, 0, target]) if abs(root.imag) < 1e-9]

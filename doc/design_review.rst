@@ -40,8 +40,11 @@ First review
      - high
      - INJ_EN from a REFCLK falling-edge register, first SEL on the next FB fall, pump off until the second
        injection.
-     - The loop bench starts this way at every corner (in place). The INJ_EN phase sweep at ss and ff on transistors and
-       in the logic bench is pending.
+     - The loop bench starts this way at every corner (in place). ``make inj-phase`` raises INJ_EN at eight phases
+       of FB at ss and ff on the whole core with the extracted line and records the result in
+       doc/sweeps/inj_phase.rst (in place, met in its recorded run). The logic bench's case injection_phase starts
+       the model at eight phases of the line, but the model's aligned start drops that phase, so the case checks
+       the sequence and not the phase (open).
    * - R4
      - A 60 MHz reference locks at N=8, so a case that expects CAL_FAIL there cannot pass.
      - high

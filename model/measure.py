@@ -305,3 +305,77 @@ def needed_control(controls, frequencies, target):
     side = slice(0, 2) if target < frequencies[0] else slice(-2, None)
     (low, high), (f_low, f_high) = controls[side], frequencies[side]
     return float(low + (target - f_low) * (high - low) / (f_high - f_low))
+
+
+def _whole_pulses(time, value, level):
+    """Every pulse whose both edges cross level, as (start, end, high), in time order."""
+    edges = sorted([(moment, True) for moment in crossings(time, value, level, "rise")] +
+                   [(moment, False) for moment in crossings(time, value, level, "fall")])
+    # A sample sitting exactly on the level gives a rise with no fall, so only edges of opposite kinds pair up.
+    return [(start, end, rising) for (start, rising), (end, falling) in zip(edges, edges[1:]) if rising != falling]
+
+
+def pulses(time, value, vdd, start, stop):
+    """Narrowest high and low pulse at VDD/2 of the pulses that end after start and begin before stop, and
+    the runts among them.
+
+    A pulse in progress at start counts whole. A runt is a high pulse that never reaches 3/4 of VDD, a low
+    pulse that never falls below 1/4, or a dip through that level and back inside a pulse. Returns
+    (narrowest high, narrowest low, runts).
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if not (vdd > 0 and start < stop):
+        raise MeasureError(f"pulses: need vdd > 0 and start < stop, not {vdd}, {start} and {stop}")
+    inside = [pulse for pulse in _whole_pulses(time, value, vdd / 2) if pulse[1] > start and pulse[0] < stop]
+    highs = [end - begin for begin, end, high in inside if high]
+    lows = [end - begin for begin, end, high in inside if not high]
+    if not highs or not lows:
+        raise MeasureError(f"pulses: {len(highs)} whole high and {len(lows)} whole low pulses from "
+                           f"{start:.4g} to {stop:.4g} s")
+
+    runts = 0
+    for begin, end, high in inside:
+        # the samples from just outside one edge to just outside the other
+        span = slice(max(0, np.searchsorted(time, begin) - 1), np.searchsorted(time, end) + 1)
+        level = 0.75 * vdd if high else 0.25 * vdd
+        # A clean pulse crosses the level back once, on its closing edge.
+        back = crossings(time[span], value[span], level, "fall" if high else "rise")
+        reached = value[span].max() >= level if high else value[span].min() <= level
+        runts += 1 if not reached else back.size - 1
+    return min(highs), min(lows), runts
+
+
+def _mean(time, value, start, stop):
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s is empty or outside data "
+                           f"{time[0]:.4g} to {time[-1]:.4g} s")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    values = np.interp(grid, time, value)
+    return float(np.sum(np.diff(grid) * (values[1:] + values[:-1]) / 2) / (stop - start))
+
+
+def vctrl_step(time, vctrl, start, stop, span):
+    """Move of VCTRL from start to stop, each end averaged over span before it, so that a ripple of that
+    period (the line's, for a span of one line period) falls out."""
+    time = np.asarray(time, dtype=float)
+    vctrl = np.asarray(vctrl, dtype=float)
+    if time.ndim != 1 or time.size < 2 or time.shape != vctrl.shape:
+        raise MeasureError("vctrl_step: time and VCTRL differ in length")
+    _finite("vctrl_step", time, vctrl)
+    if not (span > 0 and start < stop):
+        raise MeasureError(f"vctrl_step: need span > 0 and start < stop, not {span}, {start} and {stop}")
+    try:
+        return _mean(time, vctrl, stop - span, stop) - _mean(time, vctrl, start - span, start)
+    except MeasureError as error:
+        raise MeasureError(f"vctrl_step: {error}") from None
+
+
+def window_charge(time, vctrl, still_time, still_vctrl, start, stop, span, capacitance):
+    """Charge into the loop capacitor from start to stop, less what a run without the event gained over the
+    same window (still_time and still_vctrl), both steps taken by vctrl_step."""
+    if not capacitance > 0:
+        raise MeasureError(f"window_charge: capacitance must be positive, not {capacitance}")
+    return capacitance * (vctrl_step(time, vctrl, start, stop, span) -
+                          vctrl_step(still_time, still_vctrl, start, stop, span))

@@ -64,6 +64,7 @@ The model figures are the discrete-time model fitted to block benches at that co
 | band set, free-running, VCTRL 0.45 to 1.35 V | band_bottom, band_top, band_overlap | 560, 880 MHz, 1 % | 358 to 1176 MHz, 20.2 % (tt); 266 to 929 MHz, 13.3 % (ss); 494 to 1495 MHz, 29.8 % (ff) | all | extracted line, bench line in the clean-clone run of commit 236f43a |
 | line at mid control, band 8, servo on and wells held | goals corner_ratio, corner_ratio_open | 1.8 | 470 (ss) and 825 (ff) MHz with the servo, ratio 1.76; 505 and 816 MHz held, ratio 1.62 | all | extracted line, bench line in the clean-clone run of commit 236f43a |
 | largest lag that recovers within one reference cycle | design (lag_recovery, outside CI) | 100 ps | 284 ps | tt | schematic, `benches/mdll.py lag --corner tt` (design run) |
+| hand-over to injection with INJ_EN at eight phases of FB: narrowest pulse on A, and charge into the loop filter beyond a run without injection | design (R3 of the design review, outside CI) | 312.5 ps, 1 fC | 591.7 (ss) and 602.9 (ff) ps, under 0.001 fC, 8 line cycles in each reference period | ss, ff | extracted line, `make inj-phase` (doc/sweeps/inj_phase.rst) |
 | N=6 on transistors: line cycles a reference period, and the sign of the correction | n6_cycles, n6_correction | exactly 6, right sign | 6 in every period, right sign | all | extracted line, bench loop_n6 in the clean-clone run of commit 236f43a |
 | logic bench closed around the model | logic_bench, logic_cases, logic_reset | 0 failures, 7 cases, 0 unknown bits | 0 of 717 checks failed, 13 cases, 0 unknown bits, 0 latches | tt | RTL in Icarus with the model at nominal parameters, bench logic |
 | detailed-route violations | route_violations | 0 | 0 | both flow corners | logic, stock OpenROAD flow, bench flow in the clean-clone run of commit 236f43a |
@@ -189,6 +190,7 @@ bash .ci/run
 | `make benches`, `make tables`, `make plots` | block decks at tt, device tables, plots |
 | `make layout`, `make layout-plot` | the drawn delay line's GDS, and its picture |
 | `make line-ends` | the band set on the extracted line at −40 and 125 °C and at 1.71 and 1.89 V of tt, ss and ff (12 design runs of bench line's bands); logs in build/sweeps/ |
+| `make inj-phase` | the hand-over to injection with INJ_EN at eight phases of FB at ss and ff, on the extracted line (about 30 minutes), written up in doc/sweeps/inj_phase.rst |
 | `make crossings` | each block deck once at slow and cold, fast and hot at 1.71 V, and devices against passives, next to tt, on the extracted line (about an hour), written up in doc/crossings.rst |
 
 While designing, one bench runs at one corner with `signoff sim signoff/safvane.toml BENCH --corner tt`, and a
