@@ -40,8 +40,12 @@ First review
      - high
      - INJ_EN from a REFCLK falling-edge register, first SEL on the next FB fall, pump off until the second
        injection.
-     - The loop bench starts this way at every corner (in place). The INJ_EN phase sweep at ss and ff on
-       transistors: met at all eight phases at ss and ff (make inj-phase, doc/sweeps/inj_phase.rst), with no pulse on A narrower than 592 ps against 312 ps, no charge on the first injection and 8 cycles in every period. The logic bench's case injection_phase starts the sequence at eight phases of the line.
+     - The loop bench starts this way at every corner. ``make inj-phase`` raises INJ_EN at eight phases of FB at
+       ss and ff on the whole core with the extracted line (doc/sweeps/inj_phase.rst): met at every phase, with no
+       pulse on A narrower than 592 ps against 312 ps, no charge on the first injection and 8 cycles in every
+       period. The logic bench is cycle-based and has no time of INJ_EN against FB. Its case injection_phase
+       starts the model at eight phases of the line, which the model's aligned start drops, so the case checks the
+       sequence and not the phase (open, ``r3_logic_phase`` in signoff/pending).
    * - R4
      - A 60 MHz reference locks at N=8, so a case that expects CAL_FAIL there cannot pass.
      - high
