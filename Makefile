@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 BENCH_DECKS := $(wildcard benches/*.sp)
 
-.PHONY: all tables layout layout-plot extracted benches plots loop loop-ss loop-ff logic flow sweeps line-ends crossings datasheet-figures test signoff check clean
+.PHONY: all tables layout layout-plot extracted benches plots loop loop-ss loop-ff logic flow sweeps line-ends offset-samples crossings datasheet-figures test signoff check clean
 
 all: check
 
@@ -83,6 +83,13 @@ line-ends: extracted
 	    --folder build/sweeps/$$run > build/sweeps/$$run.log 2>&1; echo "exit $$?" >> build/sweeps/$$run.log; \
 	  tail -n 3 build/sweeps/$$run.log; \
 	done; done; done
+
+# Bench offset in mismatch samples 1 to 30 at tt, extracted line, recorded in doc/sweeps/offset_samples.rst.
+# Two samples run at once, each with one ngspice run at a time, to stay on two cores.
+OFFSET_LAST ?= 30
+OFFSET_JOBS ?= 2
+offset-samples: extracted
+	$(PYTHON) scripts/offset_samples.py run --first 1 --last $(OFFSET_LAST) --jobs $(OFFSET_JOBS) --spice-jobs 1
 
 # Each block deck once at the crossings of process and temperature, and of devices and passives, extracted line
 crossings: extracted

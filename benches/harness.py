@@ -1,9 +1,11 @@
 """Shared pieces of the Safvane command benches: set-up, decks, drivers and the core instance."""
 
+import contextlib
 import os
 import re
 import subprocess
 import sys
+import threading
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -108,6 +110,30 @@ def at_conditions(setup, temp=None, vdd=None):
     return Setup(header, setup.netlist, setup.folder, setup.vdd if vdd is None else vdd, setup.corner)
 
 
+def sampled(setup, sample):
+    """The corner as signoff runs its mismatch sample of this number: the kit's mismatch switch on and
+    the seed set to the number."""
+    if not isinstance(sample, int) or sample < 1:
+        raise BenchError(f"mismatch sample {sample!r}: samples count from 1")
+    header, count = re.subn(r"(?mi)^\.param\s+MC_MM_SWITCH\s*=\s*0\s*$", ".param MC_MM_SWITCH=1", setup.header)
+    if count != 1:
+        raise BenchError(f"header has {count} lines .param MC_MM_SWITCH=0, expected 1")
+    if re.search(r"(?mi)^\.options?\b.*\bseed\s*=", header):
+        raise BenchError("header already sets a seed")
+    return Setup(header + f".option seed={sample}\n", setup.netlist, setup.folder, setup.vdd, setup.corner)
+
+
+# Design runs can cap the ngspice runs that a bench's threads start at once.
+spice_slots = None
+
+
+def limit_spice_runs(count):
+    global spice_slots
+    if count < 1:
+        raise BenchError(f"at most {count} ngspice runs at once: need 1 or more")
+    spice_slots = threading.BoundedSemaphore(count)
+
+
 def run_deck(setup, name, body, minutes):
     """Run one ngspice deck in the bench folder, and fail on any error it reports."""
     deck = setup.folder / f"{name}.sp"
@@ -116,8 +142,9 @@ def run_deck(setup, name, body, minutes):
     deck.write_text(f"* Safvane {name} run\n.include {name}.header.spice\n.include {name}.cells.spice\n"
                     f".include {ROOT}/spice/safvane_core.spice\n{body}\n.end\n")
     try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=setup.folder, capture_output=True, text=True,
-                              timeout=minutes * 60)
+        with spice_slots or contextlib.nullcontext():
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=setup.folder, capture_output=True, text=True,
+                                  timeout=minutes * 60)
     except subprocess.TimeoutExpired:
         raise BenchError(f"{name}: ngspice ran past {minutes} minutes") from None
     log = done.stdout + done.stderr

@@ -27,6 +27,8 @@ def main():
     parser.add_argument("--vdd", type=float, help="design run: this supply in place of the corner's")
     parser.add_argument("--extracted", action="append", default=[], choices=harness.CELLS,
                         help="design run: use build/extracted/CELL.spice for this drawn block")
+    parser.add_argument("--sample", type=int, help="design run: the mismatch of signoff's sample K (seed K)")
+    parser.add_argument("--spice-jobs", type=int, help="design run: at most this many ngspice runs at once")
     stage_name = next((word for word in sys.argv[1:] if word in STAGES), None)
     stage = importlib.import_module(f"stages.{stage_name}") if stage_name else None
     if stage and hasattr(stage, "add_arguments"):
@@ -39,9 +41,16 @@ def main():
         setup = harness.for_design(options.corner, set(options.stand_in), folder, set(options.extracted))
         if options.temp is not None or options.vdd is not None:
             setup = harness.at_conditions(setup, options.temp, options.vdd)
+        if options.sample is not None:
+            setup = harness.sampled(setup, options.sample)
+        if options.spice_jobs is not None:
+            harness.limit_spice_runs(options.spice_jobs)
     else:
-        if options.stand_in or options.extracted or options.temp is not None or options.vdd is not None:
-            raise harness.BenchError("--stand-in, --extracted, --temp and --vdd are for design runs only")
+        design_only = (options.stand_in, options.extracted, options.temp, options.vdd, options.sample,
+                       options.spice_jobs)
+        if any(value not in (None, []) for value in design_only):
+            raise harness.BenchError("--stand-in, --extracted, --temp, --vdd, --sample and --spice-jobs are for "
+                                     "design runs only")
         setup = harness.from_signoff()
     try:
         stage.run(setup, options)

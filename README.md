@@ -56,6 +56,7 @@ The model figures are the discrete-time model fitted to block benches at that co
 | peaking after pump trim, N=8 and N=6 | peaking_n8, peaking_n6 | 1 dB | 0.38 and 0.36 (tt), 0.31 and 0.29 (ss), 0.48 and 0.46 (ff) dB | all | model, bench model in the clean-clone run of commit 5d8b32a |
 | integrated random jitter, 10 kHz to 50 MHz, N=8 (an estimate) | jitter | 8 ps | 4.38 ps (ss); 3.56 (tt), 3.22 (ff) | all | estimate from .noise and the line's impulse sensitivity, bench model in the clean-clone run of commit 5d8b32a |
 | static offset, ten mismatch samples | offset_mismatch | 20 ps | 1.3 to 17.2 ps | tt | extracted line, bench offset in the clean-clone run of commit 236f43a |
+| static offset, 30 mismatch samples (samples 1 to 10 are CI's) | design (offset_mismatch beyond its 10 samples) | 20 ps | worst 24.6 ps, over 20 ps in samples 11, 27 and 28; mean +3.2 ps, σ 11.3 ps | tt | extracted line, design runs of `make offset-samples`, doc/sweeps/offset_samples.rst |
 | static offset, nominal, sharp and 1 ns reference edge | offset_systematic, offset_slow_edge | 10 ps | +2.7 and +3.2 (tt), +6.6 and +6.8 (ss), −5.6 and +0.5 (ff) ps (absolute values in the run; signs from design runs) | all | extracted line, bench offset in the clean-clone run of commit 236f43a |
 | line at band 8 and mid control, ten mismatch samples | line_spread_servo | σ/μ 2 % | σ/μ 5.8 % with the servo, 4.0 % with the wells held, not met | tt | extracted line, bench line_spread in the clean-clone run of commit 236f43a |
 | share of a 100 ps reference step left at the next injection, pump off, worst of N=8 and N=6 | line_memory | 5 % | 2.30 (tt), 3.16 (ss), 1.50 (ff) % | all | extracted line, design runs of `benches/mdll.py line --part memory --part supply` |
@@ -189,10 +190,13 @@ bash .ci/run
 | `make benches`, `make tables`, `make plots` | block decks at tt, device tables, plots |
 | `make layout`, `make layout-plot` | the drawn delay line's GDS, and its picture |
 | `make line-ends` | the band set on the extracted line at −40 and 125 °C and at 1.71 and 1.89 V of tt, ss and ff (12 design runs of bench line's bands); logs in build/sweeps/ |
+| `make offset-samples` | bench offset in mismatch samples 1 to 30 at tt on the extracted line, two samples at once (6 to 8 minutes a sample, so about 100 minutes), written up in doc/sweeps/offset_samples.rst, failed runs too |
 | `make crossings` | each block deck once at slow and cold, fast and hot at 1.71 V, and devices against passives, next to tt, on the extracted line (about an hour), written up in doc/crossings.rst |
 
 While designing, one bench runs at one corner with `signoff sim signoff/safvane.toml BENCH --corner tt`, and a
 stage of the command bench runs outside signoff with `python3 benches/mdll.py STAGE --corner tt --folder DIR`.
+With `--sample K` such a run gets the mismatch of signoff's sample K at that corner (the kit's mismatch switch on
+and seed K), and `--spice-jobs N` keeps it to N ngspice runs at once.
 
 ## Layout of the repository
 
@@ -208,5 +212,5 @@ stage of the command bench runs outside signoff with `python3 benches/mdll.py ST
 | sizing/ | the device-table generator and its tables |
 | layout/ | delay_line.py, the gdstk script of the drawn line |
 | signoff/ | the locked specification limits, the two configurations and the pending list |
-| doc/ | design review, design failures, the control logic, the block benches at the crossings, plots |
+| doc/ | design review, design failures, the control logic, the block benches at the crossings, the records of longer sweeps (doc/sweeps/), plots |
 | tests/ | pytest known-answer tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
