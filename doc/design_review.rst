@@ -194,7 +194,8 @@ covers it.
      - Rows ``offset_systematic`` (every corner) and ``offset_mismatch`` (ten samples at tt), and ``ref_spur`` in
        the loop at every corner.
        Met in CI: 2.7, 6.6 and 5.6 ps at tt, ss and ff, 1.3 to 17.2 ps over ten samples at tt, and a spur of
-       −45.7 dBc or less. OFFSET30_STATE
+       −45.7 dBc or less. In 30 samples (make offset-samples, doc/sweeps/offset_samples.rst) three exceed 20 ps,
+       up to 24.6 ps (open, doc/failures.rst).
    * - R13
      - The line follows temperature and supply. Its extremes are the crossings of process and temperature (slow
        devices cold, fast devices hot), where 800 MHz or 600 MHz drops out of the band set. The supply moves it

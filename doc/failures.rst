@@ -397,6 +397,15 @@ Line drifts out of its control range at a kept band
    band (finding D5), so no band choice holds every end there until the supply slope is met. The logic relocks
    when LOCK falls, which restores the clock after a band search.
 
+Offset over 20 ps in three of 30 mismatch samples
+   The specification allows 20 ps of static offset in every mismatch sample. CI's ten samples at tt stay under
+   it (1.3 to 17.2 ps), but in samples 1 to 30 (make offset-samples, doc/sweeps/offset_samples.rst, extracted
+   line) samples 11, 27 and 28 give −24.0, +21.8 and +24.6 ps. The spread is σ = 11.3 ps about a mean of
+   +3.2 ps, so every sample stays under 20 ps only with σ near 7 ps, about twice the matching area in the
+   devices that set the offset. Which devices those are (the mux legs, their replicas in the PFD, the pump's
+   switches) has not been measured yet; a sample run with each block's mismatch switched off in turn would
+   tell. Listed in signoff/pending as ``offset_samples_30``.
+
 Loop slips on a fast supply droop at ss
    With the loop near lock at ss (band 15, ICP code 24), VDD falling by 50 mV in 1 ns a quarter period after a
    reference edge slows the line by about 2.6 %, which puts the eighth edge well past the lag the line recovers
