@@ -363,19 +363,19 @@ are at a 100 MHz reference.
      - 3.01 µs
    * - 2
      - BAND
-     - band search, 4 windows of 8 + 4 cycles
-     - 48
-     - 0.48 µs
+     - band search, 4 windows of 8 + 5 cycles
+     - 52
+     - 0.52 µs
    * - 3
      - PRESET
-     - preset search, 5 windows of 16 + 4 cycles, a sixth at code 31 when all lower codes are slow
-     - 100 (120)
-     - 1.0 µs (1.2 µs)
+     - preset search, 5 windows of 16 + 5 cycles, a sixth at code 31 when all lower codes are slow
+     - 105 (126)
+     - 1.05 µs (1.26 µs)
    * - 4
      - TRIM
      - counts at preset codes 6 and 25, ICP code from their difference
-     - 40
-     - 0.4 µs
+     - 42
+     - 0.42 µs
    * - 5
      - RESTORE
      - searched preset back on VCTRL while the ICP division runs
@@ -402,13 +402,23 @@ are at a 100 MHz reference.
      - until a mode change, bypass or power-down
      -
 
-From reset to LOCK this is at least 532 cycles (5.32 µs), and TRACK takes a few cycles more while the first
+From reset to LOCK this is at least 543 cycles (5.43 µs), and TRACK takes a few cycles more while the first
 error decays into the PFD's window. SETTLE runs only on a cold start, so a relock or a mode change starts at BAND
-and takes at least 230 cycles (2.30 µs).
+and takes at least 241 cycles (2.41 µs). In the logic bench (RTL in Icarus closed around the model at its
+nominal parameters), lock from reset takes 5.47 µs and relock from N=8 to N=6 takes 2.43 µs. The lock and relock
+times at each process corner are rows lock_time and relock_time under Performance.
 
 Each count window has the same shape. The new code is applied while CNT_CLR is high for three cycles, which also
 lets VCTRL settle to a new preset through the DAC (about 5 kΩ into 2 pF). CNT_EN is then high for the 8 or 16
-cycles of the window, and after one more cycle the logic reads CNT. A window of W cycles therefore takes W + 4.
+cycles of the window, and one more cycle follows with both low. At the end of that cycle, a whole reference
+period after CNT_EN fell, CNT goes into a register with no logic in front of it. The decision is taken from that
+register at the end of the next cycle, so a window of W cycles takes W + 5.
+
+The count needs no synchroniser, because line_counter has stopped long before the register takes it. After
+CNT_EN falls the counter may still take one more FB edge, and that count then ripples through all nine bits.
+Row counter_ripple holds the ripple after that late FB edge to 2.7 ns (bench line_counter, FB at 1 GHz at its
+worst phase). It reads 1.77, 2.46 and 1.29 ns at tt, ss and ff on the schematic counter, in design runs of the
+bench through ``signoff sim``.
 
 The band search is a successive approximation from band 8. It keeps the highest band whose count at the mid
 preset is at most 8·N + N/4 (66 at N=8, 49 at N=6), about 3 % above the goal, so the preset search has room on
@@ -416,7 +426,7 @@ both sides. The preset search looks for the lowest code whose 16-cycle count is 
 97 at N=6). That leaves the line slightly fast at the first injection, which is harmless because a fast ring
 simply waits for REF. If the search ends on code 0 with the line still fast, the band is lowered by one and the
 preset search runs again, and code 31 with the line still slow raises the band. Each such step adds another
-100 or 120 cycles. If two adjacent bands leave a gap around the target, the search ends on the upper band at
+105 or 126 cycles. If two adjacent bands leave a gap around the target, the search ends on the upper band at
 code 0.
 
 The trim sets the pump current for a loop gain β = KVCO·ICP/(C·N·fref²) of 0.10. The two trim windows give the
@@ -439,7 +449,7 @@ Loss of lock and relock
 
 In LOCKED, a cycle counts as flagged when LEAD or LAG is set. Four flagged cycles in a row drop LOCK and set the
 sticky loss bit, and one clean cycle starts the count again. With auto-relock set (the reset value) the sequence
-restarts at the band search without a bias settle, and LOCK returns no sooner than 230 cycles later. With
+restarts at the band search without a bias settle, and LOCK returns no sooner than 241 cycles later. With
 auto-relock clear the loop keeps injecting with its codes as they are, and TRACK counts 3 + 32 clean cycles
 again. The sticky loss bit stays set until a 1 is written to bit 1 of the status register.
 
@@ -504,33 +514,71 @@ Performance
 
 .. include:: datasheet_figures.rst
 
-The table above is generated from the rows of a clean-clone CI run. These figures come from runs outside CI, on
-the extracted line with the other blocks as schematics, at the commit that added this section.
+The table above is generated from the rows of a clean-clone CI run by scripts/datasheet_figures.py (``make
+datasheet-figures``).
 
-.. list-table::
+Rows lock_time and relock_time come from bench model at each corner. The bench closes the RTL around the model
+fitted at that corner and runs lock from reset at N=8 and relock from N=8 to N=6. The lock runs with a lag
+limit of zero, so any lag at injection stalls the model, and the bench counts the stalls. Bench lag, which
+measures the real limit, runs only when a stall shows. In design runs of bench model on the extracted line,
+made before CNT had its own register, no stall occurred at tt, ss or ff. Lock took 5.32, 5.36 and 5.38 µs at
+tt, ss and ff, and relock 2.32, 2.32 and 2.38 µs. The register added a cycle to every count window, which moved
+lock from reset in the logic bench from 5.36 to 5.47 µs.
+
+The figures below take too long for CI. Each comes from design runs of the named make target on the extracted
+line, with the other blocks as schematics, and the target writes its record under doc/sweeps/.
+
+.. list-table:: Figures from runs outside CI, extracted line
    :header-rows: 1
-   :widths: 34 14 30 22
+   :widths: 30 20 30 20
 
    * - Figure
-     - Row, limit
+     - Row or pending entry, limit
      - Value
-     - Run
-   * - band set, lowest and highest band from VCTRL 0.45 to 1.35 V
-     - band_bottom ≤ 560, band_top ≥ 880 MHz
-     - 358 to 1176 MHz (tt), 266 to 929 MHz (ss), 494 to 1495 MHz (ff); smallest overlap 20.2 % (tt), 29.8 % (ff)
-     - ``benches/mdll.py line --part bands --extracted delay_line``, design runs
-   * - top of the drawn line's band set, the line alone
-     - drawn_band_top ≥ 880 MHz
-     - 1172 (tt), 927 (ss), 1494 (ff) MHz
-     - ``signoff run signoff/line.toml``
-   * - line at band 8 and mid control, servo on and wells held at the typical servo voltage
-     - goal corner_ratio ≤ 1.8 (stretch 1.4)
-     - see the table below
-     - ``benches/mdll.py line --part mid --extracted delay_line``, design runs
+     - Run, record
+   * - share of a 100 ps reference step left at the next injection, pump off, worst of N=8 and N=6
+     - line_memory, 5 %
+     - 2.13 (tt), 3.16 (ss), 1.51 (ff) %, met
+     - ``make sweeps`` (bench line, memory part), doc/sweeps/long.rst
+   * - supply slope of the line at the band and control of 800 MHz
+     - line_supply, 2 % per 100 mV
+     - 4.32 (tt), 5.27 (ss), 3.15 (ff) % per 100 mV, not met
+     - ``make sweeps`` (bench line, supply part), doc/sweeps/long.rst
+   * - largest lag at injection that the line recovers from
+     - none, at least 100 ps
+     - 222 (ss), 407 (ff) ps, tt not recorded yet
+     - ``make sweeps`` (bench lag), doc/sweeps/long.rst
+   * - band chosen at one temperature and supply end and kept, 800 and 600 MHz within VCTRL 0.45 to 1.35 V at
+       the other ends
+     - drift_fixed_band, no miss
+     - no miss at tt and ff, 4 misses of 24 at ss
+     - ``make sweeps`` (bench drift), doc/sweeps/long.rst
+   * - loop near lock through a 50 mV supply step in 1 ns, ss
+     - supply_droop_ss, no slip
+     - A droop makes the loop slip, and it has not recovered seven reference cycles later. A rise is taken back.
+     - ``make sweeps`` (bench supply_step), doc/sweeps/long.rst
+   * - hand-over to injection with INJ_EN at eight phases of FB, ss and ff
+     - none (R3 of the design review), pulses on A of at least 312.5 ps, at most 1 fC into the loop filter
+     - every phase passes, narrowest pulse on A 591.7 ps (ss) and 602.9 ps (ff)
+     - ``make inj-phase``, doc/sweeps/inj_phase.rst
+   * - static offset in mismatch samples 1 to 30, tt
+     - offset_samples_30, 20 ps in every sample
+     - 3 of 30 over 20 ps (samples 11, 27 and 28), worst 24.6 ps, σ 11.3 ps, so not met. CI's ten samples pass.
+     - ``make offset-samples``, doc/sweeps/offset_samples.rst
+   * - band set at −40 and 125 °C and at 1.71 and 1.89 V of tt, ss and ff
+     - band_bottom 560 MHz, band_top 880 MHz, band_overlap 1 %
+     - met in all 12 runs, with the lowest top 929 MHz (ss, 125 °C, 1.71 V), the highest bottom 494 MHz (ff,
+       −40 °C, 1.89 V) and the smallest overlap 11.7 % (ss, −40 °C, 1.71 V)
+     - ``make line-ends``, doc/sweeps/ends.rst
+
+A cold start of the core on transistors at tt is run by ``make cold-start`` and recorded in
+doc/sweeps/cold_start_tt.rst.
 
 The well servo was meant to shrink the line's spread over process and temperature. On the rebuilt line it does
 not: its replica compares against a PMOS diode that shares the replica's threshold and mobility (finding D4 of
 doc/design_review.rst), so it cannot see the process, and the spread is larger with the servo than without it.
+The table below comes from design runs of ``benches/mdll.py line --part mid --extracted delay_line``, and its
+frequencies agree with rows servo_slowest to open_fastest of the CI run above.
 
 .. list-table:: Line at band 8 and mid control (MHz), extracted line
    :header-rows: 1
@@ -572,13 +620,18 @@ line_spread_servo.
 .. image:: jitter_sources.png
    :alt: Random jitter by source, estimate
 
+.. image:: phase_noise.png
+   :alt: Phase noise by source at N=8, ss, estimate
+
 .. image:: layout_delay_line.png
    :alt: Drawn delay line
 
-scripts/plots.py makes the first four plots (``make plots``) from the CI run's loop and model folders and from
-the logs of ``make sweeps``, and scripts/layout_plot.py the last (``make layout-plot``). The jitter plot is the
-integrated jitter of each source, which is what bench model prints. A phase-noise spectrum by source is not
-plotted yet.
+scripts/plots.py makes the first five plots (``make plots``) from the CI run's loop and model folders and from
+the logs of ``make sweeps``, and scripts/layout_plot.py the last (``make layout-plot``). The jitter plot gives
+the integrated jitter of each source, as bench model prints it. The phase-noise plot gives the spectrum of each
+source from the phase_noise.csv that bench model writes at each corner (``scripts/plots.py --phase-noise``).
+The one shown comes from a design run of bench model at ss on the extracted line. Both plots are estimates, made
+as described below.
 
 Estimates
 ---------
@@ -590,19 +643,21 @@ one transient of the free line. The device noise comes from .noise analyses at t
 model turns both into noise of the line's period and of the output edges, resets the phase at each injection,
 closes the loop and integrates from 10 kHz to 50 MHz.
 
-The jitter figures in Performance are such estimates. A transient run is noiseless, so the spread of
-its periods is deterministic (the reference spur, the line's memory of the wait, settling) and is not given as
-random jitter.
+The jitter figures and the phase-noise plot in Performance are such estimates. A transient run is noiseless,
+so the spread of its periods is deterministic (the reference spur, the line's memory of the wait, settling) and
+is not given as random jitter.
 
 Integration notes
 -----------------
 
 Supply and ground
    The core has one VDD and one VSS, shared by the bias, the line, the pump and the output buffer. The line's
-   frequency follows the supply more than the specification allows (row line_supply, open), and at ss a 50 mV
-   droop can move the eighth edge past the lag that the loop recovers from (D2 in doc/design_review.rst). We
-   therefore need a quiet, well decoupled 1.8 V supply for the core, kept apart from the PHY's switching
-   supplies. The RTL has no power pins. It is meant for the kit's 1.8 V standard cells on the same supply.
+   frequency follows the supply more than the specification allows (row line_supply, not met). At ss a droop
+   of 50 mV in 1 ns makes the loop slip, and it has not recovered seven reference cycles later, while a rise of
+   50 mV is taken back (bench supply_step, design run of ``make sweeps`` on the extracted line, D2 in
+   doc/design_review.rst). We therefore need a quiet, well decoupled 1.8 V supply for the core, kept apart from
+   the PHY's switching supplies. The RTL has no power pins. It is meant for the kit's 1.8 V standard cells on
+   the same supply.
 
 Power-down
    Clearing enable puts the logic in IDLE, where PD switches off bias_vtmon and well_servo only. VPRE_EN stays
@@ -619,7 +674,10 @@ Loop filter and other MIM
 Output load
    out_buffer is four tapered inverters whose last stage (32 µm PMOS, 16 µm NMOS) is sized for 200 fF, the PHY's
    clock input and its wire, and the benches load CLKOUT with 200 fF. A heavier load slows the edges and moves
-   the duty cycle. CLKOUT runs during the search at the frequency of each band and preset tried, and in FAILED
+   the duty cycle. Bench loop prints CLKOUT's duty cycle over the spur window (clkout_duty_pct). From the loop
+   waveforms of the clean-clone CI run of commit 236f43a, on the extracted line with 200 fF, it reads 49.4 % at
+   tt, 50.6 % at ss and 47.1 % at ff. The IP has no duty-cycle corrector, and the specification names one as
+   later work. CLKOUT runs during the search at the frequency of each band and preset tried, and in FAILED
    at an end of the band set, so the PHY must use it only while LOCK is high (or in bypass).
 
 REFCLK input
@@ -632,11 +690,58 @@ REFCLK input
    reference period.
 
 Logic
-   There is no reset synchroniser in the RTL, so rst_n must be released synchronously to REFCLK. CNT, LEAD and
-   LAG come from the FB domain and are false paths for timing. LEAD and LAG pass two flops, and CNT is read a
-   whole reference period after the window closes. The core takes INJ_EN and CNT_EN again on FB, and the other
-   outputs to the core are static levels, so those paths are false paths as well. The logic has not been
-   through the OpenROAD flow yet, so its timing at 100 MHz, its area and its routing are not known.
+   The logic goes through the stock OpenROAD flow for sky130hd (flow/run.py, ``make flow``), and bench flow
+   runs it in CI. The generated table under Performance gives the route violations, slacks and derate of that
+   run. In a design run of flow/run.py at the current RTL the detailed route has no violations, and with a 5 %
+   derate on cells and nets the worst slacks are those below. The logic takes 1768 cells and 13780 µm² in that
+   run. The outputs leave their flops without a port buffer (flow/config.mk), because a port buffer left INJ_EN
+   0.01 ns short of its 3 ns budget. The flow's ``make lvs`` fails as installed, so no GDS from the flow has been judged.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner (Liberty)
+        - setup slack
+        - hold slack
+      * - slow (ss, 100 °C, 1.60 V)
+        - +0.099 ns
+        - +0.340 ns
+      * - fast (ff, −40 °C, 1.95 V)
+        - +0.845 ns
+        - +0.165 ns
+
+   flow/constraint.sdc holds REFCLK at 100 MHz and gives every port a budget against REFCLK's rising edge. The
+   flow closes the logic against these budgets, and the chip and the core must keep to them on their side of
+   each port.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 26 10 64
+
+      * - ports
+        - direction
+        - budget
+      * - cnt[8:0]
+        - in
+        - settled within 9 ns of the edge that lowers CNT_EN, and not moving before 0.6 ns after the next edge
+      * - lead, lag
+        - in
+        - set within 1.5 ns of the edge
+      * - rst_n, addr[3:0], wdata[7:0], wr
+        - in
+        - from REFCLK flops in the chip, 0.5 to 4 ns after the edge
+      * - cnt_en, cnt_clr
+        - out
+        - at line_counter within 2.5 ns of the edge, which leaves the count 6.5 ns of the 9 ns of CNT
+      * - inj_en, pd_en and the other outputs to the core
+        - out
+        - at the core 3 ns before the next rising edge, which select_counter needs to take INJ_EN on FB
+      * - rdata[7:0], lock, cal_fail
+        - out
+        - at the chip's REFCLK flops 4 ns before the next rising edge
+
+   There is no reset synchroniser in the RTL, so rst_n must be released synchronously to REFCLK. LEAD and LAG
+   pass two flops, and CNT is taken by a register a whole reference period after the window closes (Start-up).
 
 Layout
    The delay line with its mux is drawn by layout/delay_line.py (gdstk, ``make layout``). It passes the DRC and

@@ -207,7 +207,7 @@ covers it.
        ``band_overlap_ends`` (both temperature ends and both supply ends of every process corner), and
        ``drift_fixed_band`` (C1).
        Open. The supply slope is 4.32, 5.27 and 3.15 % per 100 mV on the extracted line (make sweeps; three attempts in
-       doc/failures.rst). The band set at the ends: ENDS_FIGURES (make line-ends). Drift at a kept band: no miss at
+       doc/failures.rst). The band set at the ends: met in all 12 runs, with the highest bottom at 494 MHz (ff, −40 °C, 1.89 V), the lowest top at 929 MHz (ss, 125 °C, 1.71 V) and the smallest overlap 11.7 % (ss, −40 °C, 1.71 V) (make line-ends). Drift at a kept band: no miss at
        tt and ff, 4 of 24 at ss (make sweeps). All run outside CI, recorded in doc/sweeps/.
    * - R14
      - A lag beyond about half a stage delay stalls the ring for a whole reference period, because a FB rise cut
@@ -342,4 +342,4 @@ its state on the drawn and extracted line. D2, D3 and D4 are open, and their row
      - low
      - Give the line its own temperature correction and keep the pump on a flat reference.
      - Bench line at both temperature ends and both supply ends of every corner (make line-ends,
-       doc/sweeps/ends.rst): ENDS_FIGURES. Rows bandwidth_n8 and bandwidth_n6 at every corner: met.
+       doc/sweeps/ends.rst): met in all 12 runs, with the highest bottom at 494 MHz (ff, −40 °C, 1.89 V), the lowest top at 929 MHz (ss, 125 °C, 1.71 V) and the smallest overlap 11.7 % (ss, −40 °C, 1.71 V). Rows bandwidth_n8 and bandwidth_n6 at every corner: met.

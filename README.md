@@ -74,7 +74,7 @@ The model figures are the discrete-time model fitted to block benches at that co
 | worst setup slack, 5 % derate | setup_fast | at least 0 ns | 1.236 ns | fast (ff, −40 °C, 1.95 V) | logic, stock OpenROAD flow, bench flow in the clean-clone run of commit 236f43a |
 | worst hold slack, 5 % derate | hold_fast | at least 0 ns | 0.152 ns | fast (ff, −40 °C, 1.95 V) | logic, stock OpenROAD flow, bench flow in the clean-clone run of commit 236f43a |
 | derate on cell and net delays, read back from the flow's final timing | flow_derate | at least 5 % | 5 % | both flow corners | logic, stock OpenROAD flow, bench flow in the clean-clone run of commit 236f43a |
-| lock from reset and relock from N=8 to N=6 | design (lock_time, relock_time need the corner's model) | 10 and 3 µs | 5.36 and 2.40 µs | nominal | RTL with the model at nominal parameters, bench logic |
+| lock from reset and relock from N=8 to N=6 | design (the rows lock_time and relock_time use the model fitted at each corner, bench model) | 10 and 3 µs | 5.47 and 2.43 µs | nominal | RTL with the model at nominal parameters, bench logic |
 | count ripple from the late FB edge after CNT_EN falls, FB at 1 GHz at its worst phase | counter_ripple | 2.7 ns | 1.77 (tt), 2.46 (ss), 1.29 (ff) ns | all | schematic counter, benches/line_counter.sp through `signoff sim` (design run) |
 | bias, servo and line settling from PD release | powerup_settle | 3 µs | 1.07 (tt), 1.10 (ss), 0.88 (ff) µs | all | extracted line, bench powerup in the clean-clone run of commit 236f43a |
 | well drop below VDD and reference start at both temperature and supply ends | servo_range, reference_start | 0.05 to 0.4 V, 3 µs | 0.082 to 0.240 V, 0.66 to 1.52 µs | all, at −40 and 125 °C, 1.71 and 1.89 V | schematic, benches/well_servo.sp and benches/bias_powerup.sp |
@@ -191,10 +191,10 @@ bash .ci/run
 | `make loop`, `make loop-ss`, `make loop-ff` | the transistor loop at one corner, through `signoff sim` |
 | `make logic` | the control logic's bench around the model, the reset test and the synthesis check |
 | `make flow` | the control logic through the stock OpenROAD flow (about 5 minutes), with its DRC, slacks and derate |
-| `make sweeps` | the benches too long for CI, as design runs on the extracted line at tt, ss and ff: line (about 27 minutes a corner), lag (about 40), drift (about 30) and the model bench with its lock figures (over 40); logs in build/sweeps/ |
+| `make sweeps` | the benches too long for CI, as design runs on the extracted line: bench line's memory and supply parts, lag and drift at tt, ss and ff, and supply_step at ss (about three hours on three cores); logs in build/sweeps/, written up in doc/sweeps/long.rst, failures too |
 | `make benches`, `make tables`, `make plots` | block decks at tt, device tables, plots |
 | `make layout`, `make layout-plot` | the drawn delay line's GDS, and its picture |
-| `make line-ends` | the band set on the extracted line at −40 and 125 °C and at 1.71 and 1.89 V of tt, ss and ff (12 design runs of bench line's bands); logs in build/sweeps/ |
+| `make line-ends` | the band set on the extracted line at −40 and 125 °C and at 1.71 and 1.89 V of tt, ss and ff (12 design runs of bench line's bands, 10 to 15 minutes each); logs in build/sweeps/, written up in doc/sweeps/ends.rst |
 | `make inj-phase` | the hand-over to injection with INJ_EN at eight phases of FB at ss and ff, on the extracted line (about 30 minutes), written up in doc/sweeps/inj_phase.rst |
 | `make offset-samples` | bench offset in mismatch samples 1 to 30 at tt on the extracted line, two samples at once (6 to 8 minutes a sample, so about 100 minutes), written up in doc/sweeps/offset_samples.rst, failed runs too |
 | `make crossings` | each block deck once at slow and cold, fast and hot at 1.71 V, and devices against passives, next to tt, on the extracted line (about an hour), written up in doc/crossings.rst |
