@@ -546,7 +546,7 @@ line, with the other blocks as schematics, and the target writes its record unde
      - ``make sweeps`` (bench line, supply part), doc/sweeps/long.rst
    * - largest lag at injection that the line recovers from
      - none, at least 100 ps
-     - 222 (ss), 407 (ff) ps, tt not recorded yet
+     - 283 (tt), 222 (ss), 407 (ff) ps
      - ``make sweeps`` (bench lag), doc/sweeps/long.rst
    * - band chosen at one temperature and supply end and kept, 800 and 600 MHz within VCTRL 0.45 to 1.35 V at
        the other ends

@@ -59,12 +59,15 @@ The model figures are the discrete-time model fitted to block benches at that co
 | static offset, 30 mismatch samples (samples 1 to 10 are CI's) | design (offset_mismatch beyond its 10 samples) | 20 ps | worst 24.6 ps, over 20 ps in samples 11, 27 and 28; mean +3.2 ps, σ 11.3 ps | tt | extracted line, design runs of `make offset-samples`, doc/sweeps/offset_samples.rst |
 | static offset, nominal, sharp and 1 ns reference edge | offset_systematic, offset_slow_edge | 10 ps | +2.7 and +3.2 (tt), +6.6 and +6.8 (ss), −5.6 and +0.5 (ff) ps (absolute values in the run; signs from design runs) | all | extracted line, bench offset in the clean-clone run of commit 236f43a |
 | line at band 8 and mid control, ten mismatch samples | line_spread_servo | σ/μ 2 % | σ/μ 5.8 % with the servo, 4.0 % with the wells held, not met | tt | extracted line, bench line_spread in the clean-clone run of commit 236f43a |
-| share of a 100 ps reference step left at the next injection, pump off, worst of N=8 and N=6 | line_memory | 5 % | 2.30 (tt), 3.16 (ss), 1.50 (ff) % | all | extracted line, design runs of `benches/mdll.py line --part memory --part supply` |
-| supply sensitivity at the band and control of 800 MHz | line_supply | 2 % per 100 mV | 4.33 (tt), 5.27 (ss), 3.16 (ff) %, not met | all | extracted line, the same design runs |
+| share of a 100 ps reference step left at the next injection, pump off, worst of N=8 and N=6 | line_memory | 5 % | 2.13 (tt), 3.16 (ss), 1.51 (ff) % | all | extracted line, `make sweeps` (doc/sweeps/long.rst) |
+| supply sensitivity at the band and control of 800 MHz | line_supply | 2 % per 100 mV | 4.32 (tt), 5.27 (ss), 3.15 (ff) %, not met | all | extracted line, the same runs |
 | top of the drawn line's band set, band code 15, VCTRL 1.35 V | drawn_band_top | 880 MHz | 1172 (tt), 927 (ss), 1494 (ff) MHz | all | extracted layout, `signoff run signoff/line.toml` |
 | band set, free-running, VCTRL 0.45 to 1.35 V | band_bottom, band_top, band_overlap | 560, 880 MHz, 1 % | 358 to 1176 MHz, 20.2 % (tt); 266 to 929 MHz, 13.3 % (ss); 494 to 1495 MHz, 29.8 % (ff) | all | extracted line, bench line in the clean-clone run of commit 236f43a |
 | line at mid control, band 8, servo on and wells held | goals corner_ratio, corner_ratio_open | 1.8 | 470 (ss) and 825 (ff) MHz with the servo, ratio 1.76; 505 and 816 MHz held, ratio 1.62 | all | extracted line, bench line in the clean-clone run of commit 236f43a |
-| largest lag that recovers within one reference cycle | design (lag_recovery, outside CI) | 100 ps | 284 ps | tt | schematic, `benches/mdll.py lag --corner tt` (design run) |
+| largest lag that recovers within one reference cycle | design (own limit, outside CI) | 100 ps | 283 (tt), 222 (ss), 407 (ff) ps | all | extracted line, `make sweeps` (doc/sweeps/long.rst) |
+| band kept from one temperature and supply end: 800 and 600 MHz within VCTRL 0.45 to 1.35 V at the other three | design (drift, own limit, outside CI) | no miss | none (tt, ff); 4 of 24, worst −189 mV (ss), not met | all | extracted line, `make sweeps` (doc/sweeps/long.rst) |
+| line cycles a reference period through a 50 mV supply step in 1 ns, loop near lock | design (D2 of the design review, outside CI) | exactly 8 | droop: slips (7, 1, 8, 1, 7, 7, 1), not met; rise: 8 in every period | ss | extracted line, `make sweeps` (doc/sweeps/long.rst) |
+| band set at −40 and 125 °C and at 1.71 and 1.89 V of every corner | band_bottom, band_top, band_overlap at the ends (outside CI) | 560, 880 MHz, 1 % | highest bottom 494 MHz, lowest top 929 MHz, smallest overlap 11.7 % | 12 runs | extracted line, `make line-ends` (doc/sweeps/ends.rst) |
 | hand-over to injection with INJ_EN at eight phases of FB: narrowest pulse on A, and charge into the loop filter beyond a run without injection | design (R3 of the design review, outside CI) | 312.5 ps, 1 fC | 591.7 (ss) and 602.9 (ff) ps, under 0.001 fC, 8 line cycles in each reference period | ss, ff | extracted line, `make inj-phase` (doc/sweeps/inj_phase.rst) |
 | N=6 on transistors: line cycles a reference period, and the sign of the correction | n6_cycles, n6_correction | exactly 6, right sign | 6 in every period, right sign | all | extracted line, bench loop_n6 in the clean-clone run of commit 236f43a |
 | logic bench closed around the model | logic_bench, logic_cases, logic_reset | 0 failures, 7 cases, 0 unknown bits | 0 of 717 checks failed, 13 cases, 0 unknown bits, 0 latches | tt | RTL in Icarus with the model at nominal parameters, bench logic |
