@@ -234,15 +234,31 @@ def closed_loop(setup, name, band, vctrl, icp, n, edges, stop, inject_first, vec
             "xinjdrv injsrc inj_en vbench 0 bench_level\n"
             f"vpdsrc pdsrc 0 pwl(0 {{vdd}} {pd_on:.6e} {{vdd}} {pd_on + 50e-12:.6e} 0)\n"
             "xpddrv pdsrc pd_en vbench 0 bench_level\n"
-            f".ic v(xcore.vctrl)={vctrl} v(xcore.a)=0\n"
-            f".save {vectors}\n"
-            ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-            f"tran {step:.4e} {stop:.6e} 0 {step:.4e}\n"
-            f"wrdata {name}.txt {vectors}\n.endc\n")
+            f".ic v(xcore.vctrl)={vctrl} v(xcore.a)=0\n" +
+            saved_transient(name, vectors, step, stop))
     if supply:
         body = body.replace("vdd vdd 0 {vdd}\n", supply.rstrip("\n") + "\n", 1)
     run_deck(setup, name, body, minutes)
     return measure.read_wrdata(setup.folder / f"{name}.txt")
+
+
+def injection_windows(setup, data, inject_first, cycles, n):
+    """REF rises from the first injection on, FB rises, A falls, and the FB rises in each reference period.
+
+    A period runs from half a line period after one reference edge to half a period after the next, so the
+    line's edge at injection falls in the period it ends, lead or lag.
+    """
+    t, half = data["time"], setup.vdd / 2
+    ref = measure.crossings(t, data["v(refclk)"], half, "rise")
+    ref = ref[ref > inject_first - T_REF / 4]
+    if len(ref) != cycles + 1:
+        raise BenchError(f"{len(ref)} reference edges from the first injection on, {cycles + 1} expected")
+    fb = measure.crossings(t, data["v(xcore.fb)"], half, "rise")
+    a = measure.crossings(t, data["v(xcore.a)"], half, "fall")
+    period = T_REF / n
+    counts = np.array([np.count_nonzero((fb > ref[k] + period / 2) & (fb <= ref[k + 1] + period / 2))
+                       for k in range(cycles)])
+    return ref, fb, a, counts
 
 
 def reference_source(edges):
@@ -260,6 +276,14 @@ def reference_source(edges):
         row += point + " "
     lines.append(row + ")")
     return "\n".join(lines) + "\nxrefdrv refsrc refclk vbench 0 bench_clock_driver\n"
+
+
+def saved_transient(name, vectors, step, stop):
+    """The deck's closing lines: the vectors saved, one transient on one thread, written to NAME.txt."""
+    return (f".save {vectors}\n"
+            ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+            f"tran {step:.4e} {stop:.6e} 0 {step:.4e}\n"
+            f"wrdata {name}.txt {vectors}\n.endc\n")
 
 
 def drivers():

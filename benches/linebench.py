@@ -6,7 +6,7 @@ from concurrent.futures import Future, ThreadPoolExecutor
 
 import numpy as np
 
-from harness import T_REF, BenchError, core_instance, drivers, levels, reference_source, run_deck
+from harness import T_REF, BenchError, core_instance, drivers, levels, reference_source, run_deck, saved_transient
 from model import measure
 
 BANDS = tuple(range(16))
@@ -311,11 +311,8 @@ def memory_transient(setup, band, vctrl, n, name, step):
             levels(band, 15, 16, "x", 0, n6=int(n == 6)) +
             f"vinjsrc injsrc 0 pwl(0 {{vdd}} {inj_on:.6e} {{vdd}} {inj_on + 50e-12:.6e} 0)\n"
             "xinjdrv injsrc inj_en vbench 0 bench_level\n"
-            f".ic v(xcore.vctrl)={vctrl} v(xcore.a)=0\n"
-            f".save {vectors}\n"
-            ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-            f"tran {time_step:.4e} {stop:.6e} 0 {time_step:.4e}\n"
-            f"wrdata {name}.txt {vectors}\n.endc\n")
+            f".ic v(xcore.vctrl)={vctrl} v(xcore.a)=0\n" +
+            saved_transient(name, vectors, time_step, stop))
     limited_run(setup, name, body, 40)
     return measure.read_wrdata(setup.folder / f"{name}.txt")
 

@@ -6,7 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from harness import (T_REF, BenchError, choose_start, core_instance, drivers, levels, reference_source, run_deck)
+from harness import (T_REF, BenchError, choose_start, core_instance, drivers, levels, reference_source, run_deck,
+                     saved_transient)
 from model import measure
 from stages.model import measure_filter
 
@@ -60,11 +61,8 @@ def hand_over(setup, band, vctrl, name, inj_on=None):
             for node, moment in (("inj", inj_on), ("pd", inj_on + T_REF)))
     body = (drivers() + core_instance() + reference_source(edges) + levels(band, ICP_CODE, 16, "x", "x") + sources +
             "xinjdrv injsrc inj_en vbench 0 bench_level\nxpddrv pdsrc pd_en vbench 0 bench_level\n"
-            f".ic v(xcore.vctrl)={vctrl} v(xcore.a)=0\n"
-            f".save {VECTORS}\n"
-            ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-            f"tran {step:.4e} {stop:.6e} 0 {step:.4e}\n"
-            f"wrdata {name}.txt {VECTORS}\n.endc\n")
+            f".ic v(xcore.vctrl)={vctrl} v(xcore.a)=0\n" +
+            saved_transient(name, VECTORS, step, stop))
     run_deck(setup, name, body, 30)
     return measure.read_wrdata(setup.folder / f"{name}.txt")
 

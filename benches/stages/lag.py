@@ -4,7 +4,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from harness import (T_REF, BenchError, choose_start, core_instance, drivers, levels, reference_source, run_deck)
+from harness import (T_REF, BenchError, choose_start, core_instance, drivers, levels, reference_source, run_deck,
+                     saved_transient)
 from model import measure
 
 REF_DELAY = 5e-9
@@ -34,11 +35,8 @@ def lag_run(setup, band, vctrl, n, advance, name):
             levels(band, 15, 16, "x", 0, n6=int(n == 6)) +
             f"vinjsrc injsrc 0 pwl(0 {{vdd}} {inj_on:.6e} {{vdd}} {inj_on + 50e-12:.6e} 0)\n"
             "xinjdrv injsrc inj_en vbench 0 bench_level\n"
-            f".ic v(xcore.vctrl)={vctrl} v(xcore.a)=0\n"
-            f".save {vectors}\n"
-            ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-            f"tran {step:.4e} {stop:.6e} 0 {step:.4e}\n"
-            f"wrdata {name}.txt {vectors}\n.endc\n")
+            f".ic v(xcore.vctrl)={vctrl} v(xcore.a)=0\n" +
+            saved_transient(name, vectors, step, stop))
     run_deck(setup, name, body, 20)
     return measure.read_wrdata(setup.folder / f"{name}.txt")
 

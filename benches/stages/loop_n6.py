@@ -5,7 +5,7 @@ The loop fixture of bench loop: the core with line_counter cut to its FB buffer,
 
 import numpy as np
 
-from harness import LOOP_POINTS, T_REF, BenchError, choose_start, closed_loop
+from harness import LOOP_POINTS, T_REF, choose_start, closed_loop, injection_windows
 from model import measure
 
 N = 6
@@ -39,18 +39,8 @@ def run(setup, options):
     data = closed_loop(setup, "loop_n6", band, vctrl, options.icp, N, edges, stop, inject_first, vectors, 30)
     pd_on = inject_first + T_REF / 2
 
-    t, half = data["time"], setup.vdd / 2
-    ref = measure.crossings(t, data["v(refclk)"], half, "rise")
-    ref = ref[ref > inject_first - T_REF / 4]
-    if len(ref) != CYCLES + 1:
-        raise BenchError(f"{len(ref)} reference edges from the first injection on, {CYCLES + 1} expected")
-    fb = measure.crossings(t, data["v(xcore.fb)"], half, "rise")
-    a = measure.crossings(t, data["v(xcore.a)"], half, "fall")
-
-    # A window runs from half a line period after one reference edge to half a period after the next,
-    # so the line's edge at injection falls in the period it ends, lead or lag.
-    counts = np.array([np.count_nonzero((fb > ref[k] + line_period / 2) & (fb <= ref[k + 1] + line_period / 2))
-                       for k in range(CYCLES)])
+    t = data["time"]
+    ref, fb, a, counts = injection_windows(setup, data, inject_first, CYCLES, N)
     cycles_error = int(np.max(np.abs(counts[-COUNTED:] - N)))
 
     print("cycles per reference period: " + " ".join(str(count) for count in counts))

@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from harness import T_REF, BenchError, choose_start, core_instance, core_subckt, drivers, levels, run_deck
+from harness import T_REF, BenchError, choose_start, core_instance, core_subckt, drivers, levels, run_deck, saved_transient
 from model import measure
 
 N = 8
@@ -96,11 +96,8 @@ def held_run(setup, name, band, vctrl, kind):
             f"vinjsrc injsrc 0 pwl(0 {{vdd}} {inj_on:.6e} {{vdd}} {inj_on + 50e-12:.6e} 0)\n"
             "xinjdrv injsrc inj_en vbench 0 bench_level\n"
             f"vpdsrc pdsrc 0 pwl(0 {{vdd}} {pd_on:.6e} {{vdd}} {pd_on + 50e-12:.6e} 0)\n"
-            "xpddrv pdsrc pd_en vbench 0 bench_level\n"
-            f".save {vectors}\n"
-            ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-            f"tran {step:.4e} {stop:.6e} 0 {step:.4e}\n"
-            f"wrdata {name}.txt {vectors}\n.endc\n")
+            "xpddrv pdsrc pd_en vbench 0 bench_level\n" +
+            saved_transient(name, vectors, step, stop))
     run_deck(setup, name, body, 45)
     data = measure.read_wrdata(setup.folder / f"{name}.txt")
 

@@ -4,7 +4,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from harness import T_REF, BenchError, choose_start, closed_loop
+from harness import T_REF, choose_start, closed_loop, injection_windows
 from model import measure
 from stages import loop as loop_stage
 
@@ -33,16 +33,8 @@ def step_run(setup, band, vctrl, icp, change, name):
     data = closed_loop(setup, name, band, vctrl, icp, N, edges, stop, inject_first, vectors, 30,
                        supply=supply_line(setup, change, at))
 
-    t, half = data["time"], setup.vdd / 2
-    ref = measure.crossings(t, data["v(refclk)"], half, "rise")
-    ref = ref[ref > inject_first - T_REF / 4]
-    if len(ref) != CYCLES + 1:
-        raise BenchError(f"{name}: {len(ref)} reference edges from the first injection on, {CYCLES + 1} expected")
-    fb = measure.crossings(t, data["v(xcore.fb)"], half, "rise")
-    a = measure.crossings(t, data["v(xcore.a)"], half, "fall")
+    ref, fb, a, counts = injection_windows(setup, data, inject_first, CYCLES, N)
     period = T_REF / N
-    counts = np.array([np.count_nonzero((fb > ref[k] + period / 2) & (fb <= ref[k + 1] + period / 2))
-                       for k in range(CYCLES)])
     try:
         errors = measure.mux_errors(ref[1:], fb, a, period, 0.45 * period)
     except measure.MeasureError as error:
