@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 BENCH_DECKS := $(wildcard benches/*.sp)
 
-.PHONY: all tables layout layout-plot extracted benches plots loop loop-ss loop-ff logic flow sweeps line-ends crossings datasheet-figures test signoff check clean
+.PHONY: all tables layout layout-plot extracted benches plots loop loop-ss loop-ff logic flow sweeps line-ends crossings cold-start datasheet-figures test signoff check clean
 
 all: check
 
@@ -87,6 +87,16 @@ line-ends: extracted
 # Each block deck once at the crossings of process and temperature, and of devices and passives, extracted line
 crossings: extracted
 	$(PYTHON) scripts/crossings.py
+
+# Cold start of the whole transistor loop at tt with the logic acting in d_cosim, 9 µs simulated (hours).
+# The record is written from the run's log whatever the run's outcome, and the target then fails with the run.
+cold-start: extracted
+	@mkdir -p build/cold_start doc/sweeps
+	@$(PYTHON) benches/cold_start.py run --corner tt --folder build/cold_start/tt > build/cold_start/tt.log 2>&1; \
+	  echo "exit $$?" >> build/cold_start/tt.log
+	$(PYTHON) benches/cold_start.py record build/cold_start/tt.log doc/sweeps/cold_start_tt.rst
+	@grep -E '^[a-z_0-9]+ = |^cold_start: |^exit ' build/cold_start/tt.log
+	@exit $$(sed -n 's/^exit //p' build/cold_start/tt.log | tail -n 1)
 
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests

@@ -320,6 +320,10 @@ The reset test (benches/logic/reset_test.sv) asserts reset with every input at a
 counts the output bits that are ever x or z. Bench model calls closed_loop.run_case("lock_n8" or "relock_n6",
 params, folder) to get the lock and relock times at each corner's fitted parameters.
 
+`make cold-start` runs the RTL once more, in Icarus inside ngspice through d_cosim, against the whole core on
+transistors at tt with the extracted line. It starts from reset with nothing preset and runs 9 µs of simulated
+time, which takes hours. doc/sweeps/cold_start_tt.rst records the run, failures too.
+
 The planted fault tests/faults/logic_loss_count.patch sets the loss-of-lock count to three flags. The bench
 catches it in loss_relock (two failed checks).
 

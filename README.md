@@ -189,6 +189,7 @@ bash .ci/run
 | `make benches`, `make tables`, `make plots` | block decks at tt, device tables, plots |
 | `make layout`, `make layout-plot` | the drawn delay line's GDS, and its picture |
 | `make line-ends` | the band set on the extracted line at −40 and 125 °C and at 1.71 and 1.89 V of tt, ss and ff (12 design runs of bench line's bands); logs in build/sweeps/ |
+| `make cold-start` | the whole transistor loop at tt from a cold start, with rtl/safvane_ctrl.sv acting in Icarus through ngspice's d_cosim, for 9 µs of simulated time (hours); it writes doc/sweeps/cold_start_tt.rst from its log, failures too |
 | `make crossings` | each block deck once at slow and cold, fast and hot at 1.71 V, and devices against passives, next to tt, on the extracted line (about an hour), written up in doc/crossings.rst |
 
 While designing, one bench runs at one corner with `signoff sim signoff/safvane.toml BENCH --corner tt`, and a
