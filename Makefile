@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 BENCH_DECKS := $(wildcard benches/*.sp)
 
-.PHONY: all tables layout layout-plot extracted benches plots loop loop-ss loop-ff logic flow sweeps line-ends offset-samples crossings inj-phase datasheet-figures test signoff check clean
+.PHONY: all tables layout layout-plot extracted benches plots loop loop-ss loop-ff logic flow sweeps line-ends offset-samples crossings inj-phase cold-start datasheet-figures test signoff check clean
 
 all: check
 
@@ -84,6 +84,16 @@ crossings: extracted
 # The hand-over to injection with INJ_EN at eight phases of FB at ss and ff, extracted line, in doc/sweeps/inj_phase.rst
 inj-phase: extracted
 	$(PYTHON) scripts/inj_phase.py
+
+# Cold start of the whole transistor loop at tt with the logic acting in d_cosim, 9 µs simulated (hours).
+# The record is written from the run's log whatever the run's outcome, and the target then fails with the run.
+cold-start: extracted
+	@mkdir -p build/cold_start doc/sweeps
+	@$(PYTHON) benches/cold_start.py run --corner tt --folder build/cold_start/tt > build/cold_start/tt.log 2>&1; \
+	  echo "exit $$?" >> build/cold_start/tt.log
+	$(PYTHON) benches/cold_start.py record build/cold_start/tt.log doc/sweeps/cold_start_tt.rst
+	@grep -E '^[a-z_0-9]+ = |^cold_start: |^exit ' build/cold_start/tt.log
+	@exit $$(sed -n 's/^exit //p' build/cold_start/tt.log | tail -n 1)
 
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests

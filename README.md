@@ -200,6 +200,7 @@ bash .ci/run
 | `make line-ends` | the band set on the extracted line at −40 and 125 °C and at 1.71 and 1.89 V of tt, ss and ff (12 design runs of bench line's bands, 10 to 15 minutes each); logs in build/sweeps/, written up in doc/sweeps/ends.rst |
 | `make inj-phase` | the hand-over to injection with INJ_EN at eight phases of FB at ss and ff, on the extracted line (about 30 minutes), written up in doc/sweeps/inj_phase.rst |
 | `make offset-samples` | bench offset in mismatch samples 1 to 30 at tt on the extracted line, two samples at once (6 to 8 minutes a sample, so about 100 minutes), written up in doc/sweeps/offset_samples.rst, failed runs too |
+| `make cold-start` | the whole transistor loop at tt from a cold start, with rtl/safvane_ctrl.sv acting in Icarus through ngspice's d_cosim, for 9 µs of simulated time (hours); it writes doc/sweeps/cold_start_tt.rst from its log, failures too |
 | `make crossings` | each block deck once at slow and cold, fast and hot at 1.71 V, and devices against passives, next to tt, on the extracted line (about an hour), written up in doc/crossings.rst |
 
 While designing, one bench runs at one corner with `signoff sim signoff/safvane.toml BENCH --corner tt`, and a
