@@ -457,7 +457,10 @@ Count still moving after its budget
    with no logic in front of it now takes CNT at that edge, and the comparisons use it a cycle later, which
    adds one cycle to every count window (lock from reset 5.47 µs in place of 5.36 µs, bench logic). CNT's input
    delay in flow/constraint.sdc is now 9 ns: 2.5 ns for CNT_EN to arrive, one FB period at the slowest band
-   (3.8 ns at ss) and 2.7 ns for the ripple, which row counter_ripple holds at every corner.
+   (3.8 ns at ss) and 2.7 ns for the ripple, which row counter_ripple holds at every signed corner. At slow
+   devices and −40 °C the ripple takes 2.71 ns (make crossings), over its share by 0.01 ns. The band set there
+   starts at 265.6 MHz, so CNT still settles 8.98 ns after the edge, but the ripple's share is missed and
+   stands in signoff/pending.
 
 Attempts at the reference spur
 ------------------------------
