@@ -14,6 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 LOGS = ROOT / "build/sweeps"
 RECORDS = ROOT / "doc/sweeps"
+LOG_SUFFIX = ".log"
 CONFIGS = (ROOT / "signoff/safvane.limits.toml", ROOT / "signoff/safvane.toml")
 CORNERS = ("tt", "ss", "ff")
 END_TEMPS = (-40, 125)
@@ -73,7 +74,7 @@ def now():
 
 def run_one(name, arguments):
     LOGS.mkdir(parents=True, exist_ok=True)
-    log = LOGS / f"{name}.log"
+    log = LOGS / f"{name}{LOG_SUFFIX}"
     command = [sys.executable, "benches/mdll.py", *arguments, "--extracted", "delay_line",
                "--folder", str(Path("build/sweeps") / name)]
     with log.open("w") as out:
@@ -158,7 +159,7 @@ def record(set_name):
     verdicts, details = [], []
     for name, arguments in runs():
         stage, corner = arguments[0], arguments[arguments.index("--corner") + 1]
-        path = LOGS / f"{name}.log"
+        path = LOGS / f"{name}{LOG_SUFFIX}"
         if not path.exists():
             verdicts.append((name, "-", "-", "-", "not run"))
             continue

@@ -14,11 +14,13 @@ def sweeps(tmp_path, monkeypatch):
     spec.loader.exec_module(module)
     monkeypatch.setattr(module, "LOGS", CASES)
     monkeypatch.setattr(module, "RECORDS", tmp_path)
+    # the cases end in .txt, because the project ignores *.log
+    monkeypatch.setattr(module, "LOG_SUFFIX", ".txt")
     return module
 
 
 def test_log_header_and_figures(sweeps):
-    header, figures, errors, _ = sweeps.read_log(CASES / "lag-tt.log")
+    header, figures, errors, _ = sweeps.read_log(CASES / "lag-tt.txt")
     assert header == {"commit": "abc1234", "started": "2026-12-22T20:05:06Z", "ended": "2026-12-22T20:14:27Z",
                       "exit": 0}
     assert figures["limit_ps"] == 84.0 and not errors
