@@ -182,8 +182,8 @@ covers it.
        rail before the next edge. Low-impedance, decoupled bias.
      - Row ``line_memory`` (line.memory_pct, 5 % or less at every corner, N=8 and N=6). The loop bench prints
        the loop gain fitted to the settling and the errors after the step.
-       Met on the extracted line in make sweeps: 2.13, 3.16 and 1.51 % at tt, ss and ff, the worst of N=8 and N=6 (doc/sweeps/long.rst). That part of bench line
-       runs outside CI for time, so the row stands in signoff/pending.
+       Met on the extracted line in make sweeps: 2.13, 3.16 and 1.51 % at tt, ss and ff, the worst of N=8 and
+       N=6 (doc/sweeps/long.rst). Bench line measures it in CI at every corner.
    * - R12
      - The static offset moves with the corner (−17, −31 and −27 ps at tt, ss and ff), and the spur is −31 dBc
        at ss. The pump's dummy node follows VCTRL through a 13 kΩ follower, and the offset was trimmed by driver
@@ -268,9 +268,8 @@ its state on the drawn and extracted line. D2, D3 and D4 are open, and their row
        tail of about 120 ps (1.3 kΩ across 96 fF). Memory at ff, N=6, is 7.9 % against 5 %.
      - high
      - A rail-restore device on each ramp node, or a shorter tail from wider switches and starving devices.
-     - Row line_memory at N=6 and N=8, every corner. Met: 2.13, 3.16 and 1.51 % at tt, ss and ff, the worst of N=8 and N=6 (make sweeps, doc/sweeps/long.rst).
-       The part of bench line that measures it takes about a quarter of an hour a corner, so it runs in make
-       sweeps and the row stands in signoff/pending for CI.
+     - Row line_memory at N=6 and N=8, every corner, bench line in CI. Met in make sweeps: 2.13, 3.16 and
+       1.51 % at tt, ss and ff, the worst of N=8 and N=6 (doc/sweeps/long.rst).
    * - D2
      - The line moves +5.5 to +6.2 % per 100 mV. At ss a 50 mV droop delays the eighth edge by about 310 ps,
        past the lag limit, and the loop slips.
