@@ -571,8 +571,10 @@ line, with the other blocks as schematics, and the target writes its record unde
        −40 °C, 1.89 V) and the smallest overlap 11.7 % (ss, −40 °C, 1.71 V)
      - ``make line-ends``, doc/sweeps/ends.rst
 
-A cold start of the core on transistors at tt is run by ``make cold-start`` and recorded in
-doc/sweeps/cold_start_tt.rst.
+A cold start of the core on transistors at tt, with the RTL acting through ngspice's d_cosim, is run by ``make
+cold-start`` and recorded in doc/sweeps/cold_start_tt.rst. Its full run of 9 µs takes over four hours and has not
+finished yet. A design try with the settle register at 38 locked 4.09 µs after reset release, at band 12 and
+VCTRL 0.890 V with a lock error of 6.0 ps, after a first lead that grew to 548 ps (doc/failures.rst).
 
 The well servo was meant to shrink the line's spread over process and temperature. On the rebuilt line it does
 not: its replica compares against a PMOS diode that shares the replica's threshold and mobility (finding D4 of

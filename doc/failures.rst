@@ -406,6 +406,16 @@ Offset over 20 ps in three of 30 mismatch samples
    switches) has not been measured yet; a sample run with each block's mismatch switched off in turn would
    tell. Listed in signoff/pending as ``offset_samples_30``.
 
+Cold start leads further before it turns
+   A cold start on transistors at tt, with the RTL acting through d_cosim and the settle register set to 38
+   (1.53 µs) in a design try, locked 4.09 µs after reset release at band 12, ICP code 18 and VCTRL 0.890 V,
+   with a lock error of 6.0 ps over the last ten cycles. At the first injection the line led by 113 ps. Once
+   PD_EN rose, VCTRL went up from 0.915 to 1.051 V over four reference cycles while the line still led, so the
+   lead grew to 548 ps before it turned, and LOCK came after 60 cycles in TRACK against 39 in the logic bench
+   around the model. The cause is not found. The loop bench, which starts from a 100 ps lead with VCTRL set by
+   .ic and not by the preset switch, settles without it. The full run of ``make cold-start`` with the normal
+   settle (9 µs simulated, about 29 minutes a µs on a loaded machine) has not finished yet.
+
 Loop slips on a fast supply droop at ss
    With the loop near lock at ss (band 15, ICP code 24), VDD falling by 50 mV in 1 ns a quarter period after a
    reference edge slows the line by about 2.6 %, which puts the eighth edge well past the lag the line recovers
