@@ -33,11 +33,11 @@ build/benches/%.log: benches/%.sp spice/*.spice
 	$(NGSPICE) -b $< > $@ 2>&1
 	@grep -E '^[a-z_0-9]+ *= ' $@ || true
 
-# Datasheet plots and figures: the loop and model from the last `make signoff`, the line from `make sweeps`
+# Datasheet plots and figures from the last `make signoff`
 plots:
 	$(PYTHON) scripts/plots.py --loop build/signoff/safvane/spec/loop/tt \
 	  --model build/signoff/safvane/spec/model/CORNER/command.log \
-	  --bands build/sweeps/line-CORNER.log --mid build/sweeps/line-CORNER.log \
+	  --bands build/signoff/safvane/spec/line/CORNER/command.log --mid build/signoff/safvane/spec/line/CORNER/command.log \
 	  --phase-noise build/signoff/safvane/spec/model/CORNER/phase_noise.csv
 
 datasheet-figures:

@@ -579,8 +579,8 @@ VCTRL 0.890 V with a lock error of 6.0 ps, after a first lead that grew to 548 p
 The well servo was meant to shrink the line's spread over process and temperature. On the rebuilt line it does
 not: its replica compares against a PMOS diode that shares the replica's threshold and mobility (finding D4 of
 doc/design_review.rst), so it cannot see the process, and the spread is larger with the servo than without it.
-The table below comes from design runs of ``benches/mdll.py line --part mid --extracted delay_line``, and its
-frequencies agree with rows servo_slowest to open_fastest of the CI run above.
+The table below comes from bench line in the clean-clone CI run of commit 2b8c452 (rows servo_slowest to
+open_fastest), on the extracted line.
 
 .. list-table:: Line at band 8 and mid control (MHz), extracted line
    :header-rows: 1
@@ -590,15 +590,15 @@ frequencies agree with rows servo_slowest to open_fastest of the CI run above.
      - Wells held
      - VDD − VNW, servo on
    * - tt
-     - 614.5
+     - 614.9
      - 629.8
      - 0.162 V
    * - ss
-     - 470.0
+     - 470.4
      - 504.8
      - 0.100 V
    * - ff
-     - 825.2
+     - 827.0
      - 815.7
      - 0.219 V
    * - ratio of ff to ss
@@ -607,7 +607,7 @@ frequencies agree with rows servo_slowest to open_fastest of the CI run above.
      -
 
 Over ten fixed-seed mismatch samples at tt the same frequency spreads with σ/μ of 5.8 % with the servo and 4.0 %
-with the wells held (bench line_spread in the clean-clone run of commit 236f43a), against 2 % for the row
+with the wells held (bench line_spread in the clean-clone run of commit 2b8c452), against 2 % for the row
 line_spread_servo.
 
 .. image:: bands.png
@@ -628,11 +628,11 @@ line_spread_servo.
 .. image:: layout_delay_line.png
    :alt: Drawn delay line
 
-scripts/plots.py makes the first five plots (``make plots``) from the CI run's loop and model folders and from
-the logs of ``make sweeps``, and scripts/layout_plot.py the last (``make layout-plot``). The jitter plot gives
+scripts/plots.py makes the first five plots (``make plots``) from the folders of benches loop, line and model
+of the clean-clone CI run of commit 2b8c452, and scripts/layout_plot.py the last (``make layout-plot``). The jitter plot gives
 the integrated jitter of each source, as bench model prints it. The phase-noise plot gives the spectrum of each
 source from the phase_noise.csv that bench model writes at each corner (``scripts/plots.py --phase-noise``).
-The one shown comes from a design run of bench model at ss on the extracted line. Both plots are estimates, made
+The one shown is at ss, the specification's jitter corner. Both plots are estimates, made
 as described below.
 
 Estimates
@@ -676,8 +676,8 @@ Loop filter and other MIM
 Output load
    out_buffer is four tapered inverters whose last stage (32 µm PMOS, 16 µm NMOS) is sized for 200 fF, the PHY's
    clock input and its wire, and the benches load CLKOUT with 200 fF. A heavier load slows the edges and moves
-   the duty cycle. Bench loop prints CLKOUT's duty cycle over the spur window (clkout_duty_pct). From the loop
-   waveforms of the clean-clone CI run of commit 236f43a, on the extracted line with 200 fF, it reads 49.4 % at
+   the duty cycle. Bench loop prints CLKOUT's duty cycle over the spur window (clkout_duty_pct). In the
+   clean-clone CI run of commit 2b8c452, on the extracted line with 200 fF, it reads 49.4 % at
    tt, 50.6 % at ss and 47.1 % at ff. The IP has no duty-cycle corrector, and the specification names one as
    later work. CLKOUT runs during the search at the frequency of each band and preset tried, and in FAILED
    at an end of the band set, so the PHY must use it only while LOCK is high (or in bypass).

@@ -319,8 +319,8 @@ its state on the drawn and extracted line. D2, D3 and D4 are open, and their row
      - Five inversions make the duty cycle depend on the trip point and on P/N skew (about 45/55 % at tt).
      - medium
      - Trip points at VDD/2 with matched ramp currents.
-     - Bench loop prints CLKOUT's duty cycle over the spur window. From the waveforms of the clean-clone CI run
-       of commit 236f43a it reads 49.4 % at tt, 50.6 % at ss and 47.1 % at ff. The specification sets no limit
+     - Bench loop prints CLKOUT's duty cycle over the spur window. In the clean-clone CI run of commit 2b8c452
+       it reads 49.4 % at tt, 50.6 % at ss and 47.1 % at ff. The specification sets no limit
        and names a duty-cycle corrector as later work.
    * - D9
      - Bias-path noise is about 1.9 ps against 1.5 ps budgeted, and the restoring inverters' flicker is not in

@@ -45,41 +45,42 @@ The model figures are the discrete-time model fitted to block benches at that co
 
 | figure | row | limit | value | corner | source, run |
 |---|---|---|---|---|---|
-| lock error in the last 10 cycles before the step | lock, lock_typical | 50 ps | 3.0 (tt), 5.1 (ss), 4.7 (ff) ps | all | extracted line, bench loop in the clean-clone run of commit 236f43a |
-| reference spur from the loop's period sequence | ref_spur | −35 dBc | −48.6 (tt), −45.7 (ss), −51.6 (ff) dBc | all | extracted line, bench loop in the clean-clone run of commit 236f43a |
-| power at 800 MHz | power | 8 mW | 2.20 (tt), 2.00 (ss), 2.42 (ff) mW | all | extracted line, bench loop in the clean-clone run of commit 236f43a |
-| model against the transistor loop after a 100 ps reference step | model_agreement | 20 % | 103 (tt), 128 (ss), 52 (ff) %, not met (three attempts in doc/failures.rst) | all | model and extracted line, bench loop in the clean-clone run of commit 236f43a |
-| loop gain a cycle fitted to the settling, and to the step | design | plan 0.061 to 0.172 | 0.130 and 0.212 (tt), 0.078 and 0.401 (ss), 0.161 and 0.318 (ff) | all | extracted line, bench loop in the clean-clone run of commit 236f43a |
-| start band, VCTRL and ICP code of the loop | design | 0.45 to 1.35 V | band 12, 0.932 V, code 18 (tt); 15, 0.776 V, 24 (ss); 8, 0.847 V, 15 (ff) | all | extracted line, bench loop in the clean-clone run of commit 236f43a |
-| loop bandwidth after pump trim, N=8 and N=6 | bandwidth_n8, bandwidth_n6 | 1.0 to 3.0 MHz | 1.606 and 1.618 (tt), 1.320 and 1.319 (ss), 2.082 and 2.083 (ff) MHz | all | model fitted to the extracted line, bench model in the clean-clone run of commit 5d8b32a |
-| ICP code after trim, N=8 and N=6 | design | 1 to 31 | 18 and 16 (tt), 26 and 21 (ss), 14 and 13 (ff) | all | model, bench model in the clean-clone run of commit 5d8b32a |
-| peaking after pump trim, N=8 and N=6 | peaking_n8, peaking_n6 | 1 dB | 0.38 and 0.36 (tt), 0.31 and 0.29 (ss), 0.48 and 0.46 (ff) dB | all | model, bench model in the clean-clone run of commit 5d8b32a |
-| integrated random jitter, 10 kHz to 50 MHz, N=8 (an estimate) | jitter | 8 ps | 4.38 ps (ss); 3.56 (tt), 3.22 (ff) | all | estimate from .noise and the line's impulse sensitivity, bench model in the clean-clone run of commit 5d8b32a |
-| static offset, ten mismatch samples | offset_mismatch | 20 ps | 1.3 to 17.2 ps | tt | extracted line, bench offset in the clean-clone run of commit 236f43a |
+| lock error in the last 10 cycles before the step | lock, lock_typical | 50 ps | 3.0 (tt), 5.1 (ss), 4.7 (ff) ps | all | extracted line, bench loop in the clean-clone run of commit 2b8c452 |
+| reference spur from the loop's period sequence | ref_spur | −35 dBc | −48.6 (tt), −45.7 (ss), −51.6 (ff) dBc | all | extracted line, bench loop in the clean-clone run of commit 2b8c452 |
+| power at 800 MHz | power | 8 mW | 2.20 (tt), 2.00 (ss), 2.42 (ff) mW | all | extracted line, bench loop in the clean-clone run of commit 2b8c452 |
+| model against the transistor loop after a 100 ps reference step | model_agreement | 20 % | 103 (tt), 128 (ss), 52 (ff) %, not met (three attempts in doc/failures.rst) | all | model and extracted line, bench loop in the clean-clone run of commit 2b8c452 |
+| loop gain a cycle fitted to the settling, and to the step | design | plan 0.061 to 0.172 | 0.130 and 0.212 (tt), 0.078 and 0.401 (ss), 0.161 and 0.318 (ff) | all | extracted line, bench loop in the clean-clone run of commit 2b8c452 |
+| start band, VCTRL and ICP code of the loop | design | 0.45 to 1.35 V | band 12, 0.932 V, code 18 (tt); 15, 0.776 V, 24 (ss); 8, 0.847 V, 15 (ff) | all | extracted line, bench loop in the clean-clone run of commit 2b8c452 |
+| loop bandwidth after pump trim, N=8 and N=6 | bandwidth_n8, bandwidth_n6 | 1.0 to 3.0 MHz | 1.606 and 1.618 (tt), 1.320 and 1.319 (ss), 2.082 and 2.083 (ff) MHz | all | model fitted to the extracted line, bench model in the clean-clone run of commit 2b8c452 |
+| ICP code after trim, N=8 and N=6 | design | 1 to 31 | 18 and 16 (tt), 26 and 21 (ss), 14 and 13 (ff) | all | model, bench model in the clean-clone run of commit 2b8c452 |
+| peaking after pump trim, N=8 and N=6 | peaking_n8, peaking_n6 | 1 dB | 0.38 and 0.36 (tt), 0.31 and 0.29 (ss), 0.48 and 0.46 (ff) dB | all | model, bench model in the clean-clone run of commit 2b8c452 |
+| integrated random jitter, 10 kHz to 50 MHz, N=8 (an estimate) | jitter | 8 ps | 4.38 ps (ss); 3.56 (tt), 3.22 (ff) | all | estimate from .noise and the line's impulse sensitivity, bench model in the clean-clone run of commit 2b8c452 |
+| static offset, ten mismatch samples | offset_mismatch | 20 ps | 1.3 to 17.2 ps | tt | extracted line, bench offset in the clean-clone run of commit 2b8c452 |
 | static offset, 30 mismatch samples (samples 1 to 10 are CI's) | design (offset_mismatch beyond its 10 samples) | 20 ps | worst 24.6 ps, over 20 ps in samples 11, 27 and 28; mean +3.2 ps, σ 11.3 ps | tt | extracted line, design runs of `make offset-samples`, doc/sweeps/offset_samples.rst |
-| static offset, nominal, sharp and 1 ns reference edge | offset_systematic, offset_slow_edge | 10 ps | +2.7 and +3.2 (tt), +6.6 and +6.8 (ss), −5.6 and +0.5 (ff) ps (absolute values in the run; signs from design runs) | all | extracted line, bench offset in the clean-clone run of commit 236f43a |
-| line at band 8 and mid control, ten mismatch samples | line_spread_servo | σ/μ 2 % | σ/μ 5.8 % with the servo, 4.0 % with the wells held, not met | tt | extracted line, bench line_spread in the clean-clone run of commit 236f43a |
-| share of a 100 ps reference step left at the next injection, pump off, worst of N=8 and N=6 | line_memory | 5 % | 2.13 (tt), 3.16 (ss), 1.51 (ff) % | all | extracted line, `make sweeps` (doc/sweeps/long.rst) |
-| supply sensitivity at the band and control of 800 MHz | line_supply | 2 % per 100 mV | 4.32 (tt), 5.27 (ss), 3.15 (ff) %, not met | all | extracted line, the same runs |
+| static offset, nominal, sharp and 1 ns reference edge | offset_systematic, offset_slow_edge | 10 ps | +2.7 and +3.2 (tt), +6.6 and +6.8 (ss), −5.6 and +0.5 (ff) ps (absolute values in the run; signs from design runs) | all | extracted line, bench offset in the clean-clone run of commit 2b8c452 |
+| line at band 8 and mid control, ten mismatch samples | line_spread_servo | σ/μ 2 % | σ/μ 5.8 % with the servo, 4.0 % with the wells held, not met | tt | extracted line, bench line_spread in the clean-clone run of commit 2b8c452 |
+| share of a 100 ps reference step left at the next injection, pump off, worst of N=8 and N=6 | line_memory | 5 % | 2.12 (tt), 3.07 (ss), 1.65 (ff) % | all | extracted line, bench line in the clean-clone run of commit 2b8c452 (2.13, 3.16 and 1.51 % in `make sweeps`, doc/sweeps/long.rst) |
+| supply sensitivity at the band and control of 800 MHz | line_supply | 2 % per 100 mV | 4.32 (tt), 5.27 (ss), 3.13 (ff) %, not met | all | extracted line, bench line in the clean-clone run of commit 2b8c452 |
 | top of the drawn line's band set, band code 15, VCTRL 1.35 V | drawn_band_top | 880 MHz | 1172 (tt), 927 (ss), 1494 (ff) MHz | all | extracted layout, `signoff run signoff/line.toml` |
-| band set, free-running, VCTRL 0.45 to 1.35 V | band_bottom, band_top, band_overlap | 560, 880 MHz, 1 % | 358 to 1176 MHz, 20.2 % (tt); 266 to 929 MHz, 13.3 % (ss); 494 to 1495 MHz, 29.8 % (ff) | all | extracted line, bench line in the clean-clone run of commit 236f43a |
-| line at mid control, band 8, servo on and wells held | goals corner_ratio, corner_ratio_open | 1.8 | 470 (ss) and 825 (ff) MHz with the servo, ratio 1.76; 505 and 816 MHz held, ratio 1.62 | all | extracted line, bench line in the clean-clone run of commit 236f43a |
+| band set, free-running, VCTRL 0.45 to 1.35 V | band_bottom, band_top, band_overlap | 560, 880 MHz, 1 % | 358 to 1176 MHz, 20.2 % (tt); 266 to 929 MHz, 13.3 % (ss); 494 to 1495 MHz, 29.8 % (ff) | all | extracted line, bench line in the clean-clone run of commit 2b8c452 |
+| line at mid control, band 8, servo on and wells held | goals corner_ratio, corner_ratio_open | 1.8 | 470 (ss) and 825 (ff) MHz with the servo, ratio 1.76; 505 and 816 MHz held, ratio 1.62 | all | extracted line, bench line in the clean-clone run of commit 2b8c452 |
 | largest lag that recovers within one reference cycle | design (own limit, outside CI) | 100 ps | 283 (tt), 222 (ss), 407 (ff) ps | all | extracted line, `make sweeps` (doc/sweeps/long.rst) |
 | band kept from one temperature and supply end: 800 and 600 MHz within VCTRL 0.45 to 1.35 V at the other three | design (drift, own limit, outside CI) | no miss | none (tt, ff); 4 of 24, worst −189 mV (ss), not met | all | extracted line, `make sweeps` (doc/sweeps/long.rst) |
 | line cycles a reference period through a 50 mV supply step in 1 ns, loop near lock | design (D2 of the design review, outside CI) | exactly 8 | droop: slips (7, 1, 8, 1, 7, 7, 1), not met; rise: 8 in every period | ss | extracted line, `make sweeps` (doc/sweeps/long.rst) |
 | band set at −40 and 125 °C and at 1.71 and 1.89 V of every corner | band_bottom, band_top, band_overlap at the ends (outside CI) | 560, 880 MHz, 1 % | highest bottom 494 MHz, lowest top 929 MHz, smallest overlap 11.7 % | 12 runs | extracted line, `make line-ends` (doc/sweeps/ends.rst) |
 | hand-over to injection with INJ_EN at eight phases of FB: narrowest pulse on A, and charge into the loop filter beyond a run without injection | design (R3 of the design review, outside CI) | 312.5 ps, 1 fC | 591.7 (ss) and 602.9 (ff) ps, under 0.001 fC, 8 line cycles in each reference period | ss, ff | extracted line, `make inj-phase` (doc/sweeps/inj_phase.rst) |
-| N=6 on transistors: line cycles a reference period, and the sign of the correction | n6_cycles, n6_correction | exactly 6, right sign | 6 in every period, right sign | all | extracted line, bench loop_n6 in the clean-clone run of commit 236f43a |
+| N=6 on transistors: line cycles a reference period, and the sign of the correction | n6_cycles, n6_correction | exactly 6, right sign | 6 in every period, right sign | all | extracted line, bench loop_n6 in the clean-clone run of commit 2b8c452 |
 | logic bench closed around the model | logic_bench, logic_cases, logic_reset | 0 failures, 7 cases, 0 unknown bits | 0 of 717 checks failed, 13 cases, 0 unknown bits, 0 latches | tt | RTL in Icarus with the model at nominal parameters, bench logic |
-| detailed-route violations | route_violations | 0 | 0 | both flow corners | logic, stock OpenROAD flow, bench flow in the clean-clone run of commit 236f43a |
-| worst setup slack, 5 % derate | setup_slow | at least 0 ns | 0.055 ns | slow (ss, 100 °C, 1.60 V) | logic, stock OpenROAD flow, bench flow in the clean-clone run of commit 236f43a |
-| worst hold slack, 5 % derate | hold_slow | at least 0 ns | 0.338 ns | slow (ss, 100 °C, 1.60 V) | logic, stock OpenROAD flow, bench flow in the clean-clone run of commit 236f43a |
-| worst setup slack, 5 % derate | setup_fast | at least 0 ns | 1.236 ns | fast (ff, −40 °C, 1.95 V) | logic, stock OpenROAD flow, bench flow in the clean-clone run of commit 236f43a |
-| worst hold slack, 5 % derate | hold_fast | at least 0 ns | 0.152 ns | fast (ff, −40 °C, 1.95 V) | logic, stock OpenROAD flow, bench flow in the clean-clone run of commit 236f43a |
-| derate on cell and net delays, read back from the flow's final timing | flow_derate | at least 5 % | 5 % | both flow corners | logic, stock OpenROAD flow, bench flow in the clean-clone run of commit 236f43a |
-| lock from reset and relock from N=8 to N=6 | design (the rows lock_time and relock_time use the model fitted at each corner, bench model) | 10 and 3 µs | 5.47 and 2.43 µs | nominal | RTL with the model at nominal parameters, bench logic |
-| count ripple from the late FB edge after CNT_EN falls, FB at 1 GHz at its worst phase | counter_ripple | 2.7 ns | 1.77 (tt), 2.46 (ss), 1.29 (ff) ns | all | schematic counter, benches/line_counter.sp through `signoff sim` (design run) |
-| bias, servo and line settling from PD release | powerup_settle | 3 µs | 1.07 (tt), 1.10 (ss), 0.88 (ff) µs | all | extracted line, bench powerup in the clean-clone run of commit 236f43a |
+| detailed-route violations | route_violations | 0 | 0 | both flow corners | logic, stock OpenROAD flow, bench flow in the clean-clone run of commit 2b8c452 |
+| worst setup slack, 5 % derate | setup_slow | at least 0 ns | 0.099 ns | slow (ss, 100 °C, 1.60 V) | logic, stock OpenROAD flow, bench flow in the clean-clone run of commit 2b8c452 |
+| worst hold slack, 5 % derate | hold_slow | at least 0 ns | 0.340 ns | slow (ss, 100 °C, 1.60 V) | logic, stock OpenROAD flow, bench flow in the clean-clone run of commit 2b8c452 |
+| worst setup slack, 5 % derate | setup_fast | at least 0 ns | 0.845 ns | fast (ff, −40 °C, 1.95 V) | logic, stock OpenROAD flow, bench flow in the clean-clone run of commit 2b8c452 |
+| worst hold slack, 5 % derate | hold_fast | at least 0 ns | 0.165 ns | fast (ff, −40 °C, 1.95 V) | logic, stock OpenROAD flow, bench flow in the clean-clone run of commit 2b8c452 |
+| derate on cell and net delays, read back from the flow's final timing | flow_derate | at least 5 % | 5 % | both flow corners | logic, stock OpenROAD flow, bench flow in the clean-clone run of commit 2b8c452 |
+| lock from reset and relock from N=8 to N=6, RTL closed around the model fitted at the corner | lock_time, relock_time | 10 and 3 µs | 5.48 and 2.43 (tt), 5.47 and 2.53 (ss), 5.49 and 2.53 (ff) µs, no stall | all | model, bench model in the clean-clone run of commit 2b8c452 |
+| the same at nominal model parameters | design | 10 and 3 µs | 5.47 and 2.43 µs | nominal | RTL with the model at nominal parameters, bench logic |
+| count ripple from the late FB edge after CNT_EN falls, FB at 1 GHz at its worst phase | counter_ripple | 2.7 ns | 1.77 (tt), 2.46 (ss), 1.29 (ff) ns; 2.71 ns at slow and cold (make crossings) | all | schematic counter, bench line_counter in the clean-clone run of commit 2b8c452 |
+| bias, servo and line settling from PD release | powerup_settle | 3 µs | 1.07 (tt), 1.10 (ss), 0.88 (ff) µs | all | extracted line, bench powerup in the clean-clone run of commit 2b8c452 |
 | well drop below VDD and reference start at both temperature and supply ends | servo_range, reference_start | 0.05 to 0.4 V, 3 µs | 0.082 to 0.240 V, 0.66 to 1.52 µs | all, at −40 and 125 °C, 1.71 and 1.89 V | schematic, benches/well_servo.sp and benches/bias_powerup.sp |
 
 The jitter is an estimate: ngspice has no periodic noise analysis, so the line's impulse sensitivity comes from
@@ -92,10 +93,10 @@ signoff/pending lists every row not met yet with its reason.
 
 ![Jitter by source](doc/jitter_sources.png) ![Spread with and without the servo](doc/spread_servo.png)
 
-scripts/plots.py makes these plots (`make plots`): the lock transient and the jitter by source from the
-clean-clone CI run of commit 5d8b32a, the band set and the spread from design runs of bench line on the
-extracted line (`make sweeps` repeats them). doc/datasheet_figures.rst is generated from the rows of the
-clean-clone run of commit 236f43a by scripts/datasheet_figures.py (`make datasheet-figures`). doc/datasheet.rst is the datasheet.
+scripts/plots.py makes these plots and the phase noise by source (`make plots`) from the benches loop, line
+and model of the clean-clone CI run of commit 2b8c452, on the extracted line. doc/datasheet_figures.rst is
+generated from the rows of the same run by scripts/datasheet_figures.py (`make datasheet-figures`).
+doc/datasheet.rst is the datasheet.
 
 ## Drawn delay line
 
