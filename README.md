@@ -182,7 +182,7 @@ bash scripts/setup && make loop
 
 which draws the delay line first (`make layout`) and takes about 10 to 15 minutes on an idle machine (the band
 choice and 90 reference cycles of the loop fixture). It ends in an error while a row it prints is still missed
-(model_agreement, listed in signoff/pending). The whole CI run takes about 30 to 40 minutes on 8 cores. The tests (pytest of the
+(model_agreement, listed in signoff/pending). The whole CI run took 68 minutes on 8 cores for commit 2b8c452 (two more ngspice runs of another job shared the machine for its first part), over the specification's aim of 30 minutes: bench line with its memory part took 29 to 32 minutes a corner, bench loop 23 to 32, bench model with its lock part 11 to 17, and the planted faults 15 minutes after the rows. The tests (pytest of the
 measurements, the model and the logic bench's helpers, then `signoff run` on every configuration in signoff/)
 run with
 
