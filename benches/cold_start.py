@@ -259,20 +259,13 @@ def record(log_text, exit_code, target):
     target.write_text("\n".join(lines))
 
 
-def commit():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=harness.ROOT, capture_output=True,
-                          text=True).stdout.strip() or "unknown"
-    dirty = subprocess.run(["git", "status", "--porcelain"], cwd=harness.ROOT, capture_output=True, text=True).stdout
-    return head + ("-dirty" if dirty.strip() else "")
-
-
 def now():
     return datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M:%S UTC")
 
 
 def run(options):
     started = time.time()
-    print(f"commit: {commit()}")
+    print(f"commit: {harness.checkout_commit('normal')}")
     print(f"command: {' '.join(sys.argv)}")
     print(f"corner: {options.corner}")
     print(f"started: {now()}", flush=True)

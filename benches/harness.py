@@ -110,6 +110,20 @@ def at_conditions(setup, temp=None, vdd=None):
     return Setup(header, setup.netlist, setup.folder, setup.vdd if vdd is None else vdd, setup.corner)
 
 
+def checkout_commit(untracked="no", exclude=()):
+    """Short hash of the checkout's HEAD, with -dirty where tracked files (and untracked ones, as git's
+    --untracked-files says) differ from it; paths in exclude do not count."""
+    def git(*words):
+        done = subprocess.run(["git", "-C", str(ROOT), *words], capture_output=True, text=True)
+        if done.returncode != 0:
+            raise BenchError(f"git {' '.join(words)} failed: {done.stderr.strip()}")
+        return done.stdout.strip()
+
+    spec = ["--", ".", *(f":!{path}" for path in exclude)] if exclude else []
+    dirty = git("status", "--porcelain", f"--untracked-files={untracked}", *spec)
+    return git("rev-parse", "--short", "HEAD") + ("-dirty" if dirty else "")
+
+
 def sampled(setup, sample):
     """The corner as signoff runs its mismatch sample of this number: the kit's mismatch switch on and
     the seed set to the number."""

@@ -397,5 +397,4 @@ class Analog:
 
     def _report(self, lead, lag):
         return {"count": self.count, "lead": bool(lead), "lag": bool(lag), "vctrl": self.vctrl,
-                "error": self.error, "locked_cycles": self.locked_cycles, "largest_lag": self.largest_lag,
-                "stalls": self.stalls}
+                "error": self.error, "locked_cycles": self.locked_cycles}

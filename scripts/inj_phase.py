@@ -12,19 +12,11 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT / "scripts"), str(ROOT / "benches")]
 
 from crossings import table  # noqa: E402
+from harness import checkout_commit  # noqa: E402
 from stages.inj_phase import CHARGE_LIMIT, PHASES, PULSE_LIMIT  # noqa: E402
 
 FOLDER = ROOT / "build/sweeps"
 REPORT = ROOT / "doc/sweeps/inj_phase.rst"
-
-
-def commit():
-    def git(*words):
-        return subprocess.run(["git", "-C", str(ROOT), *words], capture_output=True, text=True, check=True).stdout
-
-    # The report itself does not make the tree dirty.
-    changed = git("status", "--porcelain", "--untracked-files=all", "--", ".", f":!{REPORT.relative_to(ROOT)}")
-    return git("rev-parse", "--short", "HEAD").strip() + ("-dirty" if changed.strip() else "")
 
 
 def run_corner(corner):
@@ -133,7 +125,8 @@ def main():
     if not (ROOT / "build/extracted/delay_line.spice").exists():
         sys.exit("inj_phase: build/extracted/delay_line.spice is missing: run `make extracted` first")
 
-    revision = commit()
+    # the report itself does not make the tree dirty
+    revision = checkout_commit("all", [REPORT.relative_to(ROOT)])
     FOLDER.mkdir(parents=True, exist_ok=True)
     records = [run_corner(corner) for corner in corners]
     command = " ".join(["python3 scripts/inj_phase.py", *sys.argv[1:]])

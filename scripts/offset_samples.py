@@ -17,7 +17,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
-from harness import BenchError  # noqa: E402
+from harness import BenchError, checkout_commit  # noqa: E402
 from stages.model import echoed  # noqa: E402
 
 FOLDER = ROOT / "build/sweeps/offset-samples"
@@ -141,17 +141,6 @@ def read_samples(folder, numbers):
 
 
 # Run record
-
-def commit():
-    def git(*words):
-        done = subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True)
-        if done.returncode != 0:
-            raise SampleError(f"git {' '.join(words)} failed: {done.stderr.strip()}")
-        return done.stdout.strip()
-
-    dirty = git("status", "--porcelain", "--untracked-files=no")
-    return git("rev-parse", "--short", "HEAD") + ("-dirty" if dirty else "")
-
 
 def now():
     return datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
@@ -304,7 +293,7 @@ def run(numbers, jobs, spice_jobs):
     if FOLDER.exists():
         shutil.rmtree(FOLDER)
     FOLDER.mkdir(parents=True)
-    record = {"commit": commit(), "started": now(), "finished": "not finished",
+    record = {"commit": checkout_commit(), "started": now(), "finished": "not finished",
               "command": " ".join(["python3", GENERATOR, *sys.argv[1:]]),
               "sample_command": " ".join(sample_command("K", spice_jobs)),
               "samples": numbers, "jobs": jobs, "spice_jobs": spice_jobs}
@@ -337,6 +326,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except SampleError as error:
+    except (SampleError, BenchError) as error:
         print(f"offset_samples: {error}", file=sys.stderr)
         sys.exit(2)

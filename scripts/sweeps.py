@@ -12,6 +12,10 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+from harness import checkout_commit  # noqa: E402
+
 LOGS = ROOT / "build/sweeps"
 RECORDS = ROOT / "doc/sweeps"
 LOG_SUFFIX = ".log"
@@ -59,15 +63,6 @@ SETS = {
 }
 
 
-def commit():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
-                           text=True)
-    if head.returncode != 0:
-        raise SystemExit("sweeps: not in a git checkout")
-    return head.stdout.strip() + ("-dirty" if dirty.stdout.strip() else "")
-
-
 def now():
     return datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%dT%H:%M:%SZ")
 
@@ -78,7 +73,7 @@ def run_one(name, arguments):
     command = [sys.executable, "benches/mdll.py", *arguments, "--extracted", "delay_line",
                "--folder", str(Path("build/sweeps") / name)]
     with log.open("w") as out:
-        out.write(f"# commit {commit()} started {now()}\n# command {' '.join(command[1:])}\n")
+        out.write(f"# commit {checkout_commit()} started {now()}\n# command {' '.join(command[1:])}\n")
         out.flush()
         done = subprocess.run(command, cwd=ROOT, stdout=out, stderr=subprocess.STDOUT,
                               env={**os.environ, "SAFVANE_JOBS": "1"})
