@@ -1,34 +1,39 @@
-* Safvane line bias: VBP and VBN carry a control current taken from IREF and VCTRL
-.subckt line_bias VDD VSS VNW VCTRL VBP VBN VBP_MID IREF
+* Safvane line bias: a VDD-referred VBP for the pull-ups and a VBN_FIX that falls with VDD
+.subckt line_bias VDD VSS VBP VBN_FIX IREF IREF_TH
 
-* VNW is not used here. The diodes keep their wells on VDD, so the line's PMOS on VNW still
-* carry more or less current as the servo moves their wells.
+* VBP
+* bias_vtmon sinks four times xt1's current from VBP, so VSG is xt1's VGS times the ratio of two
+* n-diffusion resistors: it holds over the resistor corner, falls with temperature, and is
+* independent of the PMOS threshold. The MIM to VDD keeps VSG fixed through a supply step.
+xr_vbp VDD VBP VSS sky130_fd_pr__res_generic_nd w=1 l=449 $ 0.5 x xrt of bias_vtmon, VSG 2 x VGS of xt1, 1.34 V at tt
+xc_vbp VBP VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF
 
 * reference in
 xmp_ref IREF IREF VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ IREF_LINE of bias_vtmon sinks 10 uA
-xmp_fix VBN IREF VDD VDD sky130_fd_pr__pfet_01v8 w=19.2 l=1 ad=5.568 as=5.568 pd=39.38 ps=39.38 $ 4.8 IREF into diodes of 1/4: the line's 1.2 IREF at the bottom of the control range
-xmp_fixm vbn_mid IREF VDD VDD sky130_fd_pr__pfet_01v8 w=7.2 l=1 ad=2.088 as=2.088 pd=14.98 ps=14.98 $ 1.8 IREF, the current at VCTRL 0.9 V at tt
+xmp_th IREF_TH IREF_TH VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias_vtmon sinks xt1's current
+xmp_thc vr IREF_TH VDD VDD sky130_fd_pr__pfet_01v8 w=11.5 l=1 ad=3.335 as=3.335 pd=24.58 ps=24.58 $ 2.9 of it
+xr_vr vr VSS VSS sky130_fd_pr__res_generic_nd w=1 l=741 $ 0.9 V at tt, falling 1.8 mV/K
+xmn_vro vr tbias VSS VSS sky130_fd_pr__nfet_01v8 w=2.31 l=1 ad=0.67 as=0.67 pd=5.2 ps=5.2 $ takes 0.52 IREF off VR, which steepens its fall with temperature
+xmp_tb tbias IREF VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 4.5 IREF
+xmn_tb tbias tbias VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmn_tail tail tbias VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide, for headroom at 1.71 V
 
-* control current
-* At VCTRL 1.35 V the source of mn_v sits above VBP, so its current is folded through an lvt
-* mirror into the VBN diode and not drawn from the VBP diode directly.
-xmn_v vdio VCTRL vdeg VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, conducts from about 0.45 V
-xr_v vdeg VSS VSS sky130_fd_pr__res_xhigh_po w=1 l=30 $ about 64 kohm, up to 12 uA at 1.35 V
-xmp_vd vdio vdio VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt leaves mn_v its drain headroom
-xmp_vm VBN vdio VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:4, for diodes of 1/4
+* supply sense
+* The pair compares half VDD with VR, about 0.9 V, and takes tail current away from VBN_FIX as VDD
+* rises, about 16 % of the fixed current per 100 mV, which cancels most of the ring's own speed-up.
+* The pair runs in weak inversion, so the source resistors set its gain and the slope holds over
+* temperature.
+xr_top VDD vdiv VSS sky130_fd_pr__res_xhigh_po w=1 l=85 $ about 180 kohm
+xr_bot vdiv VSS VSS sky130_fd_pr__res_xhigh_po w=1 l=85 $ half VDD
+xmn_sense VDD vdiv src_s VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmn_hold fixp vr src_h VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xr_degs src_s tail VSS sky130_fd_pr__res_high_po w=1.41 l=12 $ about 2.8 kohm
+xr_degh src_h tail VSS sky130_fd_pr__res_high_po w=1.41 l=12
+xmp_fixd fixp fixp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_fixo VBN_FIX fixp VDD VDD sky130_fd_pr__pfet_01v8 w=4.4 l=0.5 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ 1.1 of the pair's half
 
-* VBN and VBP
-xmn_d VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1/4 of mn_starve: 4x the gm of 1/16, so VBN settles 4x faster
-xmn_pd VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as mn_d
-xmp_d VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 1/4 of mp_starve with its forward-biased well
-xc_vbp VBP VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF to VDD: with the 1/4 diode a pole near 15 ns at tt, while it still holds VSG through line edges
-xc_vbn VBN VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF
-
-* mid-control copy for the servo replica
-* VBP_MID is the VBP of 1.8 IREF. It is built from IREF alone, so it follows neither VDD nor the
-* corner of the control NMOS, and the servo compares like with like.
-xmn_dm vbn_mid vbn_mid VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same as mn_d
-xmn_pm VBP_MID vbn_mid VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same as mn_d
-xmp_mid VBP_MID VBP_MID VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.3 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ same as mp_d
-xc_mid VBP_MID VDD sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF
+* VBN_FIX
+xmn_d VBN_FIX VBN_FIX VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1/5.3 of a stage's fixed NMOS
+xc_vbn_lo VBN_FIX VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ decoupled to both rails, so a supply step
+xc_vbn_hi VBN_FIX VDD sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ moves VBN_FIX no more than its own bias does
 .ends line_bias

@@ -6,13 +6,13 @@
 + CNT8 CNT7 CNT6 CNT5 CNT4 CNT3 CNT2 CNT1 CNT0 LEAD LAG
 
 * bias and well servo
-xbias VDD VSS PD IREF_SERVO IREF_PUMP IREF_LINE bias_vtmon
-xservo VDD VSS PD IREF_SERVO VBP_MID VNW well_servo
-xlinebias VDD VSS VNW VCTRL VBP VBN VBP_MID IREF_LINE line_bias
+xbias VDD VSS PD IREF_SERVO IREF_PUMP IREF_LINE VBP IREF_TH bias_vtmon
+xservo VDD VSS PD IREF_SERVO VBP VNW well_servo
+xlinebias VDD VSS VBP VBN_FIX IREF_LINE IREF_TH line_bias
 
 * line and injection
 xrefbuf VDD VSS REFCLK REF ref_buffer
-xline VDD VSS VNW REF SEL SELB VBP VBN BAND3 BAND2 BAND1 BAND0 A FB delay_line
+xline VDD VSS VNW REF SEL SELB VBP VBN_FIX VCTRL BAND3 BAND2 BAND1 BAND0 A FB delay_line
 xselect VDD VSS FB A INJ_EN N6 BYPASS SEL SELB select_counter
 
 * phase loop
@@ -33,7 +33,7 @@ cw_sel SEL VSS 3f
 cw_selb SELB VSS 3f
 cw_vctrl VCTRL VSS 4f
 cw_vbp VBP VSS 10f
-cw_vbn VBN VSS 10f
+cw_vbn VBN_FIX VSS 10f
 cw_vnw VNW VSS 10f
 cw_up UP VSS 2f
 cw_upb UPB VSS 2f

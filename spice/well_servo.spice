@@ -1,29 +1,29 @@
 * Line n-well servo, after the body-bias control of "Low-Voltage Process-Compensated VCO with On-Chip Process Monitoring and Body-Biasing Circuit Techniques", section 2
-.subckt well_servo VDD VSS PD IREF VBP_MID VNW
+.subckt well_servo VDD VSS PD IREF VBP VNW
 
 * power-down inverter
 xpdp pdb PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xpdn pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * replica pull-up path
-* Sixteen copies of mp_starve in series give the matching of a large device at a sixteenth of
-* the current. They keep the line's width and length, so they fall in the same model bin.
-xrs0 rep1 VBP_MID VDD VNW sky130_fd_pr__pfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ mp_starve
-xrs1 rep2 VBP_MID rep1 VNW sky130_fd_pr__pfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xrs2 rep3 VBP_MID rep2 VNW sky130_fd_pr__pfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xrs3 rep4 VBP_MID rep3 VNW sky130_fd_pr__pfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xrs4 rep5 VBP_MID rep4 VNW sky130_fd_pr__pfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xrs5 rep6 VBP_MID rep5 VNW sky130_fd_pr__pfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xrs6 rep7 VBP_MID rep6 VNW sky130_fd_pr__pfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xrs7 rep8 VBP_MID rep7 VNW sky130_fd_pr__pfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xrs8 rep9 VBP_MID rep8 VNW sky130_fd_pr__pfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xrs9 rep10 VBP_MID rep9 VNW sky130_fd_pr__pfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xrs10 rep11 VBP_MID rep10 VNW sky130_fd_pr__pfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xrs11 rep12 VBP_MID rep11 VNW sky130_fd_pr__pfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xrs12 rep13 VBP_MID rep12 VNW sky130_fd_pr__pfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xrs13 rep14 VBP_MID rep13 VNW sky130_fd_pr__pfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xrs14 rep15 VBP_MID rep14 VNW sky130_fd_pr__pfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xrs15 rep16 VBP_MID rep15 VNW sky130_fd_pr__pfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* Sixteen devices in series give the matching of a large device at a small current. They keep
+* mp_starve's length and its gate on VBP, and three quarters of its width.
+xrs0 rep1 VBP VDD VNW sky130_fd_pr__pfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ mp_starve's VBP, length and bin
+xrs1 rep2 VBP rep1 VNW sky130_fd_pr__pfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xrs2 rep3 VBP rep2 VNW sky130_fd_pr__pfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xrs3 rep4 VBP rep3 VNW sky130_fd_pr__pfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xrs4 rep5 VBP rep4 VNW sky130_fd_pr__pfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xrs5 rep6 VBP rep5 VNW sky130_fd_pr__pfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xrs6 rep7 VBP rep6 VNW sky130_fd_pr__pfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xrs7 rep8 VBP rep7 VNW sky130_fd_pr__pfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xrs8 rep9 VBP rep8 VNW sky130_fd_pr__pfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xrs9 rep10 VBP rep9 VNW sky130_fd_pr__pfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xrs10 rep11 VBP rep10 VNW sky130_fd_pr__pfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xrs11 rep12 VBP rep11 VNW sky130_fd_pr__pfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xrs12 rep13 VBP rep12 VNW sky130_fd_pr__pfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xrs13 rep14 VBP rep13 VNW sky130_fd_pr__pfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xrs14 rep15 VBP rep14 VNW sky130_fd_pr__pfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xrs15 rep16 VBP rep15 VNW sky130_fd_pr__pfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xrsw IREF PD rep16 VNW sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mp_sw, on like the line's switch, opens in power-down
 
 * error node
