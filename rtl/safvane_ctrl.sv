@@ -1,8 +1,9 @@
 // Start-up sequencer, lock detector and register block of the Safvane multiplying DLL, all on REFCLK.
 // After a cold start we let the bias settle, then search the band and the preset by counting line cycles
-// over windows of 8 and 16 reference cycles, trim the pump current from the line's gain, and start injection
-// aligned to REFCLK's falling edge. LOCK follows 32 clean cycles of the PFD's window flags, and four flagged
-// cycles in a row drop it. Bypass is a state of its own that freezes the codes and holds the detector in reset.
+// over windows of 8 and 16 reference cycles, trim the pump current from two 32-cycle counts 4 codes either
+// side of the searched preset, and start injection aligned to REFCLK's falling edge. LOCK follows 32 clean
+// cycles of the PFD's window flags, and four flagged cycles in a row drop it. Bypass is a state of its own
+// that freezes the codes and holds the detector in reset.
 
 module safvane_ctrl (
   input  logic       refclk,
@@ -46,11 +47,11 @@ module safvane_ctrl (
   } state_t;
 
   localparam logic [4:0] PRESET_MID      = 5'd16;
-  localparam logic [4:0] PRESET_LOW      = 5'd6;
-  localparam logic [4:0] PRESET_HIGH     = 5'd25;
-  localparam logic [4:0] BAND_WINDOW     = 5'd8;
-  localparam logic [4:0] PRESET_WINDOW   = 5'd16;
-  localparam logic [4:0] RESTORE_CYCLES  = 5'd7;
+  localparam logic [4:0] TRIM_STEP       = 5'd4;
+  localparam logic [5:0] BAND_WINDOW     = 6'd8;
+  localparam logic [5:0] PRESET_WINDOW   = 6'd16;
+  localparam logic [5:0] TRIM_WINDOW     = 6'd32;
+  localparam logic [5:0] RESTORE_CYCLES  = 6'd7;
   localparam logic [5:0] LOCK_CYCLES     = 6'd32;
   localparam logic [2:0] LOSS_FLAGS      = 3'd4;
   localparam logic [1:0] TRACK_WAIT      = 2'd3;
@@ -93,7 +94,7 @@ module safvane_ctrl (
   logic [8:0] cnt_held;
 
   logic [9:0] settle_left;
-  logic [4:0] slot;
+  logic [5:0] slot;
   logic [3:0] band_bit;
   logic [3:0] band_result;
   logic [4:0] preset_bit;
@@ -125,9 +126,19 @@ module safvane_ctrl (
   wire [10:0] trim_product  = mode_n6 ? ({3'd0, trim_target} << 2) + ({3'd0, trim_target} << 1)
                                       : {3'd0, trim_target} << 3;
   wire        flag          = lead_sync || lag_sync;
-  wire [4:0]  window        = state == BAND ? BAND_WINDOW : PRESET_WINDOW;
-  wire        cnt_capture   = slot == window + 5'd3;
-  wire        window_done   = slot == window + 5'd4;
+  wire [5:0]  window        = state == BAND ? BAND_WINDOW : state == TRIM ? TRIM_WINDOW : PRESET_WINDOW;
+  wire        cnt_capture   = slot == window + 6'd3;
+  wire        window_done   = slot == window + 6'd4;
+
+  // Lower trim code, 4 below the searched preset and held where both trim codes fit in 0 to 31
+  function automatic logic [4:0] trim_low(input logic [4:0] searched);
+    if (searched < TRIM_STEP)
+      return 5'd0;
+    else if (searched > 5'd31 - TRIM_STEP)
+      return 5'd31 - (TRIM_STEP << 1);
+    else
+      return searched - TRIM_STEP;
+  endfunction
 
   // Register bus
   always_ff @(posedge refclk or negedge rst_n) begin
@@ -136,7 +147,7 @@ module safvane_ctrl (
       band_set    <= 4'd8;
       icp_set     <= 5'd15;
       preset_set  <= PRESET_MID;
-      trim_target <= 8'd183;
+      trim_target <= 8'd154;
       settle_time <= 8'd75;
       rdata       <= 8'h00;
     end else begin
@@ -225,7 +236,7 @@ module safvane_ctrl (
       last_count      <= 9'd0;
       cnt_held        <= 9'd0;
       settle_left     <= 10'd0;
-      slot            <= 5'd0;
+      slot            <= 6'd0;
       band_bit        <= 4'd0;
       band_result     <= 4'd0;
       preset_bit      <= 5'd0;
@@ -265,17 +276,17 @@ module safvane_ctrl (
 
       // Count windows
       if (state == BAND || state == PRESET || state == TRIM) begin
-        slot <= slot + 5'd1;
-        if (slot == 5'd2) begin
+        slot <= slot + 6'd1;
+        if (slot == 6'd2) begin
           cnt_clr <= 1'b0;
           cnt_en  <= 1'b1;
         end
-        if (slot == window + 5'd2)
+        if (slot == window + 6'd2)
           cnt_en <= 1'b0;
         if (cnt_capture)
           cnt_held <= cnt;
         if (window_done) begin
-          slot       <= 5'd0;
+          slot       <= 6'd0;
           cnt_clr    <= 1'b1;
           last_count <= cnt_held;
         end
@@ -351,7 +362,7 @@ module safvane_ctrl (
             end
           end
 
-        // Line gain from the counts at two presets
+        // Line gain from the counts 4 codes below and above the searched preset
         TRIM:
           if (icp_override) begin
             icp    <= icp_set;
@@ -359,7 +370,7 @@ module safvane_ctrl (
           end else if (window_done && !trim_step) begin
             count_low <= cnt_held;
             trim_step <= 1'b1;
-            vpre      <= PRESET_HIGH;
+            vpre      <= vpre + (TRIM_STEP << 1);
           end else if (window_done) begin
             delta      = {1'b0, cnt_held} - {1'b0, count_low};
             saturated  <= delta[9] || delta == 10'd0 || {5'd0, trim_product} >= {delta[8:0], 7'd0};
@@ -372,8 +383,8 @@ module safvane_ctrl (
 
         // Restore the searched preset while the divider runs
         RESTORE: begin
-          slot <= slot + 5'd1;
-          if (slot < 5'd6) begin
+          slot <= slot + 6'd1;
+          if (slot < 6'd6) begin
             if ({5'd0, remainder} >= divisor) begin
               remainder <= remainder - divisor[10:0];
               quotient  <= {quotient[4:0], 1'b1};
@@ -382,7 +393,7 @@ module safvane_ctrl (
             end
             divisor <= divisor >> 1;
           end
-          if (slot == RESTORE_CYCLES - 5'd1) begin
+          if (slot == RESTORE_CYCLES - 6'd1) begin
             if (trim_valid) begin
               rounded = saturated ? 7'd32 : ({1'b0, quotient} + 7'd1) >> 1;
               icp <= rounded == 7'd0 ? 5'd1 : rounded > 7'd31 ? 5'd31 : rounded[4:0];
@@ -427,7 +438,7 @@ module safvane_ctrl (
       endcase
 
       if (finish_preset) begin
-        vpre         <= preset_found;
+        vpre         <= trim_low(preset_found);
         preset_valid <= preset_found;
         target       = TRIM;
       end
@@ -478,7 +489,7 @@ module safvane_ctrl (
           BAND: begin
             if (state == SETTLE)
               warm <= 1'b1;
-            slot         <= 5'd0;
+            slot         <= 6'd0;
             cnt_en       <= 1'b0;
             cnt_clr      <= 1'b1;
             band_bit     <= 4'b1000;
@@ -491,7 +502,7 @@ module safvane_ctrl (
           end
 
           PRESET: begin
-            slot          <= 5'd0;
+            slot          <= 6'd0;
             cnt_en        <= 1'b0;
             cnt_clr       <= 1'b1;
             preset_bit    <= 5'b10000;
@@ -501,16 +512,15 @@ module safvane_ctrl (
           end
 
           TRIM: begin
-            slot      <= 5'd0;
+            slot      <= 6'd0;
             cnt_en    <= 1'b0;
             cnt_clr   <= 1'b1;
             trim_step  <= 1'b0;
             trim_valid <= 1'b0;
-            vpre       <= PRESET_LOW;
           end
 
           RESTORE: begin
-            slot    <= 5'd0;
+            slot    <= 6'd0;
             cnt_en  <= 1'b0;
             cnt_clr <= 1'b1;
             vpre    <= preset_valid;
