@@ -17,12 +17,14 @@ PRESET_CODES = 32
 ICP_LSB_NOMINAL = 3e-6
 C_LOOP_NOMINAL = 2e-12
 BETA_TARGET = 0.10
-KVCO_CODES = (6, 25)
-KVCO_WINDOW = 16
 BAND_WINDOW = 8
+PRESET_WINDOW = 16
+KVCO_WINDOW = 32
+# the trim counts this many preset codes below and above the searched preset
+KVCO_STEP = 4
 
-# 4 * beta * C * f_ref * 16 * (V25 - V6) / LSB at the nominal values, the logic's reset value for its trim
-TRIM_TARGET = 183
+# 4 * beta * C * f_ref * 32 * (2 * 4 * 22.6 mV) / LSB at the nominal values, the logic's reset value for its trim
+TRIM_TARGET = 154
 
 
 class ModelError(ValueError):
@@ -198,8 +200,66 @@ def band_target(n):
     return round(8 * n * 1.03)
 
 
+def window_count(frequency, cycles, f_ref):
+    """Line cycles that a window of whole reference cycles counts, started at a random phase."""
+    return math.floor(frequency * cycles / f_ref)
+
+
+def trim_presets(searched):
+    """The two codes of the trim windows, 4 below and above the searched preset, held inside 0 to 31."""
+    if not isinstance(searched, int) or not 0 <= searched < PRESET_CODES:
+        raise ModelError(f"searched preset {searched!r} is not a code 0 to {PRESET_CODES - 1}")
+    low = min(max(searched - KVCO_STEP, 0), PRESET_CODES - 1 - 2 * KVCO_STEP)
+    return low, low + 2 * KVCO_STEP
+
+
+def preset_search_points(points, n, f_ref):
+    """The searched preset from a line measured at a few preset codes, and the codes still to measure.
+
+    The preset search ends on the lowest code whose 16-cycle count is at least 16*N + 1, or on code 31.
+    points holds {code: frequency}, and between measured codes we take the frequency as linear in the code.
+    We return (searched, wanted): searched is None while the measured codes do not bracket the target, and
+    wanted is the set of codes to measure next, empty once the searched preset and both trim codes are measured.
+    """
+    if not points:
+        raise ModelError("preset search: no measured point")
+    codes = sorted(points)
+    if any(not isinstance(code, int) or not 0 <= code < PRESET_CODES for code in codes):
+        raise ModelError(f"preset search: codes {codes} are not all 0 to {PRESET_CODES - 1}")
+    hertz = [_number(f"frequency at code {code}", points[code], 1e6, 1e10) for code in codes]
+    if any(b < a for a, b in zip(hertz, hertz[1:])):
+        raise ModelError(f"preset search: frequency falls with the code at codes {codes}")
+    target = PRESET_WINDOW * n + 1
+
+    def fast(code):
+        return window_count(float(np.interp(code, codes, hertz)), PRESET_WINDOW, f_ref) >= target
+
+    # widen by the trim step until the measured codes bracket the target
+    if fast(codes[0]) and codes[0] > 0:
+        return None, {max(codes[0] - KVCO_STEP, 0)}
+    if not fast(codes[-1]) and codes[-1] < PRESET_CODES - 1:
+        return None, {min(codes[-1] + KVCO_STEP, PRESET_CODES - 1)}
+    searched = next((code for code in range(codes[0], codes[-1] + 1) if fast(code)), PRESET_CODES - 1)
+    return searched, {searched, *trim_presets(searched)} - set(codes)
+
+
+def trim_from_points(points, n, f_ref):
+    """The logic's trim on a line measured at preset codes, {code: frequency}.
+
+    Returns the searched preset, the two trim codes, their 32-cycle counts, the count difference and the ICP
+    code. Every code that the search and the trim need must be measured.
+    """
+    searched, wanted = preset_search_points(points, n, f_ref)
+    if searched is None or wanted:
+        raise ModelError(f"trim: codes {sorted(wanted)} are not measured")
+    codes = trim_presets(searched)
+    counts = tuple(window_count(points[code], KVCO_WINDOW, f_ref) for code in codes)
+    delta = counts[1] - counts[0]
+    return {"searched": searched, "codes": codes, "counts": counts, "delta": delta, "code": trim_code(n, delta)}
+
+
 def trim_code(n, delta_count):
-    """ICP code that the logic sets from the 16-cycle count difference between presets 6 and 25.
+    """ICP code that the logic sets from the 32-cycle count difference between the two trim codes.
 
     The logic divides TRIM_TARGET*N by the count difference in integer steps and rounds, exactly as here.
     """

@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 
 from model.loop import (Analog, Loop, ModelError, Params, bandwidth, line_frequency, load_params, loop_gain,
-                        nominal_params, peaking_db, save_params, step_response, trim_code)
+                        nominal_params, peaking_db, preset_search_points, save_params, step_response, trim_code,
+                        trim_from_points, trim_presets)
 from model.measure import MeasureError, step_disagreement
 from model.noise import (NoiseError, Sources, band_rms, colored_noise, group_densities, integrated_jitter,
                          kick_shifts, output_errors, phase_noise, read_noise_table, sensitivity)
@@ -177,15 +178,98 @@ def test_disagreement_rejects(reference, candidate):
 # Trim
 
 def test_trim_holds_beta_at_plan_kvco():
-    # 350 MHz/V over presets 6 to 25 gives a 24-count difference in 16 cycles
-    assert trim_code(8, 24) == 15
-    assert trim_code(6, 24) == 11
-    assert trim_code(8, 48) == 8
+    # 350 MHz/V over 8 preset codes (180.8 mV) gives a 20-count difference in 32 cycles
+    assert trim_code(8, 20) == 15   # 1232 // 40 = 30, rounded half up to 15
+    assert trim_code(6, 20) == 12   # 924 // 40 = 23
+    assert trim_code(8, 40) == 8
 
 
 def test_trim_target_matches_nominal_values():
-    delta_volts = 0.0226 * (25 - 6)
-    assert 4 * 0.1 * 2e-12 * F_REF * 16 * delta_volts / 3e-6 == pytest.approx(183, abs=0.5)
+    delta_volts = 0.0226 * 8
+    assert 4 * 0.1 * 2e-12 * F_REF * 32 * delta_volts / 3e-6 == pytest.approx(154, abs=0.5)
+
+
+@pytest.mark.parametrize("searched, codes", [(17, (13, 21)), (4, (0, 8)), (2, (0, 8)), (0, (0, 8)), (27, (23, 31)),
+                                             (29, (23, 31)), (31, (23, 31))])
+def test_trim_presets_held_in_range(searched, codes):
+    assert trim_presets(searched) == codes
+
+
+@pytest.mark.parametrize("searched", [-1, 32, 16.0, "16", None])
+def test_trim_presets_reject(searched):
+    with pytest.raises(ModelError):
+        trim_presets(searched)
+
+
+def local_slope_band(scale=1.0):
+    """Slope 350 MHz/V from 0.8 to 1.05 V and 100 MHz/V outside, 760 MHz at 0.8 V, all times scale."""
+    volts = (0.45, 0.8, 1.05, 1.35)
+    hertz = tuple(scale * f for f in (725e6, 760e6, 847.5e6, 877.5e6))
+    return dict(zip(range(32), np.interp(nominal_params().preset_volts, volts, hertz)))
+
+
+@pytest.mark.parametrize("n, scale, searched, codes, counts, code, beta", [
+    # code 17 (0.9342 V) runs at 807.0 MHz, which counts 129 in 16 cycles, and code 16 at 799.1 MHz; codes 13
+    # and 21 (0.8438 and 1.0246 V) run at 775.3 and 838.6 MHz, which count 248 and 268 in 32 cycles
+    (8, 1.0, 17, (13, 21), (248, 268), 15, 0.0984),    # 1232 // 40 = 30, rounded half up to 15
+    # at 0.75 times the frequency code 18 counts 97 (611.2 MHz) and code 17 only 96; codes 14 and 22 run at
+    # 587.4 and 634.9 MHz and count 187 and 203
+    (6, 0.75, 18, (14, 22), (187, 203), 14, 0.0919),   # 924 // 32 = 28 -> 14
+])
+def test_trim_reads_the_local_slope(n, scale, searched, codes, counts, code, beta):
+    points = local_slope_band(scale)
+    result = trim_from_points(points, n, F_REF)
+    assert result == {"searched": searched, "codes": codes, "counts": counts, "delta": counts[1] - counts[0],
+                      "code": code}
+    assert loop_gain(350e6 * scale, code * 3e-6, 2e-12, n, F_REF) == pytest.approx(beta, abs=0.0005)
+
+    # the same from the few codes that a bench measures, found step by step
+    measured = {16: points[16]}
+    for _ in range(5):
+        found, wanted = preset_search_points(measured, n, F_REF)
+        if not wanted:
+            break
+        measured.update({point: points[point] for point in wanted})
+    assert found == searched and len(measured) <= 5
+    assert trim_from_points(measured, n, F_REF) == result
+
+
+def test_fixed_presets_miss_the_local_slope():
+    # the chord between presets 6 and 25 of the same band is 246 MHz/V, so a trim there sets beta 43 % high
+    points = local_slope_band()
+    assert (points[25] - points[6]) / (0.0226 * 19) == pytest.approx(245.6e6, rel=0.005)
+
+
+@pytest.mark.parametrize("points, searched, wanted", [
+    ({16: 700e6}, None, {20}),                    # slow at 16: measure 4 codes up
+    ({16: 900e6}, None, {12}),                    # fast at 16: 4 codes down
+    ({0: 900e6, 4: 950e6}, 0, {8}),               # fast at code 0
+    ({27: 700e6, 31: 750e6}, 31, {23}),           # slow at code 31
+    ({12: 790e6, 16: 815e6}, 15, {11, 15, 19}),   # 806.25 MHz at code 14.6 between them
+])
+def test_preset_search_points(points, searched, wanted):
+    assert preset_search_points(points, 8, F_REF) == (searched, wanted)
+
+
+@pytest.mark.parametrize("points, words", [
+    ({}, "no measured point"),
+    ({16: float("nan")}, "not a finite number"),
+    ({16: "800e6"}, "not a finite number"),
+    ({12: 820e6, 16: 800e6}, "falls"),
+    ({32: 800e6}, "not all 0 to 31"),
+    ({16.5: 800e6}, "not all 0 to 31"),
+])
+def test_preset_search_points_rejects(points, words):
+    with pytest.raises(ModelError, match=words):
+        preset_search_points(points, 8, F_REF)
+
+
+def test_trim_needs_its_codes_measured():
+    points = local_slope_band()
+    with pytest.raises(ModelError, match=r"\[21\]"):
+        trim_from_points({code: points[code] for code in (13, 16, 17)}, 8, F_REF)
+    with pytest.raises(ModelError, match="not measured"):
+        trim_from_points({16: points[16]}, 8, F_REF)
 
 
 def test_trim_saturates_without_count_difference():
