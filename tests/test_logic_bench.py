@@ -4,11 +4,13 @@ from pathlib import Path
 
 import pytest
 
+from model import loop
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches/logic"))
 
 import run  # noqa: E402
-from cases import trim_code  # noqa: E402
+from cases import trim_code, trim_presets  # noqa: E402
 from closed_loop import RTL, LogicError  # noqa: E402
 
 LATCHED = """module safvane_ctrl(input logic clk, input logic en, input logic d, output logic q, output logic r);
@@ -62,6 +64,11 @@ def test_reset_test_fails_on_a_broken_source(tmp_path):
 
 
 @pytest.mark.parametrize("n, low, high, target, code", [
+    (8, 236, 256, 154, 15),   # 15.4
+    (6, 0, 21, 154, 11),      # 11.0
+    (6, 0, 22, 154, 11),      # 10.5 rounds up
+    (6, 0, 23, 154, 10),      # 10.04
+    (8, 0, 9, 154, 31),       # 34.2, held at 31
     (8, 111, 131, 183, 18),   # 18.3
     (6, 0, 61, 183, 5),       # 4.5 rounds up
     (6, 0, 62, 183, 4),       # 4.43
@@ -73,3 +80,17 @@ def test_reset_test_fails_on_a_broken_source(tmp_path):
 ])
 def test_trim_code(n, low, high, target, code):
     assert trim_code(n, low, high, target) == code
+
+
+def test_trim_code_agrees_with_model():
+    # the bench's rounding and the model's emulation of the logic's divider, over every count difference
+    for n in (6, 8):
+        for delta in range(-2, 400):
+            assert trim_code(n, 100, 100 + delta) == loop.trim_code(n, delta), (n, delta)
+
+
+@pytest.mark.parametrize("searched, codes", [(16, (12, 20)), (4, (0, 8)), (3, (0, 8)), (0, (0, 8)), (27, (23, 31)),
+                                             (28, (23, 31)), (31, (23, 31))])
+def test_trim_presets(searched, codes):
+    assert trim_presets(searched) == codes
+    assert loop.trim_presets(searched) == codes

@@ -36,16 +36,40 @@ def first_injection(history):
 
 
 def trim_windows(history):
-    """Count of each trim window, read in the first cycle after CNT_EN falls."""
-    return [entry["count"] for before, entry in zip(history, history[1:])
+    """Count and preset code of each trim window, the count read in the first cycle after CNT_EN falls."""
+    return [(entry["count"], before["vpre"]) for before, entry in zip(history, history[1:])
             if entry["state"] == STATES["TRIM"] and before["cnt_en"] and not entry["cnt_en"] and not entry["cnt_clr"]]
 
 
-def trim_code(n, low, high, target=183):
-    """ICP code from the counts at presets 6 and 25, rounded half up and held to 1 to 31."""
+def trim_code(n, low, high, target=154):
+    """ICP code from the counts at the two trim codes, rounded half up and held to 1 to 31."""
     if high <= low:
         return 31
     return max(1, min(31, (2 * target * n + 4 * (high - low)) // (8 * (high - low))))
+
+
+def trim_presets(searched):
+    """Codes of the two trim windows: 4 below and 4 above the searched preset, moved together into 0 to 31."""
+    low = min(max(searched - 4, 0), 23)
+    return low, low + 8
+
+
+def check_trim_windows(closed, case, label, history, n):
+    """The last two trim windows at the searched preset -4 and +4 codes, and the ICP code from their counts."""
+    windows = trim_windows(history)
+    if not case.check(len(windows) >= 2, f"{label}: trim windows not seen"):
+        return None
+    (low, low_code), (high, high_code) = windows[-2:]
+    pins = closed.pins()
+    # TRACK and LOCKED hold the searched preset on VPRE, switched off
+    searched = pins["vpre"]
+    case.check((low_code, high_code) == trim_presets(searched),
+               f"{label}: trim windows at presets {low_code} and {high_code}, searched preset {searched}, "
+               f"expected {trim_presets(searched)}")
+    expected = trim_code(n, low, high)
+    case.check(pins["icp"] == expected,
+               f"{label}: ICP code {pins['icp']} from counts {[low, high]}, expected {expected}")
+    return windows[-2:]
 
 
 async def expect_lock(closed, case, label, limit_cycles, limit_us=None, check_beta=True, check_trim=True):
@@ -77,12 +101,9 @@ async def expect_lock(closed, case, label, limit_cycles, limit_us=None, check_be
         case.check(-quarter < error < 0, f"{label}: first injected error {error * 1e12:.1f} ps is not a lead "
                                          f"under T/4 ({quarter * 1e12:.0f} ps)")
 
-    # ICP code from the two trim windows
-    windows = trim_windows(closed.history[start:])
-    if check_trim and case.check(len(windows) >= 2, f"{label}: trim windows not seen"):
-        expected = trim_code(n, windows[-2], windows[-1])
-        icp = closed.pins()["icp"]
-        case.check(icp == expected, f"{label}: ICP code {icp} from counts {windows[-2:]}, expected {expected}")
+    # trim windows and the ICP code from their counts
+    if check_trim:
+        check_trim_windows(closed, case, label, closed.history[start:], n)
 
     # the loop in lock
     await closed.tick(40)
@@ -287,7 +308,7 @@ async def registers(dut):
 
     # reset values
     expected = {ADDR_CONTROL: 0x09, ADDR_BAND: 8, ADDR_ICP: 15, ADDR_PRESET: 16, ADDR_COUNT: 0, ADDR_COUNT_HIGH: 0,
-                ADDR_TRIM: 183, ADDR_SETTLE: 75, 15: 0}
+                ADDR_TRIM: 154, ADDR_SETTLE: 75, 15: 0}
     for addr, value in expected.items():
         read = await closed.read(addr)
         case.check(read == value, f"address {addr} reads 0x{read:02x} after reset, expected 0x{value:02x}")
@@ -295,7 +316,7 @@ async def registers(dut):
     case.check(status == STATES["SETTLE"] << 4, f"status 0x{status:02x} during the bias settle")
 
     # write and read back
-    for addr, value in ((ADDR_TRIM, 0x5a), (ADDR_TRIM, 183)):
+    for addr, value in ((ADDR_TRIM, 0x5a), (ADDR_TRIM, 154)):
         await closed.write(addr, value)
         read = await closed.read(addr)
         case.check(read == value, f"address {addr} reads 0x{read:02x} after writing 0x{value:02x}")
@@ -501,11 +522,64 @@ async def trim_range(dut):
             continue
         windows = trim_windows(closed.history)
         if case.check(len(windows) == 2, f"{label}: {len(windows)} trim windows"):
-            n = 6 if control & MODE_N6 else 8
-            expected = trim_code(n, *windows)
-            icp = closed.pins()["icp"]
-            case.check(icp == expected, f"{label}: ICP code {icp} from counts {windows}, expected {expected}")
-            dut._log.info("%s: counts %s, ICP code %d", label, windows, icp)
+            check_trim_windows(closed, case, label, closed.history, 6 if control & MODE_N6 else 8)
+            dut._log.info("%s: counts and codes %s, ICP code %d", label, windows, closed.pins()["icp"])
+    save_record(case)
+
+
+def with_square_law(params, threshold=0.75, curvature=0.7, step=1.15, middle=750e6):
+    """Bands 15 % apart whose gain grows with VCTRL above threshold, as a control device's square law makes it.
+
+    Band 9 runs at middle at 0.9 V. The chosen bands then lock near 1.08 V, where the gain is about 1.7 times
+    its mean between presets 6 and 25.
+    """
+    volts = tuple(round(0.45 + 0.025 * step_index, 3) for step_index in range(37))
+    tuning = {}
+    for band in range(16):
+        scale = middle * step ** (band - 9)
+        tuning[band] = (volts, tuple(scale * (1 + 0.02 * (v - 0.9) + curvature * (max(v - threshold, 0.0) ** 2 -
+                                                                                (0.9 - threshold) ** 2))
+                                     for v in volts))
+    return replace(params, tuning=tuning)
+
+
+def fixed_preset_beta(params, band, vctrl, n):
+    """Loop gain at vctrl after the former trim, which counted 16 cycles at presets 6 and 25 against T = 183."""
+    low, high = (int(loop.line_frequency(params, band, params.preset_volts[code]) * 16 / params.f_ref)
+                 for code in (6, 25))
+    code = trim_code(n, low, high, 183)
+    return loop.loop_gain(loop.kvco(params, band, vctrl), code * params.icp_lsb, params.c_loop, n, params.f_ref)
+
+
+@cocotb.test()
+async def trim_local_slope(dut):
+    case = Case("trim_local_slope", dut._log)
+    # the third table locks at preset 29, so the trim codes are held at 23 and 31
+    for name, params, control in (("", with_square_law(nominal()), DEFAULT),
+                                  ("", with_square_law(nominal()), DEFAULT | MODE_N6),
+                                  (" near the top preset", with_square_law(nominal(), step=1.2, middle=712e6),
+                                   DEFAULT)):
+        n = 6 if control & MODE_N6 else 8
+        label = f"square-law gain{name}, N={n}"
+        closed = Closed(dut, loop.Analog(params))
+        await closed.start(control)
+        if await expect_lock(closed, case, label, 1500, LOCK_LIMIT_US) is None:
+            continue
+        last = closed.history[-1]
+        beta = loop.loop_gain(loop.kvco(params, last["band"], last["vctrl"]), last["icp"] * params.icp_lsb,
+                              params.c_loop, n, params.f_ref)
+        case.check(abs(beta / loop.BETA_TARGET - 1) < 0.15,
+                   f"{label}: loop gain {beta:.3f} after trim, more than 15 % from {loop.BETA_TARGET}")
+        former = fixed_preset_beta(params, last["band"], last["vctrl"], n)
+        if name:
+            case.check(last["vpre"] > 27, f"{label}: searched preset {last['vpre']}, expected 28 or above")
+        else:
+            case.check(not BETA_RANGE[0] <= former <= BETA_RANGE[1],
+                       f"{label}: the former trim between presets 6 and 25 gives {former:.3f}, inside {BETA_RANGE}, "
+                       f"so this table does not tell the two trims apart")
+            case.figures[f"local_slope_beta_n{n}"] = round(beta, 4)
+        dut._log.info("%s: band %d, preset %d, VCTRL %.3f V, ICP code %d, beta %.3f (former trim %.3f)", label,
+                      last["band"], last["vpre"], last["vctrl"], last["icp"], beta, former)
     save_record(case)
 
 

@@ -85,7 +85,7 @@ def main():
     print(f"unknown_outputs = {unknown}")
     print(f"latches = {latch_count}")
     missing = [name for name in ("lock_us", "relock_us") if name not in figures]
-    for name in ("lock_us", "relock_us", "first_lead_max_ps"):
+    for name in ("lock_us", "relock_us", "first_lead_max_ps", "local_slope_beta_n8", "local_slope_beta_n6"):
         if name in figures:
             print(f"{name} = {figures[name]}")
     print(f"wall_time_s = {time.time() - started:.1f}")
