@@ -143,7 +143,11 @@ def free_frequencies(setup, points):
 
 def search_both(setup, presets):
     """The logic's band search at the mid preset for N=8 and N=6 side by side: the highest band whose 8-cycle
-    count is at most its target. Then the chosen bands at the two trim presets."""
+    count is at most its target. Then the chosen bands at the searched preset and 4 codes either side.
+
+    The searched preset is found from measured points, 4 codes apart until they bracket the target, and then
+    the searched preset and its trim codes are measured too. Returns {N: (band, visited bands, measured codes)}.
+    """
     bands = {8: 0, 6: 0}
     visited = {8: {}, 6: {}}
     for bit in (8, 4, 2, 1):
@@ -153,28 +157,46 @@ def search_both(setup, presets):
             visited[n][trials[n]] = frequency
             if count(frequency, loop.BAND_WINDOW) <= loop.band_target(n):
                 bands[n] = trials[n]
-    points = [(bands[n], presets[code]) for n in bands for code in (loop.KVCO_CODES[0], 16, loop.KVCO_CODES[1])]
-    free_frequencies(setup, points)
+    measured = {n: {16: free_frequency(setup, bands[n], presets[16])} for n in bands}
     for n in bands:
-        visited[n][bands[n]] = free_frequency(setup, bands[n], presets[16])
-    return {n: (bands[n], visited[n]) for n in bands}
+        visited[n][bands[n]] = measured[n][16]
+
+    # a code can move by one as points are added, which asks for its trim codes once more
+    for _ in range(6):
+        wanted = [(n, code) for n in bands
+                  for code in sorted(loop.preset_search_points(measured[n], n, 1 / T_REF)[1])]
+        if not wanted:
+            break
+        frequencies = free_frequencies(setup, [(bands[n], presets[code]) for n, code in wanted])
+        for (n, code), frequency in zip(wanted, frequencies):
+            measured[n][code] = frequency
+    else:
+        raise BenchError(f"preset search on the measured points did not settle: {measured}")
+    return {n: (bands[n], visited[n], measured[n]) for n in bands}
 
 
 def tuning_table(setup, found, presets):
     """Tuning table of every band for the model.
 
-    The chosen bands are measured at presets 6, 16 and 25 and extended to the compliance along their end
-    chords. Other visited bands are measured at preset 16 and take the shape of the nearest chosen band. The
-    rest lie on the geometric mean of their measured neighbours, so the band search sees the same order.
+    The chosen bands keep every code measured by the search, the searched preset and its trim codes among
+    them, and are extended to the compliance along their end chords. Other visited bands are measured at preset
+    16 and take the shape of the nearest chosen band. The rest lie on the geometric mean of their measured
+    neighbours, so the band search sees the same order.
     """
     middle = {}
+    chosen = {}
+    for band, visited, measured in found.values():
+        middle.update(visited)
+        chosen.setdefault(band, {}).update(measured)
     shapes = {}
-    for n, (band, visited) in found.items():
-        middle.update({b: f for b, f in visited.items()})
-        volts = [presets[6], presets[16], presets[25]]
-        hertz = [free_frequency(setup, band, v) for v in volts]
+    for band, measured in chosen.items():
+        codes = sorted(measured)
+        if len(codes) < 2:
+            raise BenchError(f"band {band}: measured at {len(codes)} preset code, two or more needed")
+        volts = [presets[code] for code in codes]
+        hertz = [measured[code] for code in codes]
         low = hertz[0] - (hertz[1] - hertz[0]) / (volts[1] - volts[0]) * (volts[0] - loop.VCTRL_MIN)
-        high = hertz[2] + (hertz[2] - hertz[1]) / (volts[2] - volts[1]) * (loop.VCTRL_MAX - volts[2])
+        high = hertz[-1] + (hertz[-1] - hertz[-2]) / (volts[-1] - volts[-2]) * (loop.VCTRL_MAX - volts[-1])
         shapes[band] = ((loop.VCTRL_MIN, *volts, loop.VCTRL_MAX), (low, *hertz, high))
     measured = sorted(middle)
     log_middle = np.interp(range(16), measured, [math.log(middle[b]) for b in measured])
@@ -412,7 +434,7 @@ def measure_filter(setup):
 PUMP_CODES = (1, 2, 4, 8, 16, 31)
 
 
-def measure_pump(setup):
+def measure_pump(setup, vctrl=PUMP_VCTRL):
     """Pump current into a held VCTRL for each bit of the DAC, UP alone and DN alone, from operating points.
 
     The core sits in bypass with REFCLK low, so the line is static, and the PFD's outputs are overridden at
@@ -423,7 +445,7 @@ def measure_pump(setup):
     controls |= bits("ICP", 0, 5) | bits("VPRE", 16, 5) | bits("BAND", 8, 4)
     body = (drivers() + core_instance() + static_sources(controls) +
             "vrefsrc refsrc 0 0\nxrefdrv refsrc refclk vbench 0 bench_clock_driver\n"
-            f"vhold xcore.vctrl 0 {PUMP_VCTRL}\n"
+            f"vhold xcore.vctrl 0 {vctrl:.4f}\n"
             "v_up xcore.up 0 0\nv_upb xcore.upb 0 {vdd}\nv_dn xcore.dn 0 0\nv_dnb xcore.dnb 0 {vdd}\n")
     script = ["set num_threads=1", "op", "let base = i(vhold)", "echo \"pump_base = $&base\""]
     for direction in ("up", "dn"):
@@ -434,7 +456,7 @@ def measure_pump(setup):
             script += ["op", "let current = i(vhold)", f"echo \"pump_{direction}{code} = $&current\""]
         script += [f"alter {on[0]} = 0", f"alter {on[1]} = {vdd}"]
     body += ".control\n" + "\n".join(script) + "\n.endc\n"
-    log = run_deck(setup, "model_pump", body, 10)
+    log = run_deck(setup, "model_pump" if vctrl == PUMP_VCTRL else f"model_pump_{round(vctrl * 1000)}mv", body, 10)
     base = echoed(log, "pump_base")
 
     # vhold sinks what UP sources, so i(vhold) rises with UP and falls with DN
@@ -505,18 +527,16 @@ def borrowed(stage, function, *args, **options):
 # Loop figures after trim
 
 def trimmed(params, tuning_band, n, pump_current):
-    volts, hertz = params.tuning[tuning_band]
-    presets = params.preset_volts
-    low = count(loop.line_frequency(params, tuning_band, presets[loop.KVCO_CODES[0]]), loop.KVCO_WINDOW)
-    high = count(loop.line_frequency(params, tuning_band, presets[loop.KVCO_CODES[1]]), loop.KVCO_WINDOW)
-    code = loop.trim_code(n, high - low)
+    points = {code: loop.line_frequency(params, tuning_band, volts) for code, volts in enumerate(params.preset_volts)}
+    trim = loop.trim_from_points(points, n, params.f_ref)
+    code = trim["code"]
     lock_vctrl = loop.vctrl_for(params, tuning_band, n * params.f_ref)
     if lock_vctrl is None:
         raise BenchError(f"N={n}: band {tuning_band} does not reach {n * 100} MHz")
     gain = loop.kvco(params, tuning_band, lock_vctrl, step=0.01)
     beta = loop.loop_gain(gain, pump_current[code], params.c_loop, n, params.f_ref)
-    return {"code": code, "delta": high - low, "vctrl": lock_vctrl, "kvco": gain, "beta": beta,
-            "bw": loop.bandwidth(beta, params.f_ref), "peaking": loop.peaking_db(beta, n)}
+    return {"code": code, "delta": trim["delta"], "searched": trim["searched"], "vctrl": lock_vctrl, "kvco": gain,
+            "beta": beta, "bw": loop.bandwidth(beta, params.f_ref), "peaking": loop.peaking_db(beta, n)}
 
 
 def add_arguments(parser):
