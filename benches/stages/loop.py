@@ -1,8 +1,10 @@
 """Bench loop: the whole transistor loop at one corner."""
 
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 
-from harness import LOOP_POINTS, T_REF, BenchError, choose_start, closed_loop, line_frequency
+from harness import LOOP_POINTS, T_REF, BenchError, choose_start, closed_loop, line_frequency, search_band
 from model import loop as model_loop
 from model import measure
 from stages import model as model_stage
@@ -58,6 +60,12 @@ def loop_figures(setup, data, inject_first, n):
     after = errors[step_at + 1:]
     current = -data["i(vdd)"]
 
+    # mean VCTRL over the reference periods of the lock window
+    window = (t >= ref[step_at - LOCK_CYCLES]) & (t <= ref[step_at])
+    if np.count_nonzero(window) < 2:
+        raise BenchError("no VCTRL samples in the lock window")
+    held = np.trapezoid(data["v(xcore.vctrl)"][window], t[window]) / (t[window][-1] - t[window][0])
+
     # CLKOUT's high time over its period in the spur window; the IP has no duty-cycle corrector
     falls = measure.crossings(t, data["v(clkout)"], half, "fall")
     highs = [falls[falls > rise][0] - rise for rise in spur_edges[:-1] if np.any(falls > rise)]
@@ -73,6 +81,7 @@ def loop_figures(setup, data, inject_first, n):
         "start_error_ps": errors[1] * 1e12,
         "spur_start_error_ps": errors[spur_from] * 1e12,
         "static_error_ps": float(np.mean(locked)) * 1e12,
+        "lock_vctrl_v": float(held),
         # The first pump-on error carries the wait of the aligned start, so the fit begins one cycle later.
         "beta_settle": measure.settling_beta(errors[2:SETTLE_CYCLES]),
         "beta_step": measure.settling_beta(after - np.mean(locked)),
@@ -80,37 +89,72 @@ def loop_figures(setup, data, inject_first, n):
     }
 
 
-def trimmed_code(setup, n, band):
-    """ICP code the logic's trim gives: KVCO from 16-cycle counts at presets 6 and 25, nominal LSB and C."""
-    presets = model_loop.nominal_params().preset_volts
-    low, high = (model_stage.count(line_frequency(setup, band, presets[code], n), model_loop.KVCO_WINDOW)
-                 for code in model_loop.KVCO_CODES)
-    return model_loop.trim_code(n, high - low)
+def trim_search(setup, n, band, presets):
+    """The logic's preset search and pump trim on the loop fixture's line in one band.
+
+    The searched preset comes from the line measured at preset codes, 4 apart from code 16 until they bracket
+    the target, and the searched preset and its two trim codes are measured as well. Returns the record of
+    model_loop.trim_from_points: searched preset, trim codes, their 32-cycle counts and the ICP code at
+    nominal LSB and C.
+    """
+    measured = {}
+    wanted = {16}
+    # a searched preset can move by one as points are added, which asks for its trim codes once more
+    for _ in range(8):
+        codes = sorted(wanted)
+        with ThreadPoolExecutor(2) as pool:
+            measured.update(zip(codes, pool.map(lambda code: line_frequency(setup, band, presets[code], n), codes)))
+        wanted = model_loop.preset_search_points(measured, n, 1 / T_REF)[1]
+        if not wanted:
+            return model_loop.trim_from_points(measured, n, 1 / T_REF)
+    raise BenchError(f"N={n}, band {band}: the preset search on measured codes did not settle ({sorted(measured)})")
 
 
-def model_errors(band, fit, pump_current, c_loop, n):
-    """The model's 29 errors after the step, fed with what this bench measured at its corner."""
-    volts = np.round(np.arange(0.45, 1.3501, 0.025), 4)
-    tuning = {band: (tuple(volts), tuple(np.polyval(fit, volts)))}
-    params = model_loop.Params(tuning=tuning, icp_lsb=pump_current, c_loop=c_loop)
-    return model_loop.step_response(params, n, band, 1, settle=SETTLE_CYCLES + SPUR_CYCLES, lock=LOCK_CYCLES,
+def trimmed_code(setup, n, band, presets=None):
+    """ICP code that the logic's trim gives, at the searched preset -4 and +4 codes."""
+    presets = presets or model_loop.nominal_params().preset_volts
+    return trim_search(setup, n, band, presets)["code"]
+
+
+def model_errors(fit, pump_current, c_loop, n, lock_vctrl):
+    """The model's 29 errors after the step, fed with what this bench measured at its corner.
+
+    The fitted tuning is moved so that the model locks at the transistor loop's own lock VCTRL, where the
+    pump current was measured, and its gain there is the fit's local slope. The table spans 0.1 V either side,
+    far more than the step moves VCTRL, and no further, so that the quadratic is not read far outside the
+    codes it was fitted through.
+    """
+    volts = np.round(np.arange(max(lock_vctrl - 0.1, model_loop.VCTRL_MIN), min(lock_vctrl + 0.1, model_loop.VCTRL_MAX),
+                               0.005), 4)
+    hertz = np.polyval(fit, volts) - np.polyval(fit, lock_vctrl) + n / T_REF
+    if np.any(np.diff(hertz) <= 0):
+        raise BenchError(f"the fitted tuning does not rise within 0.1 V of the lock VCTRL {lock_vctrl:.3f} V")
+    params = model_loop.Params(tuning={0: (tuple(volts), tuple(hertz))}, icp_lsb=pump_current, c_loop=c_loop)
+    return model_loop.step_response(params, n, 0, 1, settle=SETTLE_CYCLES + SPUR_CYCLES, lock=LOCK_CYCLES,
                                     after=STEP_CYCLES - 1, reference_delay=STEP)
 
 
 def run(setup, options, n=8):
-    presets = model_loop.nominal_params().preset_volts
-    controls = (presets[model_loop.KVCO_CODES[0]], presets[16], presets[model_loop.KVCO_CODES[1]])
+    presets, _, c_loop = model_stage.measure_filter(setup)
+
+    # band as for the start, then the logic's search and trim in it; the tuning is fitted through the codes
+    # that the trim counts
+    band = search_band(lambda band: line_frequency(setup, band, 0.9, n), n / (T_REF - LEAD_START))
+    trim = trim_search(setup, n, band, presets)
+    controls = tuple(presets[code] for code in (trim["codes"][0], trim["searched"], trim["codes"][1]))
     band, vctrl, frequency, kvco, fit = choose_start(setup, n, LEAD_START, controls=controls, loop=True)
 
     # pump and capacitor as built, trim as the logic computes it
     pump = model_stage.measure_pump(setup)
-    c_loop = model_stage.measure_filter(setup)[2]
-    icp = options.icp if options.icp is not None else trimmed_code(setup, n, band)
+    icp = options.icp if options.icp is not None else trim["code"]
     print(f"loop_fixture = line_counter cut to its FB buffer (CNT_EN held low), {LOOP_POINTS} steps a line period")
     print(f"start_band = {band}")
     print(f"start_vctrl_v = {vctrl:.4f}")
     print(f"start_freq_mhz = {frequency / 1e6:.2f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
+    print(f"searched_preset = {trim['searched']}")
+    print(f"trim_codes = {trim['codes'][0]} {trim['codes'][1]}")
+    print(f"trim_count_delta = {trim['delta']}")
     print(f"icp_code = {icp}")
     print(f"icp_ua = {pump['current'][icp] * 1e6:.3f}")
     print(f"c_loop_pf = {c_loop * 1e12:.4f}")
@@ -118,7 +162,13 @@ def run(setup, options, n=8):
     data, inject_first = loop_run(setup, band, vctrl, icp, n)
     figures = loop_figures(setup, data, inject_first, n)
     errors = figures.pop("step_errors_ps")
-    predicted = model_errors(band, fit, pump["current"][icp], c_loop, n) * 1e12
+
+    # the comparison reads ICP and KVCO at the lock window's VCTRL
+    lock_vctrl = figures["lock_vctrl_v"]
+    icp_lock = model_stage.measure_pump(setup, vctrl=lock_vctrl)["current"][icp]
+    figures["icp_lock_ua"] = icp_lock * 1e6
+    figures["kvco_lock_mhz_per_v"] = float(np.polyval(np.polyder(fit), lock_vctrl)) / 1e6
+    predicted = model_errors(fit, icp_lock, c_loop, n, lock_vctrl) * 1e12
     figures["model_error_pct"] = 100 * float(np.max(np.abs(predicted - errors)) / np.max(np.abs(errors)))
     figures["step_sign_changes"] = int(np.sum(np.diff(np.sign(errors)) != 0))
     for name, value in figures.items():
