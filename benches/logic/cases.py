@@ -67,6 +67,9 @@ def check_trim_windows(closed, case, label, history, n):
                f"{label}: trim windows at presets {low_code} and {high_code}, searched preset {searched}, "
                f"expected {trim_presets(searched)}")
     expected = trim_code(n, low, high)
+    if case.log:
+        case.log.info("%s: trim counts %d and %d at presets %d and %d, ICP code %d", label, low, high, low_code,
+                      high_code, pins["icp"])
     case.check(pins["icp"] == expected,
                f"{label}: ICP code {pins['icp']} from counts {[low, high]}, expected {expected}")
     return windows[-2:]
