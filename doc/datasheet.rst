@@ -233,7 +233,7 @@ override code, so an override code cannot be read back before it applies.
      - trim target
      - 7:0
      - read and write
-     - 183
+     - 154
      - T of the pump trim, in quarters
    * - 8
      - settle time
@@ -373,9 +373,10 @@ are at a 100 MHz reference.
      - 1.05 µs (1.26 µs)
    * - 4
      - TRIM
-     - counts at preset codes 6 and 25, ICP code from their difference
-     - 42
-     - 0.42 µs
+     - counts 4 codes below and 4 codes above the searched preset, 2 windows of 32 + 5 cycles, ICP code from
+       their difference
+     - 74
+     - 0.74 µs
    * - 5
      - RESTORE
      - searched preset back on VCTRL while the ICP division runs
@@ -402,14 +403,14 @@ are at a 100 MHz reference.
      - until a mode change, bypass or power-down
      -
 
-From reset to LOCK this is at least 543 cycles (5.43 µs), and TRACK takes a few cycles more while the first
+From reset to LOCK this is at least 575 cycles (5.75 µs), and TRACK takes a few cycles more while the first
 error decays into the PFD's window. SETTLE runs only on a cold start, so a relock or a mode change starts at BAND
-and takes at least 241 cycles (2.41 µs). In the logic bench (RTL in Icarus closed around the model at its
-nominal parameters), lock from reset takes 5.47 µs and relock from N=8 to N=6 takes 2.43 µs. The lock and relock
+and takes at least 273 cycles (2.73 µs). In the logic bench (RTL in Icarus closed around the model at its
+nominal parameters), lock from reset takes 5.79 µs and relock from N=8 to N=6 takes 2.75 µs. The lock and relock
 times at each process corner are rows lock_time and relock_time under Performance.
 
 Each count window has the same shape. The new code is applied while CNT_CLR is high for three cycles, which also
-lets VCTRL settle to a new preset through the DAC (about 5 kΩ into 2 pF). CNT_EN is then high for the 8 or 16
+lets VCTRL settle to a new preset through the DAC (about 5 kΩ into 2 pF). CNT_EN is then high for the 8, 16 or 32
 cycles of the window, and one more cycle follows with both low. At the end of that cycle, a whole reference
 period after CNT_EN fell, CNT goes into a register with no logic in front of it. The decision is taken from that
 register at the end of the next cycle, so a window of W cycles takes W + 5.
@@ -429,14 +430,16 @@ preset search runs again, and code 31 with the line still slow raises the band. 
 105 or 126 cycles. If two adjacent bands leave a gap around the target, the search ends on the upper band at
 code 0.
 
-The trim sets the pump current for a loop gain β = KVCO·ICP/(C·N·fref²) of 0.10. The two trim windows give the
-line's gain as a count difference Δcount over the 0.429 V between presets 6 and 25, and the logic sets
+The trim sets the pump current for a loop gain β = KVCO·ICP/(C·N·fref²) of 0.10. The line's gain grows with
+VCTRL, so the trim measures it around the lock point: two 32-cycle windows count the line 4 codes below and 4
+codes above the searched preset (0.181 V apart), moved inward together where either would leave codes 0 to 31.
+Their count difference Δcount gives the local gain, and the logic sets
 
    ICP code = round(T·N / (4·Δcount)), held to 1 to 31,
 
-with T from the trim target register (183 for C = 2 pF, 3 µA a step and 100 MHz). A Δcount of zero or less gives
-code 31. For example, counts of 119 and 140 at N=8 give Δcount = 21 and code round(17.4) = 17. T scales the loop
-gain in proportion.
+with T from the trim target register (154 for C = 2 pF, 3 µA a step and 100 MHz). A Δcount of zero or less gives
+code 31. For example, a search that ends on code 15 at N=8 counts 249 at code 11 and 267 at code 19, so
+Δcount = 18 and the code is round(17.1) = 17. T scales the loop gain in proportion.
 
 Injection starts aligned. TRACK releases the preset and requests injection, INJ_EN rises on the next falling
 edge of REFCLK, and select_counter's first SEL then comes while REF is low, so the ring waits for the next REF

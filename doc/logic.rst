@@ -82,8 +82,8 @@ After reset the state machine runs the states below in order. The state code is 
      - 5 windows of 16 + 5, a sixth at code 31 where needed
    * - 4
      - TRIM
-     - counts at preset codes 6 and 25
-     - 2 windows of 16 + 5
+     - counts 4 codes below and 4 codes above the searched preset
+     - 2 windows of 32 + 5
    * - 5
      - RESTORE
      - searched preset back on VCTRL while the divider runs
@@ -107,7 +107,7 @@ After reset the state machine runs the states below in order. The state code is 
 
 Every count window has the same shape. The new code is applied while CNT_CLR is high for three cycles, which
 also lets VCTRL settle to a new preset through the DAC's resistance (about 5 kΩ into 2 pF, so 10 ns). CNT_EN is
-then high for the window's 8 or 16 cycles. One more cycle with both low follows, at whose end CNT goes into a
+then high for the window's 8, 16 or 32 cycles. One more cycle with both low follows, at whose end CNT goes into a
 register, and the decision is taken from that register at the end of the next cycle. A window of W cycles
 therefore takes W + 5.
 
@@ -135,15 +135,26 @@ range.
 Pump trim
 ---------
 
-The loop gain is β = KVCO·ICP/(C·N·fref²), and we hold it at 0.10. The two trim windows give KVCO as
-Δcount·fref/(16·ΔV), where ΔV is the 0.429 V between presets 6 and 25. Putting this into β gives an ICP code of
-45.8·N/Δcount with C = 2 pF, fref = 100 MHz and an LSB of 3 µA. The logic computes
+The loop gain is β = KVCO·ICP/(C·N·fref²), and we hold it at 0.10. The control devices of the line take VCTRL on
+their gates, so KVCO grows with VCTRL, and the trim has to measure it where the loop will lock. It therefore
+counts the line over two 32-cycle windows, 4 codes below and 4 codes above the searched preset. The slope
+between them is the local one, and the lock point lies between them. Near an end of the preset range the pair is
+moved inward and stays 8 codes apart, so a searched preset of 0 to 4 is trimmed at codes 0 and 8, and 27 to 31
+at codes 23 and 31. The windows give KVCO as Δcount·fref/(32·ΔV), where ΔV is the 0.181 V of 8 preset steps.
+Putting this into β gives an ICP code of 38.6·N/Δcount with C = 2 pF, fref = 100 MHz and an LSB of 3 µA. The
+logic computes
 
    ICP code = round(T·N / (4·Δcount)), held to 1 to 31,
 
-with the trim target register T = 183 (45.75 in quarter steps). A Δcount of zero or less gives 31. The division
-is a six-step restoring divider that runs during RESTORE. In the nominal N=8 run the two counts are 119 and 140,
-so Δcount = 21 and the code is round(17.4) = 17.
+with the trim target register T = 154 (38.5 in quarter steps). A Δcount of zero or less gives 31. The division
+is a six-step restoring divider that runs during RESTORE. In the nominal N=8 run the preset search ends on code
+15, the two counts at codes 11 and 19 are 249 and 267, so Δcount = 18 and the code is round(17.1) = 17.
+
+The former trim counted 16 cycles at the fixed presets 6 and 25 (0.69 and 1.11 V). With a square-law gain that
+chord is the slope at 0.9 V, so a loop that locks elsewhere gets β off by the ratio of its own slope to that
+one, about 40 % low for a lock point near 0.68 V at ss in the design review. Case
+trim_local_slope of the logic bench holds a table of that kind, on which the former trim sets β to 0.21 and 0.18
+at N=8 and N=6, and this trim to 0.089 and 0.099.
 
 Injection and lock
 ------------------
@@ -265,7 +276,7 @@ Registers
    * - 7
      - trim target
      - read and write
-     - 183
+     - 154
      - T of the pump trim, in quarters
    * - 8
      - settle time
@@ -293,8 +304,9 @@ bands from 385 to 1300 MHz with about 300 MHz/V at 800 MHz and a top band step o
    * - lock_n8, lock_n6
      - lock from reset within 10 µs; in every lock of every case also: INJ_EN and PD_EN move only on the falling
        edge, the pump is off at the first injection, the first injected error is a lead under a quarter of the
-       line period, the ICP code follows the rounding above, β after trim lies in 0.061 to 0.172, and the line
-       runs within 0.6 % of N·fref
+       line period, the two trim windows sit at the searched preset −4 and +4 codes (held inside 0 to 31), the
+       ICP code follows the rounding above, β after trim lies in 0.061 to 0.172, and the line runs within 0.6 %
+       of N·fref
    * - bypass
      - 100 cycles of bypass from lock with auto-relock set and the PFD flagging every cycle, then 30 more entered
        during a preset search with the sticky loss set: VPRE_EN high, band and preset unchanged, no loss trip,
@@ -317,7 +329,11 @@ bands from 385 to 1300 MHz with about 300 MHz/V at 800 MHz and a top band step o
    * - preset_step
      - targets at ten points across one preset step, at KVCO 250 and 450 MHz/V
    * - trim_range
-     - the ICP code from KVCO 5 to 1500 MHz/V, saturation included
+     - the ICP code from KVCO 5 to 1500 MHz/V, saturation and the trim codes held at 0 and 8 included
+   * - trim_local_slope
+     - bands 15 % apart whose KVCO grows with VCTRL above 0.75 V (a square law), locking near 1.08 V at N=8
+       and N=6: β within 15 % of 0.10, where the former trim at presets 6 and 25 sets it outside 0.061 to
+       0.172; and a third table locking at preset 29, trimmed at codes 23 and 31
    * - band_gap
      - a target in a gap between two bands, reached from either band, ends on the faster side
 
@@ -346,10 +362,10 @@ All figures come from the model closed around the RTL, in `python3 benches/logic
      - value
    * - failed checks (logic.failures)
      - 0
-     - 0 of 717
+     - 0 of 821
    * - cases (logic.cases)
      - at least 7
-     - 13
+     - 14
    * - unknown output bits after reset (logic.unknown_outputs)
      - 0
      - 0
@@ -358,14 +374,20 @@ All figures come from the model closed around the RTL, in `python3 benches/logic
      - 0
    * - lock from reset at N=8 (logic.lock_us)
      - 10 µs
-     - 5.47 µs
+     - 5.79 µs
    * - relock from N=8 to N=6 (logic.relock_us)
      - 3 µs
-     - 2.43 µs
+     - 2.75 µs
    * - largest first injected lead over every case (logic.first_lead_max_ps)
      - a quarter of the line period
-     - 187.8 ps (800 MHz just above a gap between bands in band_gap, where the limit is 312 ps)
+     - 186.8 ps (800 MHz just above a gap between bands in band_gap, where the limit is 312 ps)
+   * - β after trim on the square-law table, N=8 and N=6 (logic.local_slope_beta_n8, _n6)
+     - 0.085 to 0.115
+     - 0.089 and 0.099
 
-Lock from reset takes one cycle in IDLE after reset, 301 cycles of bias settle, 52 of band search, 105 of preset search, 42 of trim, 7 of
-restore and 39 in TRACK, where the first lead of 80 ps decays inside the PFD's window and LOCK then waits for
-32 clean cycles.
+Lock from reset takes one cycle in IDLE after reset, 301 cycles of bias settle, 52 of band search, 105 of preset
+search, 74 of trim, 7 of restore and 39 in TRACK, where the first lead of 80 ps decays inside the PFD's window and
+LOCK then waits for 32 clean cycles. The 32-cycle trim windows take 32 cycles more than the 16-cycle windows of
+the former trim, which moved relock from N=8 to N=6 from 2.43 to 2.75 µs. They are that long because the two
+trim codes are now only 0.181 V apart: over 32 cycles the count difference (18 in the nominal run) is about as
+large as the former one over 0.429 V and 16 cycles (21), so the ICP code keeps its resolution of about 5 %.

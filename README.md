@@ -70,7 +70,7 @@ The model figures are the discrete-time model fitted to block benches at that co
 | band set at −40 and 125 °C and at 1.71 and 1.89 V of every corner | band_bottom, band_top, band_overlap at the ends (outside CI) | 560, 880 MHz, 1 % | highest bottom 494 MHz, lowest top 929 MHz, smallest overlap 11.7 % | 12 runs | extracted line, `make line-ends` (doc/sweeps/ends.rst) |
 | hand-over to injection with INJ_EN at eight phases of FB: narrowest pulse on A, and charge into the loop filter beyond a run without injection | design (R3 of the design review, outside CI) | 312.5 ps, 1 fC | 591.7 (ss) and 602.9 (ff) ps, under 0.001 fC, 8 line cycles in each reference period | ss, ff | extracted line, `make inj-phase` (doc/sweeps/inj_phase.rst) |
 | N=6 on transistors: line cycles a reference period, and the sign of the correction | n6_cycles, n6_correction | exactly 6, right sign | 6 in every period, right sign | all | extracted line, bench loop_n6 in the clean-clone run of commit 2b8c452 |
-| logic bench closed around the model | logic_bench, logic_cases, logic_reset | 0 failures, 7 cases, 0 unknown bits | 0 of 717 checks failed, 13 cases, 0 unknown bits, 0 latches | tt | RTL in Icarus with the model at nominal parameters, bench logic |
+| logic bench closed around the model | logic_bench, logic_cases, logic_reset | 0 failures, 7 cases, 0 unknown bits | 0 of 821 checks failed, 14 cases, 0 unknown bits, 0 latches | tt | RTL in Icarus with the model at nominal parameters, bench logic |
 | detailed-route violations | route_violations | 0 | 0 | both flow corners | logic, stock OpenROAD flow, bench flow in the clean-clone run of commit 2b8c452 |
 | worst setup slack, 5 % derate | setup_slow | at least 0 ns | 0.099 ns | slow (ss, 100 °C, 1.60 V) | logic, stock OpenROAD flow, bench flow in the clean-clone run of commit 2b8c452 |
 | worst hold slack, 5 % derate | hold_slow | at least 0 ns | 0.340 ns | slow (ss, 100 °C, 1.60 V) | logic, stock OpenROAD flow, bench flow in the clean-clone run of commit 2b8c452 |
@@ -78,7 +78,7 @@ The model figures are the discrete-time model fitted to block benches at that co
 | worst hold slack, 5 % derate | hold_fast | at least 0 ns | 0.165 ns | fast (ff, −40 °C, 1.95 V) | logic, stock OpenROAD flow, bench flow in the clean-clone run of commit 2b8c452 |
 | derate on cell and net delays, read back from the flow's final timing | flow_derate | at least 5 % | 5 % | both flow corners | logic, stock OpenROAD flow, bench flow in the clean-clone run of commit 2b8c452 |
 | lock from reset and relock from N=8 to N=6, RTL closed around the model fitted at the corner | lock_time, relock_time | 10 and 3 µs | 5.48 and 2.43 (tt), 5.47 and 2.53 (ss), 5.49 and 2.53 (ff) µs, no stall | all | model, bench model in the clean-clone run of commit 2b8c452 |
-| the same at nominal model parameters | design | 10 and 3 µs | 5.47 and 2.43 µs | nominal | RTL with the model at nominal parameters, bench logic |
+| the same at nominal model parameters | design | 10 and 3 µs | 5.79 and 2.75 µs | nominal | RTL with the model at nominal parameters, bench logic |
 | count ripple from the late FB edge after CNT_EN falls, FB at 1 GHz at its worst phase | counter_ripple | 2.7 ns | 1.77 (tt), 2.46 (ss), 1.29 (ff) ns; 2.71 ns at slow and cold (make crossings) | all | schematic counter, bench line_counter in the clean-clone run of commit 2b8c452 |
 | bias, servo and line settling from PD release | powerup_settle | 3 µs | 1.07 (tt), 1.10 (ss), 0.88 (ff) µs | all | extracted line, bench powerup in the clean-clone run of commit 2b8c452 |
 | well drop below VDD and reference start at both temperature and supply ends | servo_range, reference_start | 0.05 to 0.4 V, 3 µs | 0.082 to 0.240 V, 0.66 to 1.52 µs | all, at −40 and 125 °C, 1.71 and 1.89 V | schematic, benches/well_servo.sp and benches/bias_powerup.sp |
