@@ -342,3 +342,198 @@ its state on the drawn and extracted line. D2, D3 and D4 are open, and their row
      - Give the line its own temperature correction and keep the pump on a flat reference.
      - Bench line at both temperature ends and both supply ends of every corner (make line-ends,
        doc/sweeps/ends.rst): met in all 12 runs, with the highest bottom at 494 MHz (ff, −40 °C, 1.89 V), the lowest top at 929 MHz (ss, 125 °C, 1.71 V) and the smallest overlap 11.7 % (ss, −40 °C, 1.71 V). Rows bandwidth_n8 and bandwidth_n6 at every corner: met.
+
+Review of the drawn loop
+------------------------
+
+The loop with the drawn and extracted line (commit 4b6cc7c) was reviewed by reading its netlists and the figures
+of a clean-clone CI run, and by probes built on the benches' own fixtures: the tt loop at 85 °C, with a 60 %
+reference duty, with the reference stopped for five periods, and in lock with a 5 mV supply tone. The 60 % duty
+gave −48.0 dBc and 2.6 ps of lock error, and 85 °C gave −44.3 dBc and 5.3 ps, so both hold. Each fix is the third
+revision of the line core in the architecture. "To be run on the third revision" means the test or run is being
+built with that revision. "Not built yet" means it comes with later work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, state
+   * - R18
+     - The loop answers a reference step a cycle late. After the 100 ps step the errors read 0.0, 9.4, 9.3 and
+       7.9 ps at tt against the model's 9.7, 8.8, 7.9 and 7.2 (ss −3.1, 7.4, 8.3 against 7.6, 7.0, 6.5; ff 5.6,
+       14.7, 9.7 against 13.2, 11.5, 9.9), so model_agreement reads 103, 128 and 52 %. Only 42 % of a VCTRL step
+       reaches the line within the first reference cycle (three bias nodes, two with 1 pF), and the longer wait
+       takes back 2.1 to 3.1 ps (memory 1.65 to 3.07 %). The first sample is missing at 85 °C and at 60 % duty
+       too.
+     - high
+     - Each stage's pull-down is a fixed starving NMOS on VBN_FIX beside a control NMOS whose gate is VCTRL, so
+       the loop capacitor is the control node's only capacitance. Any network between VCTRL and the line keeps
+       its poles under 1 ns. Memory 0.5 % or less. Bench loop reads ICP and KVCO at its lock window's VCTRL. The
+       trim, lag and duty as in E4.
+     - Bench line_memory prints the first-cycle share of a VCTRL step (free line with injection, pump off,
+       against a twin without the step). Row line_first_cycle, 90 % or more at every corner. Row
+       line_memory_tight, 0.5 % or less (line_memory stays at 5 %). Row model_agreement at every corner (bench
+       loop). Rows bandwidth, peaking and relock_time with the trim at the searched preset ±4 codes (bench
+       model). Bench lag with lock one band step on the slow side (make sweeps). CLKOUT's duty printed by bench
+       loop. All to be run on the third revision.
+   * - R19
+     - The line follows the supply: 4.32, 5.27 and 3.13 % per 100 mV at tt, ss and ff, 4.3 to 5.3 ps at the
+       eighth edge per mV of a slow change. In lock at tt, a 5 mV tone at 7.1 MHz on the core's VDD moves
+       CLKOUT's eighth edge by ±40 ps (18 ps rms over all edges against 0.2 ps without it), 8 ps per mV, twice
+       the static figure. A 50 mV droop slips the loop at ss, and a kept band fails at ss over the supply range
+       (D2, C1).
+     - high
+     - Find where the slope sits by holding VBP, VBN_FIX, VNW and VCTRL in turn from 1.71 to 1.89 V (E1). Then
+       the fixed NMOS current falls with VDD by the amount measured at each corner, its temperature slope kept.
+       VBN_FIX follows a supply step within a reference period, decoupled to VDD as much as to VSS. A regulated
+       rail only if the top band reaches 880 MHz at ss at the rail voltage.
+     - Bench line_supply prints the supply slope and, as a diagnosis, the slope with VBP, VBN_FIX, VNW and VCTRL
+       held in turn. Row line_supply at every corner. Bench supply_tone (loop in lock, 5 mV at about 7 MHz on
+       the core's VDD) prints the eighth edge's shift; row supply_tone, 2 ps per mV or less. Bench supply_step
+       at tt, ss and ff (make sweeps), 8 line cycles in every reference period. Bench drift with no miss (make
+       sweeps). All to be run on the third revision.
+   * - R20
+     - The servo works against the corners. At band 8 and mid control it gives 470.4 MHz at ss against 504.8
+       with the wells held, and 827.0 at ff against 815.7: VDD−VNW is 0.100 V at ss and 0.219 V at ff, less
+       forward bias where more is needed. Corner ratio 1.76 against 1.62 held, σ/μ 5.8 against 4.0 %. The
+       replica takes VBP_MID from a PMOS diode that absorbs its own threshold (D4).
+     - high
+     - The line's PMOS and the servo's replica share one fixed VDD-referred source-gate voltage of about 1.4 to
+       1.5 V, from IREF through a kit resistor, with no PMOS diode. The servo's target follows the typical
+       replica over temperature, so the servo answers process and mismatch and the ramp currents answer
+       temperature (E3).
+     - Bench line prints the servo's shift of the mid-band frequency against the wells held: rows positive at ss
+       and at slow devices and −40 °C, negative at ff and at fast devices, 125 °C, 1.71 V. A goal holds
+       corner_ratio below corner_ratio_open. Row line_spread_servo. Row servo_headroom of bench well_servo,
+       VDD−VNW 0.05 to 0.35 V at both temperature and supply ends of every corner. Corner ratio over the
+       crossings 1.8 or less (make crossings). All to be run on the third revision.
+   * - R21
+     - CI takes about twice its 30 minutes: 68 and 38 minutes for the clean-clone runs of 2b8c452 and c0631cd,
+       56 minutes for 4b6cc7c on 8 idle cores (spec check 2367 s, the three faults of configuration safvane
+       947 s). Bench line takes 27 to 31 minutes a corner.
+     - medium
+     - Benches and corners side by side, nothing measured twice, each fault aimed at the shortest bench whose
+       row it moves, and every bench prints its wall time.
+     - A clean-clone .ci/run within 45 minutes on 8 cores, and each bench's wall time in the README. To be run
+       on the third revision.
+   * - R22
+     - The README's first command ends in ``make: *** Error`` while only pending rows miss.
+     - low
+     - The main job exits 0 when every failure is pending.
+     - The README's two commands on a fresh clone with an empty HOME end with exit 0. To be run on the third
+       revision.
+   * - R23
+     - The first cold start on transistors corrected the wrong way: with the line leading by 113 ps after PD_EN
+       rose, VCTRL climbed from 0.915 to 1.051 V over four pump cycles and the lead grew to 548 ps (design try,
+       ``cold_start_first_lead``). The loop bench starts from .ic, so the preset release and PD_EN hand-over
+       never run on transistors.
+     - medium
+     - Find the cause in the hand-over: the preset switch's release, the PFD's state at PD_EN, the pump's
+       polarity in the first cycles.
+     - A short transistor run of the logic's real hand-over at every corner, the error shrinking from the first
+       pump cycle. Not built yet.
+   * - R24
+     - A missing reference edge stalls the ring for a period. At tt VCTRL falls 45 mV (the PFD's time-out ends
+       the pump pulse after about 1.7 ns), and the loop takes the 130 ps lag back by itself in about 25 cycles,
+       but the logic turns the six flagged cycles into a loss of lock and a band search of several µs. At ss
+       the hit is larger and near the lag limit. With the reference stopped, LOCK stays high while CLKOUT
+       stands still.
+     - medium
+     - Four flags drop LOCK and set the sticky loss bit, but the loop keeps tracking, and the band is searched
+       again only if LOCK is not back within 64 reference cycles, once recovery is shown at every corner. The
+       time-out is shortened (normal pulses stay under 0.5 ns) if the lag passes the limit. The datasheet
+       states that LOCK keeps its last value with the reference stopped.
+     - One missing reference edge at every corner on transistors (make target) and in the logic bench around
+       the model. Not built yet.
+   * - R25
+     - The jitter estimate kicks only A, MID and FB, eight phases a node at 125 points a cycle, while the rebuilt
+       line's timing is set on the ramp nodes, where the starving devices' noise lands. A five-node try gave
+       0.80 ps against 4.38 ps and is not understood (``jitter_ramp_kicks``). The jitter row rests on it.
+     - medium
+     - 20 to 50 kicks a node in one transient at 200 points a cycle, into every node that times the edges, each
+       device's noise read at the node it drives. A seeded transient-noise run of the free line checks the
+       estimate at the eighth edge.
+     - The estimate and the seeded transient-noise run within 30 % of each other at ss. Not built yet.
+   * - R26
+     - Under mismatch the static offset has σ 11.3 ps over 30 samples at tt, three beyond 20 ps (worst
+       24.6 ps), so about 6 % of parts would miss row offset_mismatch (R12, ``offset_samples_30``).
+     - medium
+     - The mux legs, their PFD replicas and the pump's switches sized for σ of 6 ps or less, after finding
+       which set the spread.
+     - make offset-samples: every sample within 20 ps, σ 7 ps or less. Not built yet.
+
+Review of the planned third revision
+------------------------------------
+
+A reviewer with only the specification and the planned third revision worked cases through it by hand. The
+five faults found are fixed in the architecture. E3's first fix was then checked by DC sweeps of the kit's
+PMOS and replaced.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, state
+   * - E1
+     - Fixed currents that track the restoring stage's trip point make the supply slope worse. The second
+       revision's ramp currents were already flat and its ring still ran 3 to 5 % faster per 100 mV, so the
+       speed-up sits in the full-swing parts (mux, switches, restoring inverters), and the ramps, whose trip
+       point rises with VDD, partly offset it. Tracking would remove that offset, about +1.1 %, to 4 to 6.5 %.
+       The servo would undo any supply tracking put into VBP, and a regulated rail costs about 0.15 V at 1.71 V
+       against 5 % of top-band margin at ss.
+     - high
+     - As R19: the slope located first, then a fixed NMOS current that falls with VDD by the measured amount,
+       temperature slope kept; a rail only if the top band reaches 880 MHz at ss at the rail voltage.
+     - R19's bench line_supply with its diagnosis, and row line_supply at every corner, with R19's tone, step
+       and drift runs. To be run on the third revision.
+   * - E2
+     - A missing reference edge could drive VCTRL to its floor if nothing ended the pump pulse. The PFD's
+       time-out (about 1.5 ns) ends it, and at tt the hit was 45 mV with recovery, but at ss the hit grows with
+       ICP and the time-out's RC and comes near the 222 ps lag limit.
+     - medium
+     - One missing edge at every corner, the time-out shortened if it slips. The 64-cycle rule stands only once
+       recovery is shown (R24).
+     - R24's runs. Not built yet.
+   * - E3
+     - A fixed source-gate voltage at 0.25 V of overdrive spreads the PMOS current 2.4 to 4 times over process
+       and temperature against the servo's lever of about 2, so VNW pins at VDD fast and hot and at its clamp
+       slow and cold, and the top band misses 880 MHz at ss and −40 °C. The first fix, a source-gate voltage at
+       the zero-temperature-coefficient point, fails on this kit: pfet_01v8 has none below 1.8 V. From −40 to
+       125 °C at tt its current rises 3.9, 1.9, 1.6 and 1.14 times at 1.2, 1.4, 1.5 and 1.8 V, and over three
+       corners and three temperatures it spreads 5.9, 2.5, 2.0 and 1.4 times, while 0.4 V of forward well bias
+       gives only 1.3 to 1.45 times at 1.4 to 1.5 V (27 °C, less hot). No servo within 0.4 V takes out both
+       process and temperature, and one with a flat target gives a slow, hot part less forward bias (R20). The
+       lvt PMOS has such a point near 1.2 to 1.4 V but a lever of 1.05 to 1.12 times.
+     - high
+     - A source-gate voltage of about 1.4 to 1.5 V, where the process spread fits the lever, with narrower
+       starving PMOS, and the line's PMOS kept pfet_01v8. The servo's target follows the typical replica over
+       temperature, so the servo answers process and the reference's slope answers temperature. k set for VNW
+       near VDD − 0.2 V at tt.
+     - R20's rows and runs: servo_headroom of bench well_servo at both temperature and supply ends of every
+       corner, and the corner ratio over the crossings (make crossings). To be run on the third revision.
+   * - E4
+     - With its gate on VCTRL the control device makes KVCO grow with VCTRL, so the trim's slope between presets
+       6 and 25 sets β 40 % low at a lock point near 0.68 V at ss: 0.93 MHz against the 1.0 MHz row, 0.57 MHz at
+       ss and −40 °C. A degenerated device runs out of headroom at 1.71 V. Control on the pull-downs alone puts
+       the tuning into one half of the period, a duty near 55/45 and a lag window of 160 ps against 225 ps at
+       ss.
+     - high
+     - The trim takes its two counts at the searched preset ±4 codes (about ±90 mV) over 32-cycle windows
+       (relock about 2.5 µs against 3). The lag is measured with lock one band step on the slow side, and
+       CLKOUT's duty is printed.
+     - Rows bandwidth, peaking and relock_time with that trim (bench model), bench lag (make sweeps) and the
+       duty of bench loop, as in R18. To be run on the third revision.
+   * - E5
+     - Model agreement has about 0.5 ps to spare at ss once a 1 % memory is spent, and ICP moves 7 to 11 % and
+       KVCO moves with VCTRL over the range.
+     - medium
+     - Memory 0.5 % or less. Bench loop reads ICP and KVCO at its lock window's VCTRL.
+     - Rows line_memory_tight and model_agreement at every corner, as in R18. To be run on the third revision.
