@@ -33,7 +33,7 @@ xmp_fixd fixp fixp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=
 xmp_fixo VBN_FIX fixp VDD VDD sky130_fd_pr__pfet_01v8 w=4.4 l=0.5 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ 1.1 of the pair's half
 
 * VBN_FIX
-xmn_d VBN_FIX VBN_FIX VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1/5.3 of a stage's fixed NMOS
+xmn_d VBN_FIX VBN_FIX VSS VSS sky130_fd_pr__nfet_01v8 w=1.32 l=0.3 ad=0.383 as=0.383 pd=3.22 ps=3.22 $ 1/6.7 of a stage's fixed NMOS
 xc_vbn_lo VBN_FIX VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ decoupled to both rails, so a supply step
 xc_vbn_hi VBN_FIX VDD sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ moves VBN_FIX no more than its own bias does
 .ends line_bias
