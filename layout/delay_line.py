@@ -38,6 +38,26 @@ ROW_SLOTS = ((3, None), (3, None), (3, 2), (2, None), (1, 0))
 SLOT_Y = (0.2, 0.585)
 SWITCH_WIDTH = 0.5
 
+# Starving and control devices of each stage, in l=0.3 fingers of the given width (um). The floorplan takes up
+# to 6 PMOS fingers of 4.2 um and 5 NMOS fingers in all, fixed ones up to 2.2 um and control ones up to 1.95 um.
+# A sixth NMOS finger runs stage 1 into the mux's SELB line and needs the slices moved.
+STARVE_FINGERS = 4
+STARVE_WIDTH = 4
+FIXED_FINGERS = 4
+FIXED_WIDTH = 2
+CONTROL_FINGERS = 1
+CONTROL_WIDTH = 1.5
+
+# Stage switches, one finger each at minimum length
+RAMP_SWITCH_P = 4
+RAMP_SWITCH_N = 2
+
+# A region between gates of different widths is wider and steps 0.1 um from the narrower gate. That keeps
+# 0.075 um from the narrower gate's end cap and 0.25 um of diffusion beyond the wider gate.
+REGION = 0.29
+STEP_REGION = 0.36
+STEP_CLEARANCE = 0.1
+
 cell = gdstk.Cell("delay_line")
 npc_boxes = []
 
@@ -186,8 +206,8 @@ def rails():
     tap_row("n", 0.3, RIGHT - 0.3, 0.3, 0.71, 0.505, 0.51)
     hline("met1", 1.25, 0, RIGHT, 0.5)
     tap_row("p", 0.3, RIGHT - 0.3, 11.75, 12.16, 11.955, 0.51)
-    box("psdm", 0.2, 2.175, RIGHT - 0.2, P_TOP + 0.125)
-    box("nsdm", 0.2, N_BOTTOM - 0.125, RIGHT - 0.2, 11.025)
+    box("psdm", 0.2, 0.835, RIGHT - 0.2, P_TOP + 0.125)
+    box("nsdm", 0.2, N_BOTTOM - 0.125, RIGHT - 0.2, 11.625)
     label("met1", "VNW", 0.5, 0.505)
     label("met1", "VDD", 0.5, 1.25)
     label("met1", "VSS", 0.5, 11.955)
@@ -270,47 +290,113 @@ def mux():
 
 # Stages
 
+def region_widths(gates):
+    widths = [REGION]
+    for before, after in zip(gates, gates[1:]):
+        widths.append(REGION if before[1] == after[1] else STEP_REGION)
+    return widths + [REGION]
+
+
+def stepped_strip(x, edge, side, gates):
+    """A strip from x whose gates, given as (length, width), all start at the channel edge and grow up (side 1)
+    or down (side -1). Returns the regions' centres, the height each region can take contacts over, and the
+    gates' x spans."""
+    regions = region_widths(gates)
+    centres, heights, spans, left = [], [], [], x
+    for index, region in enumerate(regions):
+        before = gates[index - 1][1] if index > 0 else gates[0][1]
+        after = gates[index][1] if index < len(gates) else gates[-1][1]
+        if before == after:
+            box("diff", left, edge, left + region, edge + side * before)
+        else:
+            step = left + STEP_CLEARANCE if before < after else left + region - STEP_CLEARANCE
+            box("diff", left, edge, step, edge + side * before)
+            box("diff", step, edge, left + region, edge + side * after)
+        centres.append(left + region / 2)
+        heights.append(min(before, after))
+        left += region
+        if index < len(gates):
+            length, width = gates[index]
+            spans.append((left, left + length))
+            box("diff", left, edge, left + length, edge + side * width)
+            box("poly", left, edge - side * 0.13, left + length, edge + side * (width + 0.13))
+            left += length
+    return centres, heights, spans
+
+
+def strip_left(ramp, gates):
+    """The x where a strip must start for its last region, the ramp drain, to be centred on ramp."""
+    regions = region_widths(gates)
+    return ramp - sum(regions) + regions[-1] / 2 - sum(length for length, _ in gates)
+
+
 def stage(x, fingers, inverter_p, inverter_n, last):
-    """A starved inverter driving its ramp node, then the plain inverter; input at the A pad, output to the right."""
-    p_centres, p_spans = strip(x, P_TOP - 4, 4, (0.29,) * 8, (0.3,) * 6 + (0.15,))
-    n_centres, n_spans = strip(x + 1.18, N_BOTTOM, 2, (0.29,) * 6, (0.3,) * 4 + (0.15,))
+    """A starved inverter driving its ramp node, then the plain inverter; input at the A pad, output to the right.
 
-    # starving gates on bars to VBP and VBN
-    box("poly", x - 0.45, P_TOP - 4 - 0.46, p_spans[5][1], P_TOP - 4 - 0.13)
-    gate_contact(x - 0.265, P_TOP - 4 - 0.295)
-    mcon(x - 0.265, P_TOP - 4 - 0.295)
-    via1(x - 0.265, P_TOP - 4 - 0.295)
-    box("poly", x + 0.85, N_BOTTOM + 2.13, n_spans[3][1], N_BOTTOM + 2.46)
-    gate_contact(x + 1.0, N_BOTTOM + 2.295)
-    mcon(x + 1.0, N_BOTTOM + 2.295)
-    via1(x + 1.0, N_BOTTOM + 2.295)
+    Both strips end on the ramp drain at a fixed place, so the starving fingers grow to the left."""
+    ramp = x + 4.125
+    p_gates = [(0.3, STARVE_WIDTH)] * STARVE_FINGERS + [(0.15, RAMP_SWITCH_P)]
+    n_gates = ([(0.3, CONTROL_WIDTH)] * CONTROL_FINGERS + [(0.3, FIXED_WIDTH)] * FIXED_FINGERS
+               + [(0.15, RAMP_SWITCH_N)])
+    p_left, n_left = strip_left(ramp, p_gates), strip_left(ramp, n_gates)
+    p_centres, p_heights, p_spans = stepped_strip(p_left, P_TOP, -1, p_gates)
+    n_centres, n_heights, n_spans = stepped_strip(n_left, N_BOTTOM, 1, n_gates)
+    pads = {}
 
-    # p_top and n_bot combs on li, supplies to the rails
-    for index, centre in enumerate(p_centres[:7]):
-        _, top = diffusion_contacts(centre, P_TOP - 4, P_TOP)
-        if index % 2:
-            to_vdd(centre, P_TOP - 4)
+    # starving gates on a bar below to VBP
+    bottom = P_TOP - STARVE_WIDTH
+    box("poly", p_left - 0.45, bottom - 0.46, p_spans[STARVE_FINGERS - 1][1], bottom - 0.13)
+    pads["VBP"] = (p_left - 0.265, bottom - 0.295)
+
+    # fixed gates on a bar above to VBN_FIX, clear of the control gates' end caps
+    fixed = n_spans[CONTROL_FINGERS:CONTROL_FINGERS + FIXED_FINGERS]
+    bar = N_BOTTOM + max(FIXED_WIDTH, CONTROL_WIDTH + 0.21) + 0.13
+    for span in fixed:
+        box("poly", span[0], N_BOTTOM + FIXED_WIDTH, span[1], bar)
+    box("poly", n_left - 0.385, bar, fixed[-1][1], bar + 0.33)
+    pads["VBN_FIX"] = (n_left - 0.2, bar + 0.165)
+
+    for pad_x, pad_y in pads.values():
+        gate_contact(pad_x, pad_y)
+        mcon(pad_x, pad_y)
+        via1(pad_x, pad_y)
+
+    # control gates on a bar below to VCTRL. The via is lifted on li so that VCTRL crosses over the NMOS
+    # row: at the pad's own height its met2 ran 0.19 um from FB and took 1.0 fF from it, against 0.4 fF here.
+    box("poly", n_left - 0.385, N_BOTTOM - 0.46, n_spans[CONTROL_FINGERS - 1][1], N_BOTTOM - 0.13)
+    control = n_left - 0.2
+    gate_contact(control, N_BOTTOM - 0.295)
+    box("li", control - 0.085, N_BOTTOM - 0.295, control + 0.085, N_BOTTOM + 0.6)
+    pads["VCTRL"] = (control, N_BOTTOM + 0.5)
+    mcon(*pads["VCTRL"])
+    via1(*pads["VCTRL"])
+
+    # p_top and n_bot combs on li, supplies to the rails; the regions next to the switches are p_top and n_bot
+    p_count, n_count = len(p_gates), len(n_gates)
+    for index, centre in enumerate(p_centres[:-1]):
+        _, top = diffusion_contacts(centre, P_TOP - p_heights[index], P_TOP)
+        if (p_count - 1 - index) % 2:
+            to_vdd(centre, P_TOP - p_heights[index])
         else:
             box("li", centre - 0.085, top - 0.1, centre + 0.085, 6.68)
-    box("li", p_centres[0] - 0.085, 6.51, p_centres[6] + 0.085, 6.68)
-    for index, centre in enumerate(n_centres[:5]):
-        bottom, _ = diffusion_contacts(centre, N_BOTTOM, N_BOTTOM + 2)
-        if index % 2:
-            to_vss(centre, N_BOTTOM + 2)
+    box("li", p_centres[(p_count - 1) % 2] - 0.085, 6.51, p_centres[-2] + 0.085, 6.68)
+    for index, centre in enumerate(n_centres[:-1]):
+        bottom, _ = diffusion_contacts(centre, N_BOTTOM, N_BOTTOM + n_heights[index])
+        if (n_count - 1 - index) % 2:
+            to_vss(centre, N_BOTTOM + n_heights[index])
         else:
             box("li", centre - 0.085, 8.52, centre + 0.085, bottom + 0.1)
-    box("li", n_centres[0] - 0.085, 8.52, n_centres[4] + 0.085, 8.69)
+    box("li", n_centres[(n_count - 1) % 2] - 0.085, 8.52, n_centres[-2] + 0.085, 8.69)
 
     # input A (or MID) on the switch gates
-    switch = p_spans[6]
+    switch = p_spans[-1]
     box("poly", switch[0], P_TOP, switch[1], N_BOTTOM)
     gate_contact(switch[0] - 0.045, MID)
     mcon(switch[0] - 0.045, MID)
 
     # ramp node: drains joined on li, stacked up from the NMOS drain to the met4 spine of its array
-    ramp = p_centres[7]
-    diffusion_contacts(ramp, P_TOP - 4, P_TOP)
-    diffusion_contacts(ramp, N_BOTTOM, N_BOTTOM + 2)
+    diffusion_contacts(ramp, P_TOP - RAMP_SWITCH_P, P_TOP)
+    diffusion_contacts(ramp, N_BOTTOM, N_BOTTOM + RAMP_SWITCH_N)
     box("li", ramp - 0.085, P_TOP - 0.1, ramp + 0.085, N_BOTTOM + 0.1)
     tap = N_BOTTOM + 1.65
     mcon(ramp, tap)
@@ -345,18 +431,20 @@ def stage(x, fingers, inverter_p, inverter_n, last):
     else:
         mcon(output, MID)
         hline("met1", MID, output - 0.145, SLICE_X[1] + 3.93, 0.29)
+    return pads
 
 
 def stages():
-    stage(SLICE_X[0], 1, 3, 1.5, False)
-    stage(SLICE_X[1], 2, 6, 3, True)
+    first = stage(SLICE_X[0], 1, 3, 1.5, False)
+    second = stage(SLICE_X[1], 2, 6, 3, True)
     output = SLICE_X[1] + 4.56 + 0.585
     hline("met2", HIGH, SLICE_X[0] - 0.15, output, 0.32)
     label("met2", "FB", SLICE_X[0] + 0.5, HIGH)
-    hline("met2", P_TOP - 4 - 0.295, SLICE_X[0] - 0.265, SLICE_X[1] - 0.265, 0.32)
-    label("met2", "VBP", SLICE_X[0] + 0.5, P_TOP - 4 - 0.295)
-    hline("met2", N_BOTTOM + 2.295, SLICE_X[0] + 1.0, SLICE_X[1] + 1.0, 0.32)
-    label("met2", "VBN", SLICE_X[0] + 2.0, N_BOTTOM + 2.295)
+
+    # bias lines to both stages
+    for name, (start, y) in first.items():
+        hline("met2", y, start, second[name][0], 0.32)
+        label("met2", name, start + 0.5, y)
 
 
 # Band select inverters and their lines into the array
