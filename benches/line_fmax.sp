@@ -18,9 +18,9 @@ vdd vdd 0 {vdd}
 * reference, well servo and line bias, connected as in safvane_core
 vpd_in pd_in 0 {vdd}
 xpd pd_in pd vdd 0 bench_level
-xbias vdd 0 pd iref_servo iref_pump iref_line bias_vtmon
-xservo vdd 0 pd iref_servo vbp_mid vnw well_servo
-xlinebias vdd 0 vnw vctrl vbp vbn vbp_mid iref_line line_bias
+xbias vdd 0 pd iref_servo iref_pump iref_line vbp iref_th bias_vtmon
+xservo vdd 0 pd iref_servo vbp vnw well_servo
+xlinebias vdd 0 vbp vbn_fix iref_line iref_th line_bias
 xpump_diode iref_pump iref_pump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
 * VCTRL from a held source behind a kit resistor, in place of the loop filter
@@ -40,7 +40,7 @@ xlow high_in low vdd 0 bench_level
 xref high_in ref vdd 0 bench_level
 
 * line under test
-xline vdd 0 vnw ref sel selb vbp vbn band3 band2 band1 band0 a fb delay_line
+xline vdd 0 vnw ref sel selb vbp vbn_fix vctrl band3 band2 band1 band0 a fb delay_line
 
 * What FB and A drive in the core. With INJ_EN low the select counter itself holds SELB high
 * and SEL low, as it does while the logic searches the bands.
@@ -53,8 +53,9 @@ xc_clkout clkout 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * wires between the blocks, the estimates of safvane_core
 cw_fb fb 0 6f
+cw_vctrl vctrl 0 4f
 cw_vbp vbp 0 10f
-cw_vbn vbn 0 10f
+cw_vbn vbn_fix 0 10f
 cw_vnw vnw 0 10f
 cw_sel sel 0 3f
 cw_selb selb 0 3f
