@@ -61,7 +61,7 @@ The model figures are the discrete-time model fitted to block benches at that co
 | line at band 8 and mid control, ten mismatch samples | line_spread_servo | σ/μ 2 % | σ/μ 5.8 % with the servo, 4.0 % with the wells held, not met | tt | extracted line, bench line_spread in the clean-clone run of commit 2b8c452 |
 | share of a 100 ps reference step left at the next injection, pump off, worst of N=8 and N=6 | line_memory | 5 % | 2.12 (tt), 3.07 (ss), 1.65 (ff) % | all | extracted line, bench line in the clean-clone run of commit 2b8c452 (2.13, 3.16 and 1.51 % in `make sweeps`, doc/sweeps/long.rst) |
 | supply sensitivity at the band and control of 800 MHz | line_supply | 2 % per 100 mV | 4.32 (tt), 5.27 (ss), 3.13 (ff) %, not met | all | extracted line, bench line in the clean-clone run of commit 2b8c452 |
-| top of the drawn line's band set, band code 15, VCTRL 1.35 V | drawn_band_top | 880 MHz | 1172 (tt), 927 (ss), 1494 (ff) MHz | all | extracted layout, `signoff run signoff/line.toml` |
+| top of the drawn line's band set, band code 15, VCTRL 1.35 V | drawn_band_top | 880 MHz | 1238 (tt), 950 (ss), 1591 (ff) MHz | all | extracted layout, `signoff run signoff/line.toml` on commit 2db3c85 |
 | band set, free-running, VCTRL 0.45 to 1.35 V | band_bottom, band_top, band_overlap | 560, 880 MHz, 1 % | 358 to 1176 MHz, 20.2 % (tt); 266 to 929 MHz, 13.3 % (ss); 494 to 1495 MHz, 29.8 % (ff) | all | extracted line, bench line in the clean-clone run of commit 2b8c452 |
 | line at mid control, band 8, servo on and wells held | goals corner_ratio, corner_ratio_open | 1.8 | 470 (ss) and 825 (ff) MHz with the servo, ratio 1.76; 505 and 816 MHz held, ratio 1.62 | all | extracted line, bench line in the clean-clone run of commit 2b8c452 |
 | largest lag that recovers within one reference cycle | design (own limit, outside CI) | 100 ps | 283 (tt), 222 (ss), 407 (ff) ps | all | extracted line, `make sweeps` (doc/sweeps/long.rst) |
@@ -110,14 +110,22 @@ NMOS drain through one stack. Both arrays and their stacks are drawn alike, so r
 The FB and REF legs of the mux are mirror images about A, their shared drain, and the PFD's replica nodes ref_r and
 fb_r must carry the same A strap and gate runs.
 
-Magic's extraction (capacitance only) gives these wire loads, against the estimates that spice/delay_line.spice
-carried before the line was drawn (they are gone from it now):
+In each stage the PMOS strip holds the four starving fingers (4 µm each) and the switch. The NMOS strip holds, from
+the left, the control finger on VCTRL (1.5 µm), the four fixed fingers on VBN_FIX (2 µm each) and the switch. The
+control finger shares n_bot with the first fixed finger, and the diffusion between them steps down to the narrower
+finger. Both strips end on the ramp drain, so a change of the finger counts or widths (constants at the top of the
+script) moves only their left ends. The script's comment there gives how far they can grow in this floorplan.
+VBP, VBN_FIX and VCTRL each run to both stages on their own met2 line: VBP below the PMOS row, VBN_FIX above the
+NMOS row and VCTRL across it. VCTRL first ran beside FB in the channel and took 1.0 fF from it, against 0.4 fF now.
+
+Magic's extraction (capacitance only, `signoff extract signoff/line.toml delay_line` on commit 2db3c85) gives
+these wire loads, against the estimates that spice/delay_line.spice carried before the line was drawn:
 
 | net | extracted | former estimate |
 |---|---|---|
 | A | 2.3 fF | 3 fF |
 | MID | 2.5 fF | 3 fF |
-| FB | 3.8 fF | 4 fF |
+| FB | 3.9 fF | 4 fF |
 | ramp1 | 8.3 fF | none |
 | ramp2 | 8.6 fF | none |
 
@@ -126,11 +134,13 @@ while their switches are off, so that part costs little. What slows the line is 
 the switch junction and bottom-plate fringe that every unit hangs on the ramp even when off, which is why the band
 switches are 0.5 µm wide.
 
+All the results below come from one `signoff run signoff/line.toml` on commit 2db3c85, which ended in SIGNOFF PASS.
+
 | check (signoff/line.toml) | result |
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | no violation |
-| LVS | match, 88 devices and 14 ports |
-| drawn_band_top, at least 880 MHz | 1172 (tt), 927 (ss), 1494 (ff) MHz on the extracted line |
+| LVS | match, 90 devices and 15 ports |
+| drawn_band_top, at least 880 MHz | 1238 (tt), 950 (ss), 1591 (ff) MHz on the extracted line |
 | fault layout_select_pad | caught by Magic's rule licon.9 + psdm.5a |
 
 Every bench of signoff/safvane.toml simulates the extracted line (its `layout` key there).
