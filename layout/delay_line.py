@@ -41,12 +41,12 @@ SWITCH_WIDTH = 0.5
 # Starving and control devices of each stage, in l=0.3 fingers of the given width (um). The floorplan takes up
 # to 6 PMOS fingers of 4.2 um and 5 NMOS fingers in all, fixed ones up to 2.2 um and control ones up to 1.95 um.
 # A sixth NMOS finger runs stage 1 into the mux's SELB line and needs the slices moved.
-STARVE_FINGERS = 4
-STARVE_WIDTH = 4
+STARVE_FINGERS = 3
+STARVE_WIDTH = 3.5
 FIXED_FINGERS = 4
-FIXED_WIDTH = 2
+FIXED_WIDTH = 2.2
 CONTROL_FINGERS = 1
-CONTROL_WIDTH = 1.5
+CONTROL_WIDTH = 1.95
 
 # Stage switches, one finger each at minimum length
 RAMP_SWITCH_P = 4
