@@ -278,7 +278,7 @@ def needed_control(points, target):
         raise BenchError(f"{error}: " + ", ".join(f"{f / 1e6:.1f} MHz" for f in points.values())) from None
 
 
-def tune(line, target, tolerance=0.0012, tries=4):
+def tune(line, target, tolerance=0.0012, tries=6):
     """Band and VCTRL that give the target on the free line: the band from the mid-control sweep,
     VCTRL from the band's three control points, then refined by single runs at the estimate."""
     table = line.sweep(BANDS, MID_CONTROL)
@@ -287,10 +287,16 @@ def tune(line, target, tolerance=0.0012, tries=4):
     vctrl = float(np.clip(needed_control(points, target), 0.2, 1.6))
     fit = np.polyfit(CONTROLS, [points[control] for control in CONTROLS], 2)
     slope = float(np.polyval(np.polyder(fit), vctrl))
+    # Newton steps on the fitted slope, then secant steps on the last two runs: the control device's
+    # square law bends the band more than a quadratic through three points follows.
+    last = None
     for _ in range(tries):
         frequency = line.frequency(band, vctrl)
         if abs(frequency / target - 1) < tolerance:
             return band, vctrl, frequency
+        if last is not None and last[0] != vctrl and (frequency - last[1]) / (vctrl - last[0]) > 0:
+            slope = (frequency - last[1]) / (vctrl - last[0])
+        last = (vctrl, frequency)
         vctrl = float(np.clip(vctrl + (target - frequency) / slope, 0.2, 1.6))
     raise BenchError(f"band {band}: the line reaches {frequency / 1e6:.2f} MHz, not {target / 1e6:.2f} MHz")
 
