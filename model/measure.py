@@ -252,6 +252,128 @@ def injection_memory(errors, reference, step_index, change):
     return float(100 * np.max(np.abs(difference[step_index + 1:])) / abs(change))
 
 
+def supply_slope_pct(low, high, nominal, span):
+    """Change of a frequency from the lower supply to the higher, as a share of its nominal value, per 100 mV;
+    positive when the line speeds up with VDD. span is the supply step between the two, in volts."""
+    values = np.array([low, high, nominal], dtype=float)
+    _finite("supply_slope_pct", values)
+    if (values <= 0).any():
+        raise MeasureError(f"supply_slope_pct: frequencies must be positive, not {low}, {high} and {nominal}")
+    if not span > 0:
+        raise MeasureError(f"supply_slope_pct: supply step must be positive, not {span}")
+    return float(100 * (high - low) / nominal * 0.1 / span)
+
+
+def servo_shift_pct(servo, held):
+    """Shift of the line's frequency that the servo makes against the wells held, as a share of the held value."""
+    values = np.array([servo, held], dtype=float)
+    _finite("servo_shift_pct", values)
+    if (values <= 0).any():
+        raise MeasureError(f"servo_shift_pct: frequencies must be positive, not {servo} and {held}")
+    return float(100 * (servo - held) / held)
+
+def cycle_spans(ref_edges, fb_rises, a_falls, line_period, window):
+    """Time from the injected edge at A after each reference edge to the edge that the line would have made at A
+    at the next reference edge, that is the sum of the reference cycle's N line periods. One span for every
+    reference edge but the last."""
+    ref_edges, fb_rises, a_falls = (np.asarray(edges, dtype=float) for edges in (ref_edges, fb_rises, a_falls))
+    if ref_edges.ndim != 1 or ref_edges.size < 2:
+        raise MeasureError(f"cycle_spans: {ref_edges.size} reference edges, need 2 or more")
+    _finite("cycle_spans", ref_edges, fb_rises, a_falls)
+    if (np.diff(ref_edges) <= 0).any():
+        raise MeasureError("cycle_spans: reference edges not increasing")
+    errors = mux_errors(ref_edges[1:], fb_rises, a_falls, line_period, window)
+    injected = np.array([_first_after(a_falls, ref, window, "A fall after REF", cycle)
+                         for cycle, ref in enumerate(ref_edges)])
+    return errors + injected[1:] - injected[:-1]
+
+
+def first_cycle_share(spans, still_spans, step_cycle, settled=0.1):
+    """Share of a control step's effect on a reference cycle's span that the first cycle after the step already
+    shows, in percent.
+
+    spans and still_spans come from two runs that differ only in a step of VCTRL put in right after the injection
+    that opens cycle step_cycle. The change in the last cycle stands for the settled effect, so it must agree with
+    the change in the cycle before it within the share settled.
+    """
+    spans = np.asarray(spans, dtype=float)
+    still_spans = np.asarray(still_spans, dtype=float)
+    if spans.ndim != 1 or spans.shape != still_spans.shape:
+        raise MeasureError(f"first_cycle_share: {spans.size} spans against {still_spans.size} without the step")
+    _finite("first_cycle_share", spans, still_spans)
+    if not 0 <= step_cycle <= spans.size - 3:
+        raise MeasureError(f"first_cycle_share: step in cycle {step_cycle} of {spans.size} leaves no two cycles after")
+    change = spans - still_spans
+    later = change[-1]
+    if later == 0:
+        raise MeasureError("first_cycle_share: the step changed nothing in the last cycle")
+    if abs(change[-2] - later) > settled * abs(later):
+        raise MeasureError(f"first_cycle_share: the last two cycles changed by {change[-2]:.4g} and {later:.4g} s, "
+                           "so the line has not settled")
+    if step_cycle and np.max(np.abs(change[:step_cycle])) > abs(later) / 50:
+        raise MeasureError("first_cycle_share: the two runs differ before the step")
+    return float(100 * change[step_cycle] / later)
+
+
+def last_edges(ref_edges, edges, n):
+    """The N-th and last edge of each reference cycle, a cycle running from half a line period after one reference
+    edge to half a period after the next, which must hold exactly N edges. One for every reference edge but the
+    last."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if n < 2:
+        raise MeasureError(f"last_edges: N must be 2 or more, not {n}")
+    if ref_edges.ndim != 1 or ref_edges.size < 2:
+        raise MeasureError(f"last_edges: {ref_edges.size} reference edges, need 2 or more")
+    _finite("last_edges", ref_edges, edges)
+    periods = np.diff(ref_edges)
+    if (periods <= 0).any():
+        raise MeasureError("last_edges: reference edges not increasing")
+    found = []
+    for cycle, (start, stop, period) in enumerate(zip(ref_edges[:-1], ref_edges[1:], periods)):
+        half = period / (2 * n)
+        inside = edges[(edges > start + half) & (edges <= stop + half)]
+        if inside.size != n:
+            raise MeasureError(f"last_edges: {inside.size} edges in reference cycle {cycle}, {n} expected")
+        found.append(inside[-1])
+    return np.array(found)
+
+
+def tone_shift(edges, still_edges, amplitude):
+    """Half the peak-to-peak difference between the edge times of a run with a supply tone and its twin without,
+    per volt of the tone's amplitude."""
+    edges = np.asarray(edges, dtype=float)
+    still_edges = np.asarray(still_edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 2 or edges.shape != still_edges.shape:
+        raise MeasureError(f"tone_shift: {edges.size} edges against {still_edges.size} without the tone")
+    _finite("tone_shift", edges, still_edges)
+    if not amplitude > 0:
+        raise MeasureError(f"tone_shift: amplitude must be positive, not {amplitude}")
+    return float(np.ptp(edges - still_edges) / 2 / amplitude)
+
+
+def duty_pct(rises, falls, start, stop):
+    """High time over period of a clock, in percent, over the whole periods whose rises lie from start to stop.
+    Each period must hold exactly one fall."""
+    rises = np.asarray(rises, dtype=float)
+    falls = np.asarray(falls, dtype=float)
+    _finite("duty_pct", rises, falls)
+    if not start < stop:
+        raise MeasureError(f"duty_pct: window {start:.4g} to {stop:.4g} s is empty")
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if rises.size < 2:
+        raise MeasureError(f"duty_pct: {rises.size} rises from {start:.4g} to {stop:.4g} s, need 2 or more")
+    if (np.diff(rises) <= 0).any():
+        raise MeasureError("duty_pct: rises not increasing")
+    high = 0.0
+    for rise, following in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > rise) & (falls < following)]
+        if inside.size != 1:
+            raise MeasureError(f"duty_pct: {inside.size} falls in the period from {rise:.4g} s")
+        high += inside[0] - rise
+    return float(100 * high / (rises[-1] - rises[0]))
+
+
 def band_overlap_pct(bottoms, tops, low, high):
     """Smallest overlap of adjacent bands, as a share of the higher band's bottom, negative for a gap.
 
