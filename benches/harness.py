@@ -26,6 +26,17 @@ CORNERS = {"tt": ("tt", 1.8, 27, "nom"), "ss": ("ss", 1.71, 125, "high"), "ff": 
 F_REF = 100e6
 T_REF = 1 / F_REF
 
+# Bias nets inside safvane_core that benches probe or hold, by role: the line's fixed PMOS and NMOS bias, its
+# wells, its control, and the gate of the servo's replica where that is a net of its own. Benches name the
+# role, so a rebuilt core changes this line alone.
+CORE_NETS = {"vbp": "vbp", "vbn_fix": "vbn", "vnw": "vnw", "vctrl": "vctrl", "replica_gate": "vbp_mid"}
+
+
+def core_net(role, instance="xcore"):
+    if role not in CORE_NETS:
+        raise BenchError(f"the core has no bias net for the role {role!r}")
+    return f"{instance}.{CORE_NETS[role]}"
+
 
 class BenchError(RuntimeError):
     pass
@@ -377,16 +388,19 @@ def search_band(at_middle, target, probes=3):
     return min(candidates, key=lambda candidate: abs(seen[candidate] - target))
 
 
-def choose_start(setup, n, lead, controls=(0.75, 0.9, 1.05), loop=False, workers=3):
+def choose_start(setup, n, lead, controls=(0.75, 0.9, 1.05), loop=False, workers=3, band_step=0):
     """Band and VCTRL from which the first injection finds the line leading by about `lead`.
 
     loop=True measures on the loop fixture at the loop's time step. At most `workers` runs go side by
-    side. Returns the band, VCTRL, the frequency and KVCO there, and the quadratic fitted through the
-    controls.
+    side. band_step moves the start that many bands from the one nearest the target at mid control
+    (negative is slower). Returns the band, VCTRL, the frequency and KVCO there, and the quadratic fitted
+    through the controls.
     """
     target = n / (T_REF - lead)
     tune = lambda band, vctrl: line_frequency(setup, band, vctrl, n if loop else None)
-    band = search_band(lambda band: tune(band, 0.9), target, probes=workers)
+    band = search_band(lambda band: tune(band, 0.9), target, probes=workers) + band_step
+    if not 0 <= band <= 15:
+        raise BenchError(f"band {band - band_step} moved by {band_step} leaves the band code")
 
     # VCTRL from a quadratic through three points of the band
     with ThreadPoolExecutor(min(workers, len(controls))) as pool:
