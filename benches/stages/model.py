@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from harness import ROOT, T_REF, BenchError, core_instance, drivers, run_deck
+from harness import CORE_NETS, ROOT, T_REF, BenchError, core_instance, core_net, drivers, run_deck
 from model import loop, measure, noise
 
 FREE_STOP = 18e-9
@@ -454,11 +454,11 @@ def measure_pump(setup):
 RELEASE = 0.2e-6
 SETTLE_RUN = 6e-6
 SETTLE_VOLTS = 5e-3
-BIAS_NODES = ("xcore.vnw", "xcore.vbp", "xcore.vbn", "xcore.vbp_mid")
+BIAS_NODES = tuple(core_net(role) for role in CORE_NETS if role != "vctrl")
 
 
 def measure_bias_settle(setup):
-    """Time from PD release until VNW, VBP, VBN and VBP_MID stay within 5 mV of their final values, plus the
+    """Time from PD release until every fixed bias net of the core stays within 5 mV of its final value, plus the
     free line's own start.
 
     The core sits in bypass with REFCLK low, so the line is static and microseconds of settling stay cheap;
@@ -547,6 +547,16 @@ def lock_figures(setup, params):
 
 
 def run(setup, options):
+    # The offset and the bias settling feed only the lock figures, so they run beside the block fits.
+    offset_job = settle_job = None
+    with ThreadPoolExecutor(2) as background:
+        if not options.no_lock:
+            offset_job = background.submit(borrowed, "offset", "measure_offset", setup, edge="sharp")
+            settle_job = background.submit(measure_bias_settle, setup)
+        fit_and_lock(setup, options, offset_job, settle_job)
+
+
+def fit_and_lock(setup, options, offset_job=None, settle_job=None):
     presets, preset_ohms, c_loop = measure_filter(setup)
     print(f"c_loop_pf = {c_loop * 1e12:.4f}")
     print(f"preset_ohms = {preset_ohms:.0f}")
@@ -594,11 +604,11 @@ def run(setup, options):
         return
     # The lock runs first with a lag limit of zero, so that any lag at an injection stalls the line. With no
     # stall the sequence never lags and the real limit cannot change it; only a stall calls for bench lag.
-    offset = borrowed("offset", "measure_offset", setup, edge="sharp")
+    offset = offset_job.result()
     if offset is None:
         print("model: no measuring function for the offset; no lock figures", file=sys.stderr)
         return
-    settle = measure_bias_settle(setup)
+    settle = settle_job.result()
     params = replace(params, offset=offset, lag_limit=0.0, bias_settle=settle)
     print(f"offset_ps = {offset * 1e12:.3f}")
     print(f"bias_settle_us = {settle * 1e6:.3f}")

@@ -169,9 +169,11 @@ def mismatch_sample(setup):
     return re.search(r"(?mi)^\.param\s+MC_MM_SWITCH\s*=\s*1\b", setup.header) is not None
 
 
-def offsets(setup):
-    """Both edges' zero-charge errors, each from held runs aimed at it."""
-    key = setup.folder
+def offsets(setup, slow=True):
+    """Each edge's zero-charge error, from held runs aimed at it; the slow edge only where asked and not in a
+    mismatch sample."""
+    slow = slow and not mismatch_sample(setup)
+    key = (setup.folder, slow)
     if key in found:
         return found[key]
     band, vctrl, kvco = start_point(setup)
@@ -189,8 +191,8 @@ def offsets(setup):
             raise BenchError(f"charge falls as the lag grows (slope {slope:.3g} C/s)")
         zero = -intercept / slope
         aimed = control_for(sharp, zero)
-        if mismatch_sample(setup):
-            # A mismatch sample only feeds the sharp-edge row, so the slow-edge runs are left out.
+        if not slow:
+            # A mismatch sample only feeds the sharp-edge row, and the model only needs the sharp edge too.
             sharp += held(("offset_sharp2", band, aimed, "sharp"))
             result = {"band": band, "vctrl": vctrl, "kvco": kvco, "sharp": near_zero(sharp), "points": {"sharp": sharp}}
             found[key] = result
@@ -213,7 +215,7 @@ def measure_offset(setup, edge="sharp"):
     """Static offset in seconds at the mux output A, negative for a line that leads; edge is 'sharp' or 'slow'."""
     if edge not in ("sharp", "slow"):
         raise BenchError(f"measure_offset: edge must be 'sharp' or 'slow', not {edge!r}")
-    result = offsets(setup)
+    result = offsets(setup, slow=edge == "slow")
     if edge not in result:
         raise BenchError(f"measure_offset: no {edge} edge measured in a mismatch sample")
     return result[edge][0]
