@@ -11,6 +11,11 @@ from model import measure
 REF_DELAY = 5e-9
 LEAD_START = 50e-12
 POINTS_PER_CYCLE = 100
+# The line starts one band slower than the band nearest the target, so VCTRL sits high in its band, where a
+# control device on the pull-downs skews the period most.
+BAND_STEP = -1
+START_CONTROLS = (0.9, 1.125, 1.35)
+START_TOLERANCE = 0.005
 
 # Reference edges: 1 is the aligned first injection, 2 and 3 run in lead, 4 comes early by the swept
 # advance, and 5 and 6 must show a recovered line.
@@ -30,7 +35,7 @@ def lag_run(setup, band, vctrl, n, advance, name):
     inj_on = edges[FIRST] - T_REF / 2
     stop = edges[-1] + line_period
     step = line_period / POINTS_PER_CYCLE
-    vectors = "v(refclk) v(xcore.fb) v(xcore.a) v(xcore.sel)"
+    vectors = "v(refclk) v(xcore.fb) v(xcore.a) v(xcore.sel) v(clkout)"
     body = (drivers() + core_instance() + reference_source(edges) +
             levels(band, 15, 16, "x", 0, n6=int(n == 6)) +
             f"vinjsrc injsrc 0 pwl(0 {{vdd}} {inj_on:.6e} {{vdd}} {inj_on + 50e-12:.6e} 0)\n"
@@ -69,12 +74,26 @@ def recovery(setup, data, n):
     return lag, cleared and counts == [n, n], counts
 
 
+def clkout_duty(setup, data):
+    """CLKOUT's duty over the lead cycles between the aligned injection and the early edge."""
+    t, half = data["time"], setup.vdd / 2
+    ref = measure.crossings(t, data["v(refclk)"], half, "rise")
+    if len(ref) != EDGES:
+        raise BenchError(f"{len(ref)} reference edges, {EDGES} expected")
+    return measure.duty_pct(measure.crossings(t, data["v(clkout)"], half, "rise"),
+                            measure.crossings(t, data["v(clkout)"], half, "fall"), ref[FIRST + 1], ref[EARLY])
+
+
 def measure_lag_limit(setup, n=8, report=None):
     """Largest lag of the line at injection, in seconds, after which the line recovers in one reference cycle.
 
     The early edge is bisected in thirds, two runs a round.
     """
-    band, vctrl, frequency, _, _ = choose_start(setup, n, LEAD_START)
+    band, vctrl, frequency, _, _ = choose_start(setup, n, LEAD_START, controls=START_CONTROLS, band_step=BAND_STEP)
+    target = n / (T_REF - LEAD_START)
+    if abs(frequency / target - 1) > START_TOLERANCE:
+        raise BenchError(f"band {band} reaches {frequency / 1e6:.2f} MHz at VCTRL {vctrl:.3f} V, "
+                         f"not {target / 1e6:.2f} MHz")
     if report:
         report(f"start_band = {band}")
         report(f"start_vctrl_v = {vctrl:.4f}")
@@ -82,7 +101,10 @@ def measure_lag_limit(setup, n=8, report=None):
 
     def trial(advance):
         name = f"lag_{int(round(advance * 1e13))}"
-        lag, recovered, counts = recovery(setup, lag_run(setup, band, vctrl, n, advance, name), n)
+        data = lag_run(setup, band, vctrl, n, advance, name)
+        lag, recovered, counts = recovery(setup, data, n)
+        if report and advance == ADVANCE_LOW:
+            report(f"clkout_duty_pct = {clkout_duty(setup, data):.2f}")
         if report:
             report(f"advance {advance * 1e12:.1f} ps: lag {lag * 1e12:.1f} ps, cycles {counts}, "
                    f"{'recovered' if recovered else 'stalled'}")
