@@ -6,7 +6,8 @@ from concurrent.futures import Future, ThreadPoolExecutor
 
 import numpy as np
 
-from harness import T_REF, BenchError, core_instance, drivers, levels, reference_source, run_deck, saved_transient
+from harness import (T_REF, BenchError, core_instance, core_net, drivers, levels, reference_source, run_deck,
+                     saved_transient)
 from model import measure
 
 BANDS = tuple(range(16))
@@ -27,14 +28,24 @@ STEPS_PER_PERIOD = 50
 
 # The servo's output at tt, band 8 and mid control, as VDD less VNW. The open line holds its wells there.
 VNW_DROP_TT = 0.2
+OPEN_WELLS = (("vnw", "vdd", VNW_DROP_TT),)
+
+# Bias nets whose mean over a free run's window is kept
+BIAS_ROLES = ("vbp", "vbn_fix", "vnw", "vctrl")
 
 # Memory run
 MEMORY_LEAD = 35e-12
 MEMORY_STEP = 100e-12
 REF_DELAY = 5e-9
 CYCLES_BEFORE_STEP = 8
-CYCLES_AFTER_STEP = 3
+CYCLES_AFTER_STEP = 4
 MEMORY_POINTS_PER_CYCLE = 100
+
+# VCTRL step of the first-cycle run: a bench current pulse right after an injection, about a pump pulse
+KICK_CHARGE = 10e-15
+KICK_DELAY = 100e-12
+KICK_WIDTH = 200e-12
+KICK_EDGE = 20e-12
 
 
 def jobs():
@@ -72,36 +83,49 @@ def frequency_guess(band, vctrl):
     return top / (1 + 0.09 * (15 - band))
 
 
-def free_body(vctrl, band_sources, stop, step, name, well_drop=None):
-    well = "" if well_drop is None else f"vwell xcore.vnw 0 {{vdd - {well_drop}}}\n"
-    return (drivers() + core_instance() + band_sources + well +
+def held_sources(holds):
+    """Bench sources that hold bias nets over what drives them: each hold is (role, "vdd" or "ground", volts),
+    the net held that far below VDD or above ground."""
+    lines = []
+    for role, reference, volts in holds:
+        if reference == "vdd":
+            lines.append(f"vhold_{role} {core_net(role)} 0 {{vdd - {volts:.5f}}}\n")
+        elif reference == "ground":
+            lines.append(f"vhold_{role} {core_net(role)} 0 {volts:.5f}\n")
+        else:
+            raise BenchError(f"hold of {role}: reference {reference!r} is neither vdd nor ground")
+    return "".join(lines)
+
+
+def free_body(vctrl, band_sources, stop, step, name, holds=()):
+    vectors = " ".join(["v(xcore.fb)", *(f"v({core_net(role)})" for role in BIAS_ROLES)])
+    preset = "" if "vctrl" in {role for role, _, _ in holds} else f"v({core_net('vctrl')})={vctrl} "
+    return (drivers() + core_instance() + band_sources + held_sources(holds) +
             "vrefsrc refsrc 0 0\nxrefdrv refsrc refclk vbench 0 bench_clock_driver\n"
-            f".ic v(xcore.vctrl)={vctrl} v(xcore.a)=0\n"
-            ".save v(xcore.fb) v(xcore.vnw)\n"
-            ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-            f"tran {step:.4e} {stop:.6e} 0 {step:.4e}\nwrdata {name}.txt v(xcore.fb) v(xcore.vnw)\n.endc\n")
+            f".ic {preset}v(xcore.a)=0\n" +
+            saved_transient(name, vectors, step, stop))
 
 
 def window_figures(data, window):
     """Frequency over the window's edges, how far its period moved from the first half to the second,
-    and the mean well voltage over the window."""
+    and the mean of each bias net over the window."""
     periods = np.diff(window)
     half = len(periods) // 2
     inside = (data["time"] >= window[0]) & (data["time"] <= window[-1])
     return {"frequency": (len(window) - 1) / (window[-1] - window[0]),
             "drift": abs(np.mean(periods[half:]) - np.mean(periods[:half])) / np.mean(periods),
-            "vnw": float(np.mean(data["v(xcore.vnw)"][inside]))}
+            **{role: float(np.mean(data[f"v({core_net(role)})"][inside])) for role in BIAS_ROLES}}
 
 
-def free_run(setup, band, vctrl, guess, margin, well_drop=None, tag=""):
+def free_run(setup, band, vctrl, guess, margin, holds=(), tag=""):
     """The line in the core with injection and pump off, VCTRL held by the loop capacitor, one band.
 
-    With well_drop set, a bench source holds the line wells at VDD less well_drop, over the servo's output.
+    holds, as held_sources takes them, holds bias nets by bench sources over what drives them.
     """
-    name = f"free{tag}_b{band}_v{round(vctrl * 1000)}" + ("" if well_drop is None else "_open")
+    name = f"free{tag}_b{band}_v{round(vctrl * 1000)}" + "".join(f"_{role}" for role, _, _ in holds)
     step = 1 / guess / STEPS_PER_PERIOD
     stop = FREE_SETTLE + (FREE_PERIODS + 1) * margin / guess
-    limited_run(setup, name, free_body(vctrl, levels(band, 15, 16, 0, 0), stop, step, name, well_drop), 10)
+    limited_run(setup, name, free_body(vctrl, levels(band, 15, 16, 0, 0), stop, step, name, holds), 10)
     data = measure.read_wrdata(setup.folder / f"{name}.txt")
     edges = measure.crossings(data["time"], data["v(xcore.fb)"], setup.vdd / 2, "rise")
     window = edges[edges > FREE_SETTLE][-(FREE_PERIODS + 1):]
@@ -174,26 +198,26 @@ class Line:
         self.ratios.append(result["frequency"] / frequency_guess(band, vctrl))
         self.futures[key].set_result(result)
 
-    def run(self, band, vctrl, well_drop=None):
-        key = (band, round(vctrl, 4), well_drop)
+    def run(self, band, vctrl, holds=()):
+        key = (band, round(vctrl, 4), tuple(holds))
         if self._claim([key]):
             try:
-                self._settle(key, free_run(self.setup, band, vctrl, *self.guess(band, vctrl), well_drop, self.tag))
+                self._settle(key, free_run(self.setup, band, vctrl, *self.guess(band, vctrl), tuple(holds), self.tag))
             except Exception as error:
                 self.futures[key].set_exception(error)
         return self.futures[key].result()
 
-    def frequency(self, band, vctrl, well_drop=None):
-        return self.run(band, vctrl, well_drop)["frequency"]
+    def frequency(self, band, vctrl, holds=()):
+        return self.run(band, vctrl, holds)["frequency"]
 
     def sweep(self, bands, vctrl):
         """Every band asked for at one VCTRL, in chained runs of at most eight bands."""
         vctrl = round(vctrl, 4)
-        mine = sorted(key[0] for key in self._claim([(band, vctrl, None) for band in bands]))
+        mine = sorted(key[0] for key in self._claim([(band, vctrl, ()) for band in bands]))
         groups = [mine[index:index + 8] for index in range(0, len(mine), 8)]
 
         def chain(group):
-            keys = [(band, vctrl, None) for band in group]
+            keys = [(band, vctrl, ()) for band in group]
             try:
                 name = f"chain{self.tag}_v{round(vctrl * 1000)}_b{group[0]}_{group[-1]}"
                 guesses = [self.guess(band, vctrl) for band in group]
@@ -208,7 +232,7 @@ class Line:
                     continue
                 # too slow for its window, so it gets a run of its own at the learned scale
                 try:
-                    self._settle(key, free_run(self.setup, band, vctrl, *self.guess(band, vctrl), None, self.tag))
+                    self._settle(key, free_run(self.setup, band, vctrl, *self.guess(band, vctrl), (), self.tag))
                 except Exception as error:
                     self.futures[key].set_exception(error)
 
@@ -216,7 +240,7 @@ class Line:
         return {band: self.frequency(band, vctrl) for band in bands}
 
     def known(self, band, vctrl):
-        future = self.futures.get((band, round(vctrl, 4), None))
+        future = self.futures.get((band, round(vctrl, 4), ()))
         return future is not None and future.done() and future.exception() is None
 
     def worst_drift(self):
@@ -242,7 +266,7 @@ def band_figures(line, span=(560e6, 880e6)):
 
 def mid_figures(line):
     """Band 8 at mid control with the servo, and with the wells held at the servo's typical voltage."""
-    servo, held = side_by_side(lambda drop: line.run(MID_BAND, MID_CONTROL, drop), (None, VNW_DROP_TT))
+    servo, held = side_by_side(lambda holds: line.run(MID_BAND, MID_CONTROL, holds), ((), OPEN_WELLS))
     return {"fmid_mhz": servo["frequency"] / 1e6, "fmid_open_mhz": held["frequency"] / 1e6,
             "vdd_minus_vnw_v": line.setup.vdd - servo["vnw"]}
 
@@ -297,11 +321,18 @@ def tune(line, target, tolerance=0.0012, tries=4):
 
 # Memory of the injected edge
 
-def memory_transient(setup, band, vctrl, n, name, step):
-    """Core with the pump off and VCTRL held, injecting every reference edge, REF delayed by step part-way."""
+def memory_transient(setup, band, vctrl, n, name, step, kick=0.0):
+    """Core with the pump off and VCTRL on the loop capacitor, injecting every reference edge, REF delayed by
+    step part-way. kick is the charge of a bench current pulse into VCTRL right after that same injection; the
+    source is there at zero in every run, so that runs with and without a pulse share their time steps."""
     injections = CYCLES_BEFORE_STEP + 1 + CYCLES_AFTER_STEP
     inject_first = REF_DELAY + T_REF
-    edges = [REF_DELAY + k * T_REF + (step if k >= 1 + CYCLES_BEFORE_STEP else 0) for k in range(injections + 2)]
+    step_edge = 1 + CYCLES_BEFORE_STEP
+    edges = [REF_DELAY + k * T_REF + (step if k >= step_edge else 0) for k in range(injections + 2)]
+    start = edges[step_edge] + KICK_DELAY
+    current = kick / (KICK_WIDTH - KICK_EDGE)
+    pulse = (f"ikick 0 {core_net('vctrl')} pwl(0 0 {start:.6e} 0 {start + KICK_EDGE:.6e} {current:.5e} "
+             f"{start + KICK_WIDTH - KICK_EDGE:.6e} {current:.5e} {start + KICK_WIDTH:.6e} 0)\n")
     stop = edges[injections] + 3 * T_REF / n
     time_step = T_REF / n / MEMORY_POINTS_PER_CYCLE
     # INJ_EN leaves a REFCLK falling-edge register, as in the loop.
@@ -310,23 +341,32 @@ def memory_transient(setup, band, vctrl, n, name, step):
     body = (drivers() + core_instance() + reference_source(edges) +
             levels(band, 15, 16, "x", 0, n6=int(n == 6)) +
             f"vinjsrc injsrc 0 pwl(0 {{vdd}} {inj_on:.6e} {{vdd}} {inj_on + 50e-12:.6e} 0)\n"
-            "xinjdrv injsrc inj_en vbench 0 bench_level\n"
-            f".ic v(xcore.vctrl)={vctrl} v(xcore.a)=0\n" +
+            "xinjdrv injsrc inj_en vbench 0 bench_level\n" + pulse +
+            f".ic v({core_net('vctrl')})={vctrl} v(xcore.a)=0\n" +
             saved_transient(name, vectors, time_step, stop))
     limited_run(setup, name, body, 40)
     return measure.read_wrdata(setup.folder / f"{name}.txt")
 
 
-def memory_run(setup, band, vctrl, n, name):
-    """The step run and its twin without the step, side by side, and the memory read from their difference."""
-    runs = side_by_side(lambda step: memory_transient(setup, band, vctrl, n, name + ("" if step else "_still"), step),
-                        (MEMORY_STEP, 0.0))
-    stepped, still = runs
-    return memory_figures(setup, stepped, still, n)
+def memory_run(setup, band, vctrl, n, name, first_cycle=False):
+    """The step run and its twin without the step, side by side, and the memory read from their difference.
+
+    With first_cycle, a third run takes a VCTRL step in place of the reference step and is read against the
+    same twin.
+    """
+    cases = {"": (MEMORY_STEP, 0.0), "_still": (0.0, 0.0)}
+    if first_cycle:
+        cases["_kick"] = (0.0, KICK_CHARGE)
+    runs = dict(zip(cases, side_by_side(
+        lambda case: memory_transient(setup, band, vctrl, n, name + case[0], *case[1]), cases.items())))
+    figures = memory_figures(setup, runs[""], runs["_still"], n)
+    if first_cycle:
+        figures |= first_cycle_figures(setup, runs["_kick"], runs["_still"], n)
+    return figures
 
 
-def injected_errors(setup, data, n):
-    """Reference edges from the first injection on, and the errors at the mux after the aligning one."""
+def injection_edges(setup, data):
+    """Reference rises from the first injection on, FB rises and A falls."""
     t, half = data["time"], setup.vdd / 2
     ref = measure.crossings(t, data["v(refclk)"], half, "rise")
     fb = measure.crossings(t, data["v(xcore.fb)"], half, "rise")
@@ -335,10 +375,26 @@ def injected_errors(setup, data, n):
     injections = CYCLES_BEFORE_STEP + 1 + CYCLES_AFTER_STEP
     if len(ref) < injections:
         raise BenchError(f"{len(ref)} reference edges after the first injection, {injections} expected")
-    ref = ref[:injections]
+    return ref[:injections], fb, a
+
+
+def injected_errors(setup, data, n):
+    """Reference edges from the first injection on, and the errors at the mux after the aligning one."""
+    ref, fb, a = injection_edges(setup, data)
     # The ring waits for REF at the first injection, so that error is left out.
     period = T_REF / n
     return ref, a, measure.mux_errors(ref[1:], fb, a, period, 0.45 * period)
+
+
+def first_cycle_figures(setup, kicked, still, n):
+    """How much of a VCTRL step the line shows in the reference cycle right after it, against a later cycle."""
+    period = T_REF / n
+    spans, still_spans = (measure.cycle_spans(*injection_edges(setup, data), period, 0.45 * period)
+                          for data in (kicked, still))
+    change = (spans - still_spans) * 1e12
+    return {"first_cycle_pct": measure.first_cycle_share(spans, still_spans, CYCLES_BEFORE_STEP),
+            "first_cycle_change_ps": change[CYCLES_BEFORE_STEP], "settled_change_ps": change[-1],
+            "span_changes_ps": change}
 
 
 def memory_figures(setup, stepped, still, n):

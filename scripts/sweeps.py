@@ -38,14 +38,8 @@ FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 
 
 def long_runs():
-    runs = []
-    for corner in CORNERS:
-        runs.append((f"line-{corner}", ["line", "--part", "memory", "--part", "supply", "--corner", corner]))
-        runs.append((f"lag-{corner}", ["lag", "--corner", corner]))
-        runs.append((f"drift-{corner}", ["drift", "--corner", corner]))
-    # the slow corner has the least KVCO and lag limit, so a supply step is run there
-    runs.append(("supply_step-ss", ["supply_step", "--corner", "ss"]))
-    return runs
+    return [(f"{stage}-{corner}", [stage, "--corner", corner]) for corner in CORNERS
+            for stage in ("line_memory", "line_supply", "lag", "drift", "supply_step")]
 
 
 def end_runs():
@@ -55,9 +49,9 @@ def end_runs():
 
 
 SETS = {
-    "long": (long_runs, "Long sweeps", "The line's memory and supply slope, the lag it recovers from, and the drift "
-                                       "of a kept band, at each signed corner, and the loop through a 50 mV supply "
-                                       "step at ss."),
+    "long": (long_runs, "Long sweeps", "The line's memory and supply slope, the lag it recovers from, the drift "
+                                       "of a kept band, and the loop through a 50 mV supply step, at each signed "
+                                       "corner."),
     "ends": (end_runs, "Band set at the temperature and supply ends",
              "The band set of the line at both temperature ends and both supply ends of every process corner."),
 }
