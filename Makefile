@@ -3,6 +3,8 @@
 PYTHON ?= python3
 NGSPICE ?= ngspice
 SIGNOFF ?= signoff
+# The kit, where the environment does not name it already
+export PDK_ROOT ?= /opt/pdk
 CONFIGS := $(wildcard signoff/*.toml)
 BENCH_DECKS := $(wildcard benches/*.sp)
 
@@ -43,15 +45,16 @@ plots:
 datasheet-figures:
 	$(PYTHON) scripts/datasheet_figures.py
 
-# The transistor loop at one corner, printing its figures
-loop: layout
-	$(SIGNOFF) sim signoff/safvane.toml loop --corner tt
+# The transistor loop at one corner on the extracted line, as a design run that prints its figures and leaves
+# judging them to `make check`; decks and logs in build/loop_CORNER/
+loop: extracted
+	$(PYTHON) benches/mdll.py loop --corner tt --extracted delay_line --folder build/loop_tt
 
-loop-ss: layout
-	$(SIGNOFF) sim signoff/safvane.toml loop --corner ss
+loop-ss: extracted
+	$(PYTHON) benches/mdll.py loop --corner ss --extracted delay_line --folder build/loop_ss
 
-loop-ff: layout
-	$(SIGNOFF) sim signoff/safvane.toml loop --corner ff
+loop-ff: extracted
+	$(PYTHON) benches/mdll.py loop --corner ff --extracted delay_line --folder build/loop_ff
 
 # Control logic bench, reset test and synthesis
 logic:

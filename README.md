@@ -180,22 +180,28 @@ On a fresh machine, the typical transistor loop runs and prints its figures with
 bash scripts/setup && make loop
 ```
 
-which draws the delay line first (`make layout`) and takes about 10 to 15 minutes on an idle machine (the band
-choice and 90 reference cycles of the loop fixture). It ends in an error while a row it prints is still missed
-(model_agreement, listed in signoff/pending). The whole CI run took 68 minutes on 8 cores for commit 2b8c452 (two more ngspice runs of another job shared the machine for its first part), over the specification's aim of 30 minutes: bench line with its memory part took 29 to 32 minutes a corner, bench loop 23 to 32, bench model with its lock part 11 to 17, and the planted faults 15 minutes after the rows. The tests (pytest of the
-measurements, the model and the logic bench's helpers, then `signoff run` on every configuration in signoff/)
-run with
+which draws and extracts the delay line (`make extracted`) and then runs bench loop at tt as a design run on the
+extracted line, with its decks and logs in build/loop_tt/. It takes about 10 to 15 minutes on an idle machine
+(the band choice and 90 reference cycles of the loop fixture). The run only prints the figures and ends in exit 0
+once they are printed. Judging them against the rows is left to the tests, where a missed row on the pending
+list (signoff/pending) leaves the verdict open and any other miss fails. The tests (pytest of the measurements,
+the model and the logic bench's helpers, then `signoff run` on every configuration in signoff/) run with
 
 ```
 bash .ci/run
 ```
 
+signoff runs the benches and corners side by side, so bench line's parts are benches of their own (line,
+line_memory, line_supply) and the model takes only the sharp-edge offset it needs for its lock figures, beside
+its block fits. Every command bench prints its wall time (wall_time_s). The whole CI run took 68 minutes on 8
+cores for commit 2b8c452, before that split.
+
 | target | what it runs |
 |---|---|
-| `make loop`, `make loop-ss`, `make loop-ff` | the transistor loop at one corner, through `signoff sim` |
+| `make loop`, `make loop-ss`, `make loop-ff` | the transistor loop at one corner, a design run on the extracted line that prints its figures (build/loop_CORNER/) |
 | `make logic` | the control logic's bench around the model, the reset test and the synthesis check |
 | `make flow` | the control logic through the stock OpenROAD flow (about 5 minutes), with its DRC, slacks and derate |
-| `make sweeps` | the benches too long for CI, as design runs on the extracted line: bench line's memory and supply parts, lag and drift at tt, ss and ff, and supply_step at ss (about three hours on three cores); logs in build/sweeps/, written up in doc/sweeps/long.rst, failures too |
+| `make sweeps` | design runs on the extracted line at tt, ss and ff: benches line_memory and line_supply, which CI runs too, and lag, drift and supply_step, which are too long for CI (about four hours on three cores); logs in build/sweeps/, written up in doc/sweeps/long.rst, failures too |
 | `make benches`, `make tables`, `make plots` | block decks at tt, device tables, plots |
 | `make layout`, `make layout-plot` | the drawn delay line's GDS, and its picture |
 | `make line-ends` | the band set on the extracted line at −40 and 125 °C and at 1.71 and 1.89 V of tt, ss and ff (12 design runs of bench line's bands, 10 to 15 minutes each); logs in build/sweeps/, written up in doc/sweeps/ends.rst |
