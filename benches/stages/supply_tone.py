@@ -12,7 +12,8 @@ N = 8
 REF_DELAY = 5e-9
 LEAD_START = 30e-12
 SETTLE_CYCLES = 10
-TONE_CYCLES = 12
+# A little over one period of the tone, so that its peak and trough both fall inside
+TONE_CYCLES = 16
 TONE_VOLTS = 5e-3
 TONE_HZ = 7.1e6
 
