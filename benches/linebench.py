@@ -6,8 +6,8 @@ from concurrent.futures import Future, ThreadPoolExecutor
 
 import numpy as np
 
-from harness import (T_REF, BenchError, core_instance, core_net, drivers, levels, reference_source, run_deck,
-                     saved_transient)
+from harness import (LOOP_CORE, T_REF, BenchError, core_instance, core_net, drivers, levels, loop_core,
+                     reference_source, run_deck, saved_transient)
 from model import measure
 
 BANDS = tuple(range(16))
@@ -37,7 +37,7 @@ BIAS_ROLES = ("vbp", "vbn_fix", "vnw", "vctrl")
 MEMORY_LEAD = 35e-12
 MEMORY_STEP = 100e-12
 REF_DELAY = 5e-9
-CYCLES_BEFORE_STEP = 8
+CYCLES_BEFORE_STEP = 5
 CYCLES_AFTER_STEP = 4
 MEMORY_POINTS_PER_CYCLE = 100
 
@@ -97,10 +97,16 @@ def held_sources(holds):
     return "".join(lines)
 
 
-def free_body(vctrl, band_sources, stop, step, name, holds=()):
+def line_core(setup):
+    """The loop fixture's core: these runs hold CNT_EN low as the loop does, so the counter beyond its FB
+    buffer stays still and is left out."""
+    return loop_core(setup) + core_instance(LOOP_CORE)
+
+
+def free_body(setup, vctrl, band_sources, stop, step, name, holds=()):
     vectors = " ".join(["v(xcore.fb)", *(f"v({core_net(role)})" for role in BIAS_ROLES)])
     preset = "" if "vctrl" in {role for role, _, _ in holds} else f"v({core_net('vctrl')})={vctrl} "
-    return (drivers() + core_instance() + band_sources + held_sources(holds) +
+    return (drivers() + line_core(setup) + band_sources + held_sources(holds) +
             "vrefsrc refsrc 0 0\nxrefdrv refsrc refclk vbench 0 bench_clock_driver\n"
             f".ic {preset}v(xcore.a)=0\n" +
             saved_transient(name, vectors, step, stop))
@@ -125,7 +131,7 @@ def free_run(setup, band, vctrl, guess, margin, holds=(), tag=""):
     name = f"free{tag}_b{band}_v{round(vctrl * 1000)}" + "".join(f"_{role}" for role, _, _ in holds)
     step = 1 / guess / STEPS_PER_PERIOD
     stop = FREE_SETTLE + (FREE_PERIODS + 1) * margin / guess
-    limited_run(setup, name, free_body(vctrl, levels(band, 15, 16, 0, 0), stop, step, name, holds), 10)
+    limited_run(setup, name, free_body(setup, vctrl, levels(band, 15, 16, 0, 0), stop, step, name, holds), 10)
     data = measure.read_wrdata(setup.folder / f"{name}.txt")
     edges = measure.crossings(data["time"], data["v(xcore.fb)"], setup.vdd / 2, "rise")
     window = edges[edges > FREE_SETTLE][-(FREE_PERIODS + 1):]
@@ -158,7 +164,7 @@ def chained_run(setup, bands, vctrl, guesses, margin, name):
         sources.append(f"vbandsrc{bit} bandsrc{bit} 0 pwl({' '.join(points)})\n"
                        f"xbanddrv{bit} bandsrc{bit} band{bit} vbench 0 bench_level\n")
     static = "".join(line + "\n" for line in levels(0, 15, 16, 0, 0).splitlines() if not line.startswith("v_band"))
-    limited_run(setup, name, free_body(vctrl, static + "".join(sources), starts[-1], step, name), 30)
+    limited_run(setup, name, free_body(setup, vctrl, static + "".join(sources), starts[-1], step, name), 30)
     data = measure.read_wrdata(setup.folder / f"{name}.txt")
     edges = measure.crossings(data["time"], data["v(xcore.fb)"], setup.vdd / 2, "rise")
 
@@ -338,7 +344,7 @@ def memory_transient(setup, band, vctrl, n, name, step, kick=0.0):
     # INJ_EN leaves a REFCLK falling-edge register, as in the loop.
     inj_on = inject_first - T_REF / 2
     vectors = "v(refclk) v(xcore.fb) v(xcore.a)"
-    body = (drivers() + core_instance() + reference_source(edges) +
+    body = (drivers() + line_core(setup) + reference_source(edges) +
             levels(band, 15, 16, "x", 0, n6=int(n == 6)) +
             f"vinjsrc injsrc 0 pwl(0 {{vdd}} {inj_on:.6e} {{vdd}} {inj_on + 50e-12:.6e} 0)\n"
             "xinjdrv injsrc inj_en vbench 0 bench_level\n" + pulse +
