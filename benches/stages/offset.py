@@ -5,7 +5,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from harness import T_REF, BenchError, choose_start, core_instance, core_subckt, drivers, levels, run_deck, saved_transient
+from harness import (LOOP_CORE, T_REF, BenchError, choose_start, core_instance, drivers, levels, loop_core, run_deck,
+                     saved_transient)
 from model import measure
 
 N = 8
@@ -25,26 +26,28 @@ SETTLE_CYCLES = 1
 MEASURE_CYCLES = 2
 
 
-def core_with_vctrl():
-    """The core with VCTRL brought out as a port, so the bench can hold it."""
-    lines = core_subckt().splitlines()
+def core_with_vctrl(setup):
+    """The loop fixture's core with VCTRL brought out as a port, so the bench can hold it. The held runs keep
+    CNT_EN low as the loop does, so the counter beyond its FB buffer is left out."""
+    counter, core = loop_core(setup).split(f".subckt {LOOP_CORE}", 1)
+    lines = (f".subckt {LOOP_CORE}" + core).rstrip("\n").splitlines()
     header_end = 1
     while lines[header_end].startswith("+"):
         header_end += 1
     lines.insert(header_end, "+ VCTRL")
-    lines[0] = lines[0].replace("safvane_core", "safvane_core_vctrl", 1)
+    lines[0] = lines[0].replace(LOOP_CORE, "safvane_core_vctrl", 1)
     lines[-1] = ".ends safvane_core_vctrl"
-    return "\n".join(lines) + "\n"
+    return counter + "\n".join(lines) + "\n"
 
 
-def held_core(vctrl):
+def held_core(setup, vctrl):
     instance = core_instance().replace(" safvane_core\n", " vctrl safvane_core_vctrl\n")
     if instance == core_instance():
         raise BenchError("core_instance() no longer ends in safvane_core")
     # The operating point failed to converge at tt with VCTRL held at 0.848 V, so it is found at
     # mid control and a source in series with the bench capacitor moves VCTRL within the first ns.
     move = vctrl - START_VCTRL
-    return (core_with_vctrl() + drivers() + instance +
+    return (core_with_vctrl(setup) + drivers() + instance +
             f"vcharge vctrl vctrl_cap pwl(0 0 0.2n 0 1.2n {move:.5f})\ncbench vctrl_cap 0 {BENCH_CAP:g}\n"
             f".ic v(vctrl)={START_VCTRL} v(vctrl_cap)={START_VCTRL} v(xcore.a)=0\n")
 
@@ -92,7 +95,7 @@ def held_run(setup, name, band, vctrl, kind):
     inj_on = inject_first - T_REF / 2
     pd_on = inject_first + T_REF / 2
     vectors = "v(refclk) v(xcore.fb) v(xcore.a) i(vcharge)"
-    body = (held_core(vctrl) + reference_edges(edges) + levels(band, 15, 16, "x", "x") +
+    body = (held_core(setup, vctrl) + reference_edges(edges) + levels(band, 15, 16, "x", "x") +
             f"vinjsrc injsrc 0 pwl(0 {{vdd}} {inj_on:.6e} {{vdd}} {inj_on + 50e-12:.6e} 0)\n"
             "xinjdrv injsrc inj_en vbench 0 bench_level\n"
             f"vpdsrc pdsrc 0 pwl(0 {{vdd}} {pd_on:.6e} {{vdd}} {pd_on + 50e-12:.6e} 0)\n"
@@ -172,8 +175,8 @@ def mismatch_sample(setup):
 def offsets(setup, slow=True):
     """Each edge's zero-charge error, from held runs aimed at it; the slow edge only where asked and not in a
     mismatch sample."""
-    slow = slow and not mismatch_sample(setup)
-    key = (setup.folder, slow)
+    with_slow = slow and not mismatch_sample(setup)
+    key = (setup.folder, with_slow)
     if key in found:
         return found[key]
     band, vctrl, kvco = start_point(setup)
@@ -191,7 +194,7 @@ def offsets(setup, slow=True):
             raise BenchError(f"charge falls as the lag grows (slope {slope:.3g} C/s)")
         zero = -intercept / slope
         aimed = control_for(sharp, zero)
-        if not slow:
+        if not with_slow:
             # A mismatch sample only feeds the sharp-edge row, and the model only needs the sharp edge too.
             sharp += held(("offset_sharp2", band, aimed, "sharp"))
             result = {"band": band, "vctrl": vctrl, "kvco": kvco, "sharp": near_zero(sharp), "points": {"sharp": sharp}}
