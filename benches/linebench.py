@@ -367,7 +367,12 @@ def memory_run(setup, band, vctrl, n, name, first_cycle=False):
         lambda case: memory_transient(setup, band, vctrl, n, name + case[0], *case[1]), cases.items())))
     figures = memory_figures(setup, runs[""], runs["_still"], n)
     if first_cycle:
-        figures |= first_cycle_figures(setup, runs["_kick"], runs["_still"], n)
+        # The memory stands on runs of its own, so a first cycle that cannot be read leaves it be and is
+        # reported as not measured.
+        try:
+            figures |= first_cycle_figures(setup, runs["_kick"], runs["_still"], n)
+        except measure.MeasureError as error:
+            figures["first_cycle_error"] = str(error)
     return figures
 
 

@@ -1,6 +1,8 @@
 """Bench line_memory: what the line keeps of a reference step at the next injection, at N=8 and N=6, and how
 much of a VCTRL step it shows in the first reference cycle."""
 
+import sys
+
 import linebench
 from harness import T_REF
 
@@ -36,10 +38,14 @@ def run(setup, options):
     print_figure("free_period_ps", n8["memory"]["free_period_ps"])
 
     first = n8["memory"]
-    changes = " ".join(f"{value:.2f}" for value in first["span_changes_ps"])
-    print(f"VCTRL step of {linebench.KICK_CHARGE * 1e15:g} fC after injection {linebench.CYCLES_BEFORE_STEP}: "
-          f"change of each reference cycle's span (ps) {changes}")
-    print_figure("first_cycle_change_ps", first["first_cycle_change_ps"], 3)
-    print_figure("settled_change_ps", first["settled_change_ps"], 3)
-    print_figure("first_cycle_pct", first["first_cycle_pct"], 1)
+    if "first_cycle_error" in first:
+        print(f"line_memory: first cycle not measured: {first['first_cycle_error']}", file=sys.stderr)
+        print("first_cycle_pct = nan")
+    else:
+        changes = " ".join(f"{value:.2f}" for value in first["span_changes_ps"])
+        print(f"VCTRL step of {linebench.KICK_CHARGE * 1e15:g} fC after injection {linebench.CYCLES_BEFORE_STEP}: "
+              f"change of each reference cycle's span (ps) {changes}")
+        print_figure("first_cycle_change_ps", first["first_cycle_change_ps"], 3)
+        print_figure("settled_change_ps", first["settled_change_ps"], 3)
+        print_figure("first_cycle_pct", first["first_cycle_pct"], 1)
     print_figure("settle_drift_pct", 100 * line.worst_drift(), 3)
