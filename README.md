@@ -61,6 +61,12 @@ The model figures are the discrete-time model fitted to block benches at that co
 | line at band 8 and mid control, ten mismatch samples | line_spread_servo | σ/μ 2 % | σ/μ 5.8 % with the servo, 4.0 % with the wells held, not met | tt | extracted line, bench line_spread in the clean-clone run of commit 2b8c452 |
 | share of a 100 ps reference step left at the next injection, pump off, worst of N=8 and N=6 | line_memory | 5 % | 2.12 (tt), 3.07 (ss), 1.65 (ff) % | all | extracted line, bench line in the clean-clone run of commit 2b8c452 (2.13, 3.16 and 1.51 % in `make sweeps`, doc/sweeps/long.rst) |
 | supply sensitivity at the band and control of 800 MHz | line_supply | 2 % per 100 mV | 4.32 (tt), 5.27 (ss), 3.13 (ff) %, not met | all | extracted line, bench line in the clean-clone run of commit 2b8c452 |
+| the same memory on the loop fixture, five reference cycles before the step | line_memory, line_memory_tight | 5 %, 0.5 % | 1.98 (tt), 2.88 (ss), 1.40 (ff) %, the second not met | all | extracted line, design runs of bench line_memory |
+| first reference cycle's share of a VCTRL step of about 5 mV put in right after an injection, pump off, N=8 | line_first_cycle | at least 90 % | 50.0 (tt), 34.7 (ss), 61.3 (ff) %, not met | all | extracted line, design runs of bench line_memory |
+| supply slope with VBP, VBN, VNW and VCTRL each held in turn at its nominal-supply value (VBP and VNW against VDD) | design (diagnosis) | none | 3.59, 3.49, 4.95 and 4.30 % per 100 mV, against 4.29 with nothing held | tt | extracted line, design run of bench line_supply |
+| shift of CLKOUT's eighth edge per mV of a 5 mV, 7.1 MHz tone on the core's VDD, loop near lock | supply_tone | 2 ps/mV | 7.45 ps/mV, not met | tt | extracted line, design run of bench supply_tone |
+| servo's shift of the line at band 8 and mid control against the wells held, at the corner and at its crossing | servo_shift_slow, servo_shift_slow_cold, servo_shift_fast, servo_shift_fast_hot | at least 0 (ss), at most 0 (ff) | −6.9 and +0.9 % (ss, and ss at −40 °C), +1.2 and −4.4 % (ff, and ff at 125 °C and 1.71 V), −2.4 and +1.1 % (tt, and tt at −40 °C); the two at the signed corners not met | all | extracted line, design runs of bench line's mid part |
+| largest lag that recovers within one reference cycle, started one band step on the slow side, and CLKOUT's duty there | design (own limit, outside CI) | 100 ps | 279.7 ps (band 11, VCTRL 1.131 V), duty 50.6 % | tt | extracted line, design run of bench lag |
 | top of the drawn line's band set, band code 15, VCTRL 1.35 V | drawn_band_top | 880 MHz | 1172 (tt), 927 (ss), 1494 (ff) MHz | all | extracted layout, `signoff run signoff/line.toml` |
 | band set, free-running, VCTRL 0.45 to 1.35 V | band_bottom, band_top, band_overlap | 560, 880 MHz, 1 % | 358 to 1176 MHz, 20.2 % (tt); 266 to 929 MHz, 13.3 % (ss); 494 to 1495 MHz, 29.8 % (ff) | all | extracted line, bench line in the clean-clone run of commit 2b8c452 |
 | line at mid control, band 8, servo on and wells held | goals corner_ratio, corner_ratio_open | 1.8 | 470 (ss) and 825 (ff) MHz with the servo, ratio 1.76; 505 and 816 MHz held, ratio 1.62 | all | extracted line, bench line in the clean-clone run of commit 2b8c452 |
