@@ -27,9 +27,8 @@ F_REF = 100e6
 T_REF = 1 / F_REF
 
 # Bias nets inside safvane_core that benches probe or hold, by role: the line's fixed PMOS and NMOS bias, its
-# wells, its control, and the gate of the servo's replica where that is a net of its own. Benches name the
-# role, so a rebuilt core changes this line alone.
-CORE_NETS = {"vbp": "vbp", "vbn_fix": "vbn", "vnw": "vnw", "vctrl": "vctrl", "replica_gate": "vbp_mid"}
+# wells and its control. Benches name the role, so a rebuilt core changes this line alone.
+CORE_NETS = {"vbp": "vbp", "vbn_fix": "vbn_fix", "vnw": "vnw", "vctrl": "vctrl"}
 
 
 def core_net(role, instance="xcore"):
