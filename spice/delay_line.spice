@@ -44,6 +44,13 @@ xmn_ctl2 n_bot2 VCTRL VSS VSS sky130_fd_pr__nfet_01v8 w=1.95 l=0.3 ad=0.5655 as=
 xmp_inv2 FB ramp2 VDD VNW sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives about 30 fF on FB
 xmn_inv2 FB ramp2 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
+* ramp2 keeper
+* In the slow bands ramp2's starved fall had not reached ground when MID fell again, so the rise after an
+* injection started from a level that depended on the wait. The keeper pulls ramp2 to ground from FB's rise
+* until MID falls, in every cycle alike, and is weak enough that MID's fall beats it at once.
+xmn_keep2 ramp2 FB n_keep2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn_keepm2 n_keep2 MID VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * band select inverters, wells on VNW with the rest of the line
 xmp_band0 band_on0 BAND0 VDD VNW sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmn_band0 band_on0 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
