@@ -492,6 +492,22 @@ figure it gave:
    1/16 diodes, and −43.1, −41.7 and −48.5 dBc with diodes of 1/4 (design runs of ``benches/mdll.py loop``,
    schematic). The row is met at every corner in these runs.
 
+Attempts at the supply slope
+----------------------------
+
+The row line_supply (2 % per 100 mV at a fixed band and control, every corner) was missed by the first and second
+revisions (entry "Supply sensitivity not met", and 4.32, 5.27 and 3.13 % at tt, ss and ff on the drawn second
+revision). On the third revision, design runs of the free line at about 800 MHz gave, at tt, ss and ff:
+
+1. VBN_FIX from a PMOS pair at a quarter of VDD: −0.65, 2.74 and −6.55 %.
+2. An NMOS pair in weak inversion with source resistors and a VR flat over temperature: −0.90, 2.81 and −4.91 %.
+3. VR proportional to the threshold-referenced current, falling with temperature: −1.30, 1.71 and −3.88 %.
+4. VR falling at 1.8 mV/K, with the stages balanced as drawn now: −0.06, 2.11 and −1.92 %, and bench
+   line_supply at its own tuned point 0.09, 1.75 and −2.41 %.
+
+The row is still missed at ff in the last run. Each corner needs a different share of compensation (see entry
+"Supply slope followed the pair's balance"), and the last step toward it is paid in corner ratio.
+
 Attempts at the model agreement
 -------------------------------
 
@@ -515,8 +531,55 @@ the reference's delay) is not met. Each attempt, with the figure it gave:
    On the drawn line (extracted, band switches of 0.5 µm) the same bench gives 99, 144 and 52 % at tt, ss and ff
    (design runs with ``--extracted delay_line``).
 
-The next step is a model that carries the measured bias settling and the memory of the wait as parameters from
-block runs at the corner, and a memory run of bench line with this bias.
+4. The third revision of the line core, whose control NMOS takes its gate from VCTRL itself. The first error after
+   the step now shows at once (8.3 ps against the model's 10.4 ps at tt, 13.4 against 12.2 at ff), and the model
+   error is 23.2 % at tt and 36.8 % at ff (design runs of ``benches/mdll.py loop`` on the extracted line before
+   the ramp2 keeper). At tt the transistors then decay by about 0.84 a cycle where the model, with β of 0.104
+   from KVCO and ICP read at the lock point, decays by 0.90, so the loop gain on transistors is about 1.5 times
+   the model's. The memory left at N=8 (entry "Memory left at N=8") takes about 2.7 ps off the first error. The
+   extra gain is not found yet.
+
+Line core, third revision
+-------------------------
+
+The figures in this section come from design runs on the extracted line of the redrawn layout, with the stage
+devices edited in the extracted netlist where the drawing had not caught up yet, and the other blocks as
+schematics.
+
+Supply sense out of headroom
+   The first VBN_FIX generator steered its tail with a PMOS pair whose gates sat at a quarter of VDD. With its
+   wells on VDD and a length of 1 µm the pair needed 1.3 V of VSG, the tail source went into triode, and VBN_FIX
+   rose with VDD where it had to fall. The pair is now lvt NMOS in weak inversion with 2.8 kΩ source resistors,
+   comparing half of VDD with VR (about 0.9 V), and its tail sink is wide enough for 1.71 V.
+
+Supply slope followed the pair's balance
+   With VR flat over temperature the fixed current fell by 13 to 16 % per 100 mV at every corner, but the line
+   needs about twice as much at ss as at ff: ss (slow, 125 °C, 1.71 V) has the steepest slope of its own and the
+   smallest share of fixed current at its lock point, ff the opposite. VR now falls with temperature (2.9 times
+   the threshold-referenced current less 0.52 IREF through an n-diffusion resistor), so the pair passes less of
+   its tail at ss and more at ff, and the relative slope of the fixed current grows where it is needed. A
+   steeper VR (3.6 times, less 0.85 IREF) gave 1.05, 3.17 and −0.97 % per 100 mV at tt, ss and ff, but it slowed
+   ss and sped up ff so much that band 8 at mid control spread 1.83 between them, over the 1.8 of goal
+   corner_ratio, so it was not kept.
+
+Pull-downs too weak for the ramps to reach ground
+   The first sizing (starving PMOS 16 µm, fixed NMOS 8 µm, control NMOS 1.5 µm) made each ramp's fall slower
+   than the rise that follows it. ramp2 then started its rise from 70 to 215 mV above ground in free runs at
+   600 and 800 MHz, FB's duty was 31 to 40 %, and the pump-off memory read 1.0 and 4.6 % at ss and 9.5 and
+   25.4 % at ff for N=8 and N=6 (bench line). Holding VBN_FIX, VBP, VNW or VCTRL with an ideal source changed
+   none of these, so the memory sat in the line itself. The stages were balanced (PMOS 10.5 µm, fixed NMOS
+   8.8 µm, control NMOS 1.95 µm), which left 6.35 % at ff for N=6 (band 1), where the ramp caps are largest. A
+   weak keeper on ramp2, on from FB's rise until MID falls, now takes ramp2 to ground in every cycle: that case
+   reads 0.72 % and tt's N=6 case 0.93 %, and the line is 1.3 % slower.
+
+Memory left at N=8
+   With the keeper, the N=8 cases still read 2.67 % (tt, band 12) and 2.78 to 5.3 % (ss, band 15), and the
+   step cycle itself shows 2 to 3 ps less than the 100 ps step. Holding VBN_FIX, VBP, VNW or VCTRL changes
+   nothing, so the wait is remembered in the line, and at N=8 the ramps reach their rails. The suspect is the
+   mux's REF leg: once SEL rises, its inner node between the SEL and REF devices charges from A through the SEL
+   device, which approaches VDD less a threshold only slowly, so its charge at REF's edge depends on the wait.
+   Holding that node at VDD while REF is low, in the mux and in the PFD's replica of the leg alike, is the next
+   step. Rows line_memory_tight and model_agreement wait on it.
 
 Control logic
 -------------

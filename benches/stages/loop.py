@@ -134,15 +134,21 @@ def model_errors(fit, pump_current, c_loop, n, lock_vctrl):
                                     after=STEP_CYCLES - 1, reference_delay=STEP)
 
 
-def run(setup, options, n=8):
-    presets, _, c_loop = model_stage.measure_filter(setup)
+def start_point(setup, n, presets, lead=LEAD_START):
+    """Band, VCTRL, frequency, KVCO and tuning fit of the loop's start, and the logic's trim there.
 
-    # band as for the start, then the logic's search and trim in it; the tuning is fitted through the codes
-    # that the trim counts
-    band = search_band(lambda band: line_frequency(setup, band, 0.9, n), n / (T_REF - LEAD_START))
+    The band is found as for the start, then the logic's preset search and trim run in it, and the tuning is
+    fitted through the codes that the trim counts.
+    """
+    band = search_band(lambda band: line_frequency(setup, band, 0.9, n), n / (T_REF - lead))
     trim = trim_search(setup, n, band, presets)
     controls = tuple(presets[code] for code in (trim["codes"][0], trim["searched"], trim["codes"][1]))
-    band, vctrl, frequency, kvco, fit = choose_start(setup, n, LEAD_START, controls=controls, loop=True)
+    return (*choose_start(setup, n, lead, controls=controls, loop=True), trim)
+
+
+def run(setup, options, n=8):
+    presets, _, c_loop = model_stage.measure_filter(setup)
+    band, vctrl, frequency, kvco, fit, trim = start_point(setup, n, presets)
 
     # pump and capacitor as built, trim as the logic computes it
     pump = model_stage.measure_pump(setup)

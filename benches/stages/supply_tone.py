@@ -3,10 +3,10 @@ CLKOUT's last edge before each injection."""
 
 from concurrent.futures import ThreadPoolExecutor
 
-from harness import LOOP_POINTS, T_REF, BenchError, choose_start, closed_loop
-from model import loop as model_loop
+from harness import LOOP_POINTS, T_REF, BenchError, closed_loop
 from model import measure
 from stages import loop as loop_stage
+from stages import model as model_stage
 
 N = 8
 REF_DELAY = 5e-9
@@ -44,10 +44,9 @@ def tone_run(setup, band, vctrl, icp, amplitude, name):
 
 def run(setup, options):
     # the start and trim of bench loop, from the same tuning runs
-    presets = model_loop.nominal_params().preset_volts
-    controls = (presets[model_loop.KVCO_CODES[0]], presets[16], presets[model_loop.KVCO_CODES[1]])
-    band, vctrl, frequency, kvco, _ = choose_start(setup, N, LEAD_START, controls=controls, loop=True)
-    icp = loop_stage.trimmed_code(setup, N, band)
+    presets = model_stage.measure_filter(setup)[0]
+    band, vctrl, frequency, kvco, _, trim = loop_stage.start_point(setup, N, presets, LEAD_START)
+    icp = trim["code"]
     print(f"loop_fixture = line_counter cut to its FB buffer (CNT_EN held low), {LOOP_POINTS} steps a line period")
     print(f"start_band = {band}")
     print(f"start_vctrl_v = {vctrl:.4f}")
