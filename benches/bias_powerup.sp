@@ -15,20 +15,17 @@ rsupply vdd_ramp vdd 10
 vpd_n pd_n 0 pwl(0 {vdd} 14u {vdd} 14.001u 0 16u 0 16.001u {vdd})
 xpd pd_n pd vdd 0 bench_level
 
-* loop filter node at its mid preset, following the supply
-vctrl vctrl 0 pwl(0 0 10u {vdd/2})
-
-xbias vdd 0 pd iref_servo iref_pump iref_line bias_vtmon
+xbias vdd 0 pd iref_servo iref_pump iref_line vbp iref_th bias_vtmon
 vsense iref_servo iref_servo_in 0
-xservo vdd 0 pd iref_servo_in vbp_mid vnw well_servo
-xline_bias vdd 0 vnw vctrl vbp vbn vbp_mid iref_line line_bias
+xservo vdd 0 pd iref_servo_in vbp vnw well_servo
+xline_bias vdd 0 vbp vbn_fix iref_line iref_th line_bias
 
 * charge pump's reference input
 xpump_diode iref_pump iref_pump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
 * line gates, wells and wire, estimated
 cw_vbp vbp 0 80f
-cw_vbn vbn 0 60f
+cw_vbn vbn_fix 0 60f
 cwell vnw 0 60f
 
 .control

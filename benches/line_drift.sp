@@ -20,15 +20,16 @@ vdd vdd 0 {vdd}
 * reference and servo, powered up
 vpd_in pd_in 0 {vdd}
 xpd pd_in pd vdd 0 bench_level
-xref_gen vdd 0 pd iref_servo iref_pump iref_line bias_vtmon
-xservo vdd 0 pd iref_servo vbp_mid vnw well_servo
+xref_gen vdd 0 pd iref_servo iref_pump iref_line vbp iref_th bias_vtmon
+xservo vdd 0 pd iref_servo vbp vnw well_servo
 xpump_diode iref_pump iref_pump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
 * line well, n-well capacitance estimated
 cwell vnw 0 2p
 
-* loop filter node stands in as a source
-vctrl vctrl 0 {vctrl}
+* VCTRL from a held source behind a kit resistor, in place of the loop filter
+vctrl_in vctrl_in 0 {vctrl}
+xr_vctrl vctrl_in vctrl 0 sky130_fd_pr__res_high_po w=1.41 l=5
 
 * free running: SEL low, SELB high, REF low
 vsel_in sel_in 0 {vdd}
@@ -48,14 +49,15 @@ xb2 b2_in band2 vdd 0 bench_level
 xb3 b3_in band3 vdd 0 bench_level
 
 * blocks under test
-xbias vdd 0 vnw vctrl vbp vbn vbp_mid iref_line line_bias
-xline vdd 0 vnw ref sel selb vbp vbn band3 band2 band1 band0 a fb delay_line
+xbias vdd 0 vbp vbn_fix iref_line iref_th line_bias
+xline vdd 0 vnw ref sel selb vbp vbn_fix vctrl band3 band2 band1 band0 a fb delay_line
 
 * loads from the rest of the loop, as in line_tune
 cl_fb fb 0 14f
 cl_a a 0 2f
 cw_vbp vbp 0 40f
-cw_vbn vbn 0 40f
+cw_vbn vbn_fix 0 40f
+cw_vctrl vctrl 0 4f
 
 * kick the ring off its metastable point
 .ic v(a)=0

@@ -1,5 +1,6 @@
 Safvane line free-running period with REF held low and held high
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include spice/bias_vtmon.spice
 .include spice/line_bias.spice
 .include spice/delay_line.spice
 .include benches/common/drivers.spice
@@ -14,9 +15,12 @@ Safvane line free-running period with REF held low and held high
 .param b3={floor(band/8)}
 vdd vdd 0 {vdd}
 
-* well at the servo's typical output, VCTRL in place of the loop filter
+* well at the servo's typical output
 vnw vnw 0 {vdd-0.2}
-vctrl vctrl 0 {vctrl}
+
+* VCTRL from a held source behind a kit resistor, in place of the loop filter
+vctrl_in vctrl_in 0 {vctrl}
+xr_vctrl vctrl_in vctrl 0 sky130_fd_pr__res_high_po w=1.41 l=5
 
 * free running: SEL low, SELB high, REF static at either level
 vsel_in sel_in 0 {vdd}
@@ -35,16 +39,23 @@ xb1 b1_in band1 vdd 0 bench_level
 xb2 b2_in band2 vdd 0 bench_level
 xb3 b3_in band3 vdd 0 bench_level
 
-* reference current at the bench boundary, as bias_vtmon sinks it at tt
-iiref iref_line 0 10u
-xbias vdd 0 vnw vctrl vbp vbn vbp_mid iref_line line_bias
-xline vdd 0 vnw ref sel selb vbp vbn band3 band2 band1 band0 a fb delay_line
+* reference, powered up, its servo and pump outputs into their receivers' diodes
+* VBP is set by the ratio of two n-diffusion resistors, one in each block, so the line takes its
+* currents from bias_vtmon itself. A fixed current into line_bias's resistor left the line at ff
+* and -40 C at less than half its speed.
+xpd vdd pd vdd 0 bench_level
+xref_gen vdd 0 pd iref_servo iref_pump iref_line vbp iref_th bias_vtmon
+xservo_in iref_servo iref_servo vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpump_in iref_pump iref_pump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xbias vdd 0 vbp vbn_fix iref_line iref_th line_bias
+xline vdd 0 vnw ref sel selb vbp vbn_fix vctrl band3 band2 band1 band0 a fb delay_line
 
 * loads from the rest of the loop, as in line_tune
 cl_fb fb 0 14f
 cl_a a 0 2f
 cw_vbp vbp 0 40f
-cw_vbn vbn 0 40f
+cw_vbn vbn_fix 0 40f
+cw_vctrl vctrl 0 4f
 
 * kick the ring off its metastable point
 .ic v(a)=0

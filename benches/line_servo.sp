@@ -24,12 +24,12 @@ vdd vdd 0 {vdd}
 * reference and servo, powered up
 vpd_in pd_in 0 {vdd}
 xpd pd_in pd vdd 0 bench_level
-xref_gen vdd 0 pd iref_servo iref_pump iref_line bias_vtmon
-xservo vdd 0 pd iref_servo vbp_mid vnw well_servo
+xref_gen vdd 0 pd iref_servo iref_pump iref_line vbp iref_th bias_vtmon
+xservo vdd 0 pd iref_servo vbp vnw well_servo
 xpump_diode iref_pump iref_pump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
 * the held line's own reference, its servo output unused
-xref_open vdd 0 pd iref_unused iref_pump_open iref_line_open bias_vtmon
+xref_open vdd 0 pd iref_unused iref_pump_open iref_line_open vbp_open iref_th_open bias_vtmon
 xunused_diode iref_unused iref_unused vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 xpump_diode_open iref_pump_open iref_pump_open vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
@@ -40,8 +40,11 @@ vnw_held vnw_open 0 {vdd - vnw_drop}
 cwell vnw 0 60f
 cwell_open vnw_open 0 60f
 
-* loop filter node stands in as a source
-vctrl vctrl 0 {vctrl}
+* VCTRL from a held source, in place of the loop filter
+* Each line has its own kit resistor, so neither ring's kick on VCTRL reaches the other.
+vctrl_in vctrl_in 0 {vctrl}
+xr_vctrl vctrl_in vctrl 0 sky130_fd_pr__res_high_po w=1.41 l=5
+xr_vctrl_open vctrl_in vctrl_open 0 sky130_fd_pr__res_high_po w=1.41 l=5
 
 * free running: SEL low, SELB high, REF low
 vsel_in sel_in 0 {vdd}
@@ -61,20 +64,22 @@ xb2 b2_in band2 vdd 0 bench_level
 xb3 b3_in band3 vdd 0 bench_level
 
 * line with the servo
-xbias vdd 0 vnw vctrl vbp vbn vbp_mid iref_line line_bias
-xline vdd 0 vnw ref sel selb vbp vbn band3 band2 band1 band0 a fb delay_line
+xbias vdd 0 vbp vbn_fix iref_line iref_th line_bias
+xline vdd 0 vnw ref sel selb vbp vbn_fix vctrl band3 band2 band1 band0 a fb delay_line
 cl_fb fb 0 14f
 cl_a a 0 2f
 cw_vbp vbp 0 40f
-cw_vbn vbn 0 40f
+cw_vbn vbn_fix 0 40f
+cw_vctrl vctrl 0 4f
 
 * line with the well held
-xbias_open vdd 0 vnw_open vctrl vbp_open vbn_open vbp_mid_open iref_line_open line_bias
-xline_open vdd 0 vnw_open ref sel selb vbp_open vbn_open band3 band2 band1 band0 a_open fb_open delay_line
+xbias_open vdd 0 vbp_open vbn_fix_open iref_line_open iref_th_open line_bias
+xline_open vdd 0 vnw_open ref sel selb vbp_open vbn_fix_open vctrl_open band3 band2 band1 band0 a_open fb_open delay_line
 cl_fb_open fb_open 0 14f
 cl_a_open a_open 0 2f
 cw_vbp_open vbp_open 0 40f
-cw_vbn_open vbn_open 0 40f
+cw_vbn_open vbn_fix_open 0 40f
+cw_vctrl_open vctrl_open 0 4f
 
 * kick both rings off their metastable points
 .ic v(a)=0 v(a_open)=0
@@ -95,7 +100,8 @@ meas tran t_last_open when v(fb_open)=$half rise=15
 let fmid_mhz = 10/(t_last - t_first)/1e6
 let fmid_open_mhz = 10/(t_last_open - t_first_open)/1e6
 meas tran vnw_avg avg v(vnw) from=t_first to=t_last
-meas tran vbp_mid_avg avg v(vbp_mid) from=t_first to=t_last
+* vbp_mid_v keeps its name and now reads VBP of the servo's line, where its replica takes its gates
+meas tran vbp_mid_avg avg v(vbp) from=t_first to=t_last
 let vdd_minus_vnw_v = v(vdd)[0] - vnw_avg
 let vbp_mid_v = vbp_mid_avg
 echo "fmid_mhz = $&fmid_mhz"

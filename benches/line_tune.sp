@@ -27,8 +27,8 @@ vi_servo vdd vdd_servo 0
 * so one netlist serves both cases.
 vpd_in pd_in 0 {vdd*servo}
 xpd pd_in pd vdd 0 bench_level
-xref_gen vdd_servo 0 pd iref_servo iref_pump iref_line bias_vtmon
-xservo vdd_servo 0 pd iref_servo vbp_mid vnw_servo well_servo
+xref_gen vdd_servo 0 pd iref_servo iref_pump iref_line vbp iref_th bias_vtmon
+xservo vdd_servo 0 pd iref_servo vbp vnw_servo well_servo
 xpump_diode iref_pump iref_pump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 r_servo vnw_servo vnw {1m + (1 - servo)*1e12}
 vnw_fixed vnw_held 0 {vdd - vnw_drop}
@@ -37,8 +37,9 @@ r_held vnw_held vnw {1m + servo*1e12}
 * line wells, n-well capacitance estimated
 cwell vnw 0 2p
 
-* loop filter node stands in as a source
-vctrl vctrl 0 {vctrl}
+* VCTRL from a held source behind a kit resistor, in place of the loop filter
+vctrl_in vctrl_in 0 {vctrl}
+xr_vctrl vctrl_in vctrl 0 sky130_fd_pr__res_high_po w=1.41 l=5
 
 * free running: SEL low, SELB high, REF low
 vsel_in sel_in 0 {vdd}
@@ -58,8 +59,8 @@ xb2 b2_in band2 vdd 0 bench_level
 xb3 b3_in band3 vdd 0 bench_level
 
 * blocks under test
-xbias vdd_bias 0 vnw vctrl vbp vbn vbp_mid iref_line line_bias
-xline vdd_line 0 vnw ref sel selb vbp vbn band3 band2 band1 band0 a fb delay_line
+xbias vdd_bias 0 vbp vbn_fix iref_line iref_th line_bias
+xline vdd_line 0 vnw ref sel selb vbp vbn_fix vctrl band3 band2 band1 band0 a fb delay_line
 
 * Loads from the rest of the loop. FB sees select_counter (6 fF), the PFD
 * replica leg (3 fF), line_counter (2 fF) and out_buffer (3 fF), and A sees
@@ -68,9 +69,10 @@ cl_fb fb 0 14f
 cl_a a 0 2f
 
 * bias wires along the line, on top of the starving gates (about 43 fF on
-* VBP and 20 fF on VBN, cgg from sizing/tables)
+* VBP and 20 fF on VBN_FIX, cgg from sizing/tables)
 cw_vbp vbp 0 40f
-cw_vbn vbn 0 40f
+cw_vbn vbn_fix 0 40f
+cw_vctrl vctrl 0 4f
 
 * kick the ring off its metastable point
 .ic v(a)=0

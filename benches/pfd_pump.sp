@@ -49,9 +49,11 @@ xp0 vss vpre0 vdd vss bench_level
 xpe vdd vpre_en vdd vss bench_level
 
 * pump current from the project reference, the other outputs into diodes
-xbias vdd vss vss iref_servo iref_pump iref_line bias_vtmon
+xbias vdd vss vss iref_servo iref_pump iref_line iref_vbp iref_th bias_vtmon
 xsload iref_servo iref_servo vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlload iref_line iref_line vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xvload iref_vbp iref_vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtload iref_th iref_th vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 xpfd vdd vss ref fb sel selb pd_en up upb dn dnb lead lag pfd
 xpump vdd vss iref_pump icp4 icp3 icp2 icp1 icp0 up upb dn dnb vctrl_pump charge_pump
@@ -59,9 +61,11 @@ vsense vctrl_pump vctrl 0
 xfilter vdd vss vctrl vpre4 vpre3 vpre2 vpre1 vpre0 vpre_en loop_filter
 
 * a second pump with static UP and DN and a held output, for the current of each code
-xsbias vdd vss vss siref_servo siref_pump siref_line bias_vtmon
+xsbias vdd vss vss siref_servo siref_pump siref_line siref_vbp siref_th bias_vtmon
 xssload siref_servo siref_servo vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xslload siref_line siref_line vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsvload siref_vbp siref_vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xstload siref_th siref_th vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vsk4 sk4_in 0 0
 vsk3 sk3_in 0 0
 vsk2 sk2_in 0 0

@@ -20,19 +20,24 @@
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* well at the servo's typical output, VCTRL from a source in place of the loop filter
+* well at the servo's typical output
 vnw vnw 0 {vdd-0.2}
-vctrl vctrl 0 {vctrl}
+
+* VCTRL from a held source behind a kit resistor, in place of the loop filter
+vctrl_in vctrl_in 0 {vctrl}
+xr_vctrl vctrl_in vctrl 0 sky130_fd_pr__res_high_po w=1.41 l=5
+
 xpd vdd pd vdd vss bench_level
-xref_bias vdd vss pd iref_servo iref_pump iref_line bias_vtmon
-xbias vdd vss vnw vctrl vbp vbn vbp_mid iref_line line_bias
+xref_bias vdd vss pd iref_servo iref_pump iref_line vbp iref_th bias_vtmon
+xbias vdd vss vbp vbn_fix iref_line iref_th line_bias
 
 * servo and pump inputs
 xservo_in iref_servo iref_servo vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpump_in iref_pump iref_pump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 * bias wires along the line
 cw_vbp vbp vss 40f
-cw_vbn vbn vss 40f
+cw_vbn vbn_fix vss 40f
+cw_vctrl vctrl vss 4f
 
 * band code through register-like drivers
 vb0_in b0_in 0 {vdd*(1 - b0)}
@@ -60,7 +65,7 @@ vn6_src n6_src 0 {n6_in}
 xn6 n6_src n6 vdd vss bench_level
 xbyp vdd bypass vdd vss bench_level
 
-xline vdd vss vnw ref sel selb vbp vbn band3 band2 band1 band0 a fb delay_line
+xline vdd vss vnw ref sel selb vbp vbn_fix vctrl band3 band2 band1 band0 a fb delay_line
 xsel vdd vss fb a inj_en n6 bypass sel selb select_counter
 
 * rest of the FB load: pfd replica leg 3.7 fF, line_counter 2 fF, out_buffer 3 fF

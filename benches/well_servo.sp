@@ -19,19 +19,16 @@ vi_pump vdd vdd_pump 0
 vpd_n pd_n 0 pwl(0 0 1u 0 1.001u {vdd})
 xpd pd_n pd vdd 0 bench_level
 
-* loop filter node held at mid control
-vctrl vctrl 0 0.9
-
-xbias vdd_ref 0 pd iref_servo iref_pump iref_line bias_vtmon
-xservo vdd_servo 0 pd iref_servo vbp_mid vnw well_servo
-xline_bias vdd_bias 0 vnw vctrl vbp vbn vbp_mid iref_line line_bias
+xbias vdd_ref 0 pd iref_servo iref_pump iref_line vbp iref_th bias_vtmon
+xservo vdd_servo 0 pd iref_servo vbp vnw well_servo
+xline_bias vdd_bias 0 vbp vbn_fix iref_line iref_th line_bias
 
 * charge pump's reference input
 xpump_diode iref_pump iref_pump vdd_pump vdd_pump sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
 * line gates on the bias nets
 cw_vbp vbp 0 80f
-cw_vbn vbn 0 60f
+cw_vbn vbn_fix 0 60f
 
 * line wells and the wire to them, estimated
 cwell vnw 0 60f
@@ -51,7 +48,8 @@ let drop = v(vdd) - v(vnw)
 meas tran vnw_v avg v(vnw) from=5.5u to=6u
 meas tran drop_final avg drop from=5.5u to=6u
 meas tran drop_pd avg drop from=0.5u to=0.9u
-meas tran vbp_mid_v avg v(vbp_mid) from=5.5u to=6u
+* vbp_mid_v keeps its name and now reads VBP, where the servo's replica takes its gates
+meas tran vbp_mid_v avg v(vbp) from=5.5u to=6u
 let vdd_minus_vnw_v = drop_final
 let vdd_minus_vnw_pd_v = drop_pd
 
