@@ -273,8 +273,9 @@ def servo_rail(drop, vdd):
 
 
 def judge_bias_vtmon(f, crossing):
-    currents = [f["iref_servo_ua"], f["iref_pump_ua"], f["iref_line_ua"]]
-    text = "IREF is {:.2f}, {:.2f} and {:.2f} uA into the servo, pump and line".format(*currents)
+    currents = [f["iref_servo_ua"], f["iref_pump_ua"], f["iref_line_ua"], f["iref_vbp_ua"], f["iref_th_ua"]]
+    text = ("IREF is {:.2f}, {:.2f} and {:.2f} uA into the servo, pump and line, and the threshold-referenced "
+            "outputs sink {:.2f} uA from VBP and {:.2f} uA from line_bias").format(*currents)
     started = min(currents) >= 1
     return [Finding(started, text + ("" if started else ", so the reference has not started"))]
 
@@ -502,11 +503,6 @@ def report(runs, crossings, decks, line_netlist, minutes):
         f"{SELECT_N} periods in 9.9 ns at 0.9 V and a first VCTRL, and short injected runs then move VCTRL until FB "
         "rises 100 ps ahead of the third injected REF edge, as the loop bench starts its loop. The band and VCTRL "
         "it used are among its figures (band, vctrl_v).\n")
-    currents = [run.figures["iref_line_ua"] for run in runs
-                if run.deck == "bias_vtmon" and "iref_line_ua" in run.figures]
-    spread = (f", whose line output lies between {min(currents):.1f} and {max(currents):.1f} uA over these cases"
-              if currents else "")
-    out.append(f"line_ref_level biases the line with an ideal 10 uA in place of bias_vtmon{spread}.\n")
     out.append(
         "pfd_pump slows FB through a bench inverter into a MIM load, and its fb_lag of 301 ps lines the replicas up "
         "at tt only. Elsewhere the PFD sees whatever skew that path leaves, so it is judged on sign. The lead and lag "
