@@ -25,6 +25,8 @@ xmn_tail tail tbias VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40
 * temperature.
 xr_top VDD vdiv VSS sky130_fd_pr__res_xhigh_po w=1 l=85 $ about 180 kohm
 xr_bot vdiv VSS VSS sky130_fd_pr__res_xhigh_po w=1 l=85 $ half VDD
+xc_top VDD vdiv sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ as much as the pair's gate and xc_bot hold below,
+xc_bot vdiv VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ so the divider halves a fast supply change too
 xmn_sense VDD vdiv src_s VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmn_hold fixp vr src_h VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xr_degs src_s tail VSS sky130_fd_pr__res_high_po w=1.41 l=12 $ about 2.8 kohm
@@ -34,6 +36,7 @@ xmp_fixo VBN_FIX fixp VDD VDD sky130_fd_pr__pfet_01v8 w=4.4 l=0.5 ad=1.276 as=1.
 
 * VBN_FIX
 xmn_d VBN_FIX VBN_FIX VSS VSS sky130_fd_pr__nfet_01v8 w=1.32 l=0.3 ad=0.383 as=0.383 pd=3.22 ps=3.22 $ 1/6.7 of a stage's fixed NMOS
-xc_vbn_lo VBN_FIX VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ decoupled to both rails, so a supply step
-xc_vbn_hi VBN_FIX VDD sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ moves VBN_FIX no more than its own bias does
+* Decoupled to ground alone: a cap to VDD would kick VBN_FIX up on a supply rise, against the pair.
+* 0.5 pF keeps its pole near 60 MHz, so the compensation holds for a supply tone of several MHz.
+xc_vbn VBN_FIX VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 .ends line_bias
