@@ -8,9 +8,11 @@ one 1.8 V ±5 % supply over −40 to 125 °C.
 The line is an injection mux followed by two current-starved stages. It runs free for N−1 cycles, and in the
 N-th the mux hands the reference edge to the line in place of the line's next edge, so the line's phase is reset
 once per reference cycle. A tristate PFD compares the reference edge with the edge that the line would have made,
-and a charge pump trims the line's frequency on a MIM loop capacitor. The line's speed at a fixed band and control
-is set by a threshold-monitor current reference, and a servo moves the n-well of the line's PMOS to hold their
-strength over process and temperature. Sixteen switched-capacitor bands cover the rest.
+and a charge pump trims the line's frequency on a MIM loop capacitor, whose voltage VCTRL drives a control NMOS in
+each stage directly. The rest of each stage's current comes from fixed biases that follow process, temperature
+and supply so that the line's frequency at a fixed band and control moves less, and a servo moves the n-well of
+the line's PMOS to take out mismatch and what the biases leave. Sixteen switched-capacitor bands cover the rest.
+The line core described here is its third revision.
 
 The IP comes in two parts. The analog core is hand-written SPICE (spice/safvane_core.spice, one subcircuit a
 block in spice/). The control logic is SystemVerilog on REFCLK (rtl/safvane_ctrl.sv). It powers the core up,
@@ -25,20 +27,21 @@ signals it exchanges with the core. Signals that carry the same name are connect
 
 ::
 
-                                PD         REFCLK ─> ref_buffer ─REF────────┐
-                                 v                                          │
-    PD ─> bias_vtmon ─IREF─> well_servo ─VNW (line PMOS wells)───┐          │
-            │    │               ^ VBP_MID                       v          v
-            │    │               │                       ┌──────── delay_line ─────────┐
-            │    └─IREF─> line_bias ─VBP, VBN───────────>│ mux ─> stage 1 ─> stage 2   ├─FB─┬─> out_buffer ─> CLKOUT
-            │               ^ VCTRL                      │  ^ SEL, SELB   ^ BAND[3:0]  │    │
-            │                                            └──┼──┬───────────────────────┘    │
-            │                                               │  v A                          │
-            └─IREF─> charge_pump ─> VCTRL <─ loop_filter  select_counter <─ FB ─────────────┤
-                     ^ UP, DN  ^ ICP[4:0]    ^ VPRE[4:0], VPRE_EN  ^ INJ_EN, N6, BYPASS     │
-                     pfd <─ REF, FB, SEL, PD_EN                                             │
-                     v LEAD, LAG                          line_counter <─ FB ───────────────┘
-                                                           ^ CNT_EN, CNT_CLR  v CNT[8:0]
+                                            PD        REFCLK ─> ref_buffer ─REF─────────┐
+                                             v                                          │
+    PD ─> bias_vtmon ─IREF_SERVO────────> well_servo ─VNW (line PMOS wells)───┐         │
+           │  │                                 ^ VBP                         v         v
+           │  ├─IREF_TH ─────┐                                  ┌──────── delay_line ────────┐
+           │  ├─IREF_LINE ───┼─> line_bias ─VBP─┴──────────────>│ mux ─> stage 1 ─> stage 2  ├─FB─┬─> out_buffer ─> CLKOUT
+           │  └─IREF_VBP ────┘       └─VBN_FIX─────────────────>│  ^ SEL, SELB   ^ BAND[3:0] │    │
+           │                              ┌─VCTRL──────────────>│  │                         │    │
+           │                              │                     └──┼──┬──────────────────────┘    │
+           │                              │                        │  v A                         │
+           └─IREF_PUMP─> charge_pump ─> VCTRL <─ loop_filter   select_counter <─ FB ──────────────┤
+                         ^ UP, DN  ^ ICP[4:0]    ^ VPRE[4:0], VPRE_EN   ^ INJ_EN, N6, BYPASS      │
+                         pfd <─ REF, FB, SEL, PD_EN                                               │
+                         v LEAD, LAG                        line_counter <─ FB ───────────────────┘
+                                                             ^ CNT_EN, CNT_CLR  v CNT[8:0]
 
     rst_n, addr[3:0], wdata[7:0], wr ─> ┌──── safvane_ctrl, on REFCLK ──────┐ ─> rdata[7:0], lock, cal_fail
                                         │ sequencer, lock detector,         │
@@ -47,11 +50,39 @@ signals it exchanges with the core. Signals that carry the same name are connect
           to the core:   PD, BAND[3:0], ICP[4:0], VPRE[4:0], VPRE_EN, INJ_EN, PD_EN, N6, BYPASS, CNT_EN, CNT_CLR
           from the core: CNT[8:0], LEAD, LAG
 
-bias_vtmon has three mirrored outputs (IREF_SERVO, IREF_LINE and IREF_PUMP). line_bias turns VCTRL into a
-control current added to a fixed current from IREF, and makes VBP and VBN from it. It also makes VBP_MID, the
-mid-control bias that the servo's replica compares against IREF. The PFD sees REF and FB only while SEL is high,
-each through a replica of its mux leg. line_counter is a 9-bit ripple counter of FB (bit 0 TSPC, the others
-static).
+bias_vtmon holds two current references. IREF (10 µA on IREF_LINE and IREF_PUMP) mixes a threshold-independent
+core with a threshold-referenced one, whose current is set by the gate-source voltage of xt1 in weak inversion
+across an n-diffusion resistor and falls with temperature. IREF_VBP sinks four times that current and IREF_TH
+once, and IREF_SERVO is part of it and part IREF. IREF_VBP is the VBP net itself.
+
+Each line stage is a starved inverter that slews its own ramp node (ramp1, ramp2), where the band capacitors sit,
+and a plain inverter after it that gives the next stage a sharp edge. A ramp's pull-up is a starving PMOS of
+10.5 µm on VBP. Its pull-down is a fixed starving NMOS of 8.8 µm on VBN_FIX beside a control NMOS of 1.95 µm whose
+gate is VCTRL. No bias network sits between the loop capacitor and the line, so a pump pulse reaches the line in
+the same reference cycle. A weak keeper (two 0.42 µm NMOS in series, gates on FB and MID) holds ramp2 at ground
+from FB's rise until MID falls, so the wait for REF finds ramp2 at its rail.
+
+line_bias makes the two fixed biases. IREF_VBP draws its current from VBP through an n-diffusion resistor to VDD,
+so the starving PMOS see a source-gate voltage of twice xt1's gate-source voltage times a resistor ratio, about
+1.34 V at tt. It does not depend on the PMOS threshold or on the resistor corner, it falls with temperature, and
+it moves with the NMOS corner the way the PMOS threshold does. 1 pF from VBP to VDD holds it through a supply
+step. VBN_FIX is the gate of an NMOS diode fed with a fixed current. A pair of lvt NMOS in weak inversion, with
+source resistors, compares half of VDD with VR and steers tail current away from the diode as VDD rises, about
+15 % of the fixed current per 100 mV, which cancels most of the ring's own speed-up with supply. VR (about 0.9 V)
+comes from the threshold-referenced current, less half of IREF, through an n-diffusion resistor. It falls with
+temperature, which gives the hot, slow corner the steeper compensation it needs. VBN_FIX is decoupled with 0.5 pF
+to each rail so that it follows a supply step.
+
+well_servo compares a replica of the line's PMOS, biased on VBP with its well on VNW, with IREF_SERVO, and moves
+VNW until they match (Performance describes how it behaves). The PFD sees REF and FB only while SEL is high, each
+through a replica of its mux leg. line_counter is a 9-bit ripple counter of FB (bit 0 TSPC, the others static).
+
+The third revision has not had a clean-clone run yet. In design runs on the extracted line, with the other
+blocks as schematics, the line's supply slope at about 800 MHz is 0.09, 1.75 and 2.41 % per 100 mV at tt, ss and
+ff (bench line_supply's method, before the keeper). At ff the line slows as VDD rises, and row line_supply is
+still missed there. The model's error against the transistor loop after a reference step is 23.2 % at tt and
+36.8 % at ff (bench loop, before the keeper), over the limit of row model_agreement. A run of signoff/line.toml
+puts the top of the drawn band set at 919.5 MHz at ss (drawn_band_top, extracted line).
 
 There is no top cell that joins the core and the logic in the repository, so the chip team connects them. The
 netlist names are upper case and its buses are split into bits (ICP4 is icp[4] of the logic).
@@ -117,7 +148,7 @@ These pins leave the IP.
      - CAL_FAIL, the same as bit 2 of the status register
 
 These signals stay inside the IP, between the logic and the core. All of them are 1.8 V CMOS levels, and
-none of the core's analog nodes (IREF, VNW, VBP, VBN, VCTRL) is brought out.
+none of the core's analog nodes (IREF, VNW, VBP, VBN_FIX, VCTRL) is brought out.
 
 .. list-table::
    :header-rows: 1
@@ -579,11 +610,25 @@ cold-start`` and recorded in doc/sweeps/cold_start_tt.rst. Its full run of 9 µs
 finished yet. A design try with the settle register at 38 locked 4.09 µs after reset release, at band 12 and
 VCTRL 0.890 V with a lock error of 6.0 ps, after a first lead that grew to 548 ps (doc/failures.rst).
 
-The well servo was meant to shrink the line's spread over process and temperature. On the rebuilt line it does
-not: its replica compares against a PMOS diode that shares the replica's threshold and mobility (finding D4 of
-doc/design_review.rst), so it cannot see the process, and the spread is larger with the servo than without it.
-The table below comes from bench line in the clean-clone CI run of commit 2b8c452 (rows servo_slowest to
-open_fastest), on the extracted line.
+The well servo holds the strength of the line's PMOS. Its replica is 16 PMOS in series, 12 µm each, with their
+gates on VBP and their wells on VNW, so it is biased as the line's PMOS are. The error node integrates the
+difference between the replica's current and IREF_SERVO on 1 pF, and a follower pulls VNW down from VDD until they
+match. IREF_SERVO is part threshold-referenced current and part IREF, mixed so that it falls with temperature as
+the replica's current does at its source-gate voltage, and the servo leaves temperature to the biases. Because
+VBP already follows the NMOS corner, the PMOS current at a fixed well bias is nearly the same at ss, tt and ff,
+and the servo answers mismatch and what is left. In design runs of the bias blocks VNW sits 0.08 to 0.30 V below
+VDD over the corners, temperatures and supplies, inside rows servo_range and servo_headroom.
+
+The replica's source-gate voltage does not follow the resistor corner, but the servo's target is set by
+n-diffusion resistors and does. At ss, where they are high, the servo gives less forward bias than at tt, and at ff
+more, so its shift at the signed corners has the wrong sign (rows servo_shift_slow and servo_shift_fast). This
+finding is open.
+
+The table and figures below are the second revision's, whose replica compared against a PMOS diode that shared
+its threshold and mobility (finding D4 of doc/design_review.rst), so that the spread was larger with the servo
+than without it. They will be replaced by those of the third revision's clean-clone run. The table comes from
+bench line in the clean-clone CI run of commit 2b8c452 (rows servo_slowest to open_fastest), on the extracted
+line.
 
 .. list-table:: Line at band 8 and mid control (MHz), extracted line
    :header-rows: 1
@@ -665,16 +710,20 @@ Supply and ground
    the same supply.
 
 Power-down
-   Clearing enable puts the logic in IDLE, where PD switches off bias_vtmon and well_servo only. VPRE_EN stays
-   high in IDLE, so the preset string keeps drawing current and holds VCTRL at the mid code. line_bias takes
-   part of the line's current from VCTRL and not from the reference, so the line may keep running while PD is
-   high. No run has looked at CLKOUT or the supply current in IDLE.
+   Clearing enable puts the logic in IDLE, where PD switches off bias_vtmon and well_servo. line_bias has no
+   power-down of its own, but its currents all come from bias_vtmon. Nothing then draws current from VBP, whose
+   resistor pulls it to VDD and turns the starving PMOS off, and VBN_FIX loses its current. The servo opens its
+   replica and lets VNW rise to VDD. VPRE_EN stays high in IDLE, so the preset string keeps drawing current and
+   holds VCTRL at the mid code, and the half-VDD divider of line_bias stays across the supply. The line should
+   therefore stop while PD is high, but no run has looked at CLKOUT or the supply current in IDLE.
 
 Loop filter and other MIM
    The loop capacitor is four cap_mim_m3_1 units of 15.66 µm × 15.66 µm (981 µm², 2 pF) from VCTRL to VSS. The
-   core holds about 5800 µm² of MIM in all. Most of it is in well_servo (about 3000 µm², the VNW decoupling and
-   the error node) and in line_bias (about 1160 µm² on VBP, VBN and VBP_MID). In lock VCTRL is a high-impedance
-   node fed only by pump pulses, so clock and data routes must be kept off the loop capacitor.
+   core holds about 5600 µm² of MIM in all. Most of it is in well_servo (2984 µm²: 2500 µm² of VNW decoupling to
+   VDD and 484 µm² on the error node) and in line_bias (996 µm²: 484 µm², about 1 pF, from VBP to VDD and 256 µm²,
+   about 0.5 pF, from VBN_FIX to each rail). In lock VCTRL is a high-impedance node fed only by pump pulses, and
+   it drives the control NMOS of the line directly, so anything coupled onto it reaches the line in the same
+   cycle. Clock and data routes must be kept off the loop capacitor and the VCTRL line.
 
 Output load
    out_buffer is four tapered inverters whose last stage (32 µm PMOS, 16 µm NMOS) is sized for 200 fF, the PHY's

@@ -3,34 +3,44 @@
 Safvane is a multiplying DLL on SKY130 that makes the 800 MHz transmit clock of a 1.6 Gb/s serial-link PHY from a
 100 MHz reference (600 MHz at N=6 for 1.2 Gb/s, and a bypass), from one 1.8 V ±5 % supply over −40 to 125 °C.
 A three-stage ring runs free for N−1 cycles and takes the reference edge in place of every N-th, so its phase is
-reset once per reference cycle and a charge pump only has to trim its frequency. A threshold-monitor current
-reference and a well servo hold the strength of every PMOS in the line, so the line's frequency at a fixed band
-and control moves less over process and temperature.
+reset once per reference cycle and a charge pump only has to trim its frequency. The line core described here is
+its third revision.
 
 Each of the two line stages is a current-starved inverter that slews its own ramp node, where the band
-capacitors sit, followed by a plain inverter that gives the next stage a sharp edge. A ramp node is then back at
-its rail before it is switched again, so the line keeps almost nothing of how long it waited for the reference
-(the first line, whose stage outputs were still moving when REF arrived, kept 19 to 50 % of a reference step).
-line_bias makes VBP from a PMOS diode that carries the control current (1.2·IREF plus a current set by VCTRL),
-and both VBP and VBN are decoupled. REFCLK reaches the mux and the PFD through one input buffer (ref_buffer), so
-a slow reference edge is timed alike in both. The control logic (rtl/safvane_ctrl.sv) runs the start-up, band
-search, pump trim, lock detection, modes and registers, and doc/logic.rst describes it.
+capacitors sit, followed by a plain inverter that gives the next stage a sharp edge. The starving PMOS take VBP,
+a fixed bias referred to VDD. The pull-down is a fixed starving NMOS on VBN_FIX beside a control NMOS whose gate
+is VCTRL itself. No bias network sits between the loop capacitor and the line, so a pump pulse reaches the line
+within the same reference cycle. A weak keeper holds ramp2 at ground from FB's rise until MID falls, so the wait
+for REF finds ramp2 at its rail.
+
+bias_vtmon gives IREF and copies of a threshold-referenced current that falls with temperature. Four times that
+current is drawn from VBP through an n-diffusion resistor in line_bias, which puts the PMOS source-gate voltage
+at about 1.34 V at tt. It does not depend on the PMOS threshold or the resistor corner, and it moves with the
+NMOS corner the way the PMOS threshold does. VBN_FIX falls as VDD rises, which cancels most of the ring's own
+speed-up with supply. The well servo compares a replica of the line's PMOS, biased on VBP, with IREF_SERVO and
+moves the n-well of every PMOS in the line (VNW) until they match. Because VBP already follows the process, the
+servo is left with mismatch and what remains. doc/datasheet.rst describes the line core in more detail.
+
+REFCLK reaches the mux and the PFD through one input buffer (ref_buffer), so a slow reference edge is timed alike
+in both. The control logic (rtl/safvane_ctrl.sv) runs the start-up, band search, pump trim, lock detection,
+modes and registers, and doc/logic.rst describes it.
 
 ```
-            REFCLK ─> ref_buffer ─REF─┬─────────────────────────┐
-                                      │                         │
-  bias_vtmon ──IREF──> well_servo ──VNW (all line PMOS wells)   │
-      │                  ^ VBP_MID       │                      v
-      │          line_bias <── VCTRL ──┐ │   ┌──────── delay_line ──────────┐
-      │            │ VBP VBN           │ └──>│ inj_mux ─> stage1 ─> stage2 ─┼─FB──┬─> out_buffer ─> CLKOUT
-      │            └──────────────────────-->│   ^ SEL      band caps BAND    │     │
-      │                                │     └───┼────────────────────────────┘     │
-      └─IREF─> charge_pump ──> loop_filter       │                                  │
-                 ^ UP DN         (MIM, preset)   │                                  │
-                 pfd <── REF, FB gated by SEL    │                                  │
-                                                 │                                  │
-           select_counter (TSPC, N=6/8) ─────────┘ <──────────────────────── FB ────┤
-           line_counter (ripple, 9 bit)   <────────────────────────────── FB ────┘
+                                                     REFCLK ─> ref_buffer ─REF─────────┐
+                                                                                       │
+  bias_vtmon ─IREF_SERVO────────────> well_servo ─VNW (all line PMOS wells)─┐          │
+       │  │                                 ^ VBP                           v          v
+       │  ├─IREF_TH ─────┐                                  ┌──────── delay_line ──────────┐
+       │  ├─IREF_LINE ───┼─> line_bias ─VBP─┴──────────────>│ inj_mux ─> stage1 ─> stage2  ├─FB──┬─> out_buffer ─> CLKOUT
+       │  └─IREF_VBP ────┘       └─VBN_FIX─────────────────>│   ^ SEL   band caps BAND     │     │
+       │                              ┌─VCTRL──────────────>│   │                          │     │
+       │                              │                     └───┼──────────────────────────┘     │
+       │                              │                         │                                │
+       └─IREF_PUMP─> charge_pump ─> VCTRL <─ loop_filter        │                                │
+                     ^ UP DN                 (MIM, preset)      │                                │
+                     pfd <── REF, FB gated by SEL               │                                │
+             select_counter (TSPC, N=6/8) ──────────────────────┘ <───────────────────────── FB ─┤
+             line_counter (ripple, 9 bit)  <──────────────────────────────────────────────── FB ─┘
 ```
 
 ## Results
