@@ -27,7 +27,7 @@ MUX_X = 0.55
 SEL_X = 0.25
 SELB_X = 3.3
 SLICE_X = (3.9, 13.5)
-BAND_PAIRS = (6.2, 8.2)
+BAND_PAIRS = (6.46, 8.36)
 TRUNKS = (8.8, 9.3, 9.8, 10.3)
 TRUNK_LEVELS = (LOWEST, LOW, HIGH, HIGHEST)
 RIGHT = SLICE_X[1] + 10.7
@@ -57,6 +57,10 @@ RAMP_SWITCH_N = 2
 REGION = 0.29
 STEP_REGION = 0.36
 STEP_CLEARANCE = 0.1
+
+# Ramp2 keeper, two series fingers at minimum length and the gap between them
+KEEPER_WIDTH = 0.42
+KEEPER_GAP = 0.25
 
 cell = gdstk.Cell("delay_line")
 npc_boxes = []
@@ -391,8 +395,9 @@ def stage(x, fingers, inverter_p, inverter_n, last):
     # input A (or MID) on the switch gates
     switch = p_spans[-1]
     box("poly", switch[0], P_TOP, switch[1], N_BOTTOM)
-    gate_contact(switch[0] - 0.045, MID)
-    mcon(switch[0] - 0.045, MID)
+    input_pad = switch[0] - 0.045
+    gate_contact(input_pad, MID)
+    mcon(input_pad, MID)
 
     # ramp node: drains joined on li, stacked up from the NMOS drain to the met4 spine of its array
     diffusion_contacts(ramp, P_TOP - RAMP_SWITCH_P, P_TOP)
@@ -406,7 +411,7 @@ def stage(x, fingers, inverter_p, inverter_n, last):
     box("met4", ramp - 0.2, tap - 0.25, ramp + 0.2, ARRAY_Y + 4 * PITCH + 1.785)
 
     # output inverter, one or two fingers with the output in the middle
-    left = x + 4.56
+    left = keeper(ramp, input_pad) if last else x + 4.56
     regions = (0.29,) * (fingers + 1)
     p_width, n_width = inverter_p / fingers, inverter_n / fingers
     p_centres, spans = strip(left, P_TOP - p_width, p_width, regions, (0.15,) * fingers)
@@ -431,13 +436,41 @@ def stage(x, fingers, inverter_p, inverter_n, last):
     else:
         mcon(output, MID)
         hline("met1", MID, output - 0.145, SLICE_X[1] + 3.93, 0.29)
-    return pads
+    return pads, output
+
+
+def keeper(ramp, switch_pad):
+    """Draws the ramp2 keeper on from the ramp drain along the foot of the NMOS strip, and returns where the
+    output inverter starts. The FB finger shares the ramp drain and the MID finger's source is the inverter's
+    first VSS region. Both gates take their contacts in the channel, so no FB or MID wire runs beside ramp2 in
+    the NMOS row."""
+    fb = ramp + REGION / 2 + STEP_CLEARANCE
+    mid = fb + 0.15 + KEEPER_GAP
+    left = mid + 0.15 + STEP_CLEARANCE
+    box("diff", ramp, N_BOTTOM, left, N_BOTTOM + KEEPER_WIDTH)
+    top = N_BOTTOM + KEEPER_WIDTH + 0.13
+
+    # FB pad just under its via to the FB line, its li clear of the ramp's li at MID
+    fb_pad = (fb + 0.105, HIGH - 0.13)
+    box("poly", fb, fb_pad[1], fb + 0.15, top)
+    gate_contact(*fb_pad)
+    mcon(*fb_pad)
+    via1(fb_pad[0], HIGH)
+
+    # MID pad, on met1 over to the switch gates' contact. It sits as high as the NMOS row lets it, because
+    # its npc must keep 0.27 um from the FB pad's, corner to corner.
+    mid_pad = (mid + 0.135, N_BOTTOM - 0.28)
+    box("poly", mid, mid_pad[1], mid + 0.15, top)
+    gate_contact(*mid_pad)
+    mcon(*mid_pad)
+    vline("met1", switch_pad, MID, mid_pad[1] + 0.07, 0.14)
+    hline("met1", mid_pad[1], switch_pad - 0.07, mid_pad[0], 0.14)
+    return left
 
 
 def stages():
-    first = stage(SLICE_X[0], 1, 3, 1.5, False)
-    second = stage(SLICE_X[1], 2, 6, 3, True)
-    output = SLICE_X[1] + 4.56 + 0.585
+    first, _ = stage(SLICE_X[0], 1, 3, 1.5, False)
+    second, output = stage(SLICE_X[1], 2, 6, 3, True)
     hline("met2", HIGH, SLICE_X[0] - 0.15, output, 0.32)
     label("met2", "FB", SLICE_X[0] + 0.5, HIGH)
 
