@@ -112,7 +112,8 @@ starved inverter and its output inverter each), and the four band-select inverte
 one n-well, tied to VNW by a tap strip along the bottom edge, and the NMOS bodies are tapped to VSS under the rail
 above the row. Each ramp node has its own array of 15 MIM units (3 columns by 5 rows) right above its stage, with
 each unit's band switch drawn under it. The top plates of an array are joined on met4 and come down to the stage's
-NMOS drain through one stack. Both arrays and their stacks are drawn alike, so ramp1 and ramp2 carry the same wiring.
+NMOS drain through one stack. Both arrays and their stacks are drawn alike, so ramp1 and ramp2 carry the same wiring
+apart from stage 2's keeper.
 The FB and REF legs of the mux are mirror images about A, their shared drain, and the PFD's replica nodes ref_r and
 fb_r must carry the same A strap and gate runs.
 
@@ -124,14 +125,22 @@ script) moves only their left ends. The script's comment there gives how far the
 VBP, VBN_FIX and VCTRL each run to both stages on their own met2 line: VBP below the PMOS row, VBN_FIX above the
 NMOS row and VCTRL across it. VCTRL first ran beside FB in the channel and took 1.0 fF from it, against 0.4 fF now.
 
-Magic's extraction (capacitance only, `signoff extract signoff/line.toml delay_line` on commit 2db3c85) gives
+Stage 2 also holds the ramp2 keeper, two 0.42 µm NMOS fingers in series (xmn_keep2 on FB, xmn_keepm2 on MID). It
+continues the NMOS strip to the right of the ramp drain at the keeper's width, so the FB finger shares ramp2's drain
+diffusion and the MID finger's source is the first VSS region of the output inverter. Both gates come down into the
+channel for their contacts. The FB pad sits just under the FB line and takes a via up to it, and MID reaches its pad
+on met1 from the switch gates' contact. Nothing new runs beside ramp2 in the NMOS row, and ramp2 gains only 0.07 fF
+of wire against the extraction of commit 2706e8a. To make room, stage 2's output inverter starts 0.46 µm further
+right than stage 1's, and the band-select inverters sit further right to match.
+
+Magic's extraction (capacitance only, `signoff extract signoff/line.toml delay_line` on commit 67557f2) gives
 these wire loads, against the estimates that spice/delay_line.spice carried before the line was drawn:
 
 | net | extracted | former estimate |
 |---|---|---|
 | A | 2.3 fF | 3 fF |
-| MID | 2.5 fF | 3 fF |
-| FB | 3.9 fF | 4 fF |
+| MID | 3.0 fF | 3 fF |
+| FB | 4.3 fF | 4 fF |
 | ramp1 | 8.3 fF | none |
 | ramp2 | 8.6 fF | none |
 
@@ -140,14 +149,20 @@ while their switches are off, so that part costs little. What slows the line is 
 the switch junction and bottom-plate fringe that every unit hangs on the ramp even when off, which is why the band
 switches are 0.5 µm wide.
 
-All the results below come from one `signoff run signoff/line.toml` on commit 2db3c85, which ended in SIGNOFF PASS.
+All the results below come from one `signoff run signoff/line.toml` on commit 67557f2, which ended in SIGNOFF PASS.
 
 | check (signoff/line.toml) | result |
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | no violation |
-| LVS | match, 90 devices and 15 ports |
-| drawn_band_top, at least 880 MHz | 1238 (tt), 950 (ss), 1591 (ff) MHz on the extracted line |
+| LVS | match, 92 devices and 15 ports |
+| drawn_band_top, at least 880 MHz | 1171 (tt), 900 (ss), 1506 (ff) MHz on the extracted line |
 | fault layout_select_pad | caught by Magic's rule licon.9 + psdm.5a |
+
+The keeper costs the top band about 2 % at every corner. The same bench on the extracted line without it
+(`signoff sim signoff/line.toml line` on commit 2706e8a, the last before the keeper) gives 1197 (tt), 920 (ss) and
+1541 (ff) MHz. On the schematics alone it costs 2.1 % at ss (1249 MHz on 2706e8a against 1223 MHz on 67557f2, both
+with `signoff sim --schematic`), so nearly all of the loss comes with the devices and little with their wiring. That
+leaves ss 2 % above its limit.
 
 Every bench of signoff/safvane.toml simulates the extracted line (its `layout` key there).
 
