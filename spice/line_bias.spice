@@ -25,8 +25,10 @@ xmn_tail tail tbias VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40
 * temperature.
 xr_top VDD vdiv VSS sky130_fd_pr__res_xhigh_po w=1 l=85 $ about 180 kohm
 xr_bot vdiv VSS VSS sky130_fd_pr__res_xhigh_po w=1 l=85 $ half VDD
-xc_top VDD vdiv sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ as much as the pair's gate and xc_bot hold below,
-xc_bot vdiv VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ so the divider halves a fast supply change too
+* The MIM from VDD lifts the divider to about 0.9 of a fast supply change, against 0.5 of a slow one, because
+* the ring follows a supply tone of several MHz harder than a slow change (7.1 MHz tone in lock at tt:
+* 6.5 ps per mV with the divider bare, 1.4 with the MIM).
+xc_top VDD vdiv sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xmn_sense VDD vdiv src_s VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmn_hold fixp vr src_h VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xr_degs src_s tail VSS sky130_fd_pr__res_high_po w=1.41 l=12 $ about 2.8 kohm
