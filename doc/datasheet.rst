@@ -720,8 +720,8 @@ Power-down
 Loop filter and other MIM
    The loop capacitor is four cap_mim_m3_1 units of 15.66 µm × 15.66 µm (981 µm², 2 pF) from VCTRL to VSS. The
    core holds about 5600 µm² of MIM in all. Most of it is in well_servo (2984 µm²: 2500 µm² of VNW decoupling to
-   VDD and 484 µm² on the error node) and in line_bias (994 µm²: 484 µm², about 1 pF, from VBP to VDD, 256 µm²,
-   about 0.5 pF, from VBN_FIX to VSS, and 254 µm² across the supply sense's divider). In lock VCTRL is a high-impedance node fed only by pump pulses, and
+   VDD and 484 µm² on the error node) and in line_bias (996 µm²: 484 µm², about 1 pF, from VBP to VDD, 256 µm²,
+   about 0.5 pF, from VBN_FIX to VSS, and 256 µm² from VDD to the supply sense's divider). In lock VCTRL is a high-impedance node fed only by pump pulses, and
    it drives the control NMOS of the line directly, so anything coupled onto it reaches the line in the same
    cycle. Clock and data routes must be kept off the loop capacitor and the VCTRL line.
 

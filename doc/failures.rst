@@ -581,6 +581,31 @@ Memory left at N=8
    Holding that node at VDD while REF is low, in the mux and in the PFD's replica of the leg alike, is the next
    step. Rows line_memory_tight and model_agreement wait on it.
 
+Supply tone followed harder than a slow change
+   With the supply sense's divider made of resistors alone, the loop in lock at tt moved CLKOUT's eighth edge
+   by 6.5 ps per mV of a 5 mV, 7.1 MHz tone on the core's VDD (bench supply_tone, design run), although the
+   free line's slow slope there was 0.09 % per 100 mV. The pair's gate capacitance lagged the divider, and a
+   decoupling MIM from VBN_FIX to VDD kicked VBN_FIX up on a rise, against the pair. VBN_FIX is now decoupled to
+   ground alone, with 0.5 pF, and a MIM from VDD to the divider's tap lifts its share of a fast change to about
+   0.9. A divider that passed exactly half at every frequency gave 3.5 ps per mV, and the lifted one gives
+   1.4 ps per mV.
+
+Servo shift of the wrong sign at the signed corners
+   VBP's VSG follows the NMOS threshold of bias_vtmon's xt1, so the PMOS current at a fixed well bias is within
+   about 1 % at ss, tt and ff. The servo's target, part threshold-referenced current and part IREF, follows
+   the n-diffusion resistor corner instead (about 4 % lower at ss, with high R, and higher at ff). So the servo
+   gives ss less forward bias than tt (VDD − VNW 0.148 V against 0.221 V) and ff more (0.227 V): at band 8 and
+   mid control 468.0 MHz with the servo against 476.5 with the wells held at ss, and 820.1 against 812.9 at ff
+   (``signoff sim`` of the line_servo deck at ss and ff, design runs before the ramp2 keeper). The corner ratio is 1.75 with the servo and 1.71 with the wells held, inside
+   goal corner_ratio but not below the held line. A target that does not follow the resistor corner is
+   needed, and none of bias_vtmon's currents gives one yet.
+
+Well overshoot after power-down
+   After PD is released, VDD − VNW overshoots its final value by 53 to 308 mV (bench well_servo at the
+   temperature and supply ends) and reaches about 0.39 V at ss, −40 °C, 1.89 V, close to the 0.4 V at which the
+   line's wells start to conduct. The servo runs to its rail while VBP is still coming up from VDD. No row holds
+   this transient yet.
+
 Control logic
 -------------
 
