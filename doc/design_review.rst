@@ -350,8 +350,8 @@ The loop with the drawn and extracted line (commit 4b6cc7c) was reviewed by read
 of a clean-clone CI run, and by probes built on the benches' own fixtures: the tt loop at 85 °C, with a 60 %
 reference duty, with the reference stopped for five periods, and in lock with a 5 mV supply tone. The 60 % duty
 gave −48.0 dBc and 2.6 ps of lock error, and 85 °C gave −44.3 dBc and 5.3 ps, so both hold. Each fix is the third
-revision of the line core in the architecture. "To be run on the third revision" means the test or run is being
-built with that revision. "Not built yet" means it comes with later work.
+revision of the line core in the architecture. The states name the clean-clone run of commit 34bfe32, the first
+on that revision. "Not built yet" means it comes with later work.
 
 .. list-table::
    :header-rows: 1
@@ -379,7 +379,10 @@ built with that revision. "Not built yet" means it comes with later work.
        line_memory_tight, 0.5 % or less (line_memory stays at 5 %). Row model_agreement at every corner (bench
        loop). Rows bandwidth, peaking and relock_time with the trim at the searched preset ±4 codes (bench
        model). Bench lag with lock one band step on the slow side (make sweeps). CLKOUT's duty printed by bench
-       loop. All to be run on the third revision.
+       loop. In the clean-clone run of commit 34bfe32: line_first_cycle met (99.3, 99.5 and 99.0 % at tt, ss and ff); line_memory met
+       (2.37, 3.65 and 2.14 %) but line_memory_tight not; model_agreement not met (32.4, 51.5 and 47.2 %, the N=8
+       memory taking 3 to 5 ps off the first error); bandwidth 1.34 to 2.19 MHz, peaking at most 0.51 dB and relock
+       at most 2.85 µs, all met; duty 43 to 46 %. Bench lag is not rerun on this revision.
    * - R19
      - The line follows the supply: 4.32, 5.27 and 3.13 % per 100 mV at tt, ss and ff, 4.3 to 5.3 ps at the
        eighth edge per mV of a slow change. In lock at tt, a 5 mV tone at 7.1 MHz on the core's VDD moves
@@ -395,7 +398,10 @@ built with that revision. "Not built yet" means it comes with later work.
        held in turn. Row line_supply at every corner. Bench supply_tone (loop in lock, 5 mV at about 7 MHz on
        the core's VDD) prints the eighth edge's shift; row supply_tone, 2 ps per mV or less. Bench supply_step
        at tt, ss and ff (make sweeps), 8 line cycles in every reference period. Bench drift with no miss (make
-       sweeps). All to be run on the third revision.
+       sweeps). In the clean-clone run of commit 34bfe32: line_supply 0.36, 2.16 and 2.34 % per 100 mV, not met at ss and ff (from 4.32,
+       5.27 and 3.13); supply_tone 1.09, 2.21 and 3.76 ps per mV, met at tt only. Holding VBN_FIX moves tt's slope
+       from 0.36 to 3.80 %, so the fixed current's fall does the compensating. Supply step and drift are not
+       rerun on this revision.
    * - R20
      - The servo works against the corners. At band 8 and mid control it gives 470.4 MHz at ss against 504.8
        with the wells held, and 827.0 at ff against 815.7: VDD−VNW is 0.100 V at ss and 0.219 V at ff, less
@@ -410,7 +416,12 @@ built with that revision. "Not built yet" means it comes with later work.
        and at slow devices and −40 °C, negative at ff and at fast devices, 125 °C, 1.71 V. A goal holds
        corner_ratio below corner_ratio_open. Row line_spread_servo. Row servo_headroom of bench well_servo,
        VDD−VNW 0.05 to 0.35 V at both temperature and supply ends of every corner. Corner ratio over the
-       crossings 1.8 or less (make crossings). All to be run on the third revision.
+       crossings 1.8 or less (make crossings). In the clean-clone run of commit 34bfe32: corner ratio 1.751 with the servo and 1.706 held
+       (goal met, but the servo's goal against the held line not); the servo's shift has the wrong sign at ss
+       (−1.70 %) and ff (+0.91 %) and at fast and hot (+0.37 %), and the right one at slow and cold (+0.08 %),
+       because its target follows the resistor corner while VBP takes out the PMOS corner (doc/failures.rst);
+       line_spread_servo 0.064 against 0.072 held, not met; servo_headroom met (0.084 to 0.298 V). make crossings
+       on this revision gives 1.75 over the crossings.
    * - R21
      - CI takes about twice its 30 minutes: 68 and 38 minutes for the clean-clone runs of 2b8c452 and c0631cd,
        56 minutes for 4b6cc7c on 8 idle cores (spec check 2367 s, the three faults of configuration safvane
@@ -418,14 +429,15 @@ built with that revision. "Not built yet" means it comes with later work.
      - medium
      - Benches and corners side by side, nothing measured twice, each fault aimed at the shortest bench whose
        row it moves, and every bench prints its wall time.
-     - A clean-clone .ci/run within 45 minutes on 8 cores, and each bench's wall time in the README. To be run
-       on the third revision.
+     - A clean-clone .ci/run within 45 minutes on 8 cores, and each bench's wall time in the README. The
+       clean-clone run of commit 34bfe32 took 50 minutes (spec check 2466 s, faults 514 s), not met: the new benches supply_tone and
+       line_memory add about as much as the split and the shorter model bench saved.
    * - R22
      - The README's first command ends in ``make: *** Error`` while only pending rows miss.
      - low
      - The main job exits 0 when every failure is pending.
-     - The README's two commands on a fresh clone with an empty HOME end with exit 0. To be run on the third
-       revision.
+     - The README's two commands on a fresh clone with an empty HOME end with exit 0. ``make loop`` is now a
+       design run of bench loop that exits 0 (design run on the second revision); not rerun on the third.
    * - R23
      - The first cold start on transistors corrected the wrong way: with the line leading by 113 ps after PD_EN
        rose, VCTRL climbed from 0.915 to 1.051 V over four pump cycles and the lead grew to 548 ps (design try,
@@ -493,7 +505,7 @@ PMOS and replaced.
      - As R19: the slope located first, then a fixed NMOS current that falls with VDD by the measured amount,
        temperature slope kept; a rail only if the top band reaches 880 MHz at ss at the rail voltage.
      - R19's bench line_supply with its diagnosis, and row line_supply at every corner, with R19's tone, step
-       and drift runs. To be run on the third revision.
+       and drift runs. State as in R19.
    * - E2
      - A missing reference edge could drive VCTRL to its floor if nothing ended the pump pulse. The PFD's
        time-out (about 1.5 ns) ends it, and at tt the hit was 45 mV with recovery, but at ss the hit grows with
@@ -518,7 +530,8 @@ PMOS and replaced.
        temperature, so the servo answers process and the reference's slope answers temperature. k set for VNW
        near VDD − 0.2 V at tt.
      - R20's rows and runs: servo_headroom of bench well_servo at both temperature and supply ends of every
-       corner, and the corner ratio over the crossings (make crossings). To be run on the third revision.
+       corner, and the corner ratio over the crossings (make crossings). State as in R20: headroom met, and
+       the top band at ss and −40 °C 986 MHz (make crossings).
    * - E4
      - With its gate on VCTRL the control device makes KVCO grow with VCTRL, so the trim's slope between presets
        6 and 25 sets β 40 % low at a lock point near 0.68 V at ss: 0.93 MHz against the 1.0 MHz row, 0.57 MHz at
@@ -530,10 +543,10 @@ PMOS and replaced.
        (relock about 2.5 µs against 3). The lag is measured with lock one band step on the slow side, and
        CLKOUT's duty is printed.
      - Rows bandwidth, peaking and relock_time with that trim (bench model), bench lag (make sweeps) and the
-       duty of bench loop, as in R18. To be run on the third revision.
+       duty of bench loop, as in R18. State as in R18: the rows met, bench lag not rerun.
    * - E5
      - Model agreement has about 0.5 ps to spare at ss once a 1 % memory is spent, and ICP moves 7 to 11 % and
        KVCO moves with VCTRL over the range.
      - medium
      - Memory 0.5 % or less. Bench loop reads ICP and KVCO at its lock window's VCTRL.
-     - Rows line_memory_tight and model_agreement at every corner, as in R18. To be run on the third revision.
+     - Rows line_memory_tight and model_agreement at every corner, as in R18. Both not met (R18).

@@ -46,8 +46,8 @@ def core_blocks():
             continue
         tokens = ["0" if token.upper() == "VSS" else token.lower() for token in tokens]
         if tokens[-1] == "bias_vtmon":
-            if len(tokens) != 8:
-                raise BenchError(f"bias_vtmon instance has {len(tokens) - 2} ports, expected 6: {line}")
+            if len(tokens) != 10:
+                raise BenchError(f"bias_vtmon instance has {len(tokens) - 2} ports, expected 8: {line}")
             kept.append(f"vprobe_iref {tokens[4]} iref_servo_probe 0")
             nets[tokens[4]] = nets.get(tokens[4], 0) + 1
             nets["iref_servo_probe"] = 1

@@ -55,62 +55,51 @@ The model figures are the discrete-time model fitted to block benches at that co
 
 | figure | row | limit | value | corner | source, run |
 |---|---|---|---|---|---|
-| lock error in the last 10 cycles before the step | lock, lock_typical | 50 ps | 3.0 (tt), 5.1 (ss), 4.7 (ff) ps | all | extracted line, bench loop in the clean-clone run of commit 2b8c452 |
-| reference spur from the loop's period sequence | ref_spur | −35 dBc | −48.6 (tt), −45.7 (ss), −51.6 (ff) dBc | all | extracted line, bench loop in the clean-clone run of commit 2b8c452 |
-| power at 800 MHz | power | 8 mW | 2.20 (tt), 2.00 (ss), 2.42 (ff) mW | all | extracted line, bench loop in the clean-clone run of commit 2b8c452 |
-| model against the transistor loop after a 100 ps reference step | model_agreement | 20 % | 103 (tt), 128 (ss), 52 (ff) %, not met (three attempts in doc/failures.rst) | all | model and extracted line, bench loop in the clean-clone run of commit 2b8c452 |
-| loop gain a cycle fitted to the settling, and to the step | design | plan 0.061 to 0.172 | 0.130 and 0.212 (tt), 0.078 and 0.401 (ss), 0.161 and 0.318 (ff) | all | extracted line, bench loop in the clean-clone run of commit 2b8c452 |
-| start band, VCTRL and ICP code of the loop | design | 0.45 to 1.35 V | band 12, 0.932 V, code 18 (tt); 15, 0.776 V, 24 (ss); 8, 0.847 V, 15 (ff) | all | extracted line, bench loop in the clean-clone run of commit 2b8c452 |
-| loop bandwidth after pump trim, N=8 and N=6 | bandwidth_n8, bandwidth_n6 | 1.0 to 3.0 MHz | 1.606 and 1.618 (tt), 1.320 and 1.319 (ss), 2.082 and 2.083 (ff) MHz | all | model fitted to the extracted line, bench model in the clean-clone run of commit 2b8c452 |
-| ICP code after trim, N=8 and N=6 | design | 1 to 31 | 18 and 16 (tt), 26 and 21 (ss), 14 and 13 (ff) | all | model, bench model in the clean-clone run of commit 2b8c452 |
-| peaking after pump trim, N=8 and N=6 | peaking_n8, peaking_n6 | 1 dB | 0.38 and 0.36 (tt), 0.31 and 0.29 (ss), 0.48 and 0.46 (ff) dB | all | model, bench model in the clean-clone run of commit 2b8c452 |
-| integrated random jitter, 10 kHz to 50 MHz, N=8 (an estimate) | jitter | 8 ps | 4.38 ps (ss); 3.56 (tt), 3.22 (ff) | all | estimate from .noise and the line's impulse sensitivity, bench model in the clean-clone run of commit 2b8c452 |
-| static offset, ten mismatch samples | offset_mismatch | 20 ps | 1.3 to 17.2 ps | tt | extracted line, bench offset in the clean-clone run of commit 2b8c452 |
-| static offset, 30 mismatch samples (samples 1 to 10 are CI's) | design (offset_mismatch beyond its 10 samples) | 20 ps | worst 24.6 ps, over 20 ps in samples 11, 27 and 28; mean +3.2 ps, σ 11.3 ps | tt | extracted line, design runs of `make offset-samples`, doc/sweeps/offset_samples.rst |
-| static offset, nominal, sharp and 1 ns reference edge | offset_systematic, offset_slow_edge | 10 ps | +2.7 and +3.2 (tt), +6.6 and +6.8 (ss), −5.6 and +0.5 (ff) ps (absolute values in the run; signs from design runs) | all | extracted line, bench offset in the clean-clone run of commit 2b8c452 |
-| line at band 8 and mid control, ten mismatch samples | line_spread_servo | σ/μ 2 % | σ/μ 5.8 % with the servo, 4.0 % with the wells held, not met | tt | extracted line, bench line_spread in the clean-clone run of commit 2b8c452 |
-| share of a 100 ps reference step left at the next injection, pump off, worst of N=8 and N=6 | line_memory | 5 % | 2.12 (tt), 3.07 (ss), 1.65 (ff) % | all | extracted line, bench line in the clean-clone run of commit 2b8c452 (2.13, 3.16 and 1.51 % in `make sweeps`, doc/sweeps/long.rst) |
-| supply sensitivity at the band and control of 800 MHz | line_supply | 2 % per 100 mV | 4.32 (tt), 5.27 (ss), 3.13 (ff) %, not met | all | extracted line, bench line in the clean-clone run of commit 2b8c452 |
-| the same memory on the loop fixture, five reference cycles before the step | line_memory, line_memory_tight | 5 %, 0.5 % | 1.98 (tt), 2.88 (ss), 1.40 (ff) %, the second not met | all | extracted line, design runs of bench line_memory |
-| first reference cycle's share of a VCTRL step of about 5 mV put in right after an injection, pump off, N=8 | line_first_cycle | at least 90 % | 50.0 (tt), 34.7 (ss), 61.3 (ff) %, not met | all | extracted line, design runs of bench line_memory |
-| supply slope with VBP, VBN, VNW and VCTRL each held in turn at its nominal-supply value (VBP and VNW against VDD) | design (diagnosis) | none | 3.59, 3.49, 4.95 and 4.30 % per 100 mV, against 4.29 with nothing held | tt | extracted line, design run of bench line_supply |
-| shift of CLKOUT's eighth edge per mV of a 5 mV, 7.1 MHz tone on the core's VDD, loop near lock | supply_tone | 2 ps/mV | 7.45 ps/mV, not met | tt | extracted line, design run of bench supply_tone |
-| servo's shift of the line at band 8 and mid control against the wells held, at the corner and at its crossing | servo_shift_slow, servo_shift_slow_cold, servo_shift_fast, servo_shift_fast_hot | at least 0 (ss), at most 0 (ff) | −6.9 and +0.9 % (ss, and ss at −40 °C), +1.2 and −4.4 % (ff, and ff at 125 °C and 1.71 V), −2.4 and +1.1 % (tt, and tt at −40 °C); the two at the signed corners not met | all | extracted line, design runs of bench line's mid part |
-| largest lag that recovers within one reference cycle, started one band step on the slow side, and CLKOUT's duty there | design (own limit, outside CI) | 100 ps | 279.7 ps (band 11, VCTRL 1.131 V), duty 50.6 % | tt | extracted line, design run of bench lag |
-| top of the drawn line's band set, band code 15, VCTRL 1.35 V | drawn_band_top | 880 MHz | 1238 (tt), 950 (ss), 1591 (ff) MHz | all | extracted layout, `signoff run signoff/line.toml` on commit 2db3c85 |
-| band set, free-running, VCTRL 0.45 to 1.35 V | band_bottom, band_top, band_overlap | 560, 880 MHz, 1 % | 358 to 1176 MHz, 20.2 % (tt); 266 to 929 MHz, 13.3 % (ss); 494 to 1495 MHz, 29.8 % (ff) | all | extracted line, bench line in the clean-clone run of commit 2b8c452 |
-| line at mid control, band 8, servo on and wells held | goals corner_ratio, corner_ratio_open | 1.8 | 470 (ss) and 825 (ff) MHz with the servo, ratio 1.76; 505 and 816 MHz held, ratio 1.62 | all | extracted line, bench line in the clean-clone run of commit 2b8c452 |
-| largest lag that recovers within one reference cycle | design (own limit, outside CI) | 100 ps | 283 (tt), 222 (ss), 407 (ff) ps | all | extracted line, `make sweeps` (doc/sweeps/long.rst) |
-| band kept from one temperature and supply end: 800 and 600 MHz within VCTRL 0.45 to 1.35 V at the other three | design (drift, own limit, outside CI) | no miss | none (tt, ff); 4 of 24, worst −189 mV (ss), not met | all | extracted line, `make sweeps` (doc/sweeps/long.rst) |
-| line cycles a reference period through a 50 mV supply step in 1 ns, loop near lock | design (D2 of the design review, outside CI) | exactly 8 | droop: slips (7, 1, 8, 1, 7, 7, 1), not met; rise: 8 in every period | ss | extracted line, `make sweeps` (doc/sweeps/long.rst) |
-| band set at −40 and 125 °C and at 1.71 and 1.89 V of every corner | band_bottom, band_top, band_overlap at the ends (outside CI) | 560, 880 MHz, 1 % | highest bottom 494 MHz, lowest top 929 MHz, smallest overlap 11.7 % | 12 runs | extracted line, `make line-ends` (doc/sweeps/ends.rst) |
-| hand-over to injection with INJ_EN at eight phases of FB: narrowest pulse on A, and charge into the loop filter beyond a run without injection | design (R3 of the design review, outside CI) | 312.5 ps, 1 fC | 591.7 (ss) and 602.9 (ff) ps, under 0.001 fC, 8 line cycles in each reference period | ss, ff | extracted line, `make inj-phase` (doc/sweeps/inj_phase.rst) |
-| N=6 on transistors: line cycles a reference period, and the sign of the correction | n6_cycles, n6_correction | exactly 6, right sign | 6 in every period, right sign | all | extracted line, bench loop_n6 in the clean-clone run of commit 2b8c452 |
-| logic bench closed around the model | logic_bench, logic_cases, logic_reset | 0 failures, 7 cases, 0 unknown bits | 0 of 821 checks failed, 14 cases, 0 unknown bits, 0 latches | tt | RTL in Icarus with the model at nominal parameters, bench logic |
-| detailed-route violations | route_violations | 0 | 0 | both flow corners | logic, stock OpenROAD flow, bench flow in the clean-clone run of commit 2b8c452 |
-| worst setup slack, 5 % derate | setup_slow | at least 0 ns | 0.099 ns | slow (ss, 100 °C, 1.60 V) | logic, stock OpenROAD flow, bench flow in the clean-clone run of commit 2b8c452 |
-| worst hold slack, 5 % derate | hold_slow | at least 0 ns | 0.340 ns | slow (ss, 100 °C, 1.60 V) | logic, stock OpenROAD flow, bench flow in the clean-clone run of commit 2b8c452 |
-| worst setup slack, 5 % derate | setup_fast | at least 0 ns | 0.845 ns | fast (ff, −40 °C, 1.95 V) | logic, stock OpenROAD flow, bench flow in the clean-clone run of commit 2b8c452 |
-| worst hold slack, 5 % derate | hold_fast | at least 0 ns | 0.165 ns | fast (ff, −40 °C, 1.95 V) | logic, stock OpenROAD flow, bench flow in the clean-clone run of commit 2b8c452 |
-| derate on cell and net delays, read back from the flow's final timing | flow_derate | at least 5 % | 5 % | both flow corners | logic, stock OpenROAD flow, bench flow in the clean-clone run of commit 2b8c452 |
-| lock from reset and relock from N=8 to N=6, RTL closed around the model fitted at the corner | lock_time, relock_time | 10 and 3 µs | 5.48 and 2.43 (tt), 5.47 and 2.53 (ss), 5.49 and 2.53 (ff) µs, no stall | all | model, bench model in the clean-clone run of commit 2b8c452 |
-| the same at nominal model parameters | design | 10 and 3 µs | 5.79 and 2.75 µs | nominal | RTL with the model at nominal parameters, bench logic |
-| count ripple from the late FB edge after CNT_EN falls, FB at 1 GHz at its worst phase | counter_ripple | 2.7 ns | 1.77 (tt), 2.46 (ss), 1.29 (ff) ns; 2.71 ns at slow and cold (make crossings) | all | schematic counter, bench line_counter in the clean-clone run of commit 2b8c452 |
-| bias, servo and line settling from PD release | powerup_settle | 3 µs | 1.07 (tt), 1.10 (ss), 0.88 (ff) µs | all | extracted line, bench powerup in the clean-clone run of commit 2b8c452 |
-| well drop below VDD and reference start at both temperature and supply ends | servo_range, reference_start | 0.05 to 0.4 V, 3 µs | 0.082 to 0.240 V, 0.66 to 1.52 µs | all, at −40 and 125 °C, 1.71 and 1.89 V | schematic, benches/well_servo.sp and benches/bias_powerup.sp |
+| lock error in the last 10 cycles before the step | lock, lock_typical | 50 ps | 1.4 (tt), 7.3 (ss), 7.7 (ff) ps | all | extracted line, clean-clone run of commit 34bfe32, bench loop |
+| reference spur from the loop's period sequence | ref_spur | −35 dBc | −49.6 (tt), −42.4 (ss), −44.9 (ff) dBc | all | extracted line, clean-clone run of commit 34bfe32, bench loop |
+| power at 800 MHz | power | 8 mW | 2.17 mW | tt | extracted line, clean-clone run of commit 34bfe32, bench loop |
+| model against the transistor loop after a 100 ps reference step | model_agreement | 20 % | 32.4 (tt), 51.5 (ss), 47.2 (ff) %, not met (four attempts in doc/failures.rst) | all | model and extracted line, clean-clone run of commit 34bfe32, bench loop |
+| loop gain a cycle fitted to the settling, and to the step | design | plan 0.061 to 0.172 | 0.144 and 0.077 (tt), 0.097 and 0.119 (ss), 0.189 and 0.384 (ff) | all | extracted line, clean-clone run of commit 34bfe32, bench loop |
+| start band, VCTRL and ICP code of the loop | design | 0.45 to 1.35 V | band 12, 0.956 V, code 11 (tt); 15, 0.946 V, 15 (ss); 8, 0.915 V, 8 (ff) | all | extracted line, clean-clone run of commit 34bfe32, bench loop |
+| CLKOUT's duty in the spur window | design | none | 45.8 (tt), 46.4 (ss), 42.9 (ff) % | all | extracted line, clean-clone run of commit 34bfe32, bench loop |
+| loop bandwidth after pump trim, N=8 and N=6 | bandwidth_n8, bandwidth_n6 | 1.0 to 3.0 MHz | 1.62 and 1.78 (tt), 1.46 and 1.34 (ss), 2.19 and 2.11 (ff) MHz | all | model fitted to the extracted line, clean-clone run of commit 34bfe32, bench model |
+| peaking after pump trim, N=8 and N=6 | peaking_n8, peaking_n6 | 1 dB | 0.38 and 0.40 (tt), 0.34 and 0.30 (ss), 0.51 and 0.47 (ff) dB | all | model, extracted line, clean-clone run of commit 34bfe32, bench model |
+| integrated random jitter, 10 kHz to 50 MHz, N=8 (an estimate) | jitter | 8 ps | 5.63 ps (ss); 4.88 (ff) | ss | estimate from .noise and the line's impulse sensitivity, extracted line, clean-clone run of commit 34bfe32, bench model |
+| lock from reset and relock from N=8 to N=6, RTL closed around the model fitted at the corner | lock_time, relock_time | 10 and 3 µs | 5.77 and 2.78 (tt), 5.82 and 2.85 (ss), 5.80 and 2.80 (ff) µs | all | model, extracted line, clean-clone run of commit 34bfe32, bench model |
+| static offset, nominal, sharp and 1 ns reference edge | offset_systematic, offset_slow_edge | 10 ps | 0.79 and 3.58 (tt), 7.35 and 9.62 (ss) ps; at ff bench offset stopped before a figure, not met (signoff/pending) | all | extracted line, clean-clone run of commit 34bfe32, bench offset |
+| static offset, ten mismatch samples | offset_mismatch | 20 ps | 0.69 to 22.8 ps, samples 4 and 10 over 20 ps, not met | tt | extracted line, clean-clone run of commit 34bfe32, bench offset |
+| share of a 100 ps reference step left at the next injection, pump off, worst of N=8 and N=6 | line_memory, line_memory_tight | 5 %, 0.5 % | 2.37 (tt), 3.65 (ss), 2.14 (ff) %, the second not met | all | extracted line, clean-clone run of commit 34bfe32, bench line_memory |
+| first reference cycle's share of a VCTRL step put in right after an injection, pump off, N=8 | line_first_cycle | at least 90 % | 99.3 (tt), 99.5 (ss), 99.0 (ff) % | all | extracted line, clean-clone run of commit 34bfe32, bench line_memory |
+| supply sensitivity at the band and control of 800 MHz | line_supply | 2 % per 100 mV | 0.36 (tt), 2.16 (ss), 2.34 (ff) %, not met at ss and ff | all | extracted line, clean-clone run of commit 34bfe32, bench line_supply |
+| the same with VBP, VBN_FIX, VNW and VCTRL each held at its nominal-supply value (VBP and VNW against VDD) | design (diagnosis) | none | 0.58, 3.80, 1.30 and 0.35 % against 0.36 with nothing held | tt | extracted line, clean-clone run of commit 34bfe32, bench line_supply |
+| shift of CLKOUT's eighth edge per mV of a 5 mV, 7.1 MHz tone on the core's VDD, loop near lock | supply_tone | 2 ps/mV | 1.09 (tt), 2.21 (ss), 3.76 (ff) ps/mV, not met at ss and ff | all | extracted line, clean-clone run of commit 34bfe32, bench supply_tone |
+| band set, free-running, VCTRL 0.45 to 1.35 V | band_bottom, band_top, band_overlap | 560, 880 MHz, 1 % | 372 to 1175 MHz, 23.6 % (tt); 264 to 902 MHz, 17.1 % (ss); 503 to 1504 MHz, 37.0 % (ff) | all | extracted line, clean-clone run of commit 34bfe32, bench line |
+| line at mid control, band 8, servo on and wells held | goals corner_ratio, corner_ratio_open | 1.8 | 455.5 (ss) and 797.7 (ff) MHz with the servo, ratio 1.751; 463.4 and 790.5 MHz held, ratio 1.706 | all | extracted line, clean-clone run of commit 34bfe32, bench line |
+| servo's shift of that line against the wells held, at the corner and at its crossing | servo_shift_slow, servo_shift_slow_cold, servo_shift_fast, servo_shift_fast_hot | at least 0 (ss), at most 0 (ff) | −1.70 and +0.08 % (ss, and ss at −40 °C), +0.91 and +0.37 % (ff, and ff at 125 °C and 1.71 V); three not met | ss, ff | extracted line, clean-clone run of commit 34bfe32, bench line |
+| line at band 8 and mid control, ten mismatch samples | line_spread_servo | σ/μ 2 % | σ/μ 6.4 % with the servo, 7.2 % with the wells held, not met | tt | extracted line, clean-clone run of commit 34bfe32, bench line_spread |
+| top of the drawn line's band set, band code 15, VCTRL 1.35 V | drawn_band_top | 880 MHz | 1171 (tt), 900.4 (ss), 1507 (ff) MHz | all | extracted layout, `signoff run signoff/line.toml` in the clean-clone run of commit 34bfe32 |
+| N=6 on transistors: line cycles a reference period, and the sign of the correction | n6_cycles, n6_correction | exactly 6, right sign | 6 in every period, right sign | all | extracted line, clean-clone run of commit 34bfe32, bench loop_n6 |
+| bias, servo and line settling from PD release | powerup_settle | 3 µs | no figure: the bench stopped on the third revision's port count of bias_vtmon, mended after the run (signoff/pending) | all | extracted line, clean-clone run of commit 34bfe32, bench powerup |
+| well drop below VDD and reference start at both temperature and supply ends | servo_range, servo_headroom, reference_start | 0.05 to 0.4 V, 0.05 to 0.35 V, 3 µs | 0.084 to 0.298 V, 1.17 to 2.20 µs | all, at −40 and 125 °C, 1.71 and 1.89 V | schematic, benches/well_servo.sp and benches/bias_powerup.sp in the clean-clone run of commit 34bfe32 |
+| count ripple from the late FB edge after CNT_EN falls, FB at 1 GHz at its worst phase | counter_ripple | 2.7 ns | 1.77 (tt), 2.46 (ss), 1.29 (ff) ns; 2.71 ns at slow and cold (make crossings) | all | schematic counter, bench line_counter in the clean-clone run of commit 34bfe32 |
+| logic bench closed around the model | logic_bench, logic_cases, logic_reset, logic_latches | 0 failures, 7 cases, 0 unknown bits, 0 latches | 0 failures, 14 cases, 0 unknown bits, 0 latches | tt | RTL in Icarus with the model at nominal parameters, bench logic in the clean-clone run of commit 34bfe32 |
+| the same lock and relock at nominal model parameters | design | 10 and 3 µs | 5.79 and 2.75 µs | nominal | RTL with the model at nominal parameters, bench logic |
+| detailed-route violations, and worst setup and hold slack with a 5 % derate | route_violations, setup_slow, hold_slow, setup_fast, hold_fast, flow_derate | 0, at least 0 ns, 5 % | 0; +0.061 and +0.343 ns (slow); +0.833 and +0.159 ns (fast); 5 % | flow corners | logic, stock OpenROAD flow, bench flow in the clean-clone run of commit 34bfe32 |
+| band set at −40 and 125 °C and at 1.71 and 1.89 V of every corner | band_bottom, band_top, band_overlap at the ends (outside CI) | 560, 880 MHz, 1 % | not rerun on the third revision; make crossings gives a top band of 986 MHz at slow and cold and a bottom band of 319 MHz at fast devices with high R and C | crossings | extracted line, make crossings (doc/crossings.rst) |
+| corner ratio over the crossings | design (goal corner_ratio at the crossings, outside CI) | 1.8 | 1.75 with the servo, 1.71 with the wells held | crossings | extracted line, make crossings (doc/crossings.rst) |
+| lag, drift, supply step, INJ_EN phase, offset samples, cold start (make sweeps, inj-phase, offset-samples, cold-start) | design (outside CI) | as in doc/sweeps/ | not rerun on the third revision; the records in doc/sweeps/ are the second revision's | all | doc/sweeps/ |
 
 The jitter is an estimate: ngspice has no periodic noise analysis, so the line's impulse sensitivity comes from
-small charge kicks in one transient and the device noise from .noise at the cycle's bias points. At ss the
-line's flicker noise (4.4 ps), its thermal noise (2.7 ps) and the bias (2.7 ps) lead. The supply sensitivity, the servo's spread and the
-findings D1 to D11 of the review of the rebuilt line (doc/design_review.rst) are the open design work, and
-signoff/pending lists every row not met yet with its reason.
+small charge kicks in one transient and the device noise from .noise at the cycle's bias points. At ss the bias
+(4.6 ps), the line's flicker noise (2.7 ps) and its thermal noise (1.8 ps) lead. signoff/pending lists every row
+not met yet with its reason, and doc/failures.rst the attempts at each.
 
 ![Band set](doc/bands.png) ![Lock transient at tt](doc/lock_tt.png)
 
 ![Jitter by source](doc/jitter_sources.png) ![Spread with and without the servo](doc/spread_servo.png)
 
 scripts/plots.py makes these plots and the phase noise by source (`make plots`) from the benches loop, line
-and model of the clean-clone CI run of commit 2b8c452, on the extracted line. doc/datasheet_figures.rst is
+and model of the clean-clone CI run of commit 34bfe32, on the extracted line. doc/datasheet_figures.rst is
 generated from the rows of the same run by scripts/datasheet_figures.py (`make datasheet-figures`).
 doc/datasheet.rst is the datasheet.
 
@@ -234,8 +223,23 @@ bash .ci/run
 
 signoff runs the benches and corners side by side, so bench line's parts are benches of their own (line,
 line_memory, line_supply) and the model takes only the sharp-edge offset it needs for its lock figures, beside
-its block fits. Every command bench prints its wall time (wall_time_s). The whole CI run took 68 minutes on 8
-cores for commit 2b8c452, before that split.
+its block fits. Every command bench prints its wall time (wall_time_s). The clean-clone CI run of commit
+34bfe32 took 50 minutes on 8 cores with nothing else running, over the 45 minutes it should take: the spec check
+2466 s and the three planted faults 514 s. Each bench's wall time a corner in that run (tt, ss, ff, in seconds;
+signoff runs up to eight at once, each with about two ngspice runs):
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| loop | 1599 | 1231 | 1964 |
+| line_memory | 871 | 903 | 889 |
+| supply_tone | 578 | 466 | 535 |
+| line_supply | 425 | 323 | 423 |
+| line | 395 | 323 | 527 |
+| model | 402 | 376 | 592 |
+| offset (and each of ten samples at tt, 321 to 376) | 221 | 200 | stopped |
+| loop_n6 | 168 | 158 | 222 |
+| flow (no corner) | 474 | | |
+| logic (no corner) | 14 | | |
 
 | target | what it runs |
 |---|---|
