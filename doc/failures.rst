@@ -503,7 +503,8 @@ revision). On the third revision, design runs of the free line at about 800 MHz 
 2. An NMOS pair in weak inversion with source resistors and a VR flat over temperature: −0.90, 2.81 and −4.91 %.
 3. VR proportional to the threshold-referenced current, falling with temperature: −1.30, 1.71 and −3.88 %.
 4. VR falling at 1.8 mV/K, with the stages balanced as drawn now: −0.06, 2.11 and −1.92 %, and bench
-   line_supply at its own tuned point 0.09, 1.75 and −2.41 %.
+   line_supply at its own tuned point 0.09, 1.75 and −2.41 %. With the ramp2 keeper and the lifted divider,
+   the clean-clone run of commit 34bfe32 gives 0.36, 2.16 and 2.34 % (row line_supply, absolute values).
 
 The row is still missed at ff in the last run. Each corner needs a different share of compensation (see entry
 "Supply slope followed the pair's balance"), and the last step toward it is paid in corner ratio.
@@ -537,7 +538,9 @@ the reference's delay) is not met. Each attempt, with the figure it gave:
    the ramp2 keeper). At tt the transistors then decay by about 0.84 a cycle where the model, with β of 0.104
    from KVCO and ICP read at the lock point, decays by 0.90, so the loop gain on transistors is about 1.5 times
    the model's. The memory left at N=8 (entry "Memory left at N=8") takes about 2.7 ps off the first error. The
-   extra gain is not found yet.
+   extra gain is not found yet. With the ramp2 keeper, the clean-clone run of commit 34bfe32 gives 32.4, 51.5
+   and 47.2 % at tt, ss and ff; at ss the first error after the step is 3.3 ps against the model's 8.2 ps, where
+   bench line_memory reads 3.65 % of memory at N=8.
 
 Line core, third revision
 -------------------------
