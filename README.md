@@ -79,7 +79,7 @@ The model figures are the discrete-time model fitted to block benches at that co
 | line at band 8 and mid control, ten mismatch samples | line_spread_servo | σ/μ 2 % | σ/μ 6.4 % with the servo, 7.2 % with the wells held, not met | tt | extracted line, clean-clone run of commit 34bfe32, bench line_spread |
 | top of the drawn line's band set, band code 15, VCTRL 1.35 V | drawn_band_top | 880 MHz | 1171 (tt), 900.4 (ss), 1507 (ff) MHz | all | extracted layout, `signoff run signoff/line.toml` in the clean-clone run of commit 34bfe32 |
 | N=6 on transistors: line cycles a reference period, and the sign of the correction | n6_cycles, n6_correction | exactly 6, right sign | 6 in every period, right sign | all | extracted line, clean-clone run of commit 34bfe32, bench loop_n6 |
-| bias, servo and line settling from PD release | powerup_settle | 3 µs | no figure: the bench stopped on the third revision's port count of bias_vtmon, mended after the run (signoff/pending) | all | extracted line, clean-clone run of commit 34bfe32, bench powerup |
+| bias, servo and line settling from PD release | powerup_settle | 3 µs | 1.59 (tt), 1.77 (ss), 1.37 (ff) µs | all | extracted line, design runs of bench powerup on commit 34bfe32 with its count of bias_vtmon's ports mended; in the clean-clone run of 34bfe32 the bench stopped on that count |
 | well drop below VDD and reference start at both temperature and supply ends | servo_range, servo_headroom, reference_start | 0.05 to 0.4 V, 0.05 to 0.35 V, 3 µs | 0.084 to 0.298 V, 1.17 to 2.20 µs | all, at −40 and 125 °C, 1.71 and 1.89 V | schematic, benches/well_servo.sp and benches/bias_powerup.sp in the clean-clone run of commit 34bfe32 |
 | count ripple from the late FB edge after CNT_EN falls, FB at 1 GHz at its worst phase | counter_ripple | 2.7 ns | 1.77 (tt), 2.46 (ss), 1.29 (ff) ns; 2.71 ns at slow and cold (make crossings) | all | schematic counter, bench line_counter in the clean-clone run of commit 34bfe32 |
 | logic bench closed around the model | logic_bench, logic_cases, logic_reset, logic_latches | 0 failures, 7 cases, 0 unknown bits, 0 latches | 0 failures, 14 cases, 0 unknown bits, 0 latches | tt | RTL in Icarus with the model at nominal parameters, bench logic in the clean-clone run of commit 34bfe32 |
