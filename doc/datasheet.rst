@@ -624,13 +624,7 @@ n-diffusion resistors and does. At ss, where they are high, the servo gives less
 more, so its shift at the signed corners has the wrong sign (rows servo_shift_slow and servo_shift_fast). This
 finding is open.
 
-The table and figures below are the second revision's, whose replica compared against a PMOS diode that shared
-its threshold and mobility (finding D4 of doc/design_review.rst), so that the spread was larger with the servo
-than without it. They will be replaced by those of the third revision's clean-clone run. The table comes from
-bench line in the clean-clone CI run of commit 2b8c452 (rows servo_slowest to open_fastest), on the extracted
-line.
-
-.. list-table:: Line at band 8 and mid control (MHz), extracted line
+.. list-table:: Line at band 8 and mid control (MHz), extracted line, clean-clone run of commit 34bfe32
    :header-rows: 1
 
    * - Corner
@@ -638,25 +632,29 @@ line.
      - Wells held
      - VDD − VNW, servo on
    * - tt
-     - 614.9
-     - 629.8
-     - 0.162 V
+     - 607.5
+     - 602.9
+     - 0.221 V
    * - ss
-     - 470.4
-     - 504.8
-     - 0.100 V
+     - 455.5
+     - 463.4
+     - 0.148 V
    * - ff
-     - 827.0
-     - 815.7
-     - 0.219 V
+     - 797.7
+     - 790.5
+     - 0.227 V
    * - ratio of ff to ss
-     - 1.76
-     - 1.62
+     - 1.751
+     - 1.706
      -
 
-Over ten fixed-seed mismatch samples at tt the same frequency spreads with σ/μ of 5.8 % with the servo and 4.0 %
-with the wells held (bench line_spread in the clean-clone run of commit 2b8c452), against 2 % for the row
-line_spread_servo.
+The rows servo_slowest to open_fastest of bench line give this table. At the crossings (``make crossings`` on
+the third revision) the ratio is 1.75 with the servo and 1.71 with the wells held. Over ten fixed-seed mismatch
+samples at tt the same frequency spreads with σ/μ of 6.4 % with the servo and 7.2 % with the wells held (bench
+line_spread in the same run), against 2 % for the row line_spread_servo. So the servo takes out a little of the
+mismatch spread, because the line's PMOS and its replica share the mismatch of VBP's generator, but most of the
+spread sits in devices that no servo sees. In the second revision the figures were 1.76 and 1.62 for the ratio
+and 5.8 and 4.0 % for the spread.
 
 .. image:: bands.png
    :alt: Band set at tt, ss and ff, extracted line
