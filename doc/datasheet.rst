@@ -77,12 +77,12 @@ well_servo compares a replica of the line's PMOS, biased on VBP with its well on
 VNW until they match (Performance describes how it behaves). The PFD sees REF and FB only while SEL is high, each
 through a replica of its mux leg. line_counter is a 9-bit ripple counter of FB (bit 0 TSPC, the others static).
 
-The third revision has not had a clean-clone run yet. In design runs on the extracted line, with the other
-blocks as schematics, the line's supply slope at about 800 MHz is 0.09, 1.75 and 2.41 % per 100 mV at tt, ss and
-ff (bench line_supply's method, before the keeper). At ff the line slows as VDD rises, and row line_supply is
-still missed there. The model's error against the transistor loop after a reference step is 23.2 % at tt and
-36.8 % at ff (bench loop, before the keeper), over the limit of row model_agreement. A run of signoff/line.toml
-puts the top of the drawn band set at 919.5 MHz at ss (drawn_band_top, extracted line).
+In the clean-clone run of commit 34bfe32 (extracted line, the other blocks as schematics) the line's supply slope
+at about 800 MHz is 0.36, 2.16 and 2.34 % per 100 mV at tt, ss and ff, so row line_supply is still missed at ss
+and ff (at ff the line slows as VDD rises). A 5 mV, 7.1 MHz tone on the core's VDD moves CLKOUT's eighth edge by
+1.09, 2.21 and 3.76 ps per mV. The model's error against the transistor loop after a reference step is 32.4,
+51.5 and 47.2 %, over the limit of row model_agreement, and the top of the drawn band set is 900.4 MHz at ss
+(drawn_band_top).
 
 There is no top cell that joins the core and the logic in the repository, so the chip team connects them. The
 netlist names are upper case and its buses are split into bits (ICP4 is icp[4] of the logic).
