@@ -578,11 +578,15 @@ Pull-downs too weak for the ramps to reach ground
 Memory left at N=8
    With the keeper, the N=8 cases still read 2.67 % (tt, band 12) and 2.78 to 5.3 % (ss, band 15), and the
    step cycle itself shows 2 to 3 ps less than the 100 ps step. Holding VBN_FIX, VBP, VNW or VCTRL changes
-   nothing, so the wait is remembered in the line, and at N=8 the ramps reach their rails. The suspect is the
-   mux's REF leg: once SEL rises, its inner node between the SEL and REF devices charges from A through the SEL
-   device, which approaches VDD less a threshold only slowly, so its charge at REF's edge depends on the wait.
-   Holding that node at VDD while REF is low, in the mux and in the PFD's replica of the leg alike, is the next
-   step. Rows line_memory_tight and model_agreement wait on it.
+   nothing, so the wait is remembered in the line, and at N=8 the ramps reach their rails. Design runs on the
+   extraction of commit 34bfe32 (tt band 12 and ss band 15 at the CI run's VCTRL, 2.38 and 3.67 % as is) with
+   one device added to the mux at a time found where it is not and where it is. A PMOS holding the REF leg's
+   inner node at VDD while REF is low gave 2.48 and 4.02 %, so that node is not the cause. In the FB leg, which
+   is off while SEL is high, holding the inner node between the FB and SELB NMOS at ground gave 10.1 % at tt,
+   holding it at VDD 4.6 and 7.0 %, and holding the PMOS inner node at VDD 1.85 % at tt. So the memory moves
+   with the state in which the FB leg comes back when SEL is cleared, and the clear's own timing, which the
+   select counter's dynamic TSPC nodes set, is the next suspect. Rows line_memory_tight and model_agreement
+   wait on it.
 
 Supply tone followed harder than a slow change
    With the supply sense's divider made of resistors alone, the loop in lock at tt moved CLKOUT's eighth edge
