@@ -554,7 +554,10 @@ datasheet-figures``).
 Rows lock_time and relock_time come from bench model at each corner. The bench closes the RTL around the model
 fitted at that corner and runs lock from reset at N=8 and relock from N=8 to N=6. The lock runs with a lag
 limit of zero, so any lag at injection stalls the model, and the bench counts the stalls. Bench lag, which
-measures the real limit, runs only when a stall shows. In design runs of bench model on the extracted line,
+measures the real limit, runs only when a stall shows. The model's static offset is set to either end of row
+offset_mismatch (−20 and +20 ps) in turn, and each figure is the worse of the two. Over that range the lock
+moves by a few tens of ns (5.75 to 5.78 µs at nominal parameters, model runs of benches/logic/closed_loop.py),
+so the part's own offset, which bench offset measures, is not measured again here. In design runs of bench model on the extracted line,
 made before CNT had its own register, no stall occurred at tt, ss or ff. Lock took 5.32, 5.36 and 5.38 µs at
 tt, ss and ff, and relock 2.32, 2.32 and 2.38 µs. The register added a cycle to every count window, which moved
 lock from reset in the logic bench from 5.36 to 5.47 µs.

@@ -39,7 +39,7 @@ FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 
 def long_runs():
     return [(f"{stage}-{corner}", [stage, "--corner", corner]) for corner in CORNERS
-            for stage in ("line_memory", "line_supply", "lag", "drift", "supply_step")]
+            for stage in ("lag", "drift", "supply_step")]
 
 
 def end_runs():
@@ -49,9 +49,10 @@ def end_runs():
 
 
 SETS = {
-    "long": (long_runs, "Long sweeps", "The line's memory and supply slope, the lag it recovers from, the drift "
-                                       "of a kept band, and the loop through a 50 mV supply step, at each signed "
-                                       "corner."),
+    "long": (long_runs, "Long sweeps", "The lag the line recovers from, the drift of a kept band, and the loop "
+                                       "through a 50 mV supply droop and rise in 1 ns, at each signed corner. The "
+                                       "line's memory and supply slope are CI's benches line_memory and "
+                                       "line_supply."),
     "ends": (end_runs, "Band set at the temperature and supply ends",
              "The band set of the line at both temperature ends and both supply ends of every process corner."),
 }

@@ -474,6 +474,8 @@ def measure_pump(setup, vctrl=PUMP_VCTRL):
 # Bias settling
 
 RELEASE = 0.2e-6
+# Row offset_mismatch's limit, both signs
+OFFSET_BOUNDS = (-20e-12, 20e-12)
 SETTLE_RUN = 6e-6
 SETTLE_VOLTS = 5e-3
 BIAS_NODES = tuple(core_net(role) for role in CORE_NETS if role != "vctrl")
@@ -541,21 +543,21 @@ def trimmed(params, tuning_band, n, pump_current):
 
 def add_arguments(parser):
     parser.add_argument("--no-lock", action="store_true",
-                        help="design run: stop before the offset, bias settling and lock figures")
+                        help="design run: stop before the bias settling and lock figures")
 
 
-def lock_figures(setup, params):
+def lock_figures(setup, params, tag=""):
     """Lock from reset and relock N=8 to N=6 with the logic closed around the model, and the stalls met on the way."""
     try:
         closed_loop = importlib.import_module("logic.closed_loop")
     except ModuleNotFoundError:
         return None, "benches/logic/closed_loop.py is missing"
-    path = setup.folder / "model_params.json"
+    path = setup.folder / f"model_params{tag}.json"
     loop.save_params(params, path)
     figures = {"stalls": 0, "largest_lag_ps": 0.0}
     for case, name in (("lock_n8", "lock_us"), ("relock_n6", "relock_us")):
         try:
-            record = closed_loop.run_case(case, path, setup.folder / f"logic_{case}")
+            record = closed_loop.run_case(case, path, setup.folder / f"logic_{case}{tag}")
         except closed_loop.LogicError as error:
             raise BenchError(f"logic closed around the model, {case}: {error}") from None
         figures[name] = record[name]
@@ -566,17 +568,36 @@ def lock_figures(setup, params):
     return figures, None
 
 
+def lock_at_offset_bounds(setup, params):
+    """The lock figures with the static offset at either end of what row offset_mismatch allows, the worse of each.
+
+    The lock and relock times move by a few tens of ns over that range, far less than the transistor runs that
+    would measure a part's own offset cost, so bench offset alone measures it.
+    """
+    worst = {"stalls": 0, "largest_lag_ps": 0.0}
+    for offset in OFFSET_BOUNDS:
+        figures, reason = lock_figures(setup, replace(params, offset=offset), f"_offset{offset * 1e12:+.0f}ps")
+        if reason:
+            return None, reason
+        print(f"lock_us_offset{offset * 1e12:+.0f}ps = {figures['lock_us']:.3f}")
+        print(f"relock_us_offset{offset * 1e12:+.0f}ps = {figures['relock_us']:.3f}")
+        worst["stalls"] += figures["stalls"]
+        worst["largest_lag_ps"] = max(worst["largest_lag_ps"], figures["largest_lag_ps"])
+        for name in ("lock_us", "relock_us"):
+            worst[name] = max(worst.get(name, 0.0), figures[name])
+    return worst, None
+
+
 def run(setup, options):
-    # The offset and the bias settling feed only the lock figures, so they run beside the block fits.
-    offset_job = settle_job = None
-    with ThreadPoolExecutor(2) as background:
+    # The bias settling feeds only the lock figures, so it runs beside the block fits.
+    settle_job = None
+    with ThreadPoolExecutor(1) as background:
         if not options.no_lock:
-            offset_job = background.submit(borrowed, "offset", "measure_offset", setup, edge="sharp")
             settle_job = background.submit(measure_bias_settle, setup)
-        fit_and_lock(setup, options, offset_job, settle_job)
+        fit_and_lock(setup, options, settle_job)
 
 
-def fit_and_lock(setup, options, offset_job=None, settle_job=None):
+def fit_and_lock(setup, options, settle_job=None):
     presets, preset_ohms, c_loop = measure_filter(setup)
     print(f"c_loop_pf = {c_loop * 1e12:.4f}")
     print(f"preset_ohms = {preset_ohms:.0f}")
@@ -624,15 +645,10 @@ def fit_and_lock(setup, options, offset_job=None, settle_job=None):
         return
     # The lock runs first with a lag limit of zero, so that any lag at an injection stalls the line. With no
     # stall the sequence never lags and the real limit cannot change it; only a stall calls for bench lag.
-    offset = offset_job.result()
-    if offset is None:
-        print("model: no measuring function for the offset; no lock figures", file=sys.stderr)
-        return
     settle = settle_job.result()
-    params = replace(params, offset=offset, lag_limit=0.0, bias_settle=settle)
-    print(f"offset_ps = {offset * 1e12:.3f}")
+    params = replace(params, lag_limit=0.0, bias_settle=settle)
     print(f"bias_settle_us = {settle * 1e6:.3f}")
-    figures, reason = lock_figures(setup, params)
+    figures, reason = lock_at_offset_bounds(setup, params)
     if reason:
         print(f"model: {reason}; no lock figures", file=sys.stderr)
         return
@@ -643,7 +659,7 @@ def fit_and_lock(setup, options, offset_job=None, settle_job=None):
             print("model: no measuring function for the lag limit; no lock figures", file=sys.stderr)
             return
         print(f"lag_limit_ps = {lag_limit * 1e12:.1f}")
-        figures, reason = lock_figures(setup, replace(params, lag_limit=lag_limit))
+        figures, reason = lock_at_offset_bounds(setup, replace(params, lag_limit=lag_limit))
         if reason:
             print(f"model: {reason}; no lock figures", file=sys.stderr)
             return

@@ -4,9 +4,10 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from harness import T_REF, choose_start, closed_loop, injection_windows
+from harness import T_REF, closed_loop, injection_windows
 from model import measure
 from stages import loop as loop_stage
+from stages import model as model_stage
 
 N = 8
 REF_DELAY = 5e-9
@@ -44,8 +45,10 @@ def step_run(setup, band, vctrl, icp, change, name):
 
 
 def run(setup, options):
-    band, vctrl, frequency, kvco, _ = choose_start(setup, N, LEAD_START, loop=True)
-    icp = loop_stage.trimmed_code(setup, N, band)
+    # the start and trim of bench loop, from the same tuning runs
+    presets = model_stage.measure_filter(setup)[0]
+    band, vctrl, frequency, kvco, _, trim = loop_stage.start_point(setup, N, presets, LEAD_START)
+    icp = trim["code"]
     print(f"start_band = {band}")
     print(f"start_vctrl_v = {vctrl:.4f}")
     print(f"start_freq_mhz = {frequency / 1e6:.2f}")

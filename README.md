@@ -222,8 +222,9 @@ bash .ci/run
 ```
 
 signoff runs the benches and corners side by side, so bench line's parts are benches of their own (line,
-line_memory, line_supply) and the model takes only the sharp-edge offset it needs for its lock figures, beside
-its block fits. Every command bench prints its wall time (wall_time_s). The clean-clone CI run of commit
+line_memory, line_supply). The model measures no offset of its own: its lock figures are the worse of two runs
+with the static offset at either end of row offset_mismatch (±20 ps), which moves them by a few tens of ns, so
+the offset's transistor runs are made once, by bench offset. Every command bench prints its wall time (wall_time_s). The clean-clone CI run of commit
 34bfe32 took 50 minutes on 8 cores with nothing else running, over the 45 minutes it should take: the spec check
 2466 s and the three planted faults 514 s. Each bench's wall time a corner in that run (tt, ss, ff, in seconds;
 signoff runs up to eight at once, each with about two ngspice runs):
