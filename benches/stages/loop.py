@@ -10,10 +10,10 @@ from model import measure
 from stages import model as model_stage
 
 REF_DELAY = 5e-9
-LEAD_START = 100e-12
+LEAD_START = 50e-12
 STEP = 100e-12
-# 100 ps of start error decays to about 2 ps in 40 cycles at the smallest beta seen (0.088, ss).
-SETTLE_CYCLES = 40
+# 50 ps of start error decays to about 2 ps in 32 cycles at the smallest beta from the settling (0.097, ss).
+SETTLE_CYCLES = 32
 # The lock window is the last LOCK_CYCLES of the spur window, just before the step.
 SPUR_CYCLES = 20
 LOCK_CYCLES = 10

@@ -212,7 +212,7 @@ bash scripts/setup && make loop
 
 which draws and extracts the delay line (`make extracted`) and then runs bench loop at tt as a design run on the
 extracted line, with its decks and logs in build/loop_tt/. It takes about 10 to 15 minutes on an idle machine
-(the band choice and 90 reference cycles of the loop fixture). The run only prints the figures and ends in exit 0
+(the band choice and 82 reference cycles of the loop fixture). The run only prints the figures and ends in exit 0
 once they are printed. Judging them against the rows is left to the tests, where a missed row on the pending
 list (signoff/pending) leaves the verdict open and any other miss fails. The tests (pytest of the measurements,
 the model and the logic bench's helpers, then `signoff run` on every configuration in signoff/) run with
