@@ -397,6 +397,21 @@ Line drifts out of its control range at a kept band
    band (finding D5), so no band choice holds every end there until the supply slope is met. The logic relocks
    when LOCK falls, which restores the clock after a band search.
 
+   On the third revision it is much worse: 9, 11 and 8 misses of 24 at tt, ss and ff (design runs of bench
+   drift on the extracted line at commit 549f62f; the worst needed VCTRL lies far outside the range, so the
+   printed margins of −964, −1543 and −1037 mV are extrapolations). The line now runs faster cold: at tt, band
+   12 and VCTRL 0.9 V give 836 MHz at −40 °C and 680 MHz at 125 °C, 23 % apart (free-line design runs).
+   VBN_FIX rises by 155 mV from 125 to −40 °C, more than the NMOS threshold asks for, because VR falls by
+   1.8 mV/K and the supply sense then steers less current away at cold; holding VBN_FIX at its hot value slows
+   the cold line to 472 MHz, and holding VBP there to 602 MHz. The same VR slope moves the supply compensation
+   with temperature rather than with process: at fast devices, 125 °C and 1.71 V bench line_supply gives
+   −3.32 % per 100 mV (overcompensated), and at slow devices and −40 °C the line moves by 5 to 8 % per 100 mV
+   in the drift runs. The signed corners pair slow devices with 125 °C and fast ones with −40 °C, so the slope
+   that met them there follows the wrong variable. The supply sense's VR has to stay flat over temperature,
+   and the share of compensation has to follow the process some other way. A line_supply design run at slow
+   devices and −40 °C stopped in its operating point at 1.66 V (singular matrix at the divider's tap, after gmin
+   stepping failed and source stepping completed).
+
 Offset over 20 ps in three of 30 mismatch samples
    The specification allows 20 ps of static offset in every mismatch sample. CI's ten samples at tt stay under
    it (1.3 to 17.2 ps), but in samples 1 to 30 (make offset-samples, doc/sweeps/offset_samples.rst, extracted
