@@ -674,6 +674,46 @@ Mid-band spread over mismatch
    stood at 03:09 UTC). The servo's VNW ranged from VDD − 0.10 V to VDD − 0.33 V. Because the open line spreads
    almost as much, most of the spread does not come from the servo.
 
+Offset aim missed at ff
+   In the clean-clone CI run of commit 34bfe32 (extracted line) bench offset stopped at ff, and a design run of
+   ``benches/mdll.py offset --corner ff --extracted delay_line`` on the same tree stopped the same way. Its first
+   pair of held runs (band 8, VCTRL 0.8949 and 0.9149 V) gave +57.6 and −105.9 ps at A. The error was straight in
+   VCTRL (8.2 ps a mV, and the aimed run fell within 1 ps of the pair's line), no aim reached the clip, and every
+   measured cycle had its eight FB edges, so neither the ring nor the operating point was at fault. It is the
+   pump's net charge that bends with the error. Between the runs it rises by about 56 µA on the lead side and about
+   90 µA near zero and on the lag side, so the pair's straight line put zero charge at −15.7 ps. The aimed sharp
+   run landed at −15.2 ps (−1.24 fC) and the two slow runs at −24.5 and −16.1 ps, all on the lead side. A line
+   through the slow runs then crossed zero charge at +1.1 ps, more than their own span beyond them, and the bench
+   stopped. The same bend pulls the old fit through all sharp runs, which crosses zero at −9.5 ps where the nearest
+   runs on each side give −1.1 ps. At tt the slow runs had not bracketed zero charge either (−55.0 and −4.9 ps), so
+   its 3.58 ps came from extrapolation.
+
+   Each edge's offset is now read from a straight line through its nearest held run on each side of zero charge,
+   and the bench fails when one side has no run. After the first three sharp and two slow runs, at most two more
+   runs an edge are aimed 5 ps past the zero-charge estimate, towards a side that has no run within 20 ps. The
+   second slow run is aimed from the sharp runs' estimate rather than from the first pair's. Design runs of
+   ``benches/mdll.py offset --corner C --extracted delay_line`` gave these absolute offsets, before the change from
+   the CI run above and after it with the held runs counted:
+
+   ======  ===========  ===========  ==========  ==========  ===========
+   corner  sharp edge   sharp edge   slow edge   slow edge   runs
+           before       after        before      after       sharp/slow
+   ======  ===========  ===========  ==========  ==========  ===========
+   tt      0.79 ps      0.52 ps      3.58 ps     1.95 ps     3/3
+   ss      7.35 ps      7.51 ps      9.62 ps     8.87 ps     3/3
+   ff      stopped      1.45 ps      stopped     1.09 ps     4/3
+   ======  ===========  ===========  ==========  ==========  ===========
+
+   The line leads at zero charge at ff (−1.45 and −1.09 ps) and lags at tt and ss. At tt and ss the first three
+   sharp runs are the same as before, and the sharp figure moved only because the far runs no longer enter the
+   line. A held run still creeps towards lag, by 0.2 to 2 ps from its first measured cycle to its second with a
+   sharp edge and 4 to 5 ps with a slow one. Two held runs at ff with six measured cycles (sharp at 0.9015 V, slow
+   at 0.9021 V, design runs, extracted line) crept by about 1 ps a cycle for both edges after the first, but their
+   points kept to one line of charge against error, which crosses zero at −1.0 ps (sharp) and −1.3 ps (slow). The
+   creep moves a run along that line and leaves the zero-charge error in place. With the planted fault
+   pump_replica_unit the same bench gave −32.7, −28.2 and −26.2 ps with a sharp edge at tt, ss and ff (design runs,
+   extracted line), so offset_systematic fails at every corner.
+
 Model bench
 -----------
 

@@ -21,6 +21,13 @@ AIM_LEAD = 10e-12
 VCTRL_SPREAD = 0.01
 START_VCTRL = 0.9
 
+# Aimed runs beyond the first three sharp and two slow ones, at most MORE_RUNS an edge, until a run
+# lies within NEAR of zero charge on each side. PAST puts an aimed run across zero charge despite a
+# few ps of aim error.
+MORE_RUNS = 2
+NEAR = 20e-12
+PAST = 5e-12
+
 REF_DELAY = 2.5e-9
 SETTLE_CYCLES = 1
 MEASURE_CYCLES = 2
@@ -158,11 +165,67 @@ def control_for(points, error):
     return float(np.clip((error - intercept) / slope, 0.45, 1.35))
 
 
-def near_zero(points):
-    errors = [error for _, error, _ in points]
-    charges = [charge for _, _, charge in points]
-    zero, slope = zero_charge_error(errors, charges)
-    return zero, slope, min(errors) <= zero <= max(errors)
+# Bracketing zero charge
+
+def run_error(run):
+    return float(np.mean([error for _, error, _ in run]))
+
+
+def run_charge(run):
+    return float(np.mean([charge for _, _, charge in run]))
+
+
+def nearest_runs(runs):
+    """The run nearest zero charge on the lead side and on the lag side, None where no run lies."""
+    below = [run for run in runs if run_charge(run) < 0]
+    above = [run for run in runs if run_charge(run) >= 0]
+    return max(below, key=run_charge, default=None), min(above, key=run_charge, default=None)
+
+
+def aim_error(runs, slope):
+    """Error of zero charge for aiming the next run: between the nearest runs on each side where both
+    exist, otherwise out from the run nearest zero charge along the given slope."""
+    low, high = nearest_runs(runs)
+    if low is not None and high is not None:
+        return zero_charge_error(*zip(*[(error, charge) for _, error, charge in low + high]))[0]
+    nearest = high if low is None else low
+    return run_error(nearest) - run_charge(nearest) / slope
+
+
+def next_error(runs, slope):
+    """Error to aim the next run at, or None once a run within NEAR of zero charge lies on each side."""
+    zero = aim_error(runs, slope)
+    low, high = nearest_runs(runs)
+    far_low = low is None or zero - run_error(low) > NEAR
+    far_high = high is None or run_error(high) - zero > NEAR
+    if far_low and far_high:
+        return zero
+    if far_high:
+        return zero + PAST
+    if far_low:
+        return zero - PAST
+    return None
+
+
+def line_for(runs, kind):
+    """Points for aiming a run of this edge: the sharp runs, moved by the slow edge's mean shift from
+    their straight line of error against VCTRL."""
+    sharp = [point for run in runs["sharp"] for point in run]
+    if kind == "sharp":
+        return sharp
+    fit = np.polyfit([vctrl for vctrl, _, _ in sharp], [error for _, error, _ in sharp], 1)
+    shift = np.mean([error - np.polyval(fit, vctrl) for run in runs["slow"] for vctrl, error, _ in run])
+    return [(vctrl, error + shift, charge) for vctrl, error, charge in sharp]
+
+
+def near_zero(runs):
+    """Zero-charge error from the nearest run on each side of zero charge; a bench that cannot bracket fails."""
+    low, high = nearest_runs(runs)
+    if low is None or high is None:
+        errors = ", ".join(f"{run_error(run) * 1e12:.1f} ps ({run_charge(run) * 1e15:+.3f} fC)" for run in runs)
+        raise BenchError(f"zero charge not bracketed by {len(runs)} held runs: {errors}")
+    zero, slope = zero_charge_error(*zip(*[(error, charge) for _, error, charge in low + high]))
+    return zero, slope, min(run_error(low), run_error(high)) <= zero <= max(run_error(low), run_error(high))
 
 
 found = {}
@@ -181,35 +244,42 @@ def offsets(setup, slow=True):
         return found[key]
     band, vctrl, kvco = start_point(setup)
     held = lambda job: held_run(setup, *job)
-    sharp, slow = [], []
+    runs = {"sharp": [], "slow": []}
     with ThreadPoolExecutor(2) as pool:
         # Two sharp runs first, then a sharp run aimed at zero charge beside a slow run at the
         # first setting, which shows how far the slow edge moves the injection.
-        results = list(pool.map(held, [("offset_sharp0", band, vctrl - VCTRL_SPREAD, "sharp"),
-                                      ("offset_sharp1", band, vctrl + VCTRL_SPREAD, "sharp")]))
-        sharp += results[0] + results[1]
-        errors, charges = np.array([(error, charge) for _, error, charge in sharp]).T
-        slope, intercept = np.polyfit(errors, charges, 1)
-        if not slope > 0:
-            raise BenchError(f"charge falls as the lag grows (slope {slope:.3g} C/s)")
-        zero = -intercept / slope
-        aimed = control_for(sharp, zero)
-        if not with_slow:
-            # A mismatch sample only feeds the sharp-edge row, and the model only needs the sharp edge too.
-            sharp += held(("offset_sharp2", band, aimed, "sharp"))
-            result = {"band": band, "vctrl": vctrl, "kvco": kvco, "sharp": near_zero(sharp), "points": {"sharp": sharp}}
-            found[key] = result
-            return result
-        results = list(pool.map(held, [("offset_sharp2", band, aimed, "sharp"),
-                                      ("offset_slow0", band, vctrl, "slow")]))
-        sharp += results[0]
-        slow += results[1]
-        # The first pair sits symmetrically about the slow run's VCTRL.
-        shift = np.mean([error for _, error, _ in slow]) - np.mean([error for _, error, _ in sharp[:2 * MEASURE_CYCLES]])
-        slow_aimed = control_for([(control, error + shift, charge) for control, error, charge in sharp], zero)
-        slow += held(("offset_slow1", band, slow_aimed, "slow"))
-    result = {"band": band, "vctrl": vctrl, "kvco": kvco, "sharp": near_zero(sharp), "slow": near_zero(slow),
-              "points": {"sharp": sharp, "slow": slow}}
+        runs["sharp"] += pool.map(held, [("offset_sharp0", band, vctrl - VCTRL_SPREAD, "sharp"),
+                                         ("offset_sharp1", band, vctrl + VCTRL_SPREAD, "sharp")])
+        pair = [point for run in runs["sharp"] for point in run]
+        zero, _ = zero_charge_error([error for _, error, _ in pair], [charge for _, _, charge in pair])
+        jobs = [("offset_sharp2", band, control_for(pair, zero), "sharp")]
+        if with_slow:
+            jobs.append(("offset_slow0", band, vctrl, "slow"))
+        for job, run in zip(jobs, pool.map(held, jobs)):
+            runs[job[3]].append(run)
+
+        # The charge bends with the error (at ff it steepens on the lag side), so the first pair's straight
+        # line can aim well off and further runs are aimed from the runs nearest zero charge.
+        sharp = [point for run in runs["sharp"] for point in run]
+        slope = zero_charge_error(*zip(*[(error, charge) for _, error, charge in sharp]))[1]
+        aims = {"sharp": next_error(runs["sharp"], slope)}
+        limits = {"sharp": 3 + MORE_RUNS}
+        if with_slow:
+            aims["slow"] = aim_error(runs["sharp"], slope)
+            limits["slow"] = 2 + MORE_RUNS
+        while True:
+            jobs = [(f"offset_{kind}{len(runs[kind])}", band, control_for(line_for(runs, kind), error), kind)
+                    for kind, error in aims.items() if error is not None and len(runs[kind]) < limits[kind]]
+            if not jobs:
+                break
+            for job, run in zip(jobs, pool.map(held, jobs)):
+                runs[job[3]].append(run)
+            aims = {kind: next_error(runs[kind], slope) for kind in aims}
+
+    result = {"band": band, "vctrl": vctrl, "kvco": kvco, "points": {}}
+    for kind in aims:
+        result[kind] = near_zero(runs[kind])
+        result["points"][kind] = [point for run in runs[kind] for point in run]
     found[key] = result
     return result
 
