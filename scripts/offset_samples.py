@@ -267,7 +267,7 @@ def write_report(record, samples, limit, unit):
 
     lines += ["Held runs", "---------", "",
               "Each held run holds VCTRL and gives the error at A and the pump's net charge in each of its "
-              "measured cycles. The offset is where a straight line through these points crosses zero charge.", ""]
+              "measured cycles. The offset is where a straight line through the nearest run on each side of zero charge crosses it.", ""]
     rows = [[str(sample.number)] + [", ".join(f"{point[index]:.{digits}f}" for point in sample.points)
                                     for index, digits in ((0, 4), (1, 3), (2, 4))]
             for sample in samples if not sample.failure]

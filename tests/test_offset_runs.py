@@ -41,16 +41,9 @@ def test_bench_offset_measures_both_edges(held):
                             "offset_slow1"]
 
 
-def test_model_takes_the_sharp_edge_alone(held):
-    assert offset.measure_offset(setup_for("/model"), edge="sharp") == pytest.approx(2.5 * PS)
-    assert sorted(held) == ["offset_sharp0", "offset_sharp1", "offset_sharp2", "offset_sharp3"]
-
-
 def test_mismatch_sample_leaves_the_slow_edge_out(held):
     result = offset.offsets(setup_for("/sample", ".param MC_MM_SWITCH=1\n"))
     assert "slow" not in result and not any("slow" in name for name in held)
-    with pytest.raises(harness.BenchError, match="no slow edge"):
-        offset.measure_offset(setup_for("/sample", ".param MC_MM_SWITCH=1\n"), edge="slow")
 
 
 def bent_runs(monkeypatch, lag_limit=None):

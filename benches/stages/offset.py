@@ -235,10 +235,10 @@ def mismatch_sample(setup):
     return re.search(r"(?mi)^\.param\s+MC_MM_SWITCH\s*=\s*1\b", setup.header) is not None
 
 
-def offsets(setup, slow=True):
-    """Each edge's zero-charge error, from held runs aimed at it; the slow edge only where asked and not in a
-    mismatch sample."""
-    with_slow = slow and not mismatch_sample(setup)
+def offsets(setup):
+    """Each edge's zero-charge error, from held runs aimed at it; the slow edge not in a mismatch sample, which
+    feeds only the sharp-edge row."""
+    with_slow = not mismatch_sample(setup)
     key = (setup.folder, with_slow)
     if key in found:
         return found[key]
@@ -282,16 +282,6 @@ def offsets(setup, slow=True):
         result["points"][kind] = [point for run in runs[kind] for point in run]
     found[key] = result
     return result
-
-
-def measure_offset(setup, edge="sharp"):
-    """Static offset in seconds at the mux output A, negative for a line that leads; edge is 'sharp' or 'slow'."""
-    if edge not in ("sharp", "slow"):
-        raise BenchError(f"measure_offset: edge must be 'sharp' or 'slow', not {edge!r}")
-    result = offsets(setup, slow=edge == "slow")
-    if edge not in result:
-        raise BenchError(f"measure_offset: no {edge} edge measured in a mismatch sample")
-    return result[edge][0]
 
 
 def run(setup, options):
