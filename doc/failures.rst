@@ -588,6 +588,51 @@ Memory left at N=8
    select counter's dynamic TSPC nodes set, is the next suspect. Rows line_memory_tight and model_agreement
    wait on it.
 
+   Further design runs of the memory transient on the same extraction, with the free line tuned at a fixed
+   band to the bench's target (803 MHz at N=8) and the mux and select nodes saved, found the mechanism. At the
+   bench's lead FB rises 50 to 150 ps before REF reaches the mux, so FB's rise overlaps the injected fall of A.
+   While SEL is high, FB still couples into A through the 0.43 fF of wiring between them and through mp_fb,
+   whose inner node floats, and A is lifted by up to 50 mV. At the same time mn_fb turns on and charges n_fb,
+   left near −0.2 V by SELB's fall, from A. The REF leg takes about 100 ps to restore A, so the level that A
+   falls from depends on the wait, and at tt the step cycle's REF-to-A delay was 2.2 ps shorter after the
+   100 ps longer wait. The clear comes 136 ps after A's fall at tt and does not move A's edge. At ss the clear's
+   arming (seld, armed, c3) is still moving at REF's edge, and it leaves about 0.9 % once the FB leg is cut
+   off from A.
+
+   The figures below are N=8 at tt band 12, ss band 15 and ff band 8, from these design runs with the
+   extracted netlist edited, and read as the bench reads them. As extracted they give 2.35, 3.65 and 2.05 %,
+   and N=6 at tt band 8 gives 1.57 %.
+
+   ================================================  =========  =========  =========
+   extracted netlist edited                          tt         ss         ff
+   ================================================  =========  =========  =========
+   wiring between A and FB removed                   1.36 %     2.35 %     1.25 %
+   FB leg with its select devices next to A, and     0.09 %     0.87 %     not run
+   no wiring between A and FB
+   both REF leg PMOS of 4 µm                         2.26 %     not run    not run
+   5 fF from the FB leg's PMOS inner node to VDD     2.07 %     not run    not run
+   1 fF from n_fb to VSS, no wiring to FB            0.40 %     0.15 %     0.13 %
+   2 fF from n_fb to VSS, no wiring to FB            2.09 %     2.18 %     not run
+   ================================================  =========  =========  =========
+
+   With the FB leg's PMOS alone reordered the residue changes sign (1.20 and 2.85 % at tt and ss), and with
+   the NMOS alone it grows (2.65 and 3.92 %), so the PMOS and the wiring push A up and the draw into n_fb pulls
+   it down. Reordering the leg isolates A at tt, but it makes the line 2.9 % slower at tt, which the top band
+   at ss (900 MHz against 880) cannot give, and it moves the FB-to-A delay away from the PFD's replica leg.
+
+   Attempt 1, capacitance on n_fb. More capacitance on n_fb, which only acts while SEL is high, so the free-running
+   line does not see it, balances the draw against the push. It takes about 1.4 fF with the wiring as drawn, and
+   the amount needed differs by about 0.2 fF between tt, ss and ff in the ideal-capacitor runs above. A MOS
+   capacitor with its gate on n_fb (0.84 by 0.3 µm) gave 0.17 % at tt but 1.03 % at ss, because it takes its charge
+   only above threshold, late in n_fb's rise. An NMOS held off by its gate on VSS, with both diffusions on n_fb
+   (0.95 by 0.15 µm), gave 0.47 % at tt and 0.14 % at ss, and two of them 2.48 and 2.87 %. The same device gave
+   1.04 % at ff and 1.06 % at N=6 (tt band 8), where the differences after the first cycle alternate by about ±1 ps
+   instead of dying out, which is not understood yet. That device was not drawn. The room under the mux's NMOS row
+   lies between the SEL and SELB gate pads and the VSS taps, and its gate has no clear way to VSS there. The
+   schematic and the layout are unchanged, and bench line_memory was not run on it. Rerouting FB at the mux on the
+   top channel track in met1 and met2 cut the wiring from A to FB from 0.43 to 0.27 fF in an extraction, which
+   would lower the balancing capacitance to about 1.1 fF.
+
 Supply tone followed harder than a slow change
    With the supply sense's divider made of resistors alone, the loop in lock at tt moved CLKOUT's eighth edge
    by 6.5 ps per mV of a 5 mV, 7.1 MHz tone on the core's VDD (bench supply_tone, design run), although the
