@@ -667,6 +667,17 @@ Servo shift of the wrong sign at the signed corners
    goal corner_ratio but not below the held line. A target that does not follow the resistor corner is
    needed, and none of bias_vtmon's currents gives one yet.
 
+   Attempt 1 takes the target from a long PMOS (9.75/4 µm, well on VDD) on VBP, 0.57 of it, plus 0.43 of
+   bias_vtmon's threshold-independent core current, which rises with temperature. VBP's VSG follows the NMOS
+   threshold and moves between corners more than a 4 µm PMOS threshold does, so the long device runs about 10 %
+   stronger at ss and 9 % weaker at ff while the 0.3 µm replica moves by 1 to 3 %. Bench line --part mid
+   (design runs, extracted line) gave servo shifts of +0.75 % at ss (+1.01 % at −40 °C), −1.09 % at ff
+   (−0.56 % at 125 °C and 1.71 V) and −0.10 % at tt, and a corner ratio of 1.676 with the servo against 1.707
+   with the wells held. Block decks well_servo and bias_powerup at tt, ss and ff (``signoff sim``) hold VDD −
+   VNW between 0.165 and 0.233 V at the temperature and supply ends, and PD release settles within 2.1 µs;
+   the overshoot after release still reaches 0.39 V at ff, −40 °C, 1.89 V. It has not been through a CI run,
+   so the schematics keep the old target for now.
+
 Well overshoot after power-down
    After PD is released, VDD − VNW overshoots its final value by 53 to 308 mV (bench well_servo at the
    temperature and supply ends) and reaches about 0.39 V at ss, −40 °C, 1.89 V, close to the 0.4 V at which the
