@@ -669,14 +669,23 @@ Servo shift of the wrong sign at the signed corners
 
    Attempt 1 takes the target from a long PMOS (9.75/4 µm, well on VDD) on VBP, 0.57 of it, plus 0.43 of
    bias_vtmon's threshold-independent core current, which rises with temperature. VBP's VSG follows the NMOS
-   threshold and moves between corners more than a 4 µm PMOS threshold does, so the long device runs about 10 %
-   stronger at ss and 9 % weaker at ff while the 0.3 µm replica moves by 1 to 3 %. Bench line --part mid
+   threshold and moves between corners more than a 4 µm PMOS threshold does, so the long device runs 9 to 15 %
+   stronger at ss and 6 to 13 % weaker at ff while the 0.3 µm replica moves by 3 % or less. Bench line --part mid
    (design runs, extracted line) gave servo shifts of +0.75 % at ss (+1.01 % at −40 °C), −1.09 % at ff
    (−0.56 % at 125 °C and 1.71 V) and −0.10 % at tt, and a corner ratio of 1.676 with the servo against 1.707
    with the wells held. Block decks well_servo and bias_powerup at tt, ss and ff (``signoff sim``) hold VDD −
    VNW between 0.165 and 0.233 V at the temperature and supply ends, and PD release settles within 2.1 µs;
-   the overshoot after release still reaches 0.39 V at ff, −40 °C, 1.89 V. It has not been through a CI run,
-   so the schematics keep the old target for now.
+   the overshoot after release still reaches 0.39 V at ff, −40 °C, 1.89 V. It costs two things. Sharing VBP,
+   the servo no longer takes out VBP's own mismatch, so bench line_spread at tt gives σ/μ 7.27 % with the servo
+   and 7.24 % held (6.36 and 7.17 % before). And its drop no longer falls with VDD, so bench line_supply gives
+   1.52, 2.28 and −1.38 % per 100 mV at tt, ss and ff (0.36, 2.16 and −2.34 before). It has not been through a
+   CI run, so the schematics keep the old target for now; landing it also asks for the behavioural stand-in's
+   IREF_SERVO at 5.87 µA.
+
+Mid-band spread set by the line bias
+   A fit over the ten mismatch samples of bench line_spread at tt explains 99.6 % of the held line's spread by
+   VBN_FIX (σ 27 mV, 2.6 % of frequency per 10 mV) and VBP's VSG (σ 18 mV, 0.8 % per 10 mV). The spread is
+   therefore set mostly by line_bias's VBN_FIX generator, not by the line's own devices.
 
 Well overshoot after power-down
    After PD is released, VDD − VNW overshoots its final value by 53 to 308 mV (bench well_servo at the
