@@ -55,16 +55,15 @@ xofftz tz pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xoffs vsum PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * threshold-referenced copy
-* The line's VBP and the servo's target both come from xt1's current. Its VGS falls with
-* temperature at about the rate at which the PMOS pull-ups strengthen at a fixed VSG, and it
-* moves with the NMOS corner the way the PMOS threshold does, so the servo is left little to do.
+* The line's VBP comes from xt1's current. Its VGS falls with temperature at about the rate at
+* which the PMOS pull-ups strengthen at a fixed VSG, and it moves with the NMOS corner the way the
+* PMOS threshold does.
 xtc vt_n tz VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ matches xpz, 5.7 uA at tt
 xtd vt_n vt_n VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xofft vt_n PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * outputs
-xos IREF_SERVO vt_n VSS VSS sky130_fd_pr__nfet_01v8 w=2.64 l=4 ad=0.766 as=0.766 pd=6.6 ps=6.6  $ servo target, 0.66x xt1's current
-xosr IREF_SERVO vsum VSS VSS sky130_fd_pr__nfet_01v8 w=9.9 l=4 ad=2.871 as=2.871 pd=20.98 ps=20.98  $ plus 1.03 IREF, so the target falls with temperature as the replica does at its VSG
+xos IREF_SERVO vn VSS VSS sky130_fd_pr__nfet_01v8 w=5.44 l=4 ad=1.578 as=1.578 pd=11.46 ps=11.46  $ 1.13x xmon, the part of the servo target that rises with temperature
 xov IREF_VBP vt_n VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 4x, into line_bias's VBP resistor
 xoth IREF_TH vt_n VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1x, into line_bias's supply reference
 xop IREF_PUMP vsum VSS VSS sky130_fd_pr__nfet_01v8 w=9.6 l=4 ad=2.784 as=2.784 pd=19.78 ps=19.78  $ 10 uA

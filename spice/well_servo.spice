@@ -26,9 +26,21 @@ xrs14 rep15 VBP rep14 VNW sky130_fd_pr__pfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=
 xrs15 rep16 VBP rep15 VNW sky130_fd_pr__pfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xrsw IREF PD rep16 VNW sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mp_sw, on like the line's switch, opens in power-down
 
+* target
+* The target is 0.57 of a long PMOS's current on VBP plus 0.43 of bias_vtmon's xmon current at tt.
+* VBP's VSG follows the NMOS threshold and moves more between corners than a 4 um PMOS threshold
+* does, so xref runs 9 to 15 % stronger at ss and 6 to 13 % weaker at ff, where the 0.3 um replica
+* moves by 3 % or less. The servo then gives slow devices more forward bias than typical ones and
+* fast devices less. xref alone falls faster with temperature than the replica, and xmon's current,
+* which rises by 16 % from -40 to 125 C, makes up the difference. Because xref shares VBP, the
+* servo takes out only about a sixth of an error in VBP's VSG, and none of its rise with VDD.
+xref ref VBP VDD VDD sky130_fd_pr__pfet_01v8 w=9.75 l=4 ad=2.828 as=2.828 pd=20.08 ps=20.08 $ 7.8 uA at tt, well on VDD
+xrefd ref ref VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long, for matching at 0.3 V overdrive
+xrefo IREF ref VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * error node
-* The reference sinks its current straight from the replica's drain, so the node integrates the
-* difference on its own capacitor and no mirror adds its offset.
+* The targets sink their current straight from the replica's drain, so the node integrates the
+* difference on its own capacitor.
 xcerr IREF VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, loop crossover near 2 MHz
 xerroff IREF pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ turns the driver off in power-down
 
