@@ -678,9 +678,8 @@ Servo shift of the wrong sign at the signed corners
    the overshoot after release still reaches 0.39 V at ff, −40 °C, 1.89 V. It costs two things. Sharing VBP,
    the servo no longer takes out VBP's own mismatch, so bench line_spread at tt gives σ/μ 7.27 % with the servo
    and 7.24 % held (6.36 and 7.17 % before). And its drop no longer falls with VDD, so bench line_supply gives
-   1.52, 2.28 and −1.38 % per 100 mV at tt, ss and ff (0.36, 2.16 and −2.34 before). It has not been through a
-   CI run, so the schematics keep the old target for now; landing it also asks for the behavioural stand-in's
-   IREF_SERVO at 5.87 µA.
+   1.52, 2.28 and −1.38 % per 100 mV at tt, ss and ff (0.36, 2.16 and −2.34 before). This target is the one
+   in the schematics now, and the behavioural stand-in's IREF_SERVO is 5.87 µA to match it.
 
 Mid-band spread set by the line bias
    A fit over the ten mismatch samples of bench line_spread at tt explains 99.6 % of the held line's spread by

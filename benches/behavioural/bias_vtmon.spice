@@ -1,6 +1,6 @@
 * Behavioural stand-in for design runs only: five ideal sinks at the typical currents
 .subckt bias_vtmon VDD VSS PD IREF_SERVO IREF_PUMP IREF_LINE IREF_VBP IREF_TH
-iservo IREF_SERVO VSS 13.9u
+iservo IREF_SERVO VSS 5.87u
 ipump IREF_PUMP VSS 10u
 iline IREF_LINE VSS 10u
 ivbp IREF_VBP VSS 25.3u
