@@ -686,6 +686,66 @@ Mid-band spread set by the line bias
    VBN_FIX (σ 27 mV, 2.6 % of frequency per 10 mV) and VBP's VSG (σ 18 mV, 0.8 % per 10 mV). The spread is
    therefore set mostly by line_bias's VBN_FIX generator, not by the line's own devices.
 
+Mid-band spread under mismatch
+   The shares below come from DC operating points of bias_vtmon, well_servo and line_bias at tt (schematics),
+   with each device's threshold moved by the kit's mismatch sigma for its area. They are weighted by the fit
+   above (2.6 % of frequency per 10 mV of VBN_FIX, 0.8 % per 10 mV of VSG) and, with the servo, by 0.33 % per
+   10 mV of VDD − VNW, from the servo's shift in the same ten samples. The three-block DC point reproduces the
+   core's VNW in every sample of bench line_spread to 0.3 mV, so the same seeds can be studied in seconds.
+   Summed over all devices this gives 7.10 % for the held line, of which VR's generator in line_bias carries
+   5.3 %: xmp_th 4.4 %, xmp_thc 2.5 % and xmn_vro 1.5 % per sigma, because a 1 mV error in VR moves VBN_FIX by
+   0.5 mV through the pair. VR's sigma is 47 mV, and about three quarters of its variance comes from those three
+   devices. The other 4.7 % comes from the threshold-referenced copies in bias_vtmon (xpz 2.2 %, xtc 2.1 %, xtd
+   2.0 %, xoth 1.3 %) and from the VBN_FIX diode xmn_d (2.1 %). The servo's own error comes mostly from the PMOS
+   mirror of the threshold-independent core (xpm and xpd, 11 mV of VDD − VNW per sigma each).
+
+   Area at a fixed current density cannot be bought here with a longer device or a series stack. A longer xtd,
+   xov and xoth removed a narrow-width drift of the xov-to-xtd ratio (4.34 at −40 °C, 4.25 at 27 °C, 4.15 at
+   125 °C), which is part of VBP's designed temperature slope, and both forms cut the output conductance of xtc,
+   xov and xoth. With series stacks of the same devices VSG rose 7 mV less from 1.71 to 1.89 V, and the line
+   moved by +1.0 % at −40 °C and −1.7 % at 125 °C at tt (DC estimate). Parallel copies at the same current
+   density keep every ratio over corners, at the cost of current.
+
+   Attempt 1 makes both cores of bias_vtmon and the input side of the threshold-referenced copy (xtc, xtd) four
+   parallel copies with m=4 and mult=4, while the outputs stay single. A seed then draws the same mismatch for
+   every device as before, so the figures below compare the same samples. DC points at tt, ss and ff over −40,
+   27 and 125 °C and 1.71, 1.8 and 1.89 V are unchanged except at 125 °C, where ngspice leaves the resistors'
+   junction diodes undivided by m, and the held line at ss reads 460.0 MHz against 463.3 MHz. Attempt 1 is kept.
+   Attempt 2 added two copies of xmn_d, each with a copy of xmp_fixo, which moves VBN_FIX's pole from about 57
+   to 115 MHz. It raised the supply tone at tt to 1.01 ps/mV and was not kept. Four copies of both gave
+   1.22 ps/mV, and four copies with xc_vbn at 2 pF gave 3.44 ps/mV, both with attempt 1's cores.
+
+   ==========================================  ================  ================  ================
+   figure                                      before            attempt 1         attempt 2
+   ==========================================  ================  ================  ================
+   line_spread, ten samples, servo / held      7.27 / 7.24 %     6.97 / 6.94 %     6.78 / 6.77 %
+   DC estimate, 100 seeds, servo / held        6.93 / 6.98 %     5.96 / 5.97 %     not run
+   DC sigma, VBN_FIX, VSG, VR, VDD − VNW (mV)  23, 21, 46, 22    22, 11, 43, 12    not run
+   bench line, band 8 at tt, servo / held      602.2 / 602.8     602.2 / 602.8     not run
+   servo shift at ss, and at ss −40 °C         +0.75, +1.01 %    +0.84, +1.00 %    not run
+   servo shift at ff, and at ff 125 °C 1.71 V  −1.09, −0.56 %    −1.01, −0.51 %    not run
+   supply_tone at tt, ss, ff (ps/mV)           0.91, 1.19, 4.53  0.78, 1.21, 4.69  1.01 at tt
+   DC power of the three bias blocks at tt     396 µW            547 µW            not run
+   bench powerup at tt, settle time            1.43 µs           1.40 µs           not run
+   ==========================================  ================  ================  ================
+
+   The line_spread figures are ten design runs of ``benches/mdll.py line_spread --corner tt --extracted
+   delay_line --sample K``, the rows of bench line are design runs of ``benches/mdll.py line --part mid``, and
+   their "before" figures are the runs of the servo target's attempt 1 on the same schematic. supply_tone is
+   ``benches/mdll.py supply_tone --extracted delay_line`` and bench powerup ``benches/mdll.py powerup
+   --extracted delay_line`` on each tree. The DC rows are the schematic blocks over seeds 1 to 100. Block decks
+   well_servo, bias_powerup and bias_vtmon (``signoff sim`` at tt, ss and ff, with their temperature and supply
+   ends) keep VDD − VNW between 0.165 and 0.233 V and the currents within 0.3 %, and PD release settles within
+   2.12 µs (2.09 µs before). In a transient of the three blocks with a 50 mV supply step, VSG and VBN_FIX lie
+   within 0.3 mV of their old course 10 ns after the step.
+
+   Neither row is met. Even with all of bias_vtmon's and line_bias's own share removed, VR's generator leaves
+   5.3 %, so VR must match to a few mV before 2 % is in reach. What is left of the bias blocks' share, 3.4 %,
+   sits in devices that work into VR's generator or the pair: xmn_d with xmp_fixo, which needs VBN_FIX's pole
+   kept, xoth, which can grow only with xmp_th, xmp_fixd with the pair's hold current, and xmp_ref with xmp_tb.
+   The servo stays a little above the held line, because it sees only VBP, whose share is now small, and adds
+   the error of its own target.
+
 Well overshoot after power-down
    After PD is released, VDD − VNW overshoots its final value by 53 to 308 mV (bench well_servo at the
    temperature and supply ends) and reaches about 0.39 V at ss, −40 °C, 1.89 V, close to the 0.4 V at which the
