@@ -211,8 +211,10 @@ bash scripts/setup && make loop
 ```
 
 which draws and extracts the delay line (`make extracted`) and then runs bench loop at tt as a design run on the
-extracted line, with its decks and logs in build/loop_tt/. It takes about 10 to 15 minutes on an idle machine
-(the band choice and 82 reference cycles of the loop fixture). The run only prints the figures and ends in exit 0
+extracted line, with its decks and logs in build/loop_tt/. On a fresh clone of commit 6e45273 with an empty
+HOME, on a machine whose packages were already installed and with other design runs sharing it, scripts/setup
+took 3 s and `make loop` 598 s (the band choice and 82 reference cycles of the loop fixture), both ending with
+exit 0. scripts/setup takes longer where it has packages to install. The run only prints the figures and ends in exit 0
 once they are printed. Judging them against the rows is left to the tests, where a missed row on the pending
 list (signoff/pending) leaves the verdict open and any other miss fails. The tests (pytest of the measurements,
 the model and the logic bench's helpers, then `signoff run` on every configuration in signoff/) run with
