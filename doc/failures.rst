@@ -412,6 +412,42 @@ Line drifts out of its control range at a kept band
    devices and −40 °C stopped in its operating point at 1.66 V (singular matrix at the divider's tap, after gmin
    stepping failed and source stepping completed).
 
+   Free-line design runs on the extracted line with the fixed current held by a bench source in place of the
+   supply sense show what the line needs. At tt, band 12 and VCTRL 0.9 V, 18 µA gives 709 and 793 MHz at
+   −40 °C (1.71 and 1.89 V) and 760 and 802 MHz at 125 °C, so at a fixed current the line is slightly faster
+   hot, and the fixed current it needs falls by about 15 % from −40 to 125 °C where the supply sense of the
+   third revision lets it fall 2.7 times (26.3 to 9.8 µA at 1.8 V, DC runs of bias_vtmon and line_bias). The
+   line's own supply slope at a fixed current is about twice as steep cold as hot: 6.2 against 2.7 % per
+   100 mV at tt, 7.0 against 3.7 at ss and 5.1 against 2.3 at ff. The compensation therefore has to be
+   strongest cold, which is the opposite of what the falling VR gives.
+
+   Attempt 1, a flat VR and a pair without source resistors. VR is now 1.3 times xt1's current plus one
+   IREF through an n-diffusion resistor, which holds it within 10 mV of 0.95 V from −40 to 125 °C at every
+   corner, and the pair runs in weak inversion with its source resistors removed, so its gain falls with
+   temperature as the line's own slope does. The tail and a small current past the pair into the output
+   mirror follow IREF, which falls by 13 % from −40 to 125 °C. The table gives the cold frequency over the hot
+   one at each supply end (free-line design runs, extracted line), at band 12 and 0.9 V and at the band and
+   VCTRL that give 800 MHz at the corner's own temperature and supply (band 12 at 0.958 V, 15 at 0.895 V and
+   9 at 0.872 V at commit 6e45273, before; 12 at 0.935 V, 14 at 0.978 V and 10 at 0.895 V with attempt 1).
+
+   ==============================  =============  =============  =============
+   cold over hot, 1.71 / 1.89 V    tt             ss             ff
+   ==============================  =============  =============  =============
+   band 12, 0.9 V, before          1.120 / 1.306  1.077 / 1.270  1.159 / 1.331
+   band 12, 0.9 V, attempt 1       0.968 / 1.008  0.953 / 1.007  0.984 / 1.012
+   800 MHz point, before           1.105 / 1.265  1.087 / 1.251  1.179 / 1.379
+   800 MHz point, attempt 1        0.974 / 1.017  0.980 / 1.035  0.975 / 1.003
+   ==============================  =============  =============  =============
+
+   The temperature slope is met, but bench line_supply (design runs, extracted line) gives 1.02, 4.82 and
+   −5.89 % per 100 mV at tt, ss and ff. The weak-inversion pair is steepest near its balance, about 1.85 V, so
+   at ss (1.66 to 1.76 V) it is nearly saturated and takes away too little, and at ff (1.84 to 1.94 V, where
+   its gain is also highest because it is cold) far too much. Bench drift on it (design runs, extracted line)
+   has no miss at tt, ss or ff, with worst margins of 257, 265 and 239 mV. A variant with 1.4 kΩ source
+   resistors under the pair gave 4.95 and −2.56 % per 100 mV at ss and ff (design runs of bench line_supply),
+   so it still left ss uncompensated. Attempt 1 is not in the schematic, because it trades row line_supply
+   and the supply tone for the kept band: the line bias stays as before, and drift keeps its misses.
+
 Offset over 20 ps in three of 30 mismatch samples
    The specification allows 20 ps of static offset in every mismatch sample. CI's ten samples at tt stay under
    it (1.3 to 17.2 ps), but in samples 1 to 30 (make offset-samples, doc/sweeps/offset_samples.rst, extracted
@@ -520,6 +556,9 @@ revision). On the third revision, design runs of the free line at about 800 MHz 
 4. VR falling at 1.8 mV/K, with the stages balanced as drawn now: −0.06, 2.11 and −1.92 %, and bench
    line_supply at its own tuned point 0.09, 1.75 and −2.41 %. With the ramp2 keeper and the lifted divider,
    the clean-clone run of commit 34bfe32 gives 0.36, 2.16 and 2.34 % (row line_supply, absolute values).
+5. A VR flat over temperature and a pair in weak inversion without source resistors, balanced near 1.85 V
+   (attempt 1 in entry "Line drifts out of its control range at a kept band"): bench line_supply 1.02, 4.82
+   and −5.89 % (design runs, extracted line); with 1.4 kΩ source resistors 4.95 % at ss and −2.56 % at ff.
 
 The row is still missed at ff in the last run. Each corner needs a different share of compensation (see entry
 "Supply slope followed the pair's balance"), and the last step toward it is paid in corner ratio.
