@@ -421,7 +421,12 @@ on that revision. "Not built yet" means it comes with later work.
        (−1.70 %) and ff (+0.91 %) and at fast and hot (+0.37 %), and the right one at slow and cold (+0.08 %),
        because its target follows the resistor corner while VBP takes out the PMOS corner (doc/failures.rst);
        line_spread_servo 0.064 against 0.072 held, not met; servo_headroom met (0.084 to 0.298 V). make crossings
-       on this revision gives 1.75 over the crossings.
+       on this revision gives 1.75 over the crossings. The servo's target now comes from a long PMOS on VBP plus
+       the threshold-independent core's current. Design runs of bench line (extracted line) give shifts of
+       +0.75 % at ss (+1.01 % slow and cold), −1.09 % at ff (−0.56 % fast and hot) and a corner ratio of 1.676
+       against 1.707 held; with the bias cores as four copies, line_spread 0.0697 against 0.0694 held, still
+       not met, because line_bias's VR generator carries most of it (doc/failures.rst). make crossings is not
+       rerun with this target.
    * - R21
      - CI takes about twice its 30 minutes: 68 and 38 minutes for the clean-clone runs of 2b8c452 and c0631cd,
        56 minutes for 4b6cc7c on 8 idle cores (spec check 2367 s, the three faults of configuration safvane
@@ -437,7 +442,8 @@ on that revision. "Not built yet" means it comes with later work.
      - low
      - The main job exits 0 when every failure is pending.
      - The README's two commands on a fresh clone with an empty HOME end with exit 0. ``make loop`` is now a
-       design run of bench loop that exits 0 (design run on the second revision); not rerun on the third.
+       design run of bench loop that exits 0. On a fresh clone of commit 6e45273 with an empty HOME, scripts/setup took 3 s
+       (packages already installed) and make loop 598 s, both exit 0, with other design runs sharing the machine.
    * - R23
      - The first cold start on transistors corrected the wrong way: with the line leading by 113 ps after PD_EN
        rose, VCTRL climbed from 0.915 to 1.051 V over four pump cycles and the lead grew to 548 ps (design try,
