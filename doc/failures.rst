@@ -448,6 +448,26 @@ Line drifts out of its control range at a kept band
    so it still left ss uncompensated. Attempt 1 is not in the schematic, because it trades row line_supply
    and the supply tone for the kept band: the line bias stays as before, and drift keeps its misses.
 
+   Attempt 2, the pair on the steep side of its balance. The fixed current comes mostly from a constant
+   part (xmn_base, about 0.8 of it at 1.8 V), and the pair adds the rest from the tail of its transfer, so it
+   takes the most away at the low supply, where the line's own slope is steepest. VR is 4.2 times xt1's
+   current plus one IREF, and falls by about 0.36 mV/K (0.88 to 0.82 V at tt). The fixed current at 1.8 V is
+   13 µA at tt, against 19 µA before, so the line is about 8 % slower and 800 MHz lies at band 14 at tt,
+   band 15 at 0.914 V at ss and band 12 at ff. The same free-line design runs give:
+
+   ==============================  =============  =============  =============
+   cold over hot, 1.71 / 1.89 V    tt             ss             ff
+   ==============================  =============  =============  =============
+   band 12, 0.9 V                  0.987 / 0.982  0.981 / 0.971  0.998 / 0.996
+   800 MHz point                   0.995 / 0.982  1.004 / 0.999  0.994 / 0.987
+   ==============================  =============  =============  =============
+
+   At the 800 MHz point the frequency stays within 2.2, 2.9 and 3.6 % over all four temperature and supply
+   ends at tt, ss and ff. Bench line_supply (design runs, extracted line) gives 0.72, 2.45 and 1.11 % per
+   100 mV, against 1.52, 2.28 and 1.38 % with the supply sense as it was. Attempt 2 is not in the schematic
+   yet: its drift runs, its top band at ss (800 MHz now needs band 15, the top one) and a CI run are still
+   to be made.
+
 Offset over 20 ps in three of 30 mismatch samples
    The specification allows 20 ps of static offset in every mismatch sample. CI's ten samples at tt stay under
    it (1.3 to 17.2 ps), but in samples 1 to 30 (make offset-samples, doc/sweeps/offset_samples.rst, extracted
@@ -559,6 +579,8 @@ revision). On the third revision, design runs of the free line at about 800 MHz 
 5. A VR flat over temperature and a pair in weak inversion without source resistors, balanced near 1.85 V
    (attempt 1 in entry "Line drifts out of its control range at a kept band"): bench line_supply 1.02, 4.82
    and −5.89 % (design runs, extracted line); with 1.4 kΩ source resistors 4.95 % at ss and −2.56 % at ff.
+6. The same pair on the steep side of its balance, with most of the fixed current from a constant part and
+   VR falling by 0.36 mV/K (attempt 2 in the same entry): 0.72, 2.45 and 1.11 % (design runs, extracted line).
 
 The row is still missed at ff in the last run. Each corner needs a different share of compensation (see entry
 "Supply slope followed the pair's balance"), and the last step toward it is paid in corner ratio.
@@ -686,6 +708,43 @@ Memory left at N=8
    schematic and the layout are unchanged, and bench line_memory was not run on it. Rerouting FB at the mux on the
    top channel track in met1 and met2 cut the wiring from A to FB from 0.43 to 0.27 fF in an extraction, which
    would lower the balancing capacitance to about 1.1 fF.
+
+   With that reroute in the extracted netlist (0.26 fF), an ideal 1.2 fF on n_fb gave 0.24, 0.39 and 0.10 % at
+   N=8 (tt, ss and ff), but the N=6 cases (tt band 8, ss band 12, ff band 1) went to 0.87, 1.20 and 0.66 %, and
+   without the capacitor they read −1.22, −1.33 and −1.00 %. So one value on n_fb cannot hold both N. A design run
+   of the ss N=6 case with the line's nodes saved shows why. The longer wait moves A's injected fall by 3.6 ps, but
+   only 0.9 ps of it reaches FB one period later, because stage 2's delay in that first period grows by 2 ps.
+   ramp2 is still settling towards ground when MID falls, and after the longer wait it starts its rise 9 mV lower.
+   This part acts in the opposite direction to the mux and is largest at ss N=6. The ±1 ps alternation of the
+   earlier runs came partly from the run without the step, whose error at ff jumps by up to 1.2 ps from one cycle
+   to the next. The bench's N=6 run at tt shows a 0.7 ps jump of the same kind.
+
+   Attempt 2, the off NMOS drawn with FB on its own track. FB now leaves the mux on a track 0.32 µm further from
+   A than before (the top track itself brings its gate pad too close to the end of the SELB gate) and steps down
+   only after A's line ends. That cuts the wiring from A to FB to 0.30 fF. The SELB pad above the NMOS strip moves
+   0.135 µm left, n_fb takes contacts and a li strip past it, and the NMOS (0.84 by 0.15 µm) sits under the strip
+   with its gate and far side on VSS. Design runs on extractions of this drawing at the fixed bands above set the
+   size. With both sides on n_fb, the smallest NMOS (0.42 µm) gave 0.20 % at ss N=8 but 2.34 % at ss N=6 and
+   1.51 % at tt N=6, because the extraction gives n_fb more junction area than the device adds. With one side on
+   VSS, 0.42 µm gave −1.75 % at ss N=8, and 0.84 µm −0.69, −0.90 and −0.72 % at N=8 and 0.10, 0.70 and 0.54 %
+   at N=6 (tt, ss, ff), which is near the balance at ss. The drawn line passes ``signoff run`` of the line
+   configuration (drawn_band_top 922.7 MHz, against 919.0 MHz before at ss). Design runs of bench line_memory on
+   its extraction gave the figures below, against 2.37, 3.65 and 2.14 % in the CI run (all N=8).
+
+   ======  =========  =========  ==========  ===============
+   corner  N=8        N=6        memory_pct  first_cycle_pct
+   ======  =========  =========  ==========  ===============
+   tt      0.37 %     0.40 %     0.40 %      99.3 %
+   ss      0.68 %     0.62 %     0.68 %      98.9 %
+   ff      0.72 %     0.02 %     0.72 %      99.2 %
+   ======  =========  =========  ==========  ===============
+
+   At N=8 the residue is still negative at every corner and at ss N=6 positive, so more capacitance on n_fb
+   would trade ss N=6 against ff N=8 and cannot bring both under 0.5 %. The stage 2 part has to go first. In
+   netlist edits of the 0.42 µm extraction, both keeper devices at 0.84 µm took ss N=6 from 2.34 to 1.24 % and tt
+   N=6 from 1.51 to 0.68 %, and at 1.26 µm ss N=6 read 0.89 %. The 0.84 µm keeper, drawn, lowered the drawn band
+   top at ss to 910.7 MHz, against 922.6 MHz without it (``signoff sim`` of the line configuration). The keeper
+   is not changed here. Attempt 2 is not in the project's drawing yet, because no CI run has taken it.
 
 Supply tone followed harder than a slow change
    With the supply sense's divider made of resistors alone, the loop in lock at tt moved CLKOUT's eighth edge
