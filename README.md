@@ -227,8 +227,9 @@ signoff runs the benches and corners side by side, so bench line's parts are ben
 line_memory, line_supply). The model measures no offset of its own: its lock figures are the worse of two runs
 with the static offset at either end of row offset_mismatch (±20 ps), which moves them by a few tens of ns, so
 the offset's transistor runs are made once, by bench offset. Every command bench prints its wall time (wall_time_s). The clean-clone CI run of commit
-34bfe32 took 50 minutes on 8 cores with nothing else running, over the 45 minutes it should take: the spec check
-2466 s and the three planted faults 514 s. Each bench's wall time a corner in that run (tt, ss, ff, in seconds;
+f943d8f ended with exit 0 in 58 minutes (spec check 2846 s, the three planted faults 575 s), with other design
+runs sharing the machine for its first part, so it overstates a clean run. The run of commit 34bfe32 took 50 minutes on
+8 cores with nothing else running, and the table below is from that run. Each bench's wall time a corner in that run (tt, ss, ff, in seconds;
 signoff runs up to eight at once, each with about two ngspice runs):
 
 | bench | tt | ss | ff |
