@@ -71,7 +71,7 @@ xofft vt_n PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 * outputs
 xos IREF_SERVO vn VSS VSS sky130_fd_pr__nfet_01v8 w=5.44 l=4 ad=1.578 as=1.578 pd=11.46 ps=11.46  $ 1.13x an xmon copy, the part of the servo target that rises with temperature
 xov IREF_VBP vt_n VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 4x an xtd copy, into line_bias's VBP resistor
-xoth IREF_TH vt_n VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1x, into line_bias's supply reference
+xoth IREF_TH vt_n VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1x an xtd copy, into line_bias's supply reference
 xop IREF_PUMP vsum VSS VSS sky130_fd_pr__nfet_01v8 w=9.6 l=4 ad=2.784 as=2.784 pd=19.78 ps=19.78  $ 10 uA
 xol IREF_LINE vsum VSS VSS sky130_fd_pr__nfet_01v8 w=9.6 l=4 ad=2.784 as=2.784 pd=19.78 ps=19.78  $ 10 uA
 
