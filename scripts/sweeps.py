@@ -29,6 +29,12 @@ OWN_LIMITS = {
     "lag.limit_ps": {"min": 100, "about": "largest lag at injection that recovers in one reference cycle"},
     "drift.misses": {"max": 0, "about": "kept bands that cannot reach their target at another temperature and "
                                         "supply end"},
+    **{f"drift.misses_lock_{name}": {"max": 0, "about": f"the same with the lock point forced to {place} at "
+                                                         "calibration"}
+       for name, place in (("mid", "mid control"), ("half_fast", "half a band step above mid control"),
+                           ("half_slow", "half a band step below mid control"),
+                           ("step_fast", "one band step above mid control"),
+                           ("step_slow", "one band step below mid control"))},
     "supply_step.droop_cycles_error": {"max": 0, "about": "line cycles a reference period away from 8 while VDD "
                                                           "drops by 50 mV in 1 ns"},
     "supply_step.rise_cycles_error": {"max": 0, "about": "the same while VDD rises by 50 mV"},
