@@ -242,3 +242,85 @@ def group_densities(table, groups, instance):
     if not sums:
         raise NoiseError(f"noise table: no device noise under {instance}")
     return frequency, sums
+
+
+# Bias nodes
+
+def log_interpolated(frequency, density):
+    """A density known at a few frequencies, interpolated in log-log and held flat beyond them."""
+    floor = np.maximum(density, 1e-300)
+    return lambda f: np.exp(np.interp(np.log(f), np.log(frequency), np.log(floor)))
+
+
+def window_periods(edges, windows, settle):
+    """Mean period of the edges inside each (start, stop) window, leaving out the first settle periods after
+    start. Returns the periods and the time at the middle of the edges used."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2 or np.any(np.diff(edges) <= 0):
+        raise NoiseError("window_periods: need rising edges in order")
+    guess = float(np.median(np.diff(edges)))
+    periods, centres = [], []
+    for start, stop in windows:
+        inside = edges[(edges >= start + settle * guess) & (edges <= stop)]
+        if inside.size < 3:
+            raise NoiseError(f"window_periods: {inside.size} edges in the window from {start:.4e} to {stop:.4e} s")
+        periods.append((inside[-1] - inside[0]) / (inside.size - 1))
+        centres.append((inside[-1] + inside[0]) / 2)
+    return np.array(periods), np.array(centres)
+
+
+def step_sensitivities(edges, schedule, step, settle):
+    """Period change per volt of each stepped node, from one transient.
+
+    schedule lists (node, start, stop) in time order, with node None for a window at the held values; the
+    first and last windows must be such. Each node is raised by step inside its own window and compared with
+    the held period drawn through the nearest held windows on either side, so a slow drift of the free line
+    does not read as sensitivity. Returns the sensitivities and the held period's change over the run.
+    """
+    if len(schedule) < 3 or schedule[0][0] is not None or schedule[-1][0] is not None:
+        raise NoiseError("step_sensitivities: the schedule must begin and end with a held window")
+    if step == 0:
+        raise NoiseError("step_sensitivities: zero step")
+    periods, centres = window_periods(edges, [(start, stop) for _, start, stop in schedule], settle)
+    held = [index for index, (node, _, _) in enumerate(schedule) if node is None]
+    result = {}
+    for index, (node, _, _) in enumerate(schedule):
+        if node is None:
+            continue
+        before = max(other for other in held if other < index)
+        after = min(other for other in held if other > index)
+        baseline = np.interp(centres[index], centres[[before, after]], periods[[before, after]])
+        result[node] = float((periods[index] - baseline) / step)
+    return result, float(periods[held[-1]] - periods[held[0]])
+
+
+def group_density(table, groups, instance, group):
+    """Output density (V^2/Hz) of one group's devices in a noise table, flicker and thermal together."""
+    frequency, sums = group_densities(table, groups, instance)
+    parts = [density for (name, _), density in sums.items() if name == group]
+    if not parts:
+        raise NoiseError(f"noise table: no device of group {group!r} under {instance}")
+    return frequency, sum(parts)
+
+
+def node_period_psd(frequency, density, sensitivity):
+    """Line-period density (s^2/Hz) of a bias node's voltage density (V^2/Hz) through the line's period
+    change per volt.
+
+    The node's noise lies below its pole, so every period of a reference cycle takes it alike. It enters the
+    loop as a slow period fluctuation, not as jitter of each period alone.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.size < 2 or frequency.shape != density.shape or np.any(np.diff(frequency) <= 0):
+        raise NoiseError("node_period_psd: need two or more rising frequencies, each with a density")
+    if np.any(density < 0) or not np.all(np.isfinite(density)) or not math.isfinite(sensitivity):
+        raise NoiseError("node_period_psd: density or sensitivity is negative or not finite")
+    return log_interpolated(frequency, sensitivity ** 2 * density)
+
+
+def band_density_rms(frequency, density, low=BAND[0], high=BAND[1]):
+    """RMS over the band of a density known at a few frequencies, integrated on the log-log interpolation."""
+    grid = np.logspace(math.log10(low), math.log10(high), 2001)
+    values = log_interpolated(np.asarray(frequency, dtype=float), np.asarray(density, dtype=float))(grid)
+    return float(math.sqrt(np.trapezoid(values, grid)))

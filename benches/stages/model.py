@@ -233,6 +233,14 @@ NOISE_GROUPS = {"xline": "line", "xbias": "bias", "xservo": "bias", "xlinebias":
                 **{f"xhold_{node.lower()}": "bench" for node in HELD_LOW + HELD_HIGH}}
 # The pump's on-time in lock is taken as the upper end of the PFD's reset delay.
 RESET_PULSE = 200e-12
+BIAS_ROLES = ("vbn_fix", "vbp", "vnw")
+# VBP and VNW are stepped and read against VDD, as the PMOS source-gate voltage and the wells' drop
+AGAINST_VDD = {"vbn_fix": False, "vbp": True, "vnw": True}
+BIAS_STEP = 5e-3
+STEP_FROM = 8e-9
+STEP_WINDOW = 6
+STEP_SETTLE = 1.5
+BIAS_NOISE_POINTS = 5
 
 
 def kick_run(setup, band, vctrl):
@@ -271,12 +279,88 @@ def kick_run(setup, band, vctrl):
     return period, result
 
 
-def noise_run(setup, band, vctrl):
+def bias_path(role):
+    return core_net(role, "xline_core")
+
+
+def bias_voltage(role, output=False):
+    """The node's voltage as it is stepped and read, against ground or below VDD, as an expression or as the
+    output of .noise."""
+    if not AGAINST_VDD[role]:
+        return f"v({bias_path(role)})"
+    return f"v(vdd,{bias_path(role)})" if output else f"v(vdd)-v({bias_path(role)})"
+
+
+def bias_step_run(setup, band, vctrl):
+    """The free line's period change per volt of each bias node, from steps of BIAS_STEP on one node at a time.
+
+    Every bias node is held at its operating voltage through 1 ohm, over what drives it, so a step on one
+    leaves the others where they were. Returns the sensitivities in s/V, the held voltages and the drift of
+    the held period over the run.
+    """
+    period = 1 / free_frequency(setup, band, vctrl)
+    width = STEP_WINDOW * period
+    order = [None]
+    for role in BIAS_ROLES:
+        order += [role, None]
+    schedule = [(role, STEP_FROM + index * width, STEP_FROM + (index + 1) * width) for index, role in enumerate(order)]
+    stop = schedule[-1][2] + 20e-12
+    sources = ""
+    for role in BIAS_ROLES:
+        start, end = next((start, end) for stepped, start, end in schedule if stepped == role)
+        ramp = f"pwl(0 0 {start:.6e} 0 {start + 20e-12:.6e} {BIAS_STEP} {end:.6e} {BIAS_STEP} {end + 20e-12:.6e} 0)"
+        if AGAINST_VDD[role]:
+            sources += f"vset_{role} vdd set_{role} dc 0\nvstep_{role} set_{role} step_{role} {ramp}\n"
+        else:
+            sources += f"vset_{role} set_{role} 0 dc 0\nvstep_{role} step_{role} set_{role} {ramp}\n"
+        # The holds stay open for the first operating point, which reads the voltages to hold.
+        sources += f"rhold_{role} step_{role} {bias_path(role)} 1e12\n"
+    body = (drivers() + free_line_core() + free_line_instance() + static_sources(free_line_controls(band)) +
+            f"vhold vhold 0 {vctrl:.5f}\nr_hold vhold xline_core.vctrl {HOLD_OHMS}\n" + sources +
+            "vrefsrc refsrc 0 0\nxrefdrv refsrc refclk vbench 0 bench_clock_driver\n"
+            ".ic v(xline_core.a)=0\n.save v(xline_core.fb) v(vdd) " +
+            " ".join(f"v({bias_path(role)})" for role in BIAS_ROLES) + "\n")
+    script = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option method=trap", "op"]
+    for role in BIAS_ROLES:
+        script += [f"let held = {bias_voltage(role)}", f"echo \"held_{role} = $&held\"",
+                   f"alter vset_{role} dc = $&held", f"alter rhold_{role} = 1"]
+    script += [f"tran 20p {stop:.4e} 0 20p", "wrdata model_bias_steps.txt v(xline_core.fb)"]
+    body += ".control\n" + "\n".join(script) + "\n.endc\n"
+    log = run_deck(setup, "model_bias_steps", body, 15)
+    held = {role: echoed(log, f"held_{role}") for role in BIAS_ROLES}
+    data = measure.read_wrdata(setup.folder / "model_bias_steps.txt")
+    edges = measure.crossings(data["time"], data["v(xline_core.fb)"], setup.vdd / 2, "rise")
+    try:
+        found, drift = noise.step_sensitivities(edges, schedule, BIAS_STEP, STEP_SETTLE)
+    except noise.NoiseError as error:
+        raise BenchError(f"model_bias_steps: {error}") from None
+    for role, value in found.items():
+        if abs(value * BIAS_STEP) < 0.02e-12:
+            raise BenchError(f"model_bias_steps: a {BIAS_STEP * 1e3:g} mV step on {bias_path(role)} moved the "
+                             "period by less than 0.02 ps; the net may not reach the line")
+    return found, held, drift
+
+
+def period_chain(sensitivities):
+    """Bench sources whose output, in volts, is the line's period change in ps from the three bias nodes
+    together, so that one .noise keeps the sign of every device's share at each node."""
+    lines, below = [], "0"
+    for index, role in enumerate(BIAS_ROLES):
+        above = f"period_{index}"
+        gain = sensitivities[role] * 1e12
+        control = f"vdd {bias_path(role)}" if AGAINST_VDD[role] else f"{bias_path(role)} 0"
+        lines.append(f"e_period_{role} {above} {below} {control} {gain:.6e}\n")
+        below = above
+    return "".join(lines), f"v({below})"
+
+
+def noise_run(setup, band, vctrl, sensitivities):
     """Device noise at the line's metastable point and at VCTRL, from .noise with every noise part listed.
 
     Each line node is held at its own operating voltage through a noiseless 1 ohm resistor, so the density
     read there is the node's short-circuit noise current. VCTRL is held the same way, once with the pump off
-    and once with UP and DN both on, as during the PFD's reset pulse.
+    and once with UP and DN both on, as during the PFD's reset pulse. The bias nodes are left to their own
+    blocks and read as voltages, each alone and weighted by the line's sensitivity to it.
     """
     vdd = setup.vdd
     senses = "".join(f"vsense_{node} sense_{node} 0 dc 0 ac 0\nrsense_{node} sense_{node} {path} 1e12 noisy=0\n"
@@ -295,6 +379,14 @@ def noise_run(setup, band, vctrl):
     for node, path in KICK_NODES.items():
         script += [f"noise v({path}) vsense_{node} dec 1 1k 1g 1", "setplot previous",
                    f"wrdata model_noise_{node}.txt all"]
+
+    # bias nodes alone, then the period change they make together
+    chain, period_output = period_chain(sensitivities)
+    body += chain
+    for name, output in (*((role, bias_voltage(role, output=True)) for role in BIAS_ROLES),
+                         ("period", period_output)):
+        script += [f"noise {output} vhold dec {BIAS_NOISE_POINTS} 1k 1g 1", "setplot previous",
+                   f"wrdata model_noise_{name}.txt all"]
     script += ["noise v(xline_core.vctrl) vhold dec 1 1k 1g 1", "setplot previous", "wrdata model_noise_off.txt all",
                f"alter v_up = {vdd}", "alter v_upb = 0", f"alter v_dn = {vdd}", "alter v_dnb = 0", "op",
                "noise v(xline_core.vctrl) vhold dec 1 1k 1g 1", "setplot previous", "wrdata model_noise_on.txt all"]
@@ -304,7 +396,7 @@ def noise_run(setup, band, vctrl):
     if any(not 0.1 * vdd < value < 0.9 * vdd for value in held.values()):
         raise BenchError(f"the line's operating point is not metastable: {held}")
     tables = {name: noise.read_noise_table(setup.folder / f"model_noise_{name}.txt")
-              for name in (*KICK_NODES, "off", "on")}
+              for name in (*KICK_NODES, "off", "on", *BIAS_ROLES, "period")}
     return tables
 
 
@@ -319,16 +411,11 @@ def transitions(setup, cells):
     return count_found
 
 
-def log_interpolated(frequency, density):
-    """A density known at a few frequencies, interpolated in log-log and held flat beyond them."""
-    floor = np.maximum(density, 1e-300)
-    return lambda f: np.exp(np.interp(np.log(f), np.log(frequency), np.log(floor)))
-
-
 def jitter_sources(setup, band, vctrl, kvco, c_loop):
     with ThreadPoolExecutor(2) as pool:
         kicks = pool.submit(kick_run, setup, band, vctrl)
-        tables = noise_run(setup, band, vctrl)
+        sensitivities, held, drift = bias_step_run(setup, band, vctrl)
+        tables = noise_run(setup, band, vctrl, sensitivities)
         period, isf = kicks.result()
 
     def currents(name):
@@ -362,13 +449,34 @@ def jitter_sources(setup, band, vctrl, kvco, c_loop):
     # reference path and output buffer, each inverter taken as noisy as one transition of the line
     per_transition = math.sqrt(white / (2 * len(KICK_NODES)))
     stages = transitions(setup, ("ref_buffer", "out_buffer")) + 1
-    return {
-        "line_thermal": noise.Sources(line_white=math.sqrt(white), period_psd=log_interpolated(frequency, slow)),
-        "line_flicker": noise.Sources(period_psd=log_interpolated(frequency, flicker)),
-        "vctrl": noise.Sources(period_psd=log_interpolated(frequency, gain ** 2 * coupled), vctrl_period=step),
-        "bias": noise.Sources(period_psd=log_interpolated(frequency, bias ** 2)),
+    sources = {
+        "line_thermal": noise.Sources(line_white=math.sqrt(white),
+                                      period_psd=noise.log_interpolated(frequency, slow)),
+        "line_flicker": noise.Sources(period_psd=noise.log_interpolated(frequency, flicker)),
+        "vctrl": noise.Sources(period_psd=noise.log_interpolated(frequency, gain ** 2 * coupled),
+                               vctrl_period=step),
+        "bias": noise.Sources(period_psd=noise.log_interpolated(frequency, bias ** 2)),
         "buffers": noise.Sources(edge_white=per_transition * math.sqrt(stages)),
-    }, {"period": period, "isf": isf, "stages": stages}
+    }
+
+    # Bias nodes, each as its own voltage density through the line's sensitivity to it, and together from
+    # the weighted .noise output, which is in ps.
+    nodes, volts = {}, {}
+    for role in BIAS_ROLES:
+        frequency, density = bias_density(tables[role])
+        volts[role] = noise.band_density_rms(frequency, density)
+        nodes[role] = noise.Sources(period_psd=noise.node_period_psd(frequency, density, sensitivities[role]))
+    frequency, density = bias_density(tables["period"])
+    together = noise.Sources(period_psd=noise.node_period_psd(frequency, density * 1e-24, 1.0))
+    return sources, {"period": period, "isf": isf, "stages": stages, "sensitivities": sensitivities,
+                     "held": held, "drift": drift, "node_volts": volts, "nodes": nodes, "nodes_together": together}
+
+
+def bias_density(table):
+    try:
+        return noise.group_density(table, NOISE_GROUPS, "xline_core", "bias")
+    except noise.NoiseError as error:
+        raise BenchError(str(error)) from None
 
 
 PHASE_NOISE_FILE = "phase_noise.csv"
@@ -632,12 +740,29 @@ def fit_and_lock(setup, options, settle_job=None):
     for node, isf in details["isf"].items():
         print(f"isf_{node}_square = {isf.square:.4e}")
         print(f"isf_{node}_slow = {isf.slow:.4e}")
-    total = 0.0
+    terms = {}
     for name, source in sources.items():
+        terms[name] = noise.integrated_jitter(source, 8, trims[8]["beta"], params.f_ref)
+        print(f"rj_{name}_ps = {terms[name] * 1e12:.4f}")
+    print(f"rj_ps = {math.sqrt(sum(value ** 2 for value in terms.values())) * 1e12:.4f}")
+
+    # Bias nodes through the loop. The new total takes them in place of rj_bias, which counts the same
+    # devices as currents into A, MID and FB.
+    for role in BIAS_ROLES:
+        print(f"bias_node_{role}_v = {details['held'][role]:.4f}")
+        print(f"bias_node_{role}_ps_per_mv = {details['sensitivities'][role] * 1e-3 * 1e12:.4f}")
+        print(f"bias_node_{role}_uv_rms = {details['node_volts'][role] * 1e6:.1f}")
+    print(f"bias_step_drift_ps = {details['drift'] * 1e12:.4f}")
+    separate = 0.0
+    for role, source in details["nodes"].items():
         value = noise.integrated_jitter(source, 8, trims[8]["beta"], params.f_ref)
-        total += value ** 2
-        print(f"rj_{name}_ps = {value * 1e12:.4f}")
-    print(f"rj_ps = {math.sqrt(total) * 1e12:.4f}")
+        separate += value ** 2
+        print(f"rj_node_{role}_ps = {value * 1e12:.4f}")
+    print(f"rj_nodes_separate_ps = {math.sqrt(separate) * 1e12:.4f}")
+    together = noise.integrated_jitter(details["nodes_together"], 8, trims[8]["beta"], params.f_ref)
+    print(f"rj_nodes_ps = {together * 1e12:.4f}")
+    others = sum(value ** 2 for name, value in terms.items() if name != "bias")
+    print(f"rj_with_nodes_ps = {math.sqrt(others + together ** 2) * 1e12:.4f}")
     write_phase_noise(sources, trims[8]["beta"], params.f_ref, setup.folder / PHASE_NOISE_FILE)
 
     if options.no_lock:
