@@ -421,7 +421,7 @@ LINE_RATE = 8 * F_REF
 def test_colored_noise_white_variance():
     rng = np.random.default_rng(3)
     values = colored_noise(lambda f: np.full_like(f, 2e-24), 1 << 16, LINE_RATE, rng)
-    assert np.var(values) == pytest.approx(2e-24 * LINE_RATE / 2, rel=0.03)
+    assert np.var(values) == pytest.approx(2e-24 * LINE_RATE / 2, rel=0.03, abs=0)
 
 
 def test_colored_noise_rejects_negative_density():
@@ -433,7 +433,7 @@ def test_band_rms_of_tones():
     time = np.arange(1 << 17) / LINE_RATE
     inside = 3e-12 * np.sin(2 * np.pi * 1e6 * time)
     outside = 5e-12 * np.sin(2 * np.pi * 200e6 * time)
-    assert band_rms(inside + outside, LINE_RATE) == pytest.approx(3e-12 / math.sqrt(2), rel=0.02)
+    assert band_rms(inside + outside, LINE_RATE) == pytest.approx(3e-12 / math.sqrt(2), rel=0.02, abs=0)
     assert band_rms(outside, LINE_RATE) < 0.01e-12
 
 
@@ -446,15 +446,15 @@ def test_line_white_accumulates_over_the_cycle_only():
     # Edge j of a reference cycle carries j periods of white noise, so the mean square is (N-1)/2 periods
     sigma = 1e-12
     errors = output_errors(Sources(line_white=sigma), 8, 0.0, F_REF, cycles=1 << 13)
-    assert np.sqrt(np.mean(errors ** 2)) == pytest.approx(sigma * math.sqrt(3.5), rel=0.03)
+    assert np.sqrt(np.mean(errors ** 2)) == pytest.approx(sigma * math.sqrt(3.5), rel=0.03, abs=0)
     doubled = output_errors(Sources(line_white=2 * sigma), 8, 0.0, F_REF, cycles=1 << 13)
-    assert np.sqrt(np.mean(doubled ** 2)) == pytest.approx(2 * sigma * math.sqrt(3.5), rel=0.03)
+    assert np.sqrt(np.mean(doubled ** 2)) == pytest.approx(2 * sigma * math.sqrt(3.5), rel=0.03, abs=0)
 
 
 def test_edge_white_band_share():
     sigma = 2e-12
     jitter = integrated_jitter(Sources(edge_white=sigma), 8, 0.1, F_REF)
-    assert jitter == pytest.approx(sigma * math.sqrt((50e6 - 10e3) / 400e6), rel=0.05)
+    assert jitter == pytest.approx(sigma * math.sqrt((50e6 - 10e3) / 400e6), rel=0.05, abs=0)
 
 
 def test_loop_suppresses_slow_period_noise():
@@ -469,7 +469,7 @@ def test_loop_passes_fast_period_noise():
     fast = Sources(period_psd=lambda f: np.where(f > 20e6, 1e-30 / f, 0.0))
     open_loop = integrated_jitter(fast, 8, 1e-6, F_REF)
     closed = integrated_jitter(fast, 8, 0.1, F_REF)
-    assert closed == pytest.approx(open_loop, rel=0.15)
+    assert closed == pytest.approx(open_loop, rel=0.15, abs=0)
 
 
 def test_vctrl_steps_need_the_loop():
