@@ -315,7 +315,7 @@ def node_period_psd(frequency, density, sensitivity):
     if frequency.size < 2 or frequency.shape != density.shape or np.any(np.diff(frequency) <= 0):
         raise NoiseError("node_period_psd: need two or more rising frequencies, each with a density")
     if np.any(density < 0) or not np.all(np.isfinite(density)) or not math.isfinite(sensitivity):
-        raise NoiseError("node_period_psd: density or sensitivity is negative or not finite")
+        raise NoiseError("node_period_psd: a density is negative or not finite, or the sensitivity is not finite")
     return log_interpolated(frequency, sensitivity ** 2 * density)
 
 
