@@ -39,8 +39,9 @@ Loop
    error at injection off the period each reference cycle, and integrates the output edges' error from
    10 kHz to 50 MHz.
 
-rj_ps and its terms are printed as before. rj_with_nodes_ps takes rj_nodes_ps in place of rj_bias_ps, because
-both count the same devices: rj_bias_ps reads them as noise currents into A, MID and FB with those nodes held.
+rj_ps, the estimate that row jitter holds, takes rj_nodes_ps in place of rj_bias_ps, because both count the same
+devices: rj_bias_ps reads them as noise currents into A, MID and FB with those nodes held. The earlier total, with
+rj_bias_ps, is still printed as rj_bias_as_currents_total_ps.
 
 Figures
 -------
@@ -55,7 +56,8 @@ bias_step_drift_ps              change of the held period from the first held wi
 rj_node_ROLE_ps                 integrated jitter from that node alone
 rj_nodes_separate_ps            root sum of squares of the three, as if independent
 rj_nodes_ps                     the three together, from the weighted .noise
-rj_with_nodes_ps                total with rj_nodes_ps in place of rj_bias_ps
+rj_ps                           total with rj_nodes_ps in place of rj_bias_ps
+rj_bias_as_currents_total_ps    total with rj_bias_ps, as the estimate was made before
 ==============================  ====================================================================
 
 Results
@@ -82,8 +84,8 @@ rj_node_vnw_ps                     0.26          0.21          0.27
 rj_nodes_separate_ps               6.20          4.03          6.11
 rj_nodes_ps                        6.44          4.20          6.40
 rj_bias_ps (currents, as before)   2.28          2.97          2.09
-rj_ps (as before)                  3.60          4.22          3.51
-rj_with_nodes_ps                   7.01          5.16          6.99
+total with rj_bias_ps              3.60          4.22          3.51
+total with rj_nodes_ps (rj_ps)     7.01          5.16          6.99
 =================================  ============  ============  ============
 
 VBN_FIX carries nearly all of the bias term. Six devices give 78 to 85 % of its noise power at the three corners
@@ -92,4 +94,5 @@ and xmp_thc in line_bias, which make VR and VBN_FIX from it. The well servo adds
 total stays under 8 ps at every corner, but the bias nodes together give 4.2 to 6.4 ps against a budget of 2 ps,
 which waits for a decoupled and quieter VR.
 
-The phase-noise table (phase_noise.csv) and the jitter plot still show the five terms of rj_ps only.
+In these runs the two totals were printed as rj_ps (with rj_bias_ps) and rj_with_nodes_ps. The phase-noise table
+(phase_noise.csv) and the jitter plot still show the five terms with rj_bias_ps only.

@@ -744,9 +744,9 @@ def fit_and_lock(setup, options, settle_job=None):
     for name, source in sources.items():
         terms[name] = noise.integrated_jitter(source, 8, trims[8]["beta"], params.f_ref)
         print(f"rj_{name}_ps = {terms[name] * 1e12:.4f}")
-    print(f"rj_ps = {math.sqrt(sum(value ** 2 for value in terms.values())) * 1e12:.4f}")
+    print(f"rj_bias_as_currents_total_ps = {math.sqrt(sum(value ** 2 for value in terms.values())) * 1e12:.4f}")
 
-    # Bias nodes through the loop. The new total takes them in place of rj_bias, which counts the same
+    # Bias nodes through the loop. The total takes them in place of rj_bias, which counts the same
     # devices as currents into A, MID and FB.
     for role in BIAS_ROLES:
         print(f"bias_node_{role}_v = {details['held'][role]:.4f}")
@@ -762,7 +762,7 @@ def fit_and_lock(setup, options, settle_job=None):
     together = noise.integrated_jitter(details["nodes_together"], 8, trims[8]["beta"], params.f_ref)
     print(f"rj_nodes_ps = {together * 1e12:.4f}")
     others = sum(value ** 2 for name, value in terms.items() if name != "bias")
-    print(f"rj_with_nodes_ps = {math.sqrt(others + together ** 2) * 1e12:.4f}")
+    print(f"rj_ps = {math.sqrt(others + together ** 2) * 1e12:.4f}")
     write_phase_noise(sources, trims[8]["beta"], params.f_ref, setup.folder / PHASE_NOISE_FILE)
 
     if options.no_lock:
