@@ -196,8 +196,63 @@ def peaking_db(beta, n):
 
 
 def band_target(n):
-    """8-cycle count that the band search holds the chosen band at or under, 3 % above 8*N."""
-    return round(8 * n * 1.03)
+    """8-cycle count at the mid preset that the band search aims at."""
+    return BAND_WINDOW * n
+
+
+# A side of the target never counted reads as the counter's top, so the lower band is kept.
+UNCOUNTED = (1 << COUNT_BITS) - 1
+
+
+class BandSearch:
+    """The logic's band search, one 8-cycle count at the mid preset a step.
+
+    A successive approximation over four bits from band 8 ends on the highest band counting at most 8*N,
+    and the band above it is always among the bands counted on the way. The last counts on either side of
+    the target are therefore that pair, and the upper band is kept when the two add up to 16*N or less (a
+    tie goes up). Band 0 is never counted, and when every band counted is fast the search ends there.
+    """
+
+    def __init__(self, n):
+        if n not in (6, 8):
+            raise ModelError(f"N must be 6 or 8, not {n}")
+        self.n = n
+        self.bit = 8
+        self.result = 0
+        self.below = self.above = UNCOUNTED
+        self.counted = {}
+        self.band = None
+
+    @property
+    def trial(self):
+        """The band to count next, or None once the search has ended."""
+        return None if self.band is not None else self.result | self.bit
+
+    def take(self, count):
+        if self.band is not None:
+            raise ModelError("band search: a count after the search ended")
+        if isinstance(count, bool) or not isinstance(count, int) or not 0 <= count <= UNCOUNTED:
+            raise ModelError(f"band search: count {count!r} is not 0 to {UNCOUNTED}")
+        trial = self.result | self.bit
+        self.counted[trial] = count
+        if count <= band_target(self.n):
+            self.result = trial
+            self.below = count
+        else:
+            self.above = count
+        self.bit >>= 1
+        if self.bit == 0:
+            upper = self.below + self.above <= 2 * band_target(self.n)
+            self.band = self.result + 1 if upper else self.result
+        return self.band
+
+
+def band_search(count, n):
+    """The band that the logic keeps, and {band: count} of every band counted; count(band) gives the count."""
+    search = BandSearch(n)
+    while search.trial is not None:
+        search.take(count(search.trial))
+    return search.band, search.counted
 
 
 def window_count(frequency, cycles, f_ref):

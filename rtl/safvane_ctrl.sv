@@ -1,9 +1,9 @@
 // Start-up sequencer, lock detector and register block of the Safvane multiplying DLL, all on REFCLK.
-// After a cold start we let the bias settle, then search the band and the preset by counting line cycles
-// over windows of 8 and 16 reference cycles, trim the pump current from two 32-cycle counts 4 codes either
-// side of the searched preset, and start injection aligned to REFCLK's falling edge. LOCK follows 32 clean
-// cycles of the PFD's window flags, and four flagged cycles in a row drop it. Bypass is a state of its own
-// that freezes the codes and holds the detector in reset.
+// After a cold start we let the bias settle, then search the band (nearest 8*N at the mid preset) and the
+// preset by counting line cycles over windows of 8 and 16 reference cycles, trim the pump current from two
+// 32-cycle counts 4 codes either side of the searched preset, and start injection aligned to REFCLK's falling
+// edge. LOCK follows 32 clean cycles of the PFD's window flags, and four flagged cycles in a row drop it.
+// Bypass is a state of its own that freezes the codes and holds the detector in reset.
 
 module safvane_ctrl (
   input  logic       refclk,
@@ -97,6 +97,8 @@ module safvane_ctrl (
   logic [5:0] slot;
   logic [3:0] band_bit;
   logic [3:0] band_result;
+  logic [8:0] count_below;
+  logic [8:0] count_above;
   logic [4:0] preset_bit;
   logic [4:0] preset_result;
   logic [4:0] preset_valid;
@@ -119,9 +121,7 @@ module safvane_ctrl (
   logic lead_meta, lead_sync, lag_meta, lag_sync;
 
   // Search targets
-  // The band target sits 3 % above 8*N, so the chosen band meets the target near the mid preset and leaves room
-  // on both sides for the preset search.
-  wire [8:0]  band_target   = mode_n6 ? 9'd49 : 9'd66;
+  wire [8:0]  band_target   = mode_n6 ? 9'd48 : 9'd64;
   wire [8:0]  preset_target = mode_n6 ? 9'd96 : 9'd128;
   wire [10:0] trim_product  = mode_n6 ? ({3'd0, trim_target} << 2) + ({3'd0, trim_target} << 1)
                                       : {3'd0, trim_target} << 3;
@@ -239,6 +239,8 @@ module safvane_ctrl (
       slot            <= 6'd0;
       band_bit        <= 4'd0;
       band_result     <= 4'd0;
+      count_below     <= 9'h1ff;
+      count_above     <= 9'h1ff;
       preset_bit      <= 5'd0;
       preset_result   <= 5'd0;
       preset_valid    <= PRESET_MID;
@@ -260,6 +262,8 @@ module safvane_ctrl (
       logic        restart;
       logic        resting;
       logic [3:0]  band_found;
+      logic        band_slow;
+      logic [9:0]  bracket_sum;
       logic [4:0]  preset_found;
       logic        finish_preset;
       logic [9:0]  delta;
@@ -303,16 +307,26 @@ module safvane_ctrl (
           else
             settle_left <= settle_left - 10'd1;
 
-        // Band search, highest band at most 3 % fast at the mid preset
+        // Band search, nearest 8*N at the mid preset
+        // The successive approximation ends on the highest band counting at most 8*N, and the band above it
+        // was always probed on the way, so the last counts on either side of the target are that pair. A side
+        // never counted keeps 511, which leaves the lower band (band 15 at the top, band 0 unprobed at the bottom).
         BAND:
           if (band_override) begin
             band   <= band_set;
             target = PRESET;
           end else if (window_done) begin
-            band_found  = cnt_held <= band_target ? band : band_result;
+            band_slow   = cnt_held <= band_target;
+            band_found  = band_slow ? band : band_result;
             band_result <= band_found;
+            if (band_slow)
+              count_below <= cnt_held;
+            else
+              count_above <= cnt_held;
             if (band_bit == 4'b0001) begin
-              band   <= band_found;
+              bracket_sum = band_slow ? {1'b0, cnt_held} + {1'b0, count_above}
+                                      : {1'b0, count_below} + {1'b0, cnt_held};
+              band   <= bracket_sum <= {band_target, 1'b0} ? band_found + 4'd1 : band_found;
               target = PRESET;
             end else begin
               band_bit <= band_bit >> 1;
@@ -494,6 +508,8 @@ module safvane_ctrl (
             cnt_clr      <= 1'b1;
             band_bit     <= 4'b1000;
             band_result  <= 4'd0;
+            count_below  <= 9'h1ff;
+            count_above  <= 9'h1ff;
             band         <= 4'b1000;
             vpre         <= PRESET_MID;
             cal_fail     <= 1'b0;

@@ -4,9 +4,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.loop import (Analog, Loop, ModelError, Params, bandwidth, line_frequency, load_params, loop_gain,
-                        nominal_params, peaking_db, preset_search_points, save_params, step_response, trim_code,
-                        trim_from_points, trim_presets)
+from model.loop import (Analog, BandSearch, Loop, ModelError, Params, band_search, bandwidth, line_frequency,
+                        load_params, loop_gain, nominal_params, peaking_db, preset_search_points, save_params,
+                        step_response, trim_code, trim_from_points, trim_presets)
 from model.measure import MeasureError, step_disagreement
 from model.noise import (NoiseError, Sources, band_rms, colored_noise, group_densities, integrated_jitter,
                          kick_shifts, output_errors, phase_noise, read_noise_table, sensitivity)
@@ -239,6 +239,64 @@ def test_fixed_presets_miss_the_local_slope():
     points = local_slope_band()
     assert (points[25] - points[6]) / (0.0226 * 19) == pytest.approx(245.6e6, rel=0.005)
 
+
+# Band search
+
+@pytest.mark.parametrize("counts, n, band, counted", [
+    # band 4 at 60 and band 5 at 65 against 64: 5 is nearer, and the pair comes from the second and last steps
+    ([40 + 5 * b for b in range(16)], 8, 5, {8: 80, 4: 60, 6: 70, 5: 65}),
+    # 62 and 67: 4 is nearer
+    ([42 + 5 * b for b in range(16)], 8, 4, {8: 82, 4: 62, 6: 72, 5: 67}),
+    # 62 and 66 sum to 128, a tie, which goes up
+    ([30 + 8 * b for b in range(4)] + [62, 66] + [70 + b for b in range(10)], 8, 5, {8: 72, 4: 62, 6: 70, 5: 66}),
+    # N=6: 46 and 50 tie at 96 and go up, 46 and 51 stay
+    ([30 + 4 * b for b in range(16)], 6, 5, {8: 62, 4: 46, 6: 54, 5: 50}),
+    ([31 + 4 * b for b in range(4)] + [46, 51] + [60 + b for b in range(10)], 6, 4, {8: 62, 4: 46, 6: 60, 5: 51}),
+    # the pair from the last two steps, band 11 at 64 exactly
+    ([20 + 4 * b for b in range(16)], 8, 11, {8: 52, 12: 68, 10: 60, 11: 64}),
+    # every band slow ends on 15, every band fast on 0, which is never counted
+    ([10 + 3 * b for b in range(16)], 8, 15, {8: 34, 12: 46, 14: 52, 15: 55}),
+    ([70 + b for b in range(16)], 8, 0, {8: 78, 4: 74, 2: 72, 1: 71}),
+    # band 0 slow and band 1 fast: band 0 is kept unseen even though band 1 is nearer
+    ([50] + [65 + b for b in range(15)], 8, 0, {8: 72, 4: 68, 2: 66, 1: 65}),
+])
+def test_band_search(counts, n, band, counted):
+    assert band_search(lambda trial: counts[trial], n) == (band, counted)
+
+
+def test_band_search_is_nearest():
+    # random rising tables whose band 1 counts at most 8*N, against a plain nearest with ties going up
+    generator = np.random.default_rng(7)
+    for _ in range(300):
+        n = int(generator.choice((6, 8)))
+        counts = np.cumsum(generator.integers(1, 9, 16)) + int(generator.integers(8 * n - 90, 8 * n - 2))
+        counts = [int(count) for count in counts]
+        if counts[0] < 0 or counts[1] > 8 * n or counts[-1] > 511:
+            continue
+        distance = [abs(count - 8 * n) for count in counts]
+        nearest = max(b for b in range(16) if distance[b] == min(distance))
+        assert band_search(lambda trial: counts[trial], n)[0] == nearest, (n, counts)
+
+
+@pytest.mark.parametrize("count, words", [(-1, "not 0 to 511"), (512, "not 0 to 511"), (64.0, "not 0 to 511"),
+                                          (None, "not 0 to 511"), (True, "not 0 to 511")])
+def test_band_search_rejects_count(count, words):
+    with pytest.raises(ModelError, match=words):
+        BandSearch(8).take(count)
+
+
+def test_band_search_ends_after_four_counts():
+    search = BandSearch(8)
+    for count in (50, 70, 60, 64):
+        search.take(count)
+    assert search.trial is None and search.band == 11
+    with pytest.raises(ModelError, match="after the search ended"):
+        search.take(64)
+    with pytest.raises(ModelError, match="N must be"):
+        BandSearch(7)
+
+
+# Preset search and trim
 
 @pytest.mark.parametrize("points, searched, wanted", [
     ({16: 700e6}, None, {20}),                    # slow at 16: measure 4 codes up

@@ -2,6 +2,7 @@
 
 import os
 from dataclasses import replace
+from pathlib import Path
 
 import cocotb
 
@@ -16,6 +17,7 @@ LOCK_LIMIT_US = 10.0
 RELOCK_LIMIT_US = 3.0
 # LEAD and LAG fire beyond 60 ps, which is 0.6 % of a 100 MHz reference
 FREQUENCY_TOLERANCE = 0.006
+SLOW_TABLE = Path(__file__).resolve().parents[2] / "tests/cases/logic_ss.json"
 
 
 def nominal():
@@ -33,6 +35,36 @@ def first_injection(history):
         if history[index]["inj_en"] and not history[index - 1]["inj_en"]:
             return history[index], history[index + 1]
     return None, None
+
+
+def band_searches(history):
+    """(N, counts by band, band kept) of every band search that ran its four windows."""
+    searches, counts = [], {}
+    for before, entry in zip(history, history[1:]):
+        if entry["state"] == STATES["BAND"] and before["cnt_en"] and not entry["cnt_en"] and not entry["cnt_clr"]:
+            # every search starts at band 8
+            if before["band"] == 8:
+                counts = {}
+            counts[before["band"]] = entry["count"]
+        if before["state"] == STATES["BAND"] and entry["state"] == STATES["PRESET"] and len(counts) == 4:
+            searches.append((6 if entry["n6"] else 8, counts, entry["band"]))
+            counts = {}
+    return searches
+
+
+def check_band_searches(case, label, history):
+    """Every band search in history ends on the band that the model's search takes from the same counts."""
+    searches = band_searches(history)
+    if not case.check(searches, f"{label}: no band search seen"):
+        return []
+    for n, counts, band in searches:
+        try:
+            expected = loop.band_search(lambda trial: counts[trial], n)[0]
+        except KeyError as error:
+            expected = f"a count of band {error} that the logic did not take"
+        case.check(band == expected, f"{label}: band search on counts {counts} at N={n} kept band {band}, "
+                                     f"the model keeps {expected}")
+    return searches
 
 
 def trim_windows(history):
@@ -75,7 +107,8 @@ def check_trim_windows(closed, case, label, history, n):
     return windows[-2:]
 
 
-async def expect_lock(closed, case, label, limit_cycles, limit_us=None, check_beta=True, check_trim=True):
+async def expect_lock(closed, case, label, limit_cycles, limit_us=None, check_beta=True, check_trim=True,
+                      check_search=True):
     """Run to LOCK and check the hand-over to injection and the loop in lock; returns the time taken in us."""
     start = closed.cycle
     # a relock from lock starts once LOCK has fallen
@@ -104,7 +137,9 @@ async def expect_lock(closed, case, label, limit_cycles, limit_us=None, check_be
         case.check(-quarter < error < 0, f"{label}: first injected error {error * 1e12:.1f} ps is not a lead "
                                          f"under T/4 ({quarter * 1e12:.0f} ps)")
 
-    # trim windows and the ICP code from their counts
+    # band search as the model makes it, then the trim windows and the ICP code from their counts
+    if check_search:
+        check_band_searches(case, label, closed.history[start:])
     if check_trim:
         check_trim_windows(closed, case, label, closed.history[start:], n)
 
@@ -390,7 +425,7 @@ async def registers(dut):
                                                                        "overrides were set")
     force_flags(closed, 4)
     start = closed.cycle
-    await expect_lock(closed, case, "lock with every override", 1000, check_trim=False)
+    await expect_lock(closed, case, "lock with every override", 1000, check_trim=False, check_search=False)
     since = closed.history[start:]
     case.check(all(entry["band"] == searched_band - 1 for entry in since
                    if entry["state"] in (STATES["PRESET"], STATES["TRIM"], STATES["TRACK"])),

@@ -142,21 +142,21 @@ def free_frequencies(setup, points):
 
 
 def search_both(setup, presets):
-    """The logic's band search at the mid preset for N=8 and N=6 side by side: the highest band whose 8-cycle
-    count is at most its target. Then the chosen bands at the searched preset and 4 codes either side.
+    """The logic's band search at the mid preset for N=8 and N=6 side by side (loop.BandSearch, nearest 8*N).
+    Then the chosen bands at the searched preset and 4 codes either side.
 
     The searched preset is found from measured points, 4 codes apart until they bracket the target, and then
     the searched preset and its trim codes are measured too. Returns {N: (band, visited bands, measured codes)}.
     """
-    bands = {8: 0, 6: 0}
+    searches = {8: loop.BandSearch(8), 6: loop.BandSearch(6)}
     visited = {8: {}, 6: {}}
-    for bit in (8, 4, 2, 1):
-        trials = {n: bands[n] | bit for n in bands}
-        found = free_frequencies(setup, [(trials[n], presets[16]) for n in bands])
-        for n, frequency in zip(bands, found):
+    while any(search.trial is not None for search in searches.values()):
+        trials = {n: search.trial for n, search in searches.items() if search.trial is not None}
+        found = free_frequencies(setup, [(trials[n], presets[16]) for n in trials])
+        for n, frequency in zip(trials, found):
             visited[n][trials[n]] = frequency
-            if count(frequency, loop.BAND_WINDOW) <= loop.band_target(n):
-                bands[n] = trials[n]
+            searches[n].take(count(frequency, loop.BAND_WINDOW))
+    bands = {n: search.band for n, search in searches.items()}
     measured = {n: {16: free_frequency(setup, bands[n], presets[16])} for n in bands}
     for n in bands:
         visited[n][bands[n]] = measured[n][16]
