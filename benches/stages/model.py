@@ -130,7 +130,10 @@ def free_frequency(setup, band, vctrl):
 
 
 def count(frequency, cycles):
-    return math.floor(frequency * cycles * T_REF)
+    """The likelier count of a window that starts at a random phase of the line."""
+    # The count is floor or floor + 1. A plain floor kept the farther band at ss and N=6, where bands 12 and 13
+    # run at 46.9 and 50.9 counts against 48.
+    return round(frequency * cycles * T_REF)
 
 
 def free_frequencies(setup, points):
