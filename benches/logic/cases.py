@@ -660,3 +660,68 @@ async def band_gap(dut):
         aligned, injected = first_injection(closed.history)
         case.check(injected is not None and injected["error"] < 0, f"{label}: first injection not a lead")
     save_record(case)
+
+
+def with_step(params, step, band=11):
+    """Bands a ratio step apart at every control, each shaped as the given band of params."""
+    volts, hertz = params.tuning[band]
+    tuning = {code: (volts, tuple(f * step ** (code - band) for f in hertz)) for code in range(16)}
+    return replace(params, tuning=tuning)
+
+
+@cocotb.test()
+async def band_nearest(dut):
+    case = Case("band_nearest", dut._log)
+    # A band 4 % fast lies past the former 3 % limit but nearer than the band below it, 5.5 % slow when bands
+    # are 10 % apart. A band 4 % slow is nearer than one 7.7 % fast when bands are 12 % apart.
+    for step, band, offset, control, expected in ((1.10, 11, -0.04, DEFAULT, 11),
+                                                  (1.10, 7, -0.04, DEFAULT | MODE_N6, 7),
+                                                  (1.12, 10, +0.04, DEFAULT, 10)):
+        params = with_step(nominal(), step)
+        n = 6 if control & MODE_N6 else 8
+        middle = loop.line_frequency(params, band, params.preset_volts[16])
+        target = middle * (1 + offset)
+        label = f"bands {(step - 1) * 100:.0f} % apart, N={n}, target {offset * 100:+.0f} % from band {band}"
+        closed = Closed(dut, loop.Analog(params, f_ref=target / n))
+        await closed.start(control)
+        if await expect_lock(closed, case, label, 1500, LOCK_LIMIT_US) is None:
+            continue
+        searches = band_searches(closed.history)
+        kept = searches[-1][2] if searches else None
+        case.check(kept == expected, f"{label}: band search kept band {kept}, expected {expected}")
+        pins = closed.pins()
+        case.check(pins["band"] == expected, f"{label}: locked in band {pins['band']}, expected {expected}")
+        dut._log.info("%s: band %d, preset %d, VCTRL %.3f V", label, pins["band"], pins["vpre"],
+                      closed.history[-1]["vctrl"])
+    save_record(case)
+
+
+@cocotb.test()
+async def end_band_presets(dut):
+    case = Case("end_band_presets", dut._log)
+    for name, params in (("nominal", nominal()), ("ss", loop.load_params(SLOW_TABLE))):
+        presets = params.preset_volts
+        rate = lambda band, volts: loop.line_frequency(params, band, volts)  # noqa: E731
+        top, bottom = rate(15, presets[-1]), rate(0, presets[0])
+        # inside an end band but beyond its presets, and just outside the band set at the presets' ends
+        inside_top = (rate(15, loop.VCTRL_MIN) + rate(15, presets[0])) / 2
+        inside_bottom = (rate(0, presets[-1]) + rate(0, loop.VCTRL_MAX)) / 2
+        for label, target, band, preset in (("band 15 below its lowest preset", inside_top, None, None),
+                                            ("band 0 above its highest preset", inside_bottom, None, None),
+                                            ("1 % above band 15 at preset 31", top * 1.01, 15, 31),
+                                            ("1 % below band 0 at preset 0", bottom * 0.99, 0, 0)):
+            label = f"{name} table, {label} ({target / 1e6:.1f} MHz)"
+            closed = Closed(dut, loop.Analog(params, f_ref=target / 8))
+            await closed.start()
+            if band is None:
+                if await expect_lock(closed, case, label, 1500, check_beta=False) is not None:
+                    pins = closed.pins()
+                    dut._log.info("%s: locked in band %d, preset %d, VCTRL %.3f V", label, pins["band"], pins["vpre"],
+                                  closed.history[-1]["vctrl"])
+                continue
+            await expect_failure(closed, case, label, 1500)
+            pins = closed.pins()
+            case.check((pins["band"], pins["vpre"]) == (band, preset),
+                       f"{label}: CAL_FAIL at band {pins['band']} and preset {pins['vpre']}, "
+                       f"expected {band} and {preset}")
+    save_record(case)
