@@ -111,19 +111,38 @@ then high for the window's 8, 16 or 32 cycles. One more cycle with both low foll
 register, and the decision is taken from that register at the end of the next cycle. A window of W cycles
 therefore takes W + 5.
 
-The band search is a successive approximation over four bits. It keeps the highest band whose count at the mid
-preset is at most 8·N + N/4 (66 at N=8, 49 at N=6). That target lies about 3 % above the line's goal, so the
-chosen band meets the goal close to the mid preset, and the preset search has room on both sides even with a
-10 % band step and a KVCO of 250 MHz/V. The preset search then looks for the lowest code whose count is at
-least 16·N + 1, which leaves the line slightly fast at the first injection. A lead is harmless there, because
-the ring simply waits for REF. The search is a successive approximation too, but each step counts the code one
-below the trial value. After five steps the result has been counted and found fast, except when every code up
-to 30 was slow, and then code 31 is counted in a sixth window.
+The band search ends on the band whose count at the mid preset is nearest 8·N (64 at N=8, 48 at N=6). This
+puts the lock point as close to mid control as the bands allow, so a band kept from calibration has about
+±10 % of room for temperature and supply on either side. The search is a successive approximation over four
+bits from band 8, which by itself would end on the highest band counting at most 8·N. The band just above that
+one is always among the four bands counted, because it is the trial at the lowest zero bit of the result. So
+the logic keeps the last count at or below 8·N and the last count above it, and after the fourth window it
+takes the upper band of that pair when the two counts add up to 16·N or less (a tie goes up). The comparison
+needs no window of its own and is made in the decision cycle of the fourth window, so the search still takes
+four windows of 8 + 5 cycles (52 cycles, 0.52 µs at 100 MHz).
+
+The two counts of the pair do not always come from neighbouring windows. If bands 8, 4, 6 and 5 count 80, 60,
+70 and 65 at N=8, the pair is band 4 from the second window and band 5 from the fourth, and 60 + 65 = 125 keeps
+band 5. A side that was never counted reads 511, which keeps the lower band. This covers two ends. When every
+band counted is slow the search ends on band 15, and when every one is fast it ends on band 0, which is never
+counted. Band 0 is then kept even where band 1 would have been nearer, and the preset search still finds the
+target, with the lock point above mid control.
+
+A count resolves 1.6 % of the target at N=8 and 2.1 % at N=6, and the line's phase at the start of a window can
+add one count. Two bands whose distances from the target differ by less than about two counts can therefore be
+taken either way, so the band kept can be up to about 3 % (N=8) or 4 % (N=6) farther from the target than the
+nearer one.
+
+The preset search then looks for the lowest code whose count is at least 16·N + 1, which leaves the line
+slightly fast at the first injection. A lead is harmless there, because the ring simply waits for REF. The
+search is a successive approximation too, but each step counts the code one below the trial value. After five
+steps the result has been counted and found fast, except when every code up to 30 was slow, and then code 31 is
+counted in a sixth window.
 
 As an example, the nominal run at N=8 (100 MHz reference, lock_n8 below) counts bands 8, 12, 10 and 11 as 54,
-70, 61 and 65 against 66 and keeps band 11. The preset search counts codes 15, 7, 11, 13 and 14 as 129, 120,
-124, 127 and 128 against 129, so it ends on code 15, the lowest code found fast. The first injected error is
-then a lead of 80 ps.
+70, 61 and 65. Band 10 (61) and band 11 (65) bracket 64 and add up to 126, so band 11 is kept. The preset
+search counts codes 15, 7, 11, 13 and 14 as 129, 120, 124, 126 and 128 against 129, so it ends on code 15, the
+lowest code found fast. The first injected error is then a lead of 80 ps.
 
 If the preset search ends on code 0 with the line still fast, and the band is not 0, the band is lowered by one
 and the preset search runs again. Code 31 with the line still slow raises the band in the same way. The band
@@ -294,7 +313,11 @@ discrete-time model of the analog core (model/loop.py). The bench drives REFCLK 
 RTL's outputs just before the rising edge, calls Analog.cycle, and drives CNT, LEAD and LAG back 1 ns after the
 edge. The model runs at the nominal parameters of tests/cases/logic_nominal.json, a typical-like table of 16
 bands from 385 to 1300 MHz with about 300 MHz/V at 800 MHz and a top band step of 9 %, 3 µA per ICP step and
-2 pF. Every case counts its checks, and a case that fails stays in and is listed.
+2 pF. Case end_band_presets also runs on tests/cases/logic_ss.json, the table that bench model fitted at ss on
+the extracted line (the design run `python3 benches/mdll.py model --corner ss --extracted delay_line --folder
+build/model_ss2 --spice-jobs 1` on commit 9be30ca), with the offset set to 0 and a lag limit of 100 ps. Its bands
+run from 187 MHz (band 0 at preset 0) to 880 MHz (band 15 at preset 31). Every case counts its checks, and a
+case that fails stays in and is listed.
 
 .. list-table::
    :header-rows: 1
@@ -302,11 +325,12 @@ bands from 385 to 1300 MHz with about 300 MHz/V at 800 MHz and a top band step o
    * - case
      - what it checks
    * - lock_n8, lock_n6
-     - lock from reset within 10 µs; in every lock of every case also: INJ_EN and PD_EN move only on the falling
-       edge, the pump is off at the first injection, the first injected error is a lead under a quarter of the
-       line period, the two trim windows sit at the searched preset −4 and +4 codes (held inside 0 to 31), the
-       ICP code follows the rounding above, β after trim lies in 0.061 to 0.172, and the line runs within 0.6 %
-       of N·fref
+     - lock from reset within 10 µs; in every lock of every case also: every band search ends on the band that
+       the model's search (loop.BandSearch) keeps from the same four counts, INJ_EN and PD_EN move only on the
+       falling edge, the pump is off at the first injection, the first injected error is a lead under a quarter
+       of the line period, the two trim windows sit at the searched preset −4 and +4 codes (held inside 0 to
+       31), the ICP code follows the rounding above, β after trim lies in 0.061 to 0.172, and the line runs
+       within 0.6 % of N·fref
    * - bypass
      - 100 cycles of bypass from lock with auto-relock set and the PFD flagging every cycle, then 30 more entered
        during a preset search with the sticky loss set: VPRE_EN high, band and preset unchanged, no loss trip,
@@ -336,10 +360,22 @@ bands from 385 to 1300 MHz with about 300 MHz/V at 800 MHz and a top band step o
        0.172; and a third table locking at preset 29, trimmed at codes 23 and 31
    * - band_gap
      - a target in a gap between two bands, reached from either band, ends on the faster side
+   * - band_nearest
+     - bands 10 % apart with the target 4 % below a band's mid-preset rate, at N=8 and N=6, end on that band
+       (the band below is 5.5 % slow, and the former search ended there); bands 12 % apart with the target 4 %
+       above a band's rate end on that band (the band above is 7.7 % fast); all three lock within 10 µs
+   * - end_band_presets
+     - on the nominal and the ss table: a target inside band 15 below its rate at preset 0 and one inside band 0
+       above its rate at preset 31 lock; 1 % above band 15 at preset 31 and 1 % below band 0 at preset 0 end in
+       CAL_FAIL at those codes, with injection off and the preset on
 
 The reset test (benches/logic/reset_test.sv) asserts reset with every input at a defined level, releases it and
 counts the output bits that are ever x or z. Bench model calls closed_loop.run_case("lock_n8" or "relock_n6",
-params, folder) to get the lock and relock times at each corner's fitted parameters.
+params, folder) to get the lock and relock times at each corner's fitted parameters. Before that it runs the
+same band search (loop.BandSearch) on the transistor line at N=8 and N=6 to choose which bands to measure, and
+gives each window the likelier of its two possible counts (the rounded one), because the logic counts a line
+that starts each window at an arbitrary phase. With a plain floor the bench kept band 13 at ss and N=6, where
+bands 12 and 13 run at 46.9 and 50.9 counts against 48 and the logic keeps band 12.
 
 `make cold-start` runs the RTL once more, in Icarus inside ngspice through d_cosim, against the whole core on
 transistors at tt with the extracted line. It starts from reset with nothing preset and runs 9 µs of simulated
@@ -362,10 +398,10 @@ All figures come from the model closed around the RTL, in `python3 benches/logic
      - value
    * - failed checks (logic.failures)
      - 0
-     - 0 of 821
+     - 0 of 1057
    * - cases (logic.cases)
      - at least 7
-     - 14
+     - 16
    * - unknown output bits after reset (logic.unknown_outputs)
      - 0
      - 0
@@ -380,10 +416,16 @@ All figures come from the model closed around the RTL, in `python3 benches/logic
      - 2.75 µs
    * - largest first injected lead over every case (logic.first_lead_max_ps)
      - a quarter of the line period
-     - 186.8 ps (800 MHz just above a gap between bands in band_gap, where the limit is 312 ps)
+     - 196.2 ps (480 MHz from a 60 MHz reference at N=8, where the limit is 521 ps)
    * - β after trim on the square-law table, N=8 and N=6 (logic.local_slope_beta_n8, _n6)
      - 0.085 to 0.115
      - 0.089 and 0.099
+
+In band_nearest the two targets 4 % below a band's rate lock in that band at VCTRL 0.805 V, and the target 4 %
+above a band's rate locks in it at 1.018 V, against 0.91 V at the mid preset. The same case on the RTL of commit
+299cb75, whose search kept the highest band at most 3 % fast, ends the first two on the band below and fails 6 of
+its 54 checks. In end_band_presets the targets inside band 15 and band 0 lock in bands 13 and 3 on both tables,
+and the targets outside end in CAL_FAIL at band 15 and preset 31, and at band 0 and preset 0.
 
 Lock from reset takes one cycle in IDLE after reset, 301 cycles of bias settle, 52 of band search, 105 of preset
 search, 74 of trim, 7 of restore and 39 in TRACK, where the first lead of 80 ps decays inside the PFD's window and
