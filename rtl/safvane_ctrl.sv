@@ -97,8 +97,6 @@ module safvane_ctrl (
   logic [5:0] slot;
   logic [3:0] band_bit;
   logic [3:0] band_result;
-  logic [8:0] count_below;
-  logic [8:0] count_above;
   logic [4:0] preset_bit;
   logic [4:0] preset_result;
   logic [4:0] preset_valid;
@@ -239,8 +237,6 @@ module safvane_ctrl (
       slot            <= 6'd0;
       band_bit        <= 4'd0;
       band_result     <= 4'd0;
-      count_below     <= 9'h1ff;
-      count_above     <= 9'h1ff;
       preset_bit      <= 5'd0;
       preset_result   <= 5'd0;
       preset_valid    <= PRESET_MID;
@@ -311,6 +307,8 @@ module safvane_ctrl (
         // The successive approximation ends on the highest band counting at most 8*N, and the band above it
         // was always probed on the way, so the last counts on either side of the target are that pair. A side
         // never counted keeps 511, which leaves the lower band (band 15 at the top, band 0 unprobed at the bottom).
+        // The pair is held in count_low and remainder, which the trim and the divider only use later. Two
+        // registers of its own cost 18 flops, and with them INJ_EN missed its output budget at the slow corner.
         BAND:
           if (band_override) begin
             band   <= band_set;
@@ -320,12 +318,12 @@ module safvane_ctrl (
             band_found  = band_slow ? band : band_result;
             band_result <= band_found;
             if (band_slow)
-              count_below <= cnt_held;
+              count_low <= cnt_held;
             else
-              count_above <= cnt_held;
+              remainder <= {2'b00, cnt_held};
             if (band_bit == 4'b0001) begin
-              bracket_sum = band_slow ? {1'b0, cnt_held} + {1'b0, count_above}
-                                      : {1'b0, count_below} + {1'b0, cnt_held};
+              bracket_sum = band_slow ? {1'b0, cnt_held} + {1'b0, remainder[8:0]}
+                                      : {1'b0, count_low} + {1'b0, cnt_held};
               band   <= bracket_sum <= {band_target, 1'b0} ? band_found + 4'd1 : band_found;
               target = PRESET;
             end else begin
@@ -508,8 +506,8 @@ module safvane_ctrl (
             cnt_clr      <= 1'b1;
             band_bit     <= 4'b1000;
             band_result  <= 4'd0;
-            count_below  <= 9'h1ff;
-            count_above  <= 9'h1ff;
+            count_low    <= 9'h1ff;
+            remainder    <= 11'h1ff;
             band         <= 4'b1000;
             vpre         <= PRESET_MID;
             cal_fail     <= 1'b0;
