@@ -121,6 +121,12 @@ takes the upper band of that pair when the two counts add up to 16·N or less (a
 needs no window of its own and is made in the decision cycle of the fourth window, so the search still takes
 four windows of 8 + 5 cycles (52 cycles, 0.52 µs at 100 MHz).
 
+The pair is held in count_low and remainder, the registers of the trim's lower count and of the divider, which
+are idle during the band search. With two registers of its own (18 more flops) the OpenROAD flow left INJ_EN
+0.147 ns short of its output budget at the slow corner, because that path runs from a falling-edge flop straight
+to its port and any growth of the clock tree reaches it. Pinning REFCLK beside INJ_EN did not help (−0.159 ns),
+since the tree's three buffer levels set the latency. Sharing the registers gives +0.076 ns (`make flow`).
+
 The two counts of the pair do not always come from neighbouring windows. If bands 8, 4, 6 and 5 count 80, 60,
 70 and 65 at N=8, the pair is band 4 from the second window and band 5 from the fourth, and 60 + 65 = 125 keeps
 band 5. A side that was never counted reads 511, which keeps the lower band. This covers two ends. When every
@@ -426,6 +432,41 @@ above a band's rate locks in it at 1.018 V, against 0.91 V at the mid preset. Th
 299cb75, whose search kept the highest band at most 3 % fast, ends the first two on the band below and fails 6 of
 its 54 checks. In end_band_presets the targets inside band 15 and band 0 lock in bands 13 and 3 on both tables,
 and the targets outside end in CAL_FAIL at band 15 and preset 31, and at band 0 and preset 0.
+
+Bench model closes the same RTL around the model fitted at each corner on the extracted line. The figures below
+come from the design runs `python3 benches/mdll.py model --corner CORNER --extracted delay_line --folder
+build/model_final_CORNER --spice-jobs 1` on commit bf4d9d5, and each time is the worse of the runs with the
+static offset at −20 and +20 ps. The mid preset sits at about 0.91 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - band kept, N=8 and N=6
+     - lock VCTRL, N=8 and N=6
+     - lock from reset (limit 10 µs)
+     - relock N=8 to N=6 (limit 3 µs)
+   * - tt
+     - 13 and 8
+     - 0.861 and 0.914 V
+     - 5.75 µs
+     - 2.87 µs
+   * - ss
+     - 15 and 12
+     - 0.936 and 0.902 V
+     - 5.82 µs
+     - 2.90 µs
+   * - ff
+     - 8 and 0
+     - 0.944 and 0.977 V
+     - 5.80 µs
+     - 2.75 µs
+
+At ff and N=6, band 1 runs at 48.6 counts and band 0 at 47.1, so band 1 usually reads 49 and the search ends on
+band 0, which it never counts. In the run with +20 ps of offset the first injection there is a lag of 6.1 ps, one
+check of the relock case fails, and the bench measures the lag limit (430 ps) before it takes the figures. On
+these tables the former search (at most 3 % fast) would keep the same bands everywhere except there, where it
+kept band 1. The former search was not run at the corners.
 
 Lock from reset takes one cycle in IDLE after reset, 301 cycles of bias settle, 52 of band search, 105 of preset
 search, 74 of trim, 7 of restore and 39 in TRACK, where the first lead of 80 ps decays inside the PFD's window and
