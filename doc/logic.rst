@@ -436,7 +436,8 @@ and the targets outside end in CAL_FAIL at band 15 and preset 31, and at band 0 
 Bench model closes the same RTL around the model fitted at each corner on the extracted line. The figures below
 come from the design runs `python3 benches/mdll.py model --corner CORNER --extracted delay_line --folder
 build/model_final_CORNER --spice-jobs 1` on commit bf4d9d5, and each time is the worse of the runs with the
-static offset at −20 and +20 ps. The mid preset sits at about 0.91 V.
+static offset at −20 and +20 ps. The mid preset (code 16) sits at 0.911 V at tt, 0.868 V at ss and 0.954 V at
+ff, as measured by the bench.
 
 .. list-table::
    :header-rows: 1
