@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 CONFIGS := $(wildcard signoff/*.toml)
 BENCH_DECKS := $(wildcard benches/*.sp)
 
-.PHONY: all tables layout layout-plot extracted benches plots loop loop-ss loop-ff logic flow sweeps line-ends offset-samples crossings inj-phase cold-start datasheet-figures test signoff check clean
+.PHONY: all tables layout layout-plot extracted benches plots loop loop-ss loop-ff logic flow sweeps line-ends offset-samples line-top-samples crossings inj-phase cold-start datasheet-figures test signoff check clean
 
 all: check
 
@@ -79,6 +79,12 @@ OFFSET_LAST ?= 30
 OFFSET_JOBS ?= 2
 offset-samples: extracted
 	$(PYTHON) scripts/offset_samples.py run --first 1 --last $(OFFSET_LAST) --jobs $(OFFSET_JOBS) --spice-jobs 1
+
+# Bench line_top in mismatch samples 1 to 30 at ss, extracted line, recorded in doc/sweeps/line_top.rst
+LINE_TOP_LAST ?= 30
+LINE_TOP_JOBS ?= 2
+line-top-samples: extracted
+	$(PYTHON) scripts/line_top_samples.py run --first 1 --last $(LINE_TOP_LAST) --jobs $(LINE_TOP_JOBS) --spice-jobs 1
 
 # Each block deck once at the crossings of process and temperature, and of devices and passives, extracted line
 crossings: extracted

@@ -36,7 +36,7 @@ RIGHT = SLICE_X[1] + 10.7
 ROW_BITS = ((3, 3, 3), (3, 3, 3), (3, 3, 2), (2, 2, 2), (1, 1, 0))
 ROW_SLOTS = ((3, None), (3, None), (3, 2), (2, None), (1, 0))
 SLOT_Y = (0.2, 0.585)
-SWITCH_WIDTH = 0.5
+SWITCH_WIDTH = 0.42
 
 # Starving and control devices of each stage, in l=0.3 fingers of the given width (um). The floorplan takes up
 # to 6 PMOS fingers of 4.2 um and 5 NMOS fingers in all, fixed ones up to 2.2 um and control ones up to 1.95 um.
@@ -261,6 +261,7 @@ def mux():
     mcon(fb_pad, HIGH)
     hline("met1", HIGH, fb_pad - 0.145, SLICE_X[0] - 0.15 + 0.16, 0.29)
     via1(SLICE_X[0] - 0.15, HIGH)
+    via2(SLICE_X[0] - 0.15, HIGH)
     ref_pad = gate[3] + 0.145
     gate_contact(ref_pad, LOW)
     mcon(ref_pad, LOW)
@@ -408,7 +409,7 @@ def stage(x, fingers, inverter_p, inverter_n, last):
     via1(ramp, tap)
     via2(ramp, tap)
     via3(ramp, tap)
-    box("met4", ramp - 0.2, tap - 0.25, ramp + 0.2, ARRAY_Y + 4 * PITCH + 1.785)
+    box("met4", ramp - 0.15, tap - 0.25, ramp + 0.15, ARRAY_Y + 4 * PITCH + 1.785)
 
     # output inverter, one or two fingers with the output in the middle
     left = keeper(ramp, input_pad) if last else x + 4.56
@@ -433,6 +434,7 @@ def stage(x, fingers, inverter_p, inverter_n, last):
     if last:
         mcon(output, HIGH)
         via1(output, HIGH)
+        via2(output, HIGH)
     else:
         mcon(output, MID)
         hline("met1", MID, output - 0.145, SLICE_X[1] + 3.93, 0.29)
@@ -456,6 +458,7 @@ def keeper(ramp, switch_pad):
     gate_contact(*fb_pad)
     mcon(*fb_pad)
     via1(fb_pad[0], HIGH)
+    via2(fb_pad[0], HIGH)
 
     # MID pad, on met1 over to the switch gates' contact. It sits as high as the NMOS row lets it, because
     # its npc must keep 0.27 um from the FB pad's, corner to corner.
@@ -471,8 +474,8 @@ def keeper(ramp, switch_pad):
 def stages():
     first, _ = stage(SLICE_X[0], 1, 3, 1.5, False)
     second, output = stage(SLICE_X[1], 2, 6, 3, True)
-    hline("met2", HIGH, SLICE_X[0] - 0.15, output, 0.32)
-    label("met2", "FB", SLICE_X[0] + 0.5, HIGH)
+    hline("met3", HIGH, SLICE_X[0] - 0.15, output, 0.3)
+    label("met3", "FB", SLICE_X[0] + 0.5, HIGH)
 
     # bias lines to both stages
     for name, (start, y) in first.items():
@@ -531,7 +534,7 @@ def arrays():
                 hline("met1", y + SLOT_Y[slot], SLICE_X[0] + 1.3, SLICE_X[1] + TRUNKS[bit] + 0.16, 0.23)
                 slot_via(SLICE_X[1] + TRUNKS[bit], y + SLOT_Y[slot])
         for origin in SLICE_X:
-            box("met4", origin + 0.2, y + 1.455, origin + 6.4 + 1.64, y + 1.785)
+            box("met4", origin + 0.555, y + 1.455, origin + 6.4 + 1.285, y + 1.785)
             for column, bit in enumerate(bits):
                 mim(origin + column * PITCH, y, slots.index(bit))
     vline("met2", vss_x, 11.955, ARRAY_Y + 4 * PITCH + 2.955, 0.14)
