@@ -28,7 +28,7 @@ xmn_ref n_ref REF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 
 * stage 1
 xmp_starve1 p_top1 VBP VDD VNW sky130_fd_pr__pfet_01v8 w=10.5 l=0.3 ad=3.045 as=3.045 pd=21.58 ps=21.58 $ 2x min L for flicker; VSG of about 1.3 V sets its strength with the well
-xmp_sw1 ramp1 A p_top1 VNW sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ min L, a sharp gate keeps the tail at the rail short
+xmp_sw1 ramp1 A p_top1 VNW sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.58 as=1.16 pd=4.58 ps=8.58 $ min L, a sharp gate keeps the tail at the rail short; drawn as two fingers about the ramp drain
 xmn_sw1 ramp1 A n_bot1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ min L, a sharp gate keeps the tail at the rail short
 xmn_fix1 n_bot1 VBN_FIX VSS VSS sky130_fd_pr__nfet_01v8 w=8.8 l=0.3 ad=2.552 as=2.552 pd=18.18 ps=18.18 $ 6.7x mn_d of line_bias
 xmn_ctl1 n_bot1 VCTRL VSS VSS sky130_fd_pr__nfet_01v8 w=1.95 l=0.3 ad=0.5655 as=0.5655 pd=4.88 ps=4.88 $ gate on the loop capacitor itself, so a pump pulse acts in the same cycle
@@ -37,7 +37,7 @@ xmn_inv1 MID ramp1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.43
 
 * stage 2
 xmp_starve2 p_top2 VBP VDD VNW sky130_fd_pr__pfet_01v8 w=10.5 l=0.3 ad=3.045 as=3.045 pd=21.58 ps=21.58 $ as stage 1
-xmp_sw2 ramp2 MID p_top2 VNW sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as stage 1
+xmp_sw2 ramp2 MID p_top2 VNW sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.58 as=1.16 pd=4.58 ps=8.58 $ as stage 1
 xmn_sw2 ramp2 MID n_bot2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as stage 1
 xmn_fix2 n_bot2 VBN_FIX VSS VSS sky130_fd_pr__nfet_01v8 w=8.8 l=0.3 ad=2.552 as=2.552 pd=18.18 ps=18.18 $ as stage 1
 xmn_ctl2 n_bot2 VCTRL VSS VSS sky130_fd_pr__nfet_01v8 w=1.95 l=0.3 ad=0.5655 as=0.5655 pd=4.88 ps=4.88 $ as stage 1
