@@ -53,7 +53,7 @@ CONTROL_WIDTH = 1.95
 RAMP_SWITCH_P = 4
 RAMP_SWITCH_N = 2
 FOLD_BAR = (P_TOP + 0.1, P_TOP + 0.26)
-FOLD_JOG = (3.85, 4.02)
+FOLD_JOG = (0.45, 0.28)
 
 # A region between gates of different widths is wider and steps 0.1 um from the narrower gate. That keeps
 # 0.075 um from the narrower gate's end cap and 0.25 um of diffusion beyond the wider gate.
@@ -412,9 +412,10 @@ def stage(x, fingers, inverter_p, inverter_n, last):
     box("poly", fold[0], P_TOP - folded - 0.13, fold[1], FOLD_BAR[1])
     box("poly", switch[0], FOLD_BAR[0], fold[1], FOLD_BAR[1])
     diffusion_contacts(fold_source, P_TOP - folded, P_TOP)
+    jog = (P_TOP - folded - FOLD_JOG[0], P_TOP - folded - FOLD_JOG[1])
     for centre in (p_centres[-2], fold_source):
-        box("li", centre - 0.085, FOLD_JOG[0], centre + 0.085, P_TOP - folded + 0.1)
-    box("li", p_centres[-2] - 0.085, FOLD_JOG[0], fold_source + 0.085, FOLD_JOG[1])
+        box("li", centre - 0.085, jog[0], centre + 0.085, P_TOP - folded + 0.1)
+    box("li", p_centres[-2] - 0.085, jog[0], fold_source + 0.085, jog[1])
 
     # ramp node: drains joined on li, stacked up from the NMOS drain to the met4 spine of its array
     diffusion_contacts(ramp, P_TOP - folded, P_TOP)
