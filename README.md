@@ -213,8 +213,8 @@ ramp2 unlike, because stage 2's keeper takes that side of its drain.
 
 ### Checks
 
-All the results below come from one `signoff run signoff/line.toml -j 2` on commit 74bfef7, which ended in SIGNOFF
-PASS.
+All the results below come from one `signoff run signoff/line.toml -j 2` on commit a057beb (the drawing of
+74bfef7), which ended in SIGNOFF PASS.
 
 | check (signoff/line.toml) | result |
 |---|---|
