@@ -36,7 +36,7 @@ RIGHT = SLICE_X[1] + 10.7
 ROW_BITS = ((3, 3, 3), (3, 3, 3), (3, 3, 2), (2, 2, 2), (1, 1, 0))
 ROW_SLOTS = ((3, None), (3, None), (3, 2), (2, None), (1, 0))
 SLOT_Y = (0.2, 0.585)
-SWITCH_WIDTH = 0.42
+SWITCH_WIDTH = 0.5
 
 # Starving and control devices of each stage, in l=0.3 fingers of the given width (um). The floorplan takes up
 # to 6 PMOS fingers of 4.2 um and 5 NMOS fingers in all, fixed ones up to 2.2 um and control ones up to 1.95 um.
@@ -48,12 +48,9 @@ FIXED_WIDTH = 2.2
 CONTROL_FINGERS = 1
 CONTROL_WIDTH = 1.95
 
-# Stage switches at minimum length. The PMOS is folded into two fingers about the ramp drain, which halves the
-# junction that it hangs on the ramp.
+# Stage switches, one finger each at minimum length
 RAMP_SWITCH_P = 4
 RAMP_SWITCH_N = 2
-FOLD_BAR = (P_TOP + 0.1, P_TOP + 0.26)
-FOLD_JOG = (0.45, 0.28)
 
 # A region between gates of different widths is wider and steps 0.1 um from the narrower gate. That keeps
 # 0.075 um from the narrower gate's end cap and 0.25 um of diffusion beyond the wider gate.
@@ -343,8 +340,7 @@ def stage(x, fingers, inverter_p, inverter_n, last):
 
     Both strips end on the ramp drain at a fixed place, so the starving fingers grow to the left."""
     ramp = x + 4.125
-    folded = RAMP_SWITCH_P / 2
-    p_gates = [(0.3, STARVE_WIDTH)] * STARVE_FINGERS + [(0.15, folded)]
+    p_gates = [(0.3, STARVE_WIDTH)] * STARVE_FINGERS + [(0.15, RAMP_SWITCH_P)]
     n_gates = ([(0.3, CONTROL_WIDTH)] * CONTROL_FINGERS + [(0.3, FIXED_WIDTH)] * FIXED_FINGERS
                + [(0.15, RAMP_SWITCH_N)])
     p_left, n_left = strip_left(ramp, p_gates), strip_left(ramp, n_gates)
@@ -404,21 +400,8 @@ def stage(x, fingers, inverter_p, inverter_n, last):
     gate_contact(input_pad, MID)
     mcon(input_pad, MID)
 
-    # second PMOS switch finger right of the ramp drain, its gate barred to the first just above the strip and
-    # its p_top region tied back under the strip on li
-    fold = (ramp + REGION / 2, ramp + REGION / 2 + 0.15)
-    fold_source = fold[1] + REGION / 2
-    box("diff", ramp, P_TOP - folded, fold[1] + REGION, P_TOP)
-    box("poly", fold[0], P_TOP - folded - 0.13, fold[1], FOLD_BAR[1])
-    box("poly", switch[0], FOLD_BAR[0], fold[1], FOLD_BAR[1])
-    diffusion_contacts(fold_source, P_TOP - folded, P_TOP)
-    jog = (P_TOP - folded - FOLD_JOG[0], P_TOP - folded - FOLD_JOG[1])
-    for centre in (p_centres[-2], fold_source):
-        box("li", centre - 0.085, jog[0], centre + 0.085, P_TOP - folded + 0.1)
-    box("li", p_centres[-2] - 0.085, jog[0], fold_source + 0.085, jog[1])
-
     # ramp node: drains joined on li, stacked up from the NMOS drain to the met4 spine of its array
-    diffusion_contacts(ramp, P_TOP - folded, P_TOP)
+    diffusion_contacts(ramp, P_TOP - RAMP_SWITCH_P, P_TOP)
     diffusion_contacts(ramp, N_BOTTOM, N_BOTTOM + RAMP_SWITCH_N)
     box("li", ramp - 0.085, P_TOP - 0.1, ramp + 0.085, N_BOTTOM + 0.1)
     tap = N_BOTTOM + 1.65
@@ -429,7 +412,7 @@ def stage(x, fingers, inverter_p, inverter_n, last):
     box("met4", ramp - 0.15, tap - 0.25, ramp + 0.15, ARRAY_Y + 4 * PITCH + 1.785)
 
     # output inverter, one or two fingers with the output in the middle
-    left = keeper(ramp, input_pad) if last else x + 4.98
+    left = keeper(ramp, input_pad) if last else x + 4.56
     regions = (0.29,) * (fingers + 1)
     p_width, n_width = inverter_p / fingers, inverter_n / fingers
     p_centres, spans = strip(left, P_TOP - p_width, p_width, regions, (0.15,) * fingers)

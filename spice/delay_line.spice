@@ -28,7 +28,7 @@ xmn_ref n_ref REF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 
 * stage 1
 xmp_starve1 p_top1 VBP VDD VNW sky130_fd_pr__pfet_01v8 w=10.5 l=0.3 ad=3.045 as=3.045 pd=21.58 ps=21.58 $ 2x min L for flicker; VSG of about 1.3 V sets its strength with the well
-xmp_sw1 ramp1 A p_top1 VNW sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.58 as=1.16 pd=4.58 ps=8.58 $ min L, a sharp gate keeps the tail at the rail short; drawn as two fingers about the ramp drain
+xmp_sw1 ramp1 A p_top1 VNW sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ min L, a sharp gate keeps the tail at the rail short
 xmn_sw1 ramp1 A n_bot1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ min L, a sharp gate keeps the tail at the rail short
 xmn_fix1 n_bot1 VBN_FIX VSS VSS sky130_fd_pr__nfet_01v8 w=8.8 l=0.3 ad=2.552 as=2.552 pd=18.18 ps=18.18 $ 6.7x mn_d of line_bias
 xmn_ctl1 n_bot1 VCTRL VSS VSS sky130_fd_pr__nfet_01v8 w=1.95 l=0.3 ad=0.5655 as=0.5655 pd=4.88 ps=4.88 $ gate on the loop capacitor itself, so a pump pulse acts in the same cycle
@@ -37,7 +37,7 @@ xmn_inv1 MID ramp1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.43
 
 * stage 2
 xmp_starve2 p_top2 VBP VDD VNW sky130_fd_pr__pfet_01v8 w=10.5 l=0.3 ad=3.045 as=3.045 pd=21.58 ps=21.58 $ as stage 1
-xmp_sw2 ramp2 MID p_top2 VNW sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.58 as=1.16 pd=4.58 ps=8.58 $ as stage 1
+xmp_sw2 ramp2 MID p_top2 VNW sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as stage 1
 xmn_sw2 ramp2 MID n_bot2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as stage 1
 xmn_fix2 n_bot2 VBN_FIX VSS VSS sky130_fd_pr__nfet_01v8 w=8.8 l=0.3 ad=2.552 as=2.552 pd=18.18 ps=18.18 $ as stage 1
 xmn_ctl2 n_bot2 VCTRL VSS VSS sky130_fd_pr__nfet_01v8 w=1.95 l=0.3 ad=0.5655 as=0.5655 pd=4.88 ps=4.88 $ as stage 1
@@ -63,73 +63,73 @@ xmn_band3 band_on3 BAND3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218
 
 * band bit 0, 1 unit a node
 * Units sit on the ramp nodes, which set the delay. 5.1 fF a unit gives a 10 % step at the top.
-* Switches at the kit's narrowest 0.42 um: an off unit still hangs its switch junction on the ramp
-* through the MIM, and the drawn top band needs that speed. On, they pass 5 fF in about 18 ps at ss.
+* Switches of 0.5 um: an off unit still hangs its switch junction on the ramp, and the top band
+* needs that speed once drawn. On, they pass 5 fF in about 15 ps at ss.
 xc_band1_0_0 ramp1 cb1_0_0 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
-xms_band1_0_0 cb1_0_0 band_on0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms_band1_0_0 cb1_0_0 band_on0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xc_band2_0_0 ramp2 cb2_0_0 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
-xms_band2_0_0 cb2_0_0 band_on0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms_band2_0_0 cb2_0_0 band_on0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * band bit 1, 2 units a node
 xc_band1_1_0 ramp1 cb1_1_0 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
-xms_band1_1_0 cb1_1_0 band_on1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms_band1_1_0 cb1_1_0 band_on1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xc_band1_1_1 ramp1 cb1_1_1 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
-xms_band1_1_1 cb1_1_1 band_on1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms_band1_1_1 cb1_1_1 band_on1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xc_band2_1_0 ramp2 cb2_1_0 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
-xms_band2_1_0 cb2_1_0 band_on1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms_band2_1_0 cb2_1_0 band_on1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xc_band2_1_1 ramp2 cb2_1_1 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
-xms_band2_1_1 cb2_1_1 band_on1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms_band2_1_1 cb2_1_1 band_on1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * band bit 2, 4 units a node
 xc_band1_2_0 ramp1 cb1_2_0 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
-xms_band1_2_0 cb1_2_0 band_on2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms_band1_2_0 cb1_2_0 band_on2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xc_band1_2_1 ramp1 cb1_2_1 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
-xms_band1_2_1 cb1_2_1 band_on2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms_band1_2_1 cb1_2_1 band_on2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xc_band1_2_2 ramp1 cb1_2_2 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
-xms_band1_2_2 cb1_2_2 band_on2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms_band1_2_2 cb1_2_2 band_on2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xc_band1_2_3 ramp1 cb1_2_3 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
-xms_band1_2_3 cb1_2_3 band_on2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms_band1_2_3 cb1_2_3 band_on2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xc_band2_2_0 ramp2 cb2_2_0 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
-xms_band2_2_0 cb2_2_0 band_on2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms_band2_2_0 cb2_2_0 band_on2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xc_band2_2_1 ramp2 cb2_2_1 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
-xms_band2_2_1 cb2_2_1 band_on2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms_band2_2_1 cb2_2_1 band_on2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xc_band2_2_2 ramp2 cb2_2_2 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
-xms_band2_2_2 cb2_2_2 band_on2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms_band2_2_2 cb2_2_2 band_on2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xc_band2_2_3 ramp2 cb2_2_3 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
-xms_band2_2_3 cb2_2_3 band_on2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms_band2_2_3 cb2_2_3 band_on2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * band bit 3, 8 units a node
 xc_band1_3_0 ramp1 cb1_3_0 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
-xms_band1_3_0 cb1_3_0 band_on3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms_band1_3_0 cb1_3_0 band_on3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xc_band1_3_1 ramp1 cb1_3_1 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
-xms_band1_3_1 cb1_3_1 band_on3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms_band1_3_1 cb1_3_1 band_on3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xc_band1_3_2 ramp1 cb1_3_2 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
-xms_band1_3_2 cb1_3_2 band_on3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms_band1_3_2 cb1_3_2 band_on3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xc_band1_3_3 ramp1 cb1_3_3 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
-xms_band1_3_3 cb1_3_3 band_on3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms_band1_3_3 cb1_3_3 band_on3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xc_band1_3_4 ramp1 cb1_3_4 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
-xms_band1_3_4 cb1_3_4 band_on3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms_band1_3_4 cb1_3_4 band_on3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xc_band1_3_5 ramp1 cb1_3_5 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
-xms_band1_3_5 cb1_3_5 band_on3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms_band1_3_5 cb1_3_5 band_on3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xc_band1_3_6 ramp1 cb1_3_6 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
-xms_band1_3_6 cb1_3_6 band_on3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms_band1_3_6 cb1_3_6 band_on3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xc_band1_3_7 ramp1 cb1_3_7 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
-xms_band1_3_7 cb1_3_7 band_on3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms_band1_3_7 cb1_3_7 band_on3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xc_band2_3_0 ramp2 cb2_3_0 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
-xms_band2_3_0 cb2_3_0 band_on3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms_band2_3_0 cb2_3_0 band_on3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xc_band2_3_1 ramp2 cb2_3_1 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
-xms_band2_3_1 cb2_3_1 band_on3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms_band2_3_1 cb2_3_1 band_on3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xc_band2_3_2 ramp2 cb2_3_2 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
-xms_band2_3_2 cb2_3_2 band_on3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms_band2_3_2 cb2_3_2 band_on3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xc_band2_3_3 ramp2 cb2_3_3 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
-xms_band2_3_3 cb2_3_3 band_on3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms_band2_3_3 cb2_3_3 band_on3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xc_band2_3_4 ramp2 cb2_3_4 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
-xms_band2_3_4 cb2_3_4 band_on3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms_band2_3_4 cb2_3_4 band_on3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xc_band2_3_5 ramp2 cb2_3_5 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
-xms_band2_3_5 cb2_3_5 band_on3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms_band2_3_5 cb2_3_5 band_on3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xc_band2_3_6 ramp2 cb2_3_6 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
-xms_band2_3_6 cb2_3_6 band_on3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms_band2_3_6 cb2_3_6 band_on3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xc_band2_3_7 ramp2 cb2_3_7 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44
-xms_band2_3_7 cb2_3_7 band_on3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms_band2_3_7 cb2_3_7 band_on3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 .ends delay_line
