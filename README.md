@@ -110,9 +110,9 @@ which `make signoff` runs first). The transistors sit in one row: the mux on the
 starved inverter and its output inverter each), and the four band-select inverters on the right. Every PMOS shares
 one n-well, tied to VNW by a tap strip along the bottom edge, and the NMOS bodies are tapped to VSS under the rail
 above the row. Each ramp node has its own array of 15 MIM units (3 columns by 5 rows) right above its stage, with
-each unit's band switch drawn under it. The top plates of an array are joined on met4 and come down to the stage's
-NMOS drain through one stack. Both arrays and their stacks are drawn alike, so ramp1 and ramp2 carry the same wiring
-apart from stage 2's keeper.
+each unit's band switch drawn under it. The top plates of an array are joined on met4 straps that reach only the
+outer vias, and come down to the stage's NMOS drain through one stack. Both arrays and their stacks are drawn alike,
+so ramp1 and ramp2 carry the same wiring apart from stage 2's keeper.
 The FB and REF legs of the mux are mirror images about A, their shared drain, and the PFD's replica nodes ref_r and
 fb_r must carry the same A strap and gate runs.
 
@@ -121,106 +121,123 @@ from the left, the control finger on VCTRL (1.95 µm), the four fixed fingers on
 switch. The control finger shares n_bot with the first fixed finger, and the diffusion between them steps down to
 the narrower finger. Both strips end on the ramp drain, so a change of the finger counts or widths (constants at the
 top of the script) moves only their left ends. The script's comment there gives how far they can grow in this
-floorplan. The 4 µm PMOS switch is drawn as two 2 µm fingers folded about the ramp drain, which halves the drain
-junction it hangs on the ramp (0.58 µm² and 4.58 µm against 1.16 µm² and 8.58 µm). The second finger's gate is
-joined to the first by a poly bar just above the strip, and its own p_top region is tied back under the strip on li.
-VBP, VBN_FIX and VCTRL each run to both stages on their own met2 line: VBP below the PMOS row, VBN_FIX above the
-NMOS row and VCTRL across it. VCTRL first ran beside FB in the channel and took 1.0 fF from it, against 0.1 fF now.
-FB runs back to the mux on met3 along the channel, above the A and MID lines on met1.
+floorplan. VBP, VBN_FIX and VCTRL each run to both stages on their own met2 line: VBP below the PMOS row, VBN_FIX
+above the NMOS row and VCTRL across it. FB runs back to the mux on met3 along the channel, above the A and MID lines
+on met1. VCTRL first ran beside FB in the channel and took 1.0 fF from it, against 0.1 fF now.
 
 Stage 2 also holds the ramp2 keeper, two 0.42 µm NMOS fingers in series (xmn_keep2 on FB, xmn_keepm2 on MID). It
 continues the NMOS strip to the right of the ramp drain at the keeper's width, so the FB finger shares ramp2's drain
 diffusion and the MID finger's source is the first VSS region of the output inverter. Both gates come down into the
 channel for their contacts. The FB pad sits just under the FB line and takes vias up to it, and MID reaches its pad
-on met1 from the switch gates' contact. Nothing new runs beside ramp2 in the NMOS row. The folded PMOS switch needs
-0.585 µm of diffusion right of the ramp centre, so stage 1's output inverter starts 0.855 µm right of it, and stage
-2's, placed by the keeper, 0.895 µm.
+on met1 from the switch gates' contact. Nothing new runs beside ramp2 in the NMOS row, and ramp2 gains only 0.07 fF
+of wire against the extraction of commit 2706e8a. To make room, stage 2's output inverter starts 0.46 µm further
+right than stage 1's, and the band-select inverters sit further right to match.
 
 ### Where the drawn line loses its speed
 
-At ss, band 15 and VCTRL 1.35 V the extracted line runs at 0.73 of its schematic, and all of that is wiring. The
+At ss, band 15 and VCTRL 1.35 V the extracted line runs at 0.74 of its schematic, and all of that is wiring. The
 schematic carries no wire loads once a block is drawn, and the extracted netlist with every wire capacitor taken out
-runs slightly faster than the schematic (1310 against 1300 MHz), so the drawn diffusions cost nothing against the
+runs slightly faster than the schematic (1251 against 1243 MHz), so the drawn diffusions cost nothing against the
 schematic's ad, as, pd and ps. We found where the wiring sits by taking groups of extracted capacitors out of the
-netlist and running the line again. Every figure in this section comes from scratch runs of benches/line_fmax.sp at
-ss with edge measures added, on the netlists of commit 74bfef7 (`make extracted`, and spice/delay_line.spice for the
-schematic), except where a row names another commit.
+netlist and running the line again. The figures of this section come from scratch runs of benches/line_fmax.sp at ss
+with edge measures added, on the extraction of commit 299cb75 (`make extracted`) and on spice/delay_line.spice.
 
 | capacitors taken out of the extracted netlist | top band at ss | gain |
 |---|---|---|
-| none | 951.8 MHz | |
-| every wire capacitor | 1309.9 MHz | 37.6 % |
-| ramp1 and ramp2 to everything but their own units' bottom plates | 1054.1 MHz | 10.7 % |
-| ramp1 and ramp2 to their own units' bottom plates | 952.8 MHz | 0.1 % |
-| every unit's bottom plate to VSS | 1029.8 MHz | 8.2 % |
-| every unit's bottom plate to every net but its own ramp | 1063.9 MHz | 11.8 % |
-| A | 999.3 MHz | 5.0 % |
-| MID | 985.8 MHz | 3.6 % |
-| FB | 991.8 MHz | 4.2 % |
-| p_top and n_bot | 958.6 MHz | 0.7 % |
+| none | 916.7 MHz | |
+| every wire capacitor | 1250.9 MHz | 36.4 % |
+| ramp1 and ramp2 to everything but their own units' bottom plates | 1016.5 MHz | 10.9 % |
+| ramp1 and ramp2 to their own units' bottom plates | 917.9 MHz | 0.1 % |
+| every unit's bottom plate to VSS | 987.8 MHz | 7.7 % |
+| every unit's bottom plate to every net but its own ramp | 1016.4 MHz | 10.9 % |
+| A | 961.7 MHz | 4.9 % |
+| MID | 950.9 MHz | 3.7 % |
+| FB | 956.4 MHz | 4.3 % |
+| p_top and n_bot | 922.0 MHz | 0.6 % |
 
 The ramp nodes, the unit plates and the three full-swing nets each cost about a tenth. An off unit loads its ramp
 with its MIM in series with whatever its bottom plate sees, and each plate sees about 0.33 fF to VSS beside its
 switch junction. Scratch extractions without the row's VSS rail, the band lines or the switch's source strap moved
-the plates' load by 12 % at most, so most of it is the fringe of the met3 plate to the substrate. The coupling of a ramp to its own plates costs
-nothing, because those plates follow the ramp while their switches are off. Scratch Magic runs of the drawing at
-commit 299cb75, with the stack, the spine or the straps left out, put about 2.0 fF of the rest of each ramp's wiring
-on the stage side (drain li, the crossing of the channel and the stack), about 0.9 fF on the met4 spine and about
+the plates' load by 12 % at most, so most of it is the fringe of the met3 plate to the substrate. The coupling of a
+ramp to its own plates costs nothing, because those plates follow the ramp while their switches are off. Scratch
+Magic runs with the stack, the spine or the straps left out put about 2.0 fF of the rest of each ramp's wiring on
+the stage side (drain li, the crossing of the channel and the stack), about 0.9 fF on the met4 spine and about
 1.1 fF on the straps and top plates, nearly all of it to VSS.
 
 The edges at VDD/2 show the same split. Each figure is the sum of the rising and the falling edge of the stage:
 
 | stage, input to output | schematic | extracted | added |
 |---|---|---|---|
-| mux, FB to A | 191.9 ps | 222.7 ps | 30.8 ps |
-| stage 1 ramp, A to ramp1 | 166.2 ps | 250.8 ps | 84.6 ps |
-| stage 1 inverter, ramp1 to MID | 107.4 ps | 149.3 ps | 41.9 ps |
-| stage 2 ramp, MID to ramp2 | 169.3 ps | 257.7 ps | 88.4 ps |
-| stage 2 inverter, ramp2 to FB | 134.8 ps | 170.3 ps | 35.5 ps |
-| period | 769.6 ps | 1050.8 ps | 281.2 ps |
+| mux, FB to A | 193.2 ps | 223.2 ps | 30.1 ps |
+| stage 1 ramp, A to ramp1 | 179.7 ps | 267.8 ps | 88.1 ps |
+| stage 1 inverter, ramp1 to MID | 111.1 ps | 152.9 ps | 41.8 ps |
+| stage 2 ramp, MID to ramp2 | 182.8 ps | 274.5 ps | 91.8 ps |
+| stage 2 inverter, ramp2 to FB | 138.2 ps | 172.8 ps | 34.6 ps |
+| period | 804.9 ps | 1091.2 ps | 286.3 ps |
 
 Magic's extraction (capacitance only, `signoff extract signoff/line.toml delay_line`) gives these wire loads for
-commit 299cb75 and for commit 74bfef7. Plate figures are sums over a ramp's 15 units:
+commit 299cb75 and for the drawing now (commit ca63a14). Plate figures are sums over a ramp's 15 units:
 
-| net | 299cb75 | 74bfef7 |
+| net | 299cb75 | ca63a14 |
 |---|---|---|
-| A | 2.26 fF | 2.30 fF |
-| MID | 3.04 fF | 2.91 fF |
+| A | 2.26 fF | 2.20 fF |
+| MID | 3.04 fF | 2.86 fF |
 | FB | 4.33 fF | 4.34 fF |
-| ramp1, to its own plates and to the rest | 3.79 and 4.50 fF | 3.44 and 4.18 fF |
-| ramp2, to its own plates and to the rest | 3.79 and 4.84 fF | 3.44 and 4.59 fF |
-| ramp1's plates, to VSS and to other nets | 5.08 and 1.56 fF | 5.01 and 1.62 fF |
-| ramp2's plates, to VSS and to other nets | 4.70 and 2.00 fF | 4.67 and 2.03 fF |
+| ramp1, to its own plates and to the rest | 3.79 and 4.50 fF | 3.44 and 4.38 fF |
+| ramp2, to its own plates and to the rest | 3.79 and 4.84 fF | 3.44 and 4.73 fF |
+| ramp1's plates, to VSS and to other nets | 5.08 and 1.56 fF | 5.00 and 1.63 fF |
+| ramp2's plates, to VSS and to other nets | 4.70 and 2.00 fF | 4.66 and 2.03 fF |
 
-The drawing gave back 3.8 % at ss in four steps, each checked on its extraction:
+### What the drawing gave back, and what it held back
 
-| change | top band at ss |
-|---|---|
-| drawing of commit 299cb75 | 916.7 MHz |
-| FB from met2 to met3, which took 0.06 fF off its coupling to A and 0.19 fF off MID's | 919.6 MHz |
-| met4 straps cut back to the outer vias, spine 0.3 µm wide | 921.6 MHz |
-| band switches at the kit's narrowest 0.42 µm, from 0.5 µm | 936.6 MHz |
-| PMOS switch folded about the ramp drain | 951.8 MHz |
+Each step below was checked on its own extraction (top band at ss), and bench offset was run at ss on each as a
+design run (`python3 benches/mdll.py offset --corner ss --extracted delay_line --spice-jobs 2`), because a faster
+line locks at ss at a lower VCTRL. The VCTRL is the one that the bench starts its slow-edge runs from.
 
-The last two also change the schematic (the switch width, and the ramp drain's ad and pd), which now runs at
-1300 MHz against 1243 MHz. A band switch of 0.42 µm passes a 5 fF unit in about 18 ps at ss, still short against
-the ramp. Two routes were tried and dropped: MID on met2 gave 919.6 against 921.6 MHz, because it took 0.45 fF from
-FB's met3, and FB's met3 moved up to the HIGHEST track gave 951.1 against 951.8 MHz.
+| drawing | top band at ss | VCTRL at ss | static offset | slow edge |
+|---|---|---|---|---|
+| commit 299cb75 | 916.7 MHz | 0.898 V | 7.83 ps | 9.33 ps |
+| FB on met3 and the met4 straps cut back (the drawing now) | 921.6 MHz | 0.887 V | 8.19 ps | 9.66 ps |
+| and band switches of 0.42 µm (commit 573085e) | 936.6 MHz | 0.849 V | 9.12 ps | 10.52 ps |
+| and the PMOS ramp switch folded about the ramp drain (commit ca93675) | 951.8 MHz | 0.808 V | 9.45 ps | 10.61 ps |
+| the fold alone, band switches of 0.5 µm | 936.3 MHz | 0.847 V | 9.38 ps | 10.73 ps |
 
-The rest is not the drawing's to give. The plates' fringe and the stage-side ramp wiring come with the unit count
-and the devices, and folding stage 1's NMOS switch too would gain 0.4 % (a netlist edit) while leaving ramp1 and
-ramp2 unlike, because stage 2's keeper takes that side of its drain.
+FB on met3 took 0.06 fF off its coupling to A and 0.19 fF off MID's. The narrower band switches (the kit's narrowest,
+0.42 µm) hang less junction on the ramp through every off unit and pass a 5 fF unit in about 18 ps at ss. The fold
+draws the 4 µm PMOS switch as two 2 µm fingers about the ramp drain, which halves the junction it hangs on the ramp.
+Both raise the schematic too, to 1300 MHz. The two steps together give 3.8 % at ss, but either one moves the lock
+down far enough that bench offset's slow edge misses its 10 ps row at ss. Moving FB back to met2 does not change
+that (10.74 ps at 0.814 V), so it comes from the lock point and not from the mux's wiring. They are held back
+until the line bias slows the line at ss again, which raises the lock point, or until the static offset at a low
+lock point is mended.
+
+Held back, they leave the top band short of its margin over mismatch at ss. Bench line_top runs the free line in
+the core at band 15 and VCTRL 1.35 V in one mismatch sample a run, and row band_top_mismatch holds its mean less
+three sigma over CI's ten samples at ss to 880 MHz or more. `make line-top-samples` runs 30 samples and writes
+doc/sweeps/line_top.rst:
+
+| drawing | samples | mean | sigma | mean less three sigma | lowest |
+|---|---|---|---|---|---|
+| the drawing now (commit ca63a14) | 1 to 10 | 921.35 MHz | 11.45 MHz | 887.00 MHz | 912.69 MHz |
+| the drawing now (commit ca63a14) | 1 to 30 | 923.34 MHz | 16.05 MHz | 875.20 MHz | 879.94 MHz |
+| both steps held back (commit ca93675) | 1 to 10 | 953.41 MHz | 11.56 MHz | 918.74 MHz | 938.87 MHz |
+| both steps held back (commit ca93675) | 1 to 30 | 954.05 MHz | 13.77 MHz | 912.73 MHz | 923.77 MHz |
+
+So with the line bias of this commit, no drawing meets both the slow-edge offset at ss and 880 MHz at mean less three
+sigma over 30 samples at ss. Two routes were tried and dropped: MID
+on met2 gave 919.6 against 921.6 MHz, because it took 0.45 fF from FB's met3, and FB's met3 one track higher gave
+951.1 against 951.8 MHz.
 
 ### Checks
 
-All the results below come from one `signoff run signoff/line.toml -j 2` on commit a057beb (the drawing of
-74bfef7), which ended in SIGNOFF PASS.
+All the results below come from one `signoff run signoff/line.toml -j 2` on commit ca63a14, which ended in SIGNOFF
+PASS.
 
 | check (signoff/line.toml) | result |
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | no violation |
 | LVS | match, 107 devices |
-| drawn_band_top, at least 880 MHz | 1206 (tt), 952 (ss), 1524 (ff) MHz on the extracted line |
+| drawn_band_top, at least 880 MHz | 1169 (tt), 921.6 (ss), 1486 (ff) MHz on the extracted line |
 | fault layout_select_pad | caught by Magic's rule licon.9 + psdm.5a |
 
 The keeper costs the top band about 2 % at every corner. The same bench on the extracted line without it
