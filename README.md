@@ -205,11 +205,12 @@ line locks at ss at a lower VCTRL. The VCTRL is the one that the bench starts it
 FB on met3 took 0.06 fF off its coupling to A and 0.19 fF off MID's. The narrower band switches (the kit's narrowest,
 0.42 µm) hang less junction on the ramp through every off unit and pass a 5 fF unit in about 18 ps at ss. The fold
 draws the 4 µm PMOS switch as two 2 µm fingers about the ramp drain, which halves the junction it hangs on the ramp.
-Both raise the schematic too, to 1300 MHz. The two steps together give 3.8 % at ss, but either one moves the lock
+Both raise the schematic too, to 1300 MHz. The two steps add 3.3 % at ss, but either one moves the lock
 down far enough that bench offset's slow edge misses its 10 ps row at ss. Moving FB back to met2 does not change
 that (10.74 ps at 0.814 V), so it comes from the lock point and not from the mux's wiring. They are held back
 until the line bias slows the line at ss again, which raises the lock point, or until the static offset at a low
-lock point is mended.
+lock point is mended. Two routes were tried and dropped: MID on met2 gave 919.6 against 921.6 MHz, because it took
+0.45 fF from FB's met3, and FB's met3 one track higher gave 951.1 against 951.8 MHz.
 
 Held back, they leave the top band short of its margin over mismatch at ss. Bench line_top runs the free line in
 the core at band 15 and VCTRL 1.35 V in one mismatch sample a run, and row band_top_mismatch holds its mean less
@@ -224,9 +225,7 @@ doc/sweeps/line_top.rst:
 | both steps held back (commit ca93675) | 1 to 30 | 954.05 MHz | 13.77 MHz | 912.73 MHz | 923.77 MHz |
 
 So with the line bias of this commit, no drawing meets both the slow-edge offset at ss and 880 MHz at mean less three
-sigma over 30 samples at ss. Two routes were tried and dropped: MID
-on met2 gave 919.6 against 921.6 MHz, because it took 0.45 fF from FB's met3, and FB's met3 one track higher gave
-951.1 against 951.8 MHz.
+sigma over 30 samples at ss.
 
 ### Checks
 
