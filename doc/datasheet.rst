@@ -452,9 +452,11 @@ Row counter_ripple holds the ripple after that late FB edge to 2.7 ns (bench lin
 worst phase). It reads 1.77, 2.46 and 1.29 ns at tt, ss and ff on the schematic counter, in design runs of the
 bench through ``signoff sim``.
 
-The band search is a successive approximation from band 8. It keeps the highest band whose count at the mid
-preset is at most 8·N + N/4 (66 at N=8, 49 at N=6), about 3 % above the goal, so the preset search has room on
-both sides. The preset search looks for the lowest code whose 16-cycle count is at least 16·N + 1 (129 at N=8,
+The band search is a successive approximation from band 8 that ends on the band whose count at the mid preset
+is nearest 8·N (64 at N=8, 48 at N=6). It keeps the last count at or below 8·N and the last one above it, which
+always belong to the result and the band just above it, and takes the upper one when the two add up to 16·N or
+less, so no window is added. The lock point then sits as near mid control as the bands allow, which leaves a kept
+band the most room for temperature and supply. The preset search looks for the lowest code whose 16-cycle count is at least 16·N + 1 (129 at N=8,
 97 at N=6). That leaves the line slightly fast at the first injection, which is harmless because a fast ring
 simply waits for REF. If the search ends on code 0 with the line still fast, the band is lowered by one and the
 preset search runs again, and code 31 with the line still slow raises the band. Each such step adds another

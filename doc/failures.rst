@@ -985,3 +985,60 @@ Lock figures waited for the lag limit
    lagged and the real limit cannot change it, so bench lag runs only when a stall shows. At tt the lock part
    now adds about three minutes (design run ``benches/mdll.py model --corner tt --extracted delay_line``: no
    stall, lock in 5.32 µs, relock in 2.32 µs).
+
+Line core, fourth revision
+--------------------------
+
+The figures in this section are design runs on the extracted line with the other blocks as schematics, unless an
+entry says otherwise.
+
+Drawn line loses a quarter of its speed in wiring
+   At ss, band 15 and VCTRL 1.35 V the extracted line of commit 299cb75 ran at 916.7 MHz against its schematic's
+   1243.5 MHz. With every wire capacitor taken out of the extracted netlist it ran at 1250.9 MHz, so the drawn
+   diffusions cost nothing against the schematic's junction areas and the whole loss is wiring. Taking groups of
+   capacitors out one at a time gave about a tenth each to the ramp nodes' own wiring, to the unit bottom plates'
+   fringe to the substrate, and to A, MID and FB together (README, "Where the drawn line loses its speed", with
+   scratch runs of benches/line_fmax.sp at ss). FB moved to met3 and the met4 straps were cut back to their
+   outer vias, which gives 921.6 MHz (drawn_band_top at ss in ``signoff run signoff/line.toml`` on commit
+   ca63a14, SIGNOFF PASS). MID on met2 took 0.45 fF from FB on met3 and gave 919.6 MHz, and FB one track higher
+   gave nothing, so both were dropped.
+
+Faster line locks lower at ss and raises the slow-edge offset
+   Band switches of 0.42 µm and the PMOS ramp switch folded about the ramp drain took the top band at ss to
+   951.8 MHz, but the line then locks at ss at 0.808 V against 0.898 V, and bench offset's 1 ns edge at ss read
+   10.61 ps against row offset_slow_edge's 10 ps (9.66 ps with FB on met3 alone). The offset rises with the lower
+   lock point, not with the mux wiring: the same drawing with FB back on met2 read 10.74 ps. Both steps are
+   held back until the line bias slows the line at ss again or the offset at a low VCTRL is mended.
+
+Top band over mismatch at ss
+   Bench line_top (band 15, VCTRL 1.35 V, ss) on the drawing of commit ca63a14 gives mean − 3σ of 887.0 MHz over
+   CI's ten samples, but 875.2 MHz over 30 (``make line-top-samples``, mean 923.3 MHz, σ 16.1 MHz, lowest
+   879.9 MHz, doc/sweeps/line_top.rst). With the held-back switch steps the 30 samples give 912.7 MHz. The
+   30-sample figure is attempt 1 at that goal. It waits for the switch steps.
+
+Bias nodes' noise over the budget
+   With VBN_FIX, VDD − VBP and VDD − VNW costed through the loop (doc/jitter.rst), the third revision's line_bias
+   gives 6.44, 4.20 and 6.40 ps at tt, ss and ff from the three nodes together, against the 2 ps that the
+   fourth revision budgets for them, and the total estimate becomes 7.01, 5.16 and 6.99 ps (design runs of bench
+   model at commit 509ccd6). VBN_FIX carries nearly all of it, from VR's generator and the threshold-referenced
+   copies (xoth, xtd, xmp_th, xmn_vro, xmn_d, xmp_thc). The first step schedule of the sensitivity run held the
+   nodes only at its two ends and read VDD − VNW 6 % low, because the free line drifts by about 1.2 ps over 30
+   periods with every bias node held. Each step is now compared with held windows on both sides.
+
+Known-answer tests that passed at any value
+   pytest.approx with a relative tolerance alone also allows an absolute 1e-12, which is a whole picosecond in
+   seconds. The first known-answer test of the bias-node term passed with a doubled density, and six older jitter
+   tests had the same gap. They now compare with abs=0.
+
+Band search ties in bench model
+   At ss and N=6 bands 12 and 13 sit at 46.9 and 50.9 counts, so their floors tied against 48 and bench model kept
+   band 13 where the RTL kept 12. Bench model now gives each window the rounded count, as the counter is more
+   likely to read. With ties kept on the lower band the nominal relock ended on band 5 and took 2.83 µs against
+   2.75 µs, so ties go to the upper band.
+
+Setup slack lost to two more registers
+   The nearest-band search first kept its two bracketing counts in registers of their own (18 flops). The flow
+   then gave −0.147 ns of setup at the slow corner on the falling-edge flop to INJ_EN, whose clock arrives about
+   0.97 ns late through three clock-buffer levels. Pinning REFCLK beside INJ_EN gave −0.159 ns. The counts now sit
+   in the trim's and the divider's registers, which are idle during the band search, and setup is +0.076 ns
+   (flow/run.py on commit bf4d9d5). The path is left with little room for a larger clock tree.
