@@ -24,8 +24,8 @@ xline_diode line_diode line_diode vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.
 * line_bias's own receivers of the threshold-referenced outputs: the VBP resistor and the IREF_TH diode
 vvbp vbp_load vbp_end 0
 vth th_load th_diode 0
-xvbp_res vdd vbp_end 0 sky130_fd_pr__res_generic_nd w=1 l=449
-xth_diode th_diode th_diode vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xvbp_res vdd vbp_end 0 sky130_fd_pr__res_generic_nd w=1 l=463
+xth_diode th_diode th_diode vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 .control
 set num_threads=1

@@ -53,7 +53,7 @@ xbias vdd vss vss iref_servo iref_pump iref_line iref_vbp iref_th bias_vtmon
 xsload iref_servo iref_servo vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlload iref_line iref_line vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xvload iref_vbp iref_vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtload iref_th iref_th vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtload iref_th iref_th vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 xpfd vdd vss ref fb sel selb pd_en up upb dn dnb lead lag pfd
 xpump vdd vss iref_pump icp4 icp3 icp2 icp1 icp0 up upb dn dnb vctrl_pump charge_pump
@@ -65,7 +65,7 @@ xsbias vdd vss vss siref_servo siref_pump siref_line siref_vbp siref_th bias_vtm
 xssload siref_servo siref_servo vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xslload siref_line siref_line vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsvload siref_vbp siref_vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xstload siref_th siref_th vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xstload siref_th siref_th vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 vsk4 sk4_in 0 0
 vsk3 sk3_in 0 0
 vsk2 sk2_in 0 0

@@ -65,13 +65,13 @@ xoffs vsum PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 * which the PMOS pull-ups strengthen at a fixed VSG, and it moves with the NMOS corner the way the
 * PMOS threshold does. xtc and xtd are four copies, like the cores.
 xtc vt_n tz VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=4 m=4  $ matches xpz, 5.7 uA a copy at tt
-xtd vt_n vt_n VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=4 m=4
+xtd vt_n vt_n VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58 mult=4 m=4  $ low density, so xov reaches gm/ID of 12 and more
 xofft vt_n PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * outputs
 xos IREF_SERVO vn VSS VSS sky130_fd_pr__nfet_01v8 w=5.44 l=4 ad=1.578 as=1.578 pd=11.46 ps=11.46  $ 1.13x an xmon copy, the part of the servo target that rises with temperature
-xov IREF_VBP vt_n VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 4x an xtd copy, into line_bias's VBP resistor
-xoth IREF_TH vt_n VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1x an xtd copy, into line_bias's supply reference
+xov IREF_VBP vt_n VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=8 ad=27.84 as=27.84 pd=192.58 ps=192.58  $ 4x an xtd copy, into line_bias's VBP resistor; long for output resistance at 0.3 V
+xoth IREF_TH vt_n VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ 1x an xtd copy, into line_bias's VR and fixed current
 xop IREF_PUMP vsum VSS VSS sky130_fd_pr__nfet_01v8 w=9.6 l=4 ad=2.784 as=2.784 pd=19.78 ps=19.78  $ 10 uA
 xol IREF_LINE vsum VSS VSS sky130_fd_pr__nfet_01v8 w=9.6 l=4 ad=2.784 as=2.784 pd=19.78 ps=19.78  $ 10 uA
 

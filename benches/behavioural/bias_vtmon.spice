@@ -3,6 +3,6 @@
 iservo IREF_SERVO VSS 5.87u
 ipump IREF_PUMP VSS 10u
 iline IREF_LINE VSS 10u
-ivbp IREF_VBP VSS 25.3u
+ivbp IREF_VBP VSS 23.8u
 ith IREF_TH VSS 5.9u
 .ends bias_vtmon
