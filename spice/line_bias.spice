@@ -39,17 +39,24 @@ xr_top VDD vdiv VSS sky130_fd_pr__res_xhigh_po w=1 l=20 $ about 42 kohm, low aga
 xr_bot vdiv VSS VSS sky130_fd_pr__res_xhigh_po w=1 l=20 $ half VDD
 * The MIM from VDD lifts the divider to about 0.8 of a fast supply change, against 0.5 of a slow one,
 * because the ring follows a supply tone of several MHz harder than a slow change.
-xc_top VDD vdiv sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xc_top VDD vdiv sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xmn_sense VDD vdiv tail VSS sky130_fd_pr__nfet_01v8_lvt w=240 l=0.5 ad=69.6 as=69.6 pd=480.58 ps=480.58
 xmn_hold fixp vr tail VSS sky130_fd_pr__nfet_01v8_lvt w=240 l=0.5 ad=69.6 as=69.6 pd=480.58 ps=480.58
 xmp_fixd fixp fixp VDD VDD sky130_fd_pr__pfet_01v8 w=14.4 l=0.3 ad=4.176 as=4.176 pd=29.38 ps=29.38 $ short, for a fast fixp
 xmp_fixo VBN_FIX fixp VDD VDD sky130_fd_pr__pfet_01v8 w=14.4 l=0.3 ad=4.176 as=4.176 pd=29.38 ps=29.38
 
+* fixp keep-alive
+* At 125 C the pair's tail is small and fixp alone answered a step in 3 to 5 ns. 3 IREF more through
+* xmp_fixd keeps its gm up, and xmp_br gives up the same current.
+xmp_kc kd IREF VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn_kd kd kd VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_ka fixp kd VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 3 IREF
+
 * fixed current
 * About two thirds of VBN_FIX's current is constant, mostly IREF, whose slope over temperature
 * keeps the line within 3 % from -40 to 125 C at a fixed band and control.
 xmp_bt VBN_FIX IREF_TH VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1.5 of xt1's current
-xmp_br VBN_FIX IREF VDD VDD sky130_fd_pr__pfet_01v8 w=76.8 l=4 ad=22.27 as=22.27 pd=154.18 ps=154.18 $ 9.6 IREF
+xmp_br VBN_FIX IREF VDD VDD sky130_fd_pr__pfet_01v8 w=52.8 l=4 ad=15.31 as=15.31 pd=106.18 ps=106.18 $ 6.6 IREF, and 3 more through xmp_fixo
 
 * VBN_FIX
 * No MIM here: the drawn line puts about 4 pF on VBN_FIX, which xmn_d alone drives.
