@@ -37,8 +37,8 @@ xmn_tail tail tsum VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=2
 * VDD rises. Nothing on this path is decoupled, so VBN_FIX follows a supply step within 2 ns.
 xr_top VDD vdiv VSS sky130_fd_pr__res_xhigh_po w=1 l=20 $ about 42 kohm, low against the pair's gates
 xr_bot vdiv VSS VSS sky130_fd_pr__res_xhigh_po w=1 l=20 $ half VDD
-* The MIM from VDD lifts the divider to about 0.8 of a fast supply change, against 0.5 of a slow one,
-* because the ring follows a supply tone of several MHz harder than a slow change.
+* The MIM from VDD lifts the divider's share of a fast supply change well above the 0.5 of a slow
+* one, because the ring follows a supply tone of several MHz harder than a slow change.
 xc_top VDD vdiv sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xmn_sense VDD vdiv tail VSS sky130_fd_pr__nfet_01v8_lvt w=240 l=0.5 ad=69.6 as=69.6 pd=480.58 ps=480.58
 xmn_hold fixp vr tail VSS sky130_fd_pr__nfet_01v8_lvt w=240 l=0.5 ad=69.6 as=69.6 pd=480.58 ps=480.58
@@ -53,8 +53,8 @@ xmn_kd kd kd VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=
 xmn_ka fixp kd VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 3 IREF
 
 * fixed current
-* About two thirds of VBN_FIX's current is constant, mostly IREF, whose slope over temperature
-* keeps the line within 3 % from -40 to 125 C at a fixed band and control.
+* About 70 % of VBN_FIX's current is constant, mostly IREF, whose slope over temperature keeps
+* the line within 3 % from -40 to 125 C at a fixed band and control.
 xmp_bt VBN_FIX IREF_TH VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1.5 of xt1's current
 xmp_br VBN_FIX IREF VDD VDD sky130_fd_pr__pfet_01v8 w=52.8 l=4 ad=15.31 as=15.31 pd=106.18 ps=106.18 $ 6.6 IREF, and 3 more through xmp_fixo
 
