@@ -20,3 +20,12 @@ python3 sizing/device_tables.py
 ```
 
 The script needs ngspice and numpy, writes its decks to a temporary folder (kept with `--keep`) and runs at most two ngspice jobs at once (`--jobs`), one thread each. A full run takes about 30 s on this machine.
+
+## Free line over temperature and supply
+
+`free_line.py` runs the drawn line (build/extracted/delay_line.spice, from `make extracted`) free at one band and VCTRL with bias_vtmon, well_servo and line_bias as schematics, one short ngspice run for each corner, temperature and supply. It prints the frequency and the bias nets, the spread over temperature at each supply and the slope over the supply ends at each temperature. A run of all 27 cases takes about a minute on one core, so a change to the line bias can be judged before the benches. `--line-bias` takes another netlist in place of spice/line_bias.spice.
+
+```
+python3 sizing/free_line.py --band 8 --vctrl 0.9
+python3 sizing/free_line.py --corners ss --temps 125 --vdds 1.66,1.71,1.76 --band 15 --vctrl 0.8
+```
