@@ -556,3 +556,191 @@ PMOS and replaced.
      - medium
      - Memory 0.5 % or less. Bench loop reads ICP and KVCO at its lock window's VCTRL.
      - Rows line_memory_tight and model_agreement at every corner, as in R18. Both not met (R18).
+
+Review of the third revision
+----------------------------
+
+The landed third revision (commit 299cb75) was reviewed by reading its netlists and failure notes, by a
+clean-clone CI run, by .noise and sensitivity runs of the bias blocks, and by probes of the drawn line and of the
+whole loop at the fast and hot crossing. R27, R28 and R31 are taken by the line bias's fourth revision below, and
+R29, R30 and R32 by the later work on the reset, the offset and CI time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, state
+   * - R27
+     - Noise on VBN_FIX sets most of the random jitter. .noise of bias_vtmon, well_servo and line_bias, loaded
+       with the line's starving devices, gives 679, 755 and 643 µV rms on VBN_FIX from 10 kHz to 50 MHz at tt,
+       ss and ff, about 92 % of it from VR's generator. The line moves 2.33, 1.36 and 2.9 % per 10 mV of
+       VBN_FIX, so this term alone is about 5.6, 3.9 and 6.8 ps rms through the loop, against a printed total
+       of 4.22 ps at ss. The estimate took bias noise in only as currents into A, MID and FB.
+     - medium
+     - VR decoupled and its generator at low gm/ID. Each bias node's .noise density times the line's measured
+       sensitivity to it goes through the model's loop integration.
+     - Bench model prints the bias terms and the total at tt, ss and ff, with project rows on the total at tt
+       and ff and on the bias terms together. State: bench model prints the terms. In design runs on the fourth
+       revision rj_ps is 3.55 and 3.74 ps at
+       tt and ff (row jitter_typical_fast met), and the bias nodes together 2.26 and 2.08 ps, so row
+       jitter_bias_nodes is not met.
+   * - R28
+     - The supply compensation was fitted at the signed corners through VR's temperature slope. Because the
+       signed corners tie slow devices to 125 °C and fast ones to −40 °C, that slope moves the line with
+       temperature: at tt, band 12 and 0.9 V give 836 MHz at −40 °C and 680 MHz at 125 °C, and bench drift
+       misses 9, 11 and 8 of 24 at tt, ss and ff. line_supply still reads 1.51, 2.29 and 1.41 % per 100 mV and
+       supply_tone 0.78, 1.21 and 4.69 ps per mV, and VR's generator carries 5.3 of the 7.0 % mid-band spread.
+     - high
+     - The fourth revision: the nearest-band search, a compensation whose strength follows the gates and does
+       not depend on the lock point, and a quiet, matched VR.
+     - Bench drift with no miss at every corner, rows line_supply, supply_tone and line_spread_servo, and the
+       supply slope at lock points forced to mid, ± half a band step and ± one step. State: the fourth
+       revision's line bias has no miss in bench drift at any corner with the band that the
+       search keeps and with the lock forced to mid control. Half a band step away it misses at ss, one step
+       away at tt and ss. line_supply reads 0.43, 3.22 and 0.21 % per 100 mV, supply_tone 1.83, 3.31 and 2.35 ps
+       per mV, and line_spread_servo 2.81 % (design runs).
+   * - R29
+     - offset_mismatch was met in the clean-clone run of commit 4b6cc7c and then read 28.7 ps in one of ten
+       samples at tt while signoff/pending held it, so CI passed on a miss of a met row.
+     - high
+     - The row leaves signoff/pending once the offset's spread is sized (R26) so that each of CI's ten samples
+       is within 20 ps.
+     - CI's ten offset samples at tt with the row out of signoff/pending. Not built yet.
+   * - R30
+     - The clean-clone CI run of commit 299cb75 took 63 minutes (spec check 3284 s, faults 446 s). Bench loop at
+       ff took 2375 s, line_memory about 1200 s a corner, supply_tone about 800 s a corner.
+     - medium
+     - Every bench runs only what its rows read: the loop at ff cut to the cycles its rows use, the memory and
+       tone benches' tuning runs cut, the offset samples started from the nominal run's operating point.
+     - A clean-clone .ci/run within 45 minutes on 8 cores, each bench's wall time in the README. Not built yet.
+   * - R31
+     - The drawn line runs at 0.74 of its schematic at ss, band 15 and VCTRL 1.35 V (916 against 1242 MHz), 4 %
+       over row band_top. Doubling the starving devices buys 1.4 % and doubling the restoring inverters as well
+       4.3 %, so the gates' own loads and the drawn wiring set the top band. Ten mismatch samples there give a
+       mean of 916.5 MHz and σ of 11.4 MHz, so mean − 3σ is 882.3 MHz.
+     - high
+     - Measure which parasitics of the drawing cost the speed and give back what the drawing can. Hold the top
+       band at ss over mismatch.
+     - drawn_band_top at ss with 3 % to spare (signoff/line.toml), and mean − 3σ of band 15 at VCTRL 1.35 V over
+       mismatch at ss, 880 MHz or more. State: FB on met3 and shorter met4 straps give drawn_band_top 921.6 MHz
+       at ss. Row band_top_mismatch
+       reads 887.0 MHz over ten samples, but 30 samples give 875.2 MHz (signoff/pending).
+   * - R32
+     - A design run of bench loop at fast devices, 125 °C and 1.71 V locks with a static error of −48.2 ps, a lock
+       error of 48.3 ps and a spur of −26.6 dBc. The bench's measure of the loop capacitance reads 4.30 pF there
+       against 1.78 pF at ff, which points at lvt switches leaking onto VCTRL (preset switches, pump switches and
+       its charge-cancelling devices).
+     - high
+     - Find the leak with VCTRL held at the lock point at the crossing, and use switches that do not leak there
+       (standard threshold, stacked, or with the far side driven to VCTRL while off).
+     - Bench offset prints the static offset and VCTRL's leakage at the fast and hot crossing, held by a project
+       row at 10 ps, and the whole loop at both crossings by a make target. Not built yet.
+
+Review of the planned fourth revision
+-------------------------------------
+
+A first plan for the fourth revision put the line on a regulated rail. A reviewer with only the specification
+and that plan found F1 to F5, and probes of the drawn line showed that the rail costs more speed than the line
+has. A second reviewer took the plan that replaced it and found G1 to G5. Both sets are fixed in the
+architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, state
+   * - F1
+     - A rail at 1.55 V leaves 0.16 V across its pass device at 1.71 V, which cannot stay saturated at 125 °C, so
+       ss gets almost no rejection (about 9 % per 100 mV). A rail low enough to reject (1.45 to 1.50 V) leaves
+       the drawn top band at ss at 721 to 763 MHz.
+     - high
+     - No rail is built (R31's figures).
+     - None needed, no rail exists.
+   * - F2
+     - A reference filter with a pole below 10 kHz cannot settle within the 3 µs bias settle, so a cold start
+       would end in CAL_FAIL.
+     - high
+     - Moot without the rail. Every decoupled bias node still settles within the 3 µs budget.
+     - Bench powerup at every corner and make crossings. State: bench powerup settles in 1.63, 2.05 and 1.39 µs
+       on the fourth revision (design runs). make
+       crossings is not rerun.
+   * - F3
+     - The plan's CAL_FAIL sentence had the presets the wrong way round. The logic itself tests code 0 of band 0
+       and code 31 of band 15, which is right, but no case held it.
+     - high for the plan, none in the RTL
+     - Sentence corrected.
+     - Logic-bench cases on the ss model table: a target inside band 15 below its lowest-preset rate and one
+       inside band 0 above its highest-preset rate, both locking, and one just outside each end, ending in
+       CAL_FAIL. State: case end_band_presets, met.
+   * - F4
+     - The rail's rejection left 10 to 50 MHz open, and the output buffer on VDD adds about 0.1 to 0.15 ps per mV
+       of its own.
+     - medium
+     - Moot without the rail. supply_tone stays read at CLKOUT, so the buffer counts.
+     - Row supply_tone. State: not met at ss.
+   * - F5
+     - Bias noise was budgeted as √8 times a period's jitter, but a bias node's noise lies below its pole and
+       moves the eight periods together, about 8 times.
+     - low
+     - Bias noise costed through the model's integration of each node's density and the line's sensitivity.
+     - As R27.
+   * - G1
+     - A kept band has too little room for drift. A band spans about ±15 % over the control range and the bands
+       are about 10 % apart, so a search that ends with the lock point up to a band step from mid control leaves
+       5.3 to 7 % on one side, while 5 % of temperature and 2 % per 100 mV over 180 mV of supply ask for 8.8 %.
+     - high
+     - The band search ends on the band whose count at the mid preset is nearest 8·N, without a whole extra
+       window. The line at a kept band moves 3 % or less over temperature. The budget is half the span less the
+       lock point's offset, at least the temperature drift plus 0.18 V times the supply slope plus 1 %.
+     - Bench drift with the lock forced to mid, ± half a step and ± one step, both directions and both modes, at
+       every corner, and a logic-bench case with the target 4 % from a band boundary. State: the search is in
+       the RTL and the model, case band_nearest is met, and bench drift is as in R28.
+   * - G2
+     - A correction through the fixed NMOS reaches the period only through the fixed share of the ramp current,
+       which moves by about ±30 % between lock points a band step apart, so one strength leaves about ±2.3 % per
+       100 mV between them at tt and −40 °C. The threshold alone cannot tell ss from ff, and a weakly inverted
+       pair's gain is 1.7 times higher at −40 °C than at 125 °C.
+     - high
+     - The correction acts on a path the control does not share, or on both alike, with its strength from a
+       replica of the full-swing gates, and a pair with a PTAT tail or in strong inversion.
+     - The supply slope on 100 mV windows at the three corners and the four crossings, at lock points forced to
+       mid, ± half a step and ± one step, at 800 and 600 MHz. State: the correction stays on VBN_FIX, because
+       the drawn line and the servo put about 2.3 pF on VBP,
+       where a pole above 100 MHz would take about 2.6 mA. Its strength comes from a replica of the gates' NMOS
+       in the pair's tail. The slope still depends on the lock point (−2.2 to +5.3 % per 100 mV on band 12 at
+       tt), and the runs at forced lock points and crossings are not done (signoff/pending).
+   * - G3
+     - With the compensation path decoupled (a 16 ns pole) only 26 % of the correction acts in the first
+       reference cycle after a step, and a 50 mV droop at slow and cold moves the eighth edge by about 340 ps,
+       past the lag the line recovers from. A capacitor from VBN_FIX to VDD pulls it the wrong way on a droop.
+     - high
+     - Only VR is decoupled. The compensation path keeps its pole above 100 MHz and no capacitor to either rail,
+       and every decoupled node's time constant is 0.4 µs or less.
+     - The compensated node reaches 90 % of its static move within 2 ns of a 50 mV, 1 ns supply step (a project
+       row at every corner), and bench supply_step with a 50 mV droop and rise at tt, ss, ff and slow and cold.
+       State: only VR is decoupled (2 pF, 0.1 µs). Row bias_supply_step reads 1.46, 1.75 and 1.52 ns at tt, ss
+       and ff (design runs). Bench supply_step is not rerun.
+   * - G4
+     - With VSG at 1.4 to 1.5 V the sink that draws IREF_VBP from VBP has 0.21 to 0.31 V at 1.71 V, too little
+       at low gm/ID, so VSG sags and follows VDD and the servo rails at ss.
+     - medium
+     - VSG 1.40 V or less, the sink at gm/ID of 12 or more, one resistor type for IREF_VBP and the VBP resistor.
+     - line_bias at ss, slow and cold, and high R prints the sink's VDS − VDSsat (50 mV or more) and VSG from 1.71
+       to 1.89 V (5 mV or less). State: rows bias_vsg, bias_sink_headroom and bias_sink_gm_id are met. VSG
+       moves by 14.8 to 20.0 mV, so
+       row bias_vsg_supply is not met.
+   * - G5
+     - A 2 % spread does not fit a 3 % top-band margin at ss: 880 MHz is 1.46σ below a 906 MHz mean, so about 7 %
+       of ss parts could not reach it.
+     - medium
+     - mean − 3σ of the top band at ss over mismatch is 880 MHz or more.
+     - Samples of band 15 at VCTRL 1.35 V at ss: ten in CI with a project row, 30 by a make target (mean, σ and
+       minimum). State: as R31.

@@ -59,6 +59,7 @@ xmp_bt VBN_FIX IREF_TH VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 
 xmp_br VBN_FIX IREF VDD VDD sky130_fd_pr__pfet_01v8 w=52.8 l=4 ad=15.31 as=15.31 pd=106.18 ps=106.18 $ 6.6 IREF, and 3 more through xmp_fixo
 
 * VBN_FIX
-* No MIM here: the drawn line puts about 4 pF on VBN_FIX, which xmn_d alone drives.
+* No MIM here: VBN_FIX carries the eight fixed NMOS gates of the line and about 4 fF of drawn
+* wiring, and xmn_d alone keeps its pole far above 100 MHz.
 xmn_d VBN_FIX VBN_FIX VSS VSS sky130_fd_pr__nfet_01v8 w=7.92 l=0.3 ad=2.297 as=2.297 pd=16.42 ps=16.42 $ 0.9 of a stage's fixed NMOS, 145 uA at tt
 .ends line_bias
