@@ -468,6 +468,16 @@ Line drifts out of its control range at a kept band
    yet: its drift runs, its top band at ss (800 MHz now needs band 15, the top one) and a CI run are still
    to be made.
 
+   Attempt 3 is the fourth revision's line bias, which is in the schematic (entry "Line bias, fourth revision"
+   below). It holds the line at band 8 and 0.9 V within 1.84, 0.19 and 2.27 % from −40 to 125 °C at 1.8 V at tt,
+   ss and ff (sizing/free_line.py, extracted line). Bench drift (design runs on commit ee17ae3, extracted line)
+   has no miss at tt, ss or ff with the band that the nearest-band search keeps (worst margins 236, 233 and
+   358 mV) and none with the lock forced to mid control at calibration (305, 216 and 337 mV). With the lock
+   forced half a band step away it misses 1 and 4 of 24 at ss (the faster and slower side, worst −174 mV), and
+   one band step away 5 of 24 at tt (slower side) and 5 and 11 of 24 at ss, while ff has no miss at any
+   forced lock point. At ss the line's supply slope grows with VCTRL, so a lock point away from mid control
+   takes room that the supply ends need.
+
 Offset over 20 ps in three of 30 mismatch samples
    The specification allows 20 ps of static offset in every mismatch sample. CI's ten samples at tt stay under
    it (1.3 to 17.2 ps), but in samples 1 to 30 (make offset-samples, doc/sweeps/offset_samples.rst, extracted
@@ -581,9 +591,13 @@ revision). On the third revision, design runs of the free line at about 800 MHz 
    and −5.89 % (design runs, extracted line); with 1.4 kΩ source resistors 4.95 % at ss and −2.56 % at ff.
 6. The same pair on the steep side of its balance, with most of the fixed current from a constant part and
    VR falling by 0.36 mV/K (attempt 2 in the same entry): 0.72, 2.45 and 1.11 % (design runs, extracted line).
+7. The fourth revision's line bias (entry "Line bias, fourth revision"): VR flat and decoupled, and a
+   weakly inverted pair whose tail is a constant current less what a replica of the gates' NMOS draws:
+   0.43, 3.22 and 0.21 % (design runs of bench line_supply at commit bf6042f, extracted line).
 
-The row is still missed at ff in the last run. Each corner needs a different share of compensation (see entry
-"Supply slope followed the pair's balance"), and the last step toward it is paid in corner ratio.
+The row is still missed at ss in the last run. Each corner needs a different share of compensation (see entry
+"Supply slope followed the pair's balance"), and at ss, band 15 and 0.8 V the line moves 5.0 % per 100 mV with
+VBN_FIX and VBP held, more than one strength of the pair can take out while it serves ff as well.
 
 Attempts at the model agreement
 -------------------------------
@@ -844,6 +858,12 @@ Mid-band spread under mismatch
    The servo stays a little above the held line, because it sees only VBP, whose share is now small, and adds
    the error of its own target.
 
+   Attempt 3 is the fourth revision's line bias (entry "Line bias, fourth revision"), with VR's mirrors at
+   4 µm length and low gm/ID and VR decoupled. Bench line_spread at tt gives σ/μ of 2.81 % with the servo and
+   2.74 % with the wells held (ten design runs at commit bf6042f, extracted line), against 6.97 and 6.94 %
+   before. What is left is not attributed yet. VR's mirrors working through the pair and xmn_d against the
+   stages' fixed NMOS are the first suspects.
+
 Well overshoot after power-down
    After PD is released, VDD − VNW overshoots its final value by 53 to 308 mV (bench well_servo at the
    temperature and supply ends) and reaches about 0.39 V at ss, −40 °C, 1.89 V, close to the 0.4 V at which the
@@ -1042,3 +1062,63 @@ Setup slack lost to two more registers
    0.97 ns late through three clock-buffer levels. Pinning REFCLK beside INJ_EN gave −0.159 ns. The counts now sit
    in the trim's and the divider's registers, which are idle during the band search, and setup is +0.076 ns
    (flow/run.py on commit bf4d9d5). The path is left with little room for a larger clock tree.
+
+Line bias, fourth revision
+   VR is now 1.3 times xt1's current plus one IREF through n-diffusion resistors, within 15 mV of 0.91 V at every
+   corner and temperature, and decoupled to ground with 2 pF (0.1 µs). About 70 % of VBN_FIX's current is a
+   constant part, mostly IREF, whose temperature slope holds the line within 3 % over the temperature range. The
+   supply sense is a weakly inverted lvt pair without source resistors, comparing half of VDD with VR. Its tail
+   is four IREF less what a 0.15 µm NMOS, a replica of the gates' NMOS biased near its threshold from VR, draws,
+   so the tail is largest where the gates speed up most with VDD (slow devices, cold). Nothing on the
+   compensation path is decoupled, and VBN_FIX has no MIM. bias_vtmon's xtd, xov and xoth are longer and wider,
+   so the sink that draws IREF_VBP from VBP runs at gm/ID of 12 or more. The design runs below are on the
+   extracted line at commit bf6042f unless marked.
+
+   ==================================================  ==============  ==============  ==============
+   figure                                              tt              ss              ff
+   ==================================================  ==============  ==============  ==============
+   line at band 8, 0.9 V, over −40 to 125 °C at 1.8 V  1.84 %          0.19 %          2.27 %
+   800 MHz point over −40 to 125 °C                    2.98 %          1.59 %          1.15 %
+   bench line_supply (% per 100 mV)                    0.43            3.22            0.21
+   bench supply_tone (ps per mV)                       1.83            3.31            2.35
+   VBN_FIX's 90 % answer to a 50 mV, 1 ns step         1.46 ns         1.75 ns         1.52 ns
+   VSG, and its move from 1.71 to 1.89 V               1.301 V, 17 mV  1.190 V, 15 mV  1.375 V, 20 mV
+   sink VDS − VDSsat at 1.71 V, gm/ID                  295 mV, 14.2    376 mV, 12.7    250 mV, 15.5
+   VBN_FIX noise, 10 kHz to 50 MHz                     213 µV          283 µV          162 µV
+   bands, fmin to fmax (MHz)                           364 to 1137     296 to 922      440 to 1404
+   mid band, servo and wells held (MHz)                593.0, 588.5    487.2, 480.0    726.4, 728.4
+   bench powerup, settle                               1.63 µs         2.05 µs         1.39 µs
+   ==================================================  ==============  ==============  ==============
+
+   The corner ratio is 1.49 with the servo and 1.52 with the wells held (1.68 and 1.71 before), and bench
+   line_spread at tt gives σ/μ of 2.81 % with the servo and 2.74 % held (6.97 % before). The temperature rows
+   come from sizing/free_line.py, the step, VSG, sink and noise rows from bench line_bias, and the others from
+   benches/mdll.py line, line_supply, supply_tone, line_spread and powerup (the ff bands at commit 91a6235).
+   Design runs of bench model on commit ee17ae3 give the bias nodes' jitter as 2.26 and 2.08 ps at tt and ff
+   (rj_ps 3.55 and 3.74 ps), against 6.44 and 6.40 ps before, and bench offset at ss gives 8.43 ps and 9.10 ps
+   with the 1 ns edge at a lock VCTRL near 0.77 V.
+
+   Three things are not met. First, line_supply at ss (3.22 % per 100 mV), because one strength of the tail
+   cannot serve ss and ff, and the slope still depends on the lock point: on band 12 at tt it reads −2.2 % per
+   100 mV at 0.45 V and +5.3 % at 1.35 V, and at the ss 800 MHz point it reaches 8.0 % at −40 °C. Second,
+   supply_tone at ss (3.31 ps per mV), because the divider's lift makes VBN_FIX answer a fast change harder than
+   a slow one, and a smaller lift misses the 2 ns step. Third, VSG moves 15 to 20 mV from 1.71 to 1.89 V against
+   5 mV, through the output conductance of xtc and xov, and a cascode does not fit in the 0.33 V that VBP leaves
+   at 1.71 V. It accounts for about 0.4 % per 100 mV of the ss slope.
+
+   The correction was meant for VBP, which carries no control, but the drawn line puts about 2.3 pF on VBP
+   (0.76 pF to VDD, 1.16 pF to VNW, 0.37 pF to VSS and 0.12 pF from FB, extracted), and the servo's replica
+   about 0.8 pF of gate. A pole above 100 MHz there needs about 500 Ω behind VBP, about 2.6 mA, so the
+   correction stays on VBN_FIX.
+
+   Two earlier tries of this revision were not kept. The first had a tail of xt1's current less 0.45 IREF and
+   mirrors of 2 µm length: the line held 1.9 % over temperature at tt and 3.9 % at ff, but moved about 4 % per
+   100 mV at tt, because the tail was nearly zero at ss and 125 °C and the PMOS copies' output conductance
+   raised VR by 21 mV over the supply range. The second lowered VR so that the pair balances near 1.71 V: a
+   fast free-line deck gave 2.06, 2.42 and 1.88 % per 100 mV at the 800 MHz points, but the temperature span
+   grew to 3.3 and 4.9 % at tt and ss, and with the constant part remixed to bring it back the step at ff took
+   3.3 ns. A tail of 5.2 IREF gave 1.77, 2.91 and −1.08 % but a temperature span of 4.45 and 4.26 % at tt and
+   ff. At 125 °C the pair's tail is small, and the first version of this revision answered a step in 3 to 5 ns
+   there, so 3 IREF more now flows through xmp_fixd to keep its gm up. Bench line_bias's step still reads
+   2.83 ns at tt and 125 °C, and at ff and 125 °C the static move is +0.6 mV, so the compensation does not act
+   there. Neither is a row condition.
