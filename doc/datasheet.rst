@@ -64,14 +64,17 @@ from FB's rise until MID falls, so the wait for REF finds ramp2 at its rail.
 
 line_bias makes the two fixed biases. IREF_VBP draws its current from VBP through an n-diffusion resistor to VDD,
 so the starving PMOS see a source-gate voltage of twice xt1's gate-source voltage times a resistor ratio, about
-1.34 V at tt. It does not depend on the PMOS threshold or on the resistor corner, it falls with temperature, and
-it moves with the NMOS corner the way the PMOS threshold does. 1 pF from VBP to VDD holds it through a supply
-step. VBN_FIX is the gate of an NMOS diode fed with a fixed current. A pair of lvt NMOS in weak inversion, with
-source resistors, compares half of VDD with VR and steers tail current away from the diode as VDD rises, about
-15 % of the fixed current per 100 mV, which cancels most of the ring's own speed-up with supply. VR (about 0.9 V)
-comes from the threshold-referenced current, less half of IREF, through an n-diffusion resistor. It falls with
-temperature, which gives the hot, slow corner the steeper compensation it needs. VBN_FIX is decoupled with 0.5 pF
-to each rail so that it follows a supply step.
+1.30 V at tt and 1.40 V or less at every corner and temperature. It does not depend on the PMOS threshold or on
+the resistor corner, it falls with temperature, and it moves with the NMOS corner the way the PMOS threshold
+does. 1 pF from VBP to VDD holds it through a supply step. VBN_FIX is the gate of an NMOS diode. About 70 % of
+its current is constant, mostly IREF, whose temperature slope holds the line within 3 % from −40 to 125 °C at a
+fixed band and control. The rest comes from a pair of lvt NMOS in weak inversion that compares half of VDD with
+VR and steers current away from the diode as VDD rises. Its tail is four IREF less what a 0.15 µm NMOS biased
+near its threshold draws. That replica of the gates' NMOS is weakest at slow devices and cold, where the ring
+speeds up most with VDD, so the pair is steepest there. VR (about 0.91 V at every corner and temperature) comes
+from the threshold-referenced current and IREF through n-diffusion resistors and is decoupled to ground with
+2 pF (0.1 µs). Nothing on the compensation path is decoupled, so VBN_FIX answers a 50 mV supply step within 2 ns
+(row bias_supply_step).
 
 well_servo compares a replica of the line's PMOS, biased on VBP with its well on VNW, with IREF_SERVO, and moves
 VNW until they match (Performance describes how it behaves). The PFD sees REF and FB only while SEL is high, each
@@ -722,9 +725,10 @@ Power-down
 
 Loop filter and other MIM
    The loop capacitor is four cap_mim_m3_1 units of 15.66 µm × 15.66 µm (981 µm², 2 pF) from VCTRL to VSS. The
-   core holds about 5600 µm² of MIM in all. Most of it is in well_servo (2984 µm²: 2500 µm² of VNW decoupling to
-   VDD and 484 µm² on the error node) and in line_bias (996 µm²: 484 µm², about 1 pF, from VBP to VDD, 256 µm²,
-   about 0.5 pF, from VBN_FIX to VSS, and 256 µm² from VDD to the supply sense's divider). In lock VCTRL is a high-impedance node fed only by pump pulses, and
+   core holds about 7100 µm² of MIM in all. Most of it is in well_servo (2984 µm²: 2500 µm² of VNW decoupling to
+   VDD and 484 µm² on the error node) and in line_bias (2476 µm²: 484 µm², about 1 pF, from VBP to VDD, 968 µm²,
+   about 2 pF, from VR to VSS, and 1024 µm² from VDD to the supply sense's divider). VBN_FIX has no MIM of its
+   own. In lock VCTRL is a high-impedance node fed only by pump pulses, and
    it drives the control NMOS of the line directly, so anything coupled onto it reaches the line in the same
    cycle. Clock and data routes must be kept off the loop capacitor and the VCTRL line.
 

@@ -4,7 +4,7 @@ Safvane is a multiplying DLL on SKY130 that makes the 800 MHz transmit clock of 
 100 MHz reference (600 MHz at N=6 for 1.2 Gb/s, and a bypass), from one 1.8 V ±5 % supply over −40 to 125 °C.
 A three-stage ring runs free for N−1 cycles and takes the reference edge in place of every N-th, so its phase is
 reset once per reference cycle and a charge pump only has to trim its frequency. The line core described here is
-its third revision.
+its fourth revision.
 
 Each of the two line stages is a current-starved inverter that slews its own ramp node, where the band
 capacitors sit, followed by a plain inverter that gives the next stage a sharp edge. The starving PMOS take VBP,
@@ -15,9 +15,13 @@ for REF finds ramp2 at its rail.
 
 bias_vtmon gives IREF and copies of a threshold-referenced current that falls with temperature. Four times that
 current is drawn from VBP through an n-diffusion resistor in line_bias, which puts the PMOS source-gate voltage
-at about 1.34 V at tt. It does not depend on the PMOS threshold or the resistor corner, and it moves with the
-NMOS corner the way the PMOS threshold does. VBN_FIX falls as VDD rises, which cancels most of the ring's own
-speed-up with supply. The well servo compares a replica of the line's PMOS, biased on VBP, with IREF_SERVO and
+at about 1.30 V at tt. It does not depend on the PMOS threshold or the resistor corner, and it moves with the
+NMOS corner the way the PMOS threshold does. About 70 % of VBN_FIX's current is constant and sets the line's
+temperature slope, so a band kept from calibration holds the line within 3 % over −40 to 125 °C. The rest comes
+through a pair that compares half of VDD with a quiet, decoupled VR and takes current away as VDD rises. Its
+tail is a constant current less what a replica of the gates' NMOS draws, so the correction is strongest where
+the gates speed up most with supply (slow devices, cold). Nothing on that path is decoupled, and VBN_FIX answers
+a supply step within 2 ns. The well servo compares a replica of the line's PMOS, biased on VBP, with IREF_SERVO and
 moves the n-well of every PMOS in the line (VNW) until they match. Because VBP already follows the process, the
 servo is left with mismatch and what remains. doc/datasheet.rst describes the line core in more detail.
 
