@@ -1,24 +1,18 @@
 #!/usr/bin/env python3
 """Bench line_top in fixed-seed mismatch samples at ss on the extracted line, outside CI, and its record."""
 
-import argparse
-import datetime
-import json
 import math
 import re
-import shutil
 import statistics
-import subprocess
 import sys
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from harness import BenchError, checkout_commit  # noqa: E402
+import sample_runs  # noqa: E402
+from sample_runs import ROOT, SampleError, list_table  # noqa: E402,F401
 
 FOLDER = ROOT / "build/sweeps/line-top"
 REPORT = ROOT / "doc/sweeps/line_top.rst"
@@ -26,10 +20,6 @@ GENERATOR = "scripts/line_top_samples.py"
 CORNER = "ss"
 ROW = "band_top_mismatch"
 FIGURE = "ftop_mhz"
-
-
-class SampleError(RuntimeError):
-    pass
 
 
 def row_limit():
@@ -43,14 +33,8 @@ def row_limit():
 
 # One sample
 
-def sample_name(number):
-    return f"{CORNER}-sample-{number}"
-
-
 def sample_command(number, spice_jobs):
-    return ["python3", "benches/mdll.py", "line_top", "--corner", CORNER, "--extracted", "delay_line",
-            "--sample", str(number), "--spice-jobs", str(spice_jobs),
-            "--folder", str((FOLDER / sample_name(number)).relative_to(ROOT))]
+    return sample_runs.bench_command("line_top", CORNER, FOLDER, number, spice_jobs)
 
 
 @dataclass
@@ -64,24 +48,12 @@ class Sample:
 def read_sample(number, log):
     """The sample's top frequency from its log (None for a missing log), or the reason it has none."""
     sample = Sample(number)
-    if log is None:
-        sample.failure = "no log, so the run never started"
-        return sample
-    lines = log.rstrip("\n").splitlines()
-    status = re.fullmatch(r"exit (-?\d+)", lines[-1]) if lines else None
-    if not status:
-        sample.failure = "the log has no exit status, so the run was stopped"
-        return sample
-    if int(status[1]) != 0:
-        stated = [line[len("mdll: "):] for line in lines if line.startswith("mdll: ")]
-        sample.failure = f"exit {status[1]}: " + (stated[-1] if stated else "no reason printed")
+    lines, sample.failure = sample_runs.figure_lines(log)
+    if sample.failure:
         return sample
     figures = {}
-    for line in lines[:-1]:
+    for line in lines:
         match = re.fullmatch(r"([a-z_0-9]+) = (\S+)", line)
-        if not match:
-            sample.failure = f"unparsed line {line!r}"
-            return sample
         try:
             figures[match[1]] = float(match[2])
         except ValueError:
@@ -97,13 +69,8 @@ def read_sample(number, log):
 
 
 def run_sample(number, spice_jobs):
-    log = FOLDER / f"{sample_name(number)}.log"
-    with log.open("w") as out:
-        code = subprocess.run(["nice", "-n", "10", *sample_command(number, spice_jobs)], cwd=ROOT,
-                              stdout=out, stderr=subprocess.STDOUT).returncode
-    with log.open("a") as out:
-        out.write(f"exit {code}\n")
-    sample = read_sample(number, log.read_text(errors="replace"))
+    sample = sample_runs.run_sample(FOLDER, CORNER, number, sample_command(number, spice_jobs), read_sample,
+                                    "line_top_samples")
     print(f"sample {number:3d}  " + (f"{sample.frequency:.2f} MHz" if not sample.failure else
                                      "FAILED: " + sample.failure), flush=True)
     return sample
@@ -137,13 +104,6 @@ def summarize(samples):
 
 # Record
 
-def list_table(header, rows, widths):
-    lines = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(str(width) for width in widths)}", ""]
-    for row in [header] + rows:
-        lines += [f"   * - {row[0]}"] + [f"     - {cell}".rstrip() for cell in row[1:]]
-    return lines + [""]
-
-
 def write_report(record, samples, limit):
     summary = summarize(samples)
     first, last = min(record["samples"]), max(record["samples"])
@@ -156,14 +116,7 @@ def write_report(record, samples, limit):
              "mismatch switched on and the seed set to its number, as signoff sets its own samples, so samples "
              f"1 to 10 are those that CI runs for row {ROW}.", "",
              "Run", "---", ""]
-    lines += list_table(["Item", "Value"], [
-        ["Commit", f"``{record['commit']}``"],
-        ["Started", record["started"]],
-        ["Finished", record["finished"]],
-        ["Command", f"``{record['command']}``"],
-        ["Each sample", f"``{record['sample_command']}``"],
-        ["Runs at once", f"{record['jobs']} samples, each with {record['spice_jobs']} ngspice run at a time"],
-    ], [20, 80])
+    lines += sample_runs.run_table(record)
     lines += ["Result", "------", ""]
     lines += list_table(["Figure", "Value"], [
         [f"Limit of row {ROW}", f"mean less three sigma at least {limit:g} MHz"],
@@ -186,66 +139,23 @@ def write_report(record, samples, limit):
 
 def report(folder, path):
     """Write the record from the folder's logs; True when every sample ran and the row's limit holds."""
-    record_path = folder / "run.json"
-    if not record_path.exists():
-        raise SampleError(f"{record_path} is missing, so there is no run to report")
-    record = json.loads(record_path.read_text())
-    samples = []
-    for number in record["samples"]:
-        log = folder / f"{sample_name(number)}.log"
-        samples.append(read_sample(number, log.read_text(errors="replace") if log.exists() else None))
+    record = sample_runs.load_record(folder)
+    samples = sample_runs.read_logs(folder, CORNER, record["samples"], read_sample)
     text, met = write_report(record, samples, row_limit())
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     summary = summarize(samples)
     print(f"mean {summary.mean:.2f} MHz, sigma {summary.sigma:.2f} MHz, mean - 3 sigma "
           f"{summary.three_sigma_low:.2f} MHz, lowest {summary.lowest:.2f} MHz (sample {summary.lowest_sample}), "
-          f"{summary.failed} failed; record in {path.relative_to(ROOT)}")
+          f"{summary.failed} failed; record in {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
     return met
-
-
-def now():
-    return datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
 
 
 def run(numbers, jobs, spice_jobs):
     row_limit()
-    if FOLDER.exists():
-        shutil.rmtree(FOLDER)
-    FOLDER.mkdir(parents=True)
-    record = {"commit": checkout_commit(), "started": now(), "finished": "not finished",
-              "command": " ".join(["python3", GENERATOR, *sys.argv[1:]]),
-              "sample_command": " ".join(sample_command("K", spice_jobs)),
-              "samples": numbers, "jobs": jobs, "spice_jobs": spice_jobs}
-    (FOLDER / "run.json").write_text(json.dumps(record, indent=1))
-    with ThreadPoolExecutor(jobs) as pool:
-        list(pool.map(lambda number: run_sample(number, spice_jobs), numbers))
-    record["finished"] = now()
-    (FOLDER / "run.json").write_text(json.dumps(record, indent=1))
+    sample_runs.run_all(FOLDER, GENERATOR, numbers, jobs, spice_jobs, sample_command, run_sample)
     return report(FOLDER, REPORT)
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("action", choices=["run", "report"],
-                        help="run the samples and write the record, or write it again from the last run's logs")
-    parser.add_argument("--first", type=int, default=1)
-    parser.add_argument("--last", type=int, default=30)
-    parser.add_argument("--jobs", type=int, default=2, help="samples at once")
-    parser.add_argument("--spice-jobs", type=int, default=1, help="ngspice runs at once within a sample")
-    options = parser.parse_args()
-    if not 1 <= options.first < options.last or options.jobs < 1 or options.spice_jobs < 1:
-        parser.error("need 1 <= first < last, and at least one job of each kind")
-    if options.action == "run":
-        met = run(list(range(options.first, options.last + 1)), options.jobs, options.spice_jobs)
-    else:
-        met = report(FOLDER, REPORT)
-    sys.exit(0 if met else 1)
-
-
 if __name__ == "__main__":
-    try:
-        main()
-    except (SampleError, BenchError) as error:
-        print(f"line_top_samples: {error}", file=sys.stderr)
-        sys.exit(2)
+    sample_runs.main(__doc__, "line_top_samples", run, lambda: report(FOLDER, REPORT), least=2)

@@ -1,23 +1,18 @@
 #!/usr/bin/env python3
 """Bench offset in fixed-seed mismatch samples at tt on the extracted line, outside CI, and its record."""
 
-import argparse
-import datetime
-import json
 import re
-import shutil
 import statistics
-import subprocess
 import sys
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from harness import BenchError, checkout_commit  # noqa: E402
+import sample_runs  # noqa: E402
+from sample_runs import ROOT, SampleError, list_table, load_record  # noqa: E402,F401
+from harness import BenchError  # noqa: E402
 from stages.model import echoed  # noqa: E402
 
 FOLDER = ROOT / "build/sweeps/offset-samples"
@@ -28,11 +23,6 @@ ROW = "offset_mismatch"
 
 SUMMARY = ["systematic_ps", "static_ps", "start_band", "start_vctrl_v", "kvco_mhz_per_v", "sharp_slope_ua",
            "sharp_bracketed", "wall_time_s"]
-FIGURE_LINE = re.compile(r"[a-z_0-9]+ = \S+")
-
-
-class SampleError(RuntimeError):
-    pass
 
 
 def row_limit():
@@ -46,28 +36,13 @@ def row_limit():
 
 # One sample's run
 
-def sample_name(number):
-    return f"{CORNER}-sample-{number}"
-
-
 def sample_command(number, spice_jobs):
-    return ["python3", "benches/mdll.py", "offset", "--corner", CORNER, "--extracted", "delay_line",
-            "--sample", str(number), "--spice-jobs", str(spice_jobs),
-            "--folder", str((FOLDER / sample_name(number)).relative_to(ROOT))]
+    return sample_runs.bench_command("offset", CORNER, FOLDER, number, spice_jobs)
 
 
 def run_sample(number, spice_jobs):
-    log = FOLDER / f"{sample_name(number)}.log"
-    with log.open("w") as out:
-        try:
-            code = subprocess.run(["nice", "-n", "10", *sample_command(number, spice_jobs)], cwd=ROOT,
-                                  stdout=out, stderr=subprocess.STDOUT).returncode
-        except OSError as error:
-            out.write(f"offset_samples: could not start the run: {error}\n")
-            code = 127
-    with log.open("a") as out:
-        out.write(f"exit {code}\n")
-    sample = read_sample(number, log.read_text(errors="replace"))
+    sample = sample_runs.run_sample(FOLDER, CORNER, number, sample_command(number, spice_jobs), read_sample,
+                                    "offset_samples")
     state = f"{sample.figures['systematic_ps']:+.3f} ps" if not sample.failure else "FAILED: " + sample.failure
     print(f"sample {number:3d}  {state}", flush=True)
     return sample
@@ -83,33 +58,11 @@ class Sample:
     failure: str = ""
 
 
-def failure_reason(lines):
-    """The bench's own error line, or else the last line the run printed."""
-    stated = [line for line in lines if line.startswith("mdll: ")]
-    if stated:
-        return stated[-1][len("mdll: "):]
-    printed = [line.strip() for line in lines if line.strip()]
-    return printed[-1] if printed else "nothing printed"
-
-
 def read_sample(number, log):
     """Figures of one sample from its log (None for a log that is missing), or the reason it failed."""
     sample = Sample(number)
-    if log is None:
-        sample.failure = "no log, so the run never started"
-        return sample
-    lines = log.rstrip("\n").splitlines()
-    status = re.fullmatch(r"exit (-?\d+)", lines[-1]) if lines else None
-    if not status:
-        sample.failure = "the log has no exit status, so the run was stopped"
-        return sample
-    lines = lines[:-1]
-    if int(status[1]) != 0:
-        sample.failure = f"exit {status[1]}: {failure_reason(lines)}"
-        return sample
-    unparsed = [line for line in lines if not FIGURE_LINE.fullmatch(line)]
-    if unparsed:
-        sample.failure = f"unparsed line {unparsed[0]!r}"
+    lines, sample.failure = sample_runs.figure_lines(log)
+    if sample.failure:
         return sample
 
     text = "\n".join(lines) + "\n"
@@ -133,29 +86,7 @@ def read_sample(number, log):
 
 
 def read_samples(folder, numbers):
-    samples = []
-    for number in numbers:
-        log = folder / f"{sample_name(number)}.log"
-        samples.append(read_sample(number, log.read_text(errors="replace") if log.exists() else None))
-    return samples
-
-
-# Run record
-
-def now():
-    return datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-
-
-def load_record(folder):
-    path = folder / "run.json"
-    if not path.exists():
-        raise SampleError(f"{path} is missing, so there is no run to report")
-    record = json.loads(path.read_text())
-    missing = [key for key in ("commit", "started", "finished", "command", "samples", "sample_command")
-               if key not in record]
-    if missing:
-        raise SampleError(f"{path} lacks {', '.join(missing)}")
-    return record
+    return sample_runs.read_logs(folder, CORNER, numbers, read_sample)
 
 
 # Statistics
@@ -200,13 +131,6 @@ def verdict(summary, limit, unit):
 
 # Report
 
-def list_table(header, rows, widths):
-    lines = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(str(width) for width in widths)}", ""]
-    for row in [header] + rows:
-        lines += [f"   * - {row[0]}"] + [f"     - {cell}".rstrip() for cell in row[1:]]
-    return lines + [""]
-
-
 def figure(value, digits):
     return "n/a" if value is None else f"{value:.{digits}f}"
 
@@ -224,15 +148,7 @@ def write_report(record, samples, limit, unit):
              f"that CI runs for row {ROW}. In a mismatch sample the bench measures the sharp reference edge alone. "
              "An offset is negative where the line leads.", "",
              "Run", "---", ""]
-    lines += list_table(["Item", "Value"], [
-        ["Commit", f"``{record['commit']}``"],
-        ["Started", record["started"]],
-        ["Finished", record["finished"]],
-        ["Command", f"``{record['command']}``"],
-        ["Each sample", f"``{record['sample_command']}``"],
-        ["Runs at once", f"{record.get('jobs', 'n/a')} samples, each with {record.get('spice_jobs', 'n/a')} "
-                         "ngspice run at a time"],
-    ], [20, 80])
+    lines += sample_runs.run_table(record)
 
     lines += ["Result", "------", ""]
     worst = ("n/a" if summary.worst is None
@@ -290,42 +206,9 @@ def report(folder, path):
 # Whole run
 
 def run(numbers, jobs, spice_jobs):
-    if FOLDER.exists():
-        shutil.rmtree(FOLDER)
-    FOLDER.mkdir(parents=True)
-    record = {"commit": checkout_commit(), "started": now(), "finished": "not finished",
-              "command": " ".join(["python3", GENERATOR, *sys.argv[1:]]),
-              "sample_command": " ".join(sample_command("K", spice_jobs)),
-              "samples": numbers, "jobs": jobs, "spice_jobs": spice_jobs}
-    (FOLDER / "run.json").write_text(json.dumps(record, indent=1))
-    with ThreadPoolExecutor(jobs) as pool:
-        list(pool.map(lambda number: run_sample(number, spice_jobs), numbers))
-    record["finished"] = now()
-    (FOLDER / "run.json").write_text(json.dumps(record, indent=1))
+    sample_runs.run_all(FOLDER, GENERATOR, numbers, jobs, spice_jobs, sample_command, run_sample)
     return report(FOLDER, REPORT)
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("action", choices=["run", "report"],
-                        help="run the samples and write the record, or write it again from the last run's logs")
-    parser.add_argument("--first", type=int, default=1)
-    parser.add_argument("--last", type=int, default=30)
-    parser.add_argument("--jobs", type=int, default=2, help="samples at once")
-    parser.add_argument("--spice-jobs", type=int, default=1, help="ngspice runs at once within a sample")
-    options = parser.parse_args()
-    if not 1 <= options.first <= options.last or options.jobs < 1 or options.spice_jobs < 1:
-        parser.error("need 1 <= first <= last, and at least one job of each kind")
-    if options.action == "run":
-        met = run(list(range(options.first, options.last + 1)), options.jobs, options.spice_jobs)
-    else:
-        met = report(FOLDER, REPORT)
-    sys.exit(0 if met else 1)
-
-
 if __name__ == "__main__":
-    try:
-        main()
-    except (SampleError, BenchError) as error:
-        print(f"offset_samples: {error}", file=sys.stderr)
-        sys.exit(2)
+    sample_runs.main(__doc__, "offset_samples", run, lambda: report(FOLDER, REPORT))
