@@ -44,8 +44,10 @@ FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 
 
 def long_runs():
+    # the supply step also at slow devices and -40 C, where the line's own supply slope is steepest
     return [(f"{stage}-{corner}", [stage, "--corner", corner]) for corner in CORNERS
-            for stage in ("lag", "drift", "supply_step")]
+            for stage in ("lag", "drift", "supply_step")] + [
+        ("supply_step-ss-cold", ["supply_step", "--corner", "ss", "--temp", "-40"])]
 
 
 def end_runs():
