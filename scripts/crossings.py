@@ -48,7 +48,7 @@ def signed(name):
 SIGNED = [signed("ss"), signed("ff")]
 BY_NAME = {crossing.name: crossing for crossing in CROSSINGS + SIGNED}
 
-DECKS = ["bias_vtmon", "well_servo", "bias_powerup", "line_tune", "line_servo", "line_drift", "line_ref_level",
+DECKS = ["bias_vtmon", "well_servo", "bias_powerup", "line_bias", "line_tune", "line_servo", "line_drift", "line_ref_level",
          "line_fmax", "select_cycles", "pfd_pump", "loop_filter", "line_counter", "out_buffer"]
 
 FOLDER = ROOT / "build/crossings"
@@ -305,6 +305,19 @@ def holding(f, frequency):
                    else f"{frequency} MHz lies in band {bands[0]} alone")
 
 
+def judge_line_bias(f, crossing):
+    step, move = f["vbn_step_ns"], f["vbn_static_mv"]
+    return [Finding(move < 0, f"VBN_FIX moves {move:+.1f} mV for a 50 mV supply rise"
+                    + ("" if move < 0 else ", so the supply correction does not act")),
+            Finding(step <= 2, f"it settles within 90 % {step:.2f} ns after the step starts"
+                    + ("" if step <= 2 else ", over the 2 ns of row bias_supply_step")),
+            Finding(f["vsg_v"] <= 1.40, f"VSG is {f['vsg_v']:.3f} V and moves {f['vsg_move_mv']:.1f} mV from 1.71 "
+                                        "to 1.89 V"),
+            Finding(f["sink_margin_mv"] >= 50 and f["sink_gm_id"] >= 12,
+                    f"the VBP sink has {f['sink_margin_mv']:.0f} mV over its saturation voltage at gm/ID "
+                    f"{f['sink_gm_id']:.1f}")]
+
+
 def judge_line_tune(f, crossing):
     bottom, top = f["f_b0_v045"], f["f_b15_v135"]
     findings = [Finding(bottom <= 560, f"the band set starts at {bottom:.0f} MHz"
@@ -404,10 +417,10 @@ def judge_out_buffer(f, crossing):
 
 
 JUDGES = {"bias_vtmon": judge_bias_vtmon, "well_servo": judge_well_servo, "bias_powerup": judge_bias_powerup,
-          "line_tune": judge_line_tune, "line_servo": judge_line_servo, "line_drift": judge_line_drift,
-          "line_ref_level": judge_line_ref_level, "line_fmax": judge_line_fmax, "select_cycles": judge_select_cycles,
-          "pfd_pump": judge_pfd_pump, "loop_filter": judge_loop_filter, "line_counter": judge_line_counter,
-          "out_buffer": judge_out_buffer}
+          "line_bias": judge_line_bias, "line_tune": judge_line_tune, "line_servo": judge_line_servo,
+          "line_drift": judge_line_drift, "line_ref_level": judge_line_ref_level, "line_fmax": judge_line_fmax,
+          "select_cycles": judge_select_cycles, "pfd_pump": judge_pfd_pump, "loop_filter": judge_loop_filter,
+          "line_counter": judge_line_counter, "out_buffer": judge_out_buffer}
 
 
 # Report
