@@ -80,12 +80,13 @@ well_servo compares a replica of the line's PMOS, biased on VBP with its well on
 VNW until they match (Performance describes how it behaves). The PFD sees REF and FB only while SEL is high, each
 through a replica of its mux leg. line_counter is a 9-bit ripple counter of FB (bit 0 TSPC, the others static).
 
-In the clean-clone run of commit 34bfe32 (extracted line, the other blocks as schematics) the line's supply slope
-at about 800 MHz is 0.36, 2.16 and 2.34 % per 100 mV at tt, ss and ff, so row line_supply is still missed at ss
-and ff (at ff the line slows as VDD rises). A 5 mV, 7.1 MHz tone on the core's VDD moves CLKOUT's eighth edge by
-1.09, 2.21 and 3.76 ps per mV. The model's error against the transistor loop after a reference step is 32.4,
-51.5 and 47.2 %, over the limit of row model_agreement, and the top of the drawn band set is 900.4 MHz at ss
-(drawn_band_top).
+In the clean-clone run of commit 81f2245 (extracted line, the other blocks as schematics) the line's supply slope
+at about 800 MHz is 0.45, 3.12 and 0.30 % per 100 mV at tt, ss and ff, so row line_supply is still missed at ss.
+For the chip team's supply budget, a supply change shifts CLKOUT's eighth edge after an injection by about that
+many ps per mV: a 5 mV, 7.1 MHz tone on the core's VDD moves it by 1.98, 3.08 and 2.57 ps per mV at tt, ss and ff
+(row supply_tone). This is supply sensitivity, not random jitter. The model's error against the transistor loop
+after a reference step is 39.4, 46.6 and 42.3 %, over the limit of row model_agreement, and the top of the drawn
+band set is 924.4 MHz at ss (drawn_band_top).
 
 There is no top cell that joins the core and the logic in the repository, so the chip team connects them. The
 netlist names are upper case and its buses are split into bits (ICP4 is icp[4] of the logic).
@@ -580,24 +581,26 @@ line, with the other blocks as schematics, and the target writes its record unde
      - Run, record
    * - share of a 100 ps reference step left at the next injection, pump off, worst of N=8 and N=6
      - line_memory, 5 %
-     - 2.13 (tt), 3.16 (ss), 1.51 (ff) %, met
-     - ``make sweeps`` (bench line, memory part), doc/sweeps/long.rst
+     - 1.48 (tt), 3.24 (ss), 0.88 (ff) %, met
+     - CI, bench line_memory (clean-clone run of commit 81f2245)
    * - supply slope of the line at the band and control of 800 MHz
      - line_supply, 2 % per 100 mV
-     - 4.32 (tt), 5.27 (ss), 3.15 (ff) % per 100 mV, not met
-     - ``make sweeps`` (bench line, supply part), doc/sweeps/long.rst
+     - 0.45 (tt), 3.12 (ss), 0.30 (ff) % per 100 mV, not met at ss
+     - CI, bench line_supply (clean-clone run of commit 81f2245)
    * - largest lag at injection that the line recovers from
      - none, at least 100 ps
-     - 283 (tt), 222 (ss), 407 (ff) ps
+     - 283 (tt), 222 (ss), 407 (ff) ps on the second revision, not rerun since
      - ``make sweeps`` (bench lag), doc/sweeps/long.rst
    * - band chosen at one temperature and supply end and kept, 800 and 600 MHz within VCTRL 0.45 to 1.35 V at
        the other ends
-     - drift_fixed_band, no miss
-     - no miss at tt and ff, 4 misses of 24 at ss
+     - drift_forced_lock_points, no miss
+     - no miss at tt, ss and ff with the band the search keeps and with the lock forced to mid control; with the
+       lock forced half a band step away 1 and 4 of 24 at ss, and one step away 5 of 24 at tt and 5 and 11 at ss
      - ``make sweeps`` (bench drift), doc/sweeps/long.rst
-   * - loop near lock through a 50 mV supply step in 1 ns, ss
-     - supply_droop_ss, no slip
-     - A droop makes the loop slip, and it has not recovered seven reference cycles later. A rise is taken back.
+   * - loop near lock through a 50 mV supply step in 1 ns
+     - supply_step_fourth_revision, no slip
+     - 8 line cycles in every period at tt, ss and ff through the droop and the rise (largest lag 66, 149 and
+       46 ps). At slow devices and −40 °C the droop makes the loop slip, and it stays slipped.
      - ``make sweeps`` (bench supply_step), doc/sweeps/long.rst
    * - hand-over to injection with INJ_EN at eight phases of FB, ss and ff
      - none (R3 of the design review), pulses on A of at least 312.5 ps, at most 1 fC into the loop filter
@@ -627,12 +630,12 @@ VBP already follows the NMOS corner, the PMOS current at a fixed well bias is ne
 and the servo answers mismatch and what is left. In design runs of the bias blocks VNW sits 0.08 to 0.30 V below
 VDD over the corners, temperatures and supplies, inside rows servo_range and servo_headroom.
 
-The replica's source-gate voltage does not follow the resistor corner, but the servo's target is set by
-n-diffusion resistors and does. At ss, where they are high, the servo gives less forward bias than at tt, and at ff
-more, so its shift at the signed corners has the wrong sign (rows servo_shift_slow and servo_shift_fast). This
-finding is open.
+The servo's target is part a long PMOS on VBP and part the threshold-independent core's current, so slow devices
+get more forward bias than typical ones and fast devices less. Its shift against the wells held is +1.51 % at ss
+(+2.62 % at −40 °C) and −0.25 % at ff (−0.73 % at 125 °C and 1.71 V), the signs that rows servo_shift_slow and
+servo_shift_fast ask for.
 
-.. list-table:: Line at band 8 and mid control (MHz), extracted line, clean-clone run of commit 34bfe32
+.. list-table:: Line at band 8 and mid control (MHz), extracted line, clean-clone run of commit 81f2245
    :header-rows: 1
 
    * - Corner
@@ -640,29 +643,30 @@ finding is open.
      - Wells held
      - VDD − VNW, servo on
    * - tt
-     - 607.5
-     - 602.9
-     - 0.221 V
+     - 596.4
+     - 592.0
+     - 0.218 V
    * - ss
-     - 455.5
-     - 463.4
-     - 0.148 V
+     - 489.9
+     - 482.6
+     - 0.239 V
    * - ff
-     - 797.7
-     - 790.5
-     - 0.227 V
+     - 731.0
+     - 732.8
+     - 0.191 V
    * - ratio of ff to ss
-     - 1.751
-     - 1.706
+     - 1.492
+     - 1.519
      -
 
 The rows servo_slowest to open_fastest of bench line give this table. At the crossings (``make crossings`` on
-the third revision) the ratio is 1.75 with the servo and 1.71 with the wells held. Over ten fixed-seed mismatch
-samples at tt the same frequency spreads with σ/μ of 6.4 % with the servo and 7.2 % with the wells held (bench
-line_spread in the same run), against 2 % for the row line_spread_servo. So the servo takes out a little of the
-mismatch spread, because the line's PMOS and its replica share the mismatch of VBP's generator, but most of the
-spread sits in devices that no servo sees. In the second revision the figures were 1.76 and 1.62 for the ratio
-and 5.8 and 4.0 % for the spread.
+the third revision) the ratio was 1.75 with the servo and 1.71 with the wells held. Over ten fixed-seed mismatch
+samples at tt the same frequency spreads with σ/μ of 2.82 % with the servo and 2.73 % with the wells held (bench
+line_spread in the same run), against 2 % for the row line_spread_servo. The fourth revision's line bias took
+most of the spread out of VR's generator (6.97 % before), and the servo adds a little of its own target's error
+because its replica sees only VBP, so the servo does not narrow what is left. Where the remaining spread sits
+has not been measured yet. In the second revision the figures were 1.76 and 1.62 for the ratio and 5.8 and 4.0 %
+for the spread.
 
 .. image:: bands.png
    :alt: Band set at tt, ss and ff, extracted line

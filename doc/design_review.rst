@@ -584,10 +584,10 @@ R29, R30 and R32 by the later work on the reset, the offset and CI time.
      - VR decoupled and its generator at low gm/ID. Each bias node's .noise density times the line's measured
        sensitivity to it goes through the model's loop integration.
      - Bench model prints the bias terms and the total at tt, ss and ff, with project rows on the total at tt
-       and ff and on the bias terms together. State: bench model prints the terms. In design runs on the fourth
-       revision rj_ps is 3.55 and 3.74 ps at
-       tt and ff (row jitter_typical_fast met), and the bias nodes together 2.26 and 2.08 ps, so row
-       jitter_bias_nodes is not met.
+       and ff and on the bias terms together. State: bench model prints the terms. In the clean-clone run of
+       commit 81f2245 rj_ps is 3.55, 4.04 and 3.74 ps at tt, ss and ff (rows jitter and jitter_typical_fast
+       met), and the bias nodes together 2.26, 1.99 and 2.08 ps, so row jitter_bias_nodes is not met at tt and
+       ff (6.44, 4.20 and 6.40 ps on the third revision's bias).
    * - R28
      - The supply compensation was fitted at the signed corners through VR's temperature slope. Because the
        signed corners tie slow devices to 125 °C and fast ones to −40 °C, that slope moves the line with
@@ -599,10 +599,11 @@ R29, R30 and R32 by the later work on the reset, the offset and CI time.
        not depend on the lock point, and a quiet, matched VR.
      - Bench drift with no miss at every corner, rows line_supply, supply_tone and line_spread_servo, and the
        supply slope at lock points forced to mid, ± half a band step and ± one step. State: the fourth
-       revision's line bias has no miss in bench drift at any corner with the band that the
-       search keeps and with the lock forced to mid control. Half a band step away it misses at ss, one step
-       away at tt and ss. line_supply reads 0.43, 3.22 and 0.21 % per 100 mV, supply_tone 1.83, 3.31 and 2.35 ps
-       per mV, and line_spread_servo 2.81 % (design runs).
+       revision's line bias has no miss in bench drift at any corner with the band that the search keeps and
+       with the lock forced to mid control. Half a band step away it misses at ss, one step away at tt and ss
+       (make sweeps). In the clean-clone run of commit 81f2245 line_supply reads 0.45, 3.12 and 0.30 % per 100
+       mV, supply_tone 1.98, 3.08 and 2.57 ps per mV and line_spread_servo 2.82 %, so the three rows stay in
+       signoff/pending.
    * - R29
      - offset_mismatch was met in the clean-clone run of commit 4b6cc7c and then read 28.7 ps in one of ten
        samples at tt while signoff/pending held it, so CI passed on a miss of a met row.
@@ -626,9 +627,9 @@ R29, R30 and R32 by the later work on the reset, the offset and CI time.
      - Measure which parasitics of the drawing cost the speed and give back what the drawing can. Hold the top
        band at ss over mismatch.
      - drawn_band_top at ss with 3 % to spare (signoff/line.toml), and mean − 3σ of band 15 at VCTRL 1.35 V over
-       mismatch at ss, 880 MHz or more. State: FB on met3 and shorter met4 straps give drawn_band_top 921.6 MHz
-       at ss. Row band_top_mismatch
-       reads 887.0 MHz over ten samples, but 30 samples give 875.2 MHz (signoff/pending).
+       mismatch at ss, 880 MHz or more. State: FB on met3 and shorter met4 straps give drawn_band_top 924.4 MHz
+       at ss in the clean-clone run of commit 81f2245. Row band_top_mismatch reads 893.0 MHz over CI's ten
+       samples, and 30 samples give 901.8 MHz (make line-top-samples).
    * - R32
      - A design run of bench loop at fast devices, 125 °C and 1.71 V locks with a static error of −48.2 ps, a lock
        error of 48.3 ps and a spur of −26.6 dBc. The bench's measure of the loop capacitance reads 4.30 pF there
@@ -669,9 +670,9 @@ architecture.
        would end in CAL_FAIL.
      - high
      - Moot without the rail. Every decoupled bias node still settles within the 3 µs budget.
-     - Bench powerup at every corner and make crossings. State: bench powerup settles in 1.63, 2.05 and 1.39 µs
-       on the fourth revision (design runs). make
-       crossings is not rerun.
+     - Bench powerup at every corner and make crossings. State: bench powerup settles in 1.63, 2.05 and 1.39
+       µs in the clean-clone run of commit 81f2245. make crossings is rerun on the fourth revision
+       (doc/crossings.rst).
    * - F3
      - The plan's CAL_FAIL sentence had the presets the wrong way round. The logic itself tests code 0 of band 0
        and code 31 of band 15, which is right, but no case held it.
@@ -685,7 +686,7 @@ architecture.
        of its own.
      - medium
      - Moot without the rail. supply_tone stays read at CLKOUT, so the buffer counts.
-     - Row supply_tone. State: not met at ss.
+     - Row supply_tone. State: not met at ss and ff (3.08 and 2.57 ps per mV).
    * - F5
      - Bias noise was budgeted as √8 times a period's jitter, but a bias node's noise lies below its pole and
        moves the eight periods together, about 8 times.
@@ -727,16 +728,16 @@ architecture.
      - The compensated node reaches 90 % of its static move within 2 ns of a 50 mV, 1 ns supply step (a project
        row at every corner), and bench supply_step with a 50 mV droop and rise at tt, ss, ff and slow and cold.
        State: only VR is decoupled (2 pF, 0.1 µs). Row bias_supply_step reads 1.46, 1.75 and 1.52 ns at tt, ss
-       and ff (design runs). Bench supply_step is not rerun.
+       and ff in the clean-clone run of commit 81f2245. Bench supply_step keeps 8 cycles a period at tt, ss and
+       ff, but at slow devices and −40 °C the droop slips (make sweeps, signoff/pending).
    * - G4
      - With VSG at 1.4 to 1.5 V the sink that draws IREF_VBP from VBP has 0.21 to 0.31 V at 1.71 V, too little
        at low gm/ID, so VSG sags and follows VDD and the servo rails at ss.
      - medium
      - VSG 1.40 V or less, the sink at gm/ID of 12 or more, one resistor type for IREF_VBP and the VBP resistor.
      - line_bias at ss, slow and cold, and high R prints the sink's VDS − VDSsat (50 mV or more) and VSG from 1.71
-       to 1.89 V (5 mV or less). State: rows bias_vsg, bias_sink_headroom and bias_sink_gm_id are met. VSG
-       moves by 14.8 to 20.0 mV, so
-       row bias_vsg_supply is not met.
+       to 1.89 V (5 mV or less). State: rows bias_vsg, bias_sink_headroom and bias_sink_gm_id are met in the
+       clean-clone run of commit 81f2245. VSG moves by 14.8 to 20.0 mV, so row bias_vsg_supply is not met.
    * - G5
      - A 2 % spread does not fit a 3 % top-band margin at ss: 880 MHz is 1.46σ below a 906 MHz mean, so about 7 %
        of ss parts could not reach it.

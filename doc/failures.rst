@@ -1033,8 +1033,10 @@ Faster line locks lower at ss and raises the slow-edge offset
 Top band over mismatch at ss
    Bench line_top (band 15, VCTRL 1.35 V, ss) on the drawing of commit ca63a14 gives mean − 3σ of 887.0 MHz over
    CI's ten samples, but 875.2 MHz over 30 (``make line-top-samples``, mean 923.3 MHz, σ 16.1 MHz, lowest
-   879.9 MHz, doc/sweeps/line_top.rst). With the held-back switch steps the 30 samples give 912.7 MHz. The
-   30-sample figure is attempt 1 at that goal. It waits for the switch steps.
+   879.9 MHz). With the held-back switch steps the 30 samples gave 912.7 MHz. With the fourth revision's line
+   bias the same 30 samples give mean 923.6 MHz, σ 7.3 MHz and mean − 3σ 901.8 MHz, lowest 910.3 MHz
+   (``make line-top-samples`` on commit 9f1753d, doc/sweeps/line_top.rst), so the goal is met without the
+   switch steps. The new bias runs ss a little faster at mid control and narrows the spread.
 
 Bias nodes' noise over the budget
    With VBN_FIX, VDD − VBP and VDD − VNW costed through the loop (doc/jitter.rst), the third revision's line_bias

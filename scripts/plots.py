@@ -60,7 +60,8 @@ def lock(folder, output, corner, n=8):
 
 
 CORNERS = ("tt", "ss", "ff")
-JITTER_SOURCES = ("line_thermal", "line_flicker", "bias", "vctrl", "buffers")
+# the bias nodes through the loop, as rj_ps counts them, in place of rj_bias_ps
+JITTER_SOURCES = ("line_thermal", "line_flicker", "nodes", "vctrl", "buffers")
 
 
 def figures(path, names):
@@ -93,7 +94,7 @@ def jitter(logs, output):
     for index, (corner, log) in enumerate(logs.items()):
         values = figures(log, [f"rj_{source}_ps" for source in JITTER_SOURCES])
         axes.bar(np.arange(len(JITTER_SOURCES)) + index * width, list(values.values()), width, label=corner)
-    axes.set_xticks(np.arange(len(JITTER_SOURCES)) + width, [name.replace("_", " ") for name in JITTER_SOURCES])
+    axes.set_xticks(np.arange(len(JITTER_SOURCES)) + width, [name.replace("_", " ").replace("nodes", "bias nodes") for name in JITTER_SOURCES])
     axes.set(ylabel="rms jitter, 10 kHz to 50 MHz (ps)", title="Random jitter by source, N=8 (estimate)")
     axes.legend()
     figure.tight_layout()
