@@ -1124,3 +1124,13 @@ Line bias, fourth revision
    there, so 3 IREF more now flows through xmp_fixd to keep its gm up. Bench line_bias's step still reads
    2.83 ns at tt and 125 °C, and at ff and 125 °C the static move is +0.6 mV, so the compensation does not act
    there. Neither is a row condition.
+
+Supply droop at slow and cold
+   Bench supply_step (make sweeps on commit 2647cf9, extracted line) keeps 8 line cycles in every reference
+   period through a 50 mV droop and rise in 1 ns at tt, ss and ff (largest lag 66, 149 and 46 ps). At slow
+   devices and −40 °C the loop locks at band 14 and VCTRL 1.04 V, and the droop makes it slip: after the step
+   the periods alternate between 7 and 1 line cycles and do not come back within the run. At that lock point the
+   line's supply slope is steepest, both because the gates speed up most with VDD when cold and because the
+   slope grows with VCTRL, so the droop moves the eighth edge past the lag the line recovers from. The tt and ff
+   logs carry the tree as 2647cf9-dirty, because the first record had been written into doc/sweeps/long.rst;
+   the circuits were those of 2647cf9.
