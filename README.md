@@ -59,43 +59,50 @@ The model figures are the discrete-time model fitted to block benches at that co
 
 | figure | row | limit | value | corner | source, run |
 |---|---|---|---|---|---|
-| lock error in the last 10 cycles before the step | lock, lock_typical | 50 ps | 1.4 (tt), 7.3 (ss), 7.7 (ff) ps | all | extracted line, clean-clone run of commit 34bfe32, bench loop |
-| reference spur from the loop's period sequence | ref_spur | −35 dBc | −49.6 (tt), −42.4 (ss), −44.9 (ff) dBc | all | extracted line, clean-clone run of commit 34bfe32, bench loop |
-| power at 800 MHz | power | 8 mW | 2.17 mW | tt | extracted line, clean-clone run of commit 34bfe32, bench loop |
-| model against the transistor loop after a 100 ps reference step | model_agreement | 20 % | 32.4 (tt), 51.5 (ss), 47.2 (ff) %, not met (four attempts in doc/failures.rst) | all | model and extracted line, clean-clone run of commit 34bfe32, bench loop |
-| loop gain a cycle fitted to the settling, and to the step | design | plan 0.061 to 0.172 | 0.144 and 0.077 (tt), 0.097 and 0.119 (ss), 0.189 and 0.384 (ff) | all | extracted line, clean-clone run of commit 34bfe32, bench loop |
-| start band, VCTRL and ICP code of the loop | design | 0.45 to 1.35 V | band 12, 0.956 V, code 11 (tt); 15, 0.946 V, 15 (ss); 8, 0.915 V, 8 (ff) | all | extracted line, clean-clone run of commit 34bfe32, bench loop |
-| CLKOUT's duty in the spur window | design | none | 45.8 (tt), 46.4 (ss), 42.9 (ff) % | all | extracted line, clean-clone run of commit 34bfe32, bench loop |
-| loop bandwidth after pump trim, N=8 and N=6 | bandwidth_n8, bandwidth_n6 | 1.0 to 3.0 MHz | 1.62 and 1.78 (tt), 1.46 and 1.34 (ss), 2.19 and 2.11 (ff) MHz | all | model fitted to the extracted line, clean-clone run of commit 34bfe32, bench model |
-| peaking after pump trim, N=8 and N=6 | peaking_n8, peaking_n6 | 1 dB | 0.38 and 0.40 (tt), 0.34 and 0.30 (ss), 0.51 and 0.47 (ff) dB | all | model, extracted line, clean-clone run of commit 34bfe32, bench model |
-| integrated random jitter, 10 kHz to 50 MHz, N=8 (an estimate) | jitter | 8 ps | 5.63 ps (ss); 4.88 (ff) | ss | estimate from .noise and the line's impulse sensitivity, extracted line, clean-clone run of commit 34bfe32, bench model |
-| lock from reset and relock from N=8 to N=6, RTL closed around the model fitted at the corner | lock_time, relock_time | 10 and 3 µs | 5.77 and 2.78 (tt), 5.82 and 2.85 (ss), 5.80 and 2.80 (ff) µs | all | model, extracted line, clean-clone run of commit 34bfe32, bench model |
-| static offset, nominal, sharp and 1 ns reference edge | offset_systematic, offset_slow_edge | 10 ps | 0.79 and 3.58 (tt), 7.35 and 9.62 (ss) ps; at ff bench offset stopped before a figure, not met (signoff/pending) | all | extracted line, clean-clone run of commit 34bfe32, bench offset |
-| static offset, ten mismatch samples | offset_mismatch | 20 ps | 0.69 to 22.8 ps, samples 4 and 10 over 20 ps, not met | tt | extracted line, clean-clone run of commit 34bfe32, bench offset |
-| share of a 100 ps reference step left at the next injection, pump off, worst of N=8 and N=6 | line_memory, line_memory_tight | 5 %, 0.5 % | 2.37 (tt), 3.65 (ss), 2.14 (ff) %, the second not met | all | extracted line, clean-clone run of commit 34bfe32, bench line_memory |
-| first reference cycle's share of a VCTRL step put in right after an injection, pump off, N=8 | line_first_cycle | at least 90 % | 99.3 (tt), 99.5 (ss), 99.0 (ff) % | all | extracted line, clean-clone run of commit 34bfe32, bench line_memory |
-| supply sensitivity at the band and control of 800 MHz | line_supply | 2 % per 100 mV | 0.36 (tt), 2.16 (ss), 2.34 (ff) %, not met at ss and ff | all | extracted line, clean-clone run of commit 34bfe32, bench line_supply |
-| the same with VBP, VBN_FIX, VNW and VCTRL each held at its nominal-supply value (VBP and VNW against VDD) | design (diagnosis) | none | 0.58, 3.80, 1.30 and 0.35 % against 0.36 with nothing held | tt | extracted line, clean-clone run of commit 34bfe32, bench line_supply |
-| shift of CLKOUT's eighth edge per mV of a 5 mV, 7.1 MHz tone on the core's VDD, loop near lock | supply_tone | 2 ps/mV | 1.09 (tt), 2.21 (ss), 3.76 (ff) ps/mV, not met at ss and ff | all | extracted line, clean-clone run of commit 34bfe32, bench supply_tone |
-| band set, free-running, VCTRL 0.45 to 1.35 V | band_bottom, band_top, band_overlap | 560, 880 MHz, 1 % | 372 to 1175 MHz, 23.6 % (tt); 264 to 902 MHz, 17.1 % (ss); 503 to 1504 MHz, 37.0 % (ff) | all | extracted line, clean-clone run of commit 34bfe32, bench line |
-| line at mid control, band 8, servo on and wells held | goals corner_ratio, corner_ratio_open | 1.8 | 455.5 (ss) and 797.7 (ff) MHz with the servo, ratio 1.751; 463.4 and 790.5 MHz held, ratio 1.706 | all | extracted line, clean-clone run of commit 34bfe32, bench line |
-| servo's shift of that line against the wells held, at the corner and at its crossing | servo_shift_slow, servo_shift_slow_cold, servo_shift_fast, servo_shift_fast_hot | at least 0 (ss), at most 0 (ff) | −1.70 and +0.08 % (ss, and ss at −40 °C), +0.91 and +0.37 % (ff, and ff at 125 °C and 1.71 V); three not met | ss, ff | extracted line, clean-clone run of commit 34bfe32, bench line |
-| line at band 8 and mid control, ten mismatch samples | line_spread_servo | σ/μ 2 % | σ/μ 6.4 % with the servo, 7.2 % with the wells held, not met | tt | extracted line, clean-clone run of commit 34bfe32, bench line_spread |
-| top of the drawn line's band set, band code 15, VCTRL 1.35 V | drawn_band_top | 880 MHz | 1171 (tt), 900.4 (ss), 1507 (ff) MHz | all | extracted layout, `signoff run signoff/line.toml` in the clean-clone run of commit 34bfe32 |
-| N=6 on transistors: line cycles a reference period, and the sign of the correction | n6_cycles, n6_correction | exactly 6, right sign | 6 in every period, right sign | all | extracted line, clean-clone run of commit 34bfe32, bench loop_n6 |
-| bias, servo and line settling from PD release | powerup_settle | 3 µs | 1.59 (tt), 1.77 (ss), 1.37 (ff) µs | all | extracted line, design runs of bench powerup on commit 34bfe32 with its count of bias_vtmon's ports mended; in the clean-clone run of 34bfe32 the bench stopped on that count |
-| well drop below VDD and reference start at both temperature and supply ends | servo_range, servo_headroom, reference_start | 0.05 to 0.4 V, 0.05 to 0.35 V, 3 µs | 0.084 to 0.298 V, 1.17 to 2.20 µs | all, at −40 and 125 °C, 1.71 and 1.89 V | schematic, benches/well_servo.sp and benches/bias_powerup.sp in the clean-clone run of commit 34bfe32 |
-| count ripple from the late FB edge after CNT_EN falls, FB at 1 GHz at its worst phase | counter_ripple | 2.7 ns | 1.77 (tt), 2.46 (ss), 1.29 (ff) ns; 2.71 ns at slow and cold (make crossings) | all | schematic counter, bench line_counter in the clean-clone run of commit 34bfe32 |
-| logic bench closed around the model | logic_bench, logic_cases, logic_reset, logic_latches | 0 failures, 7 cases, 0 unknown bits, 0 latches | 0 failures, 14 cases, 0 unknown bits, 0 latches | tt | RTL in Icarus with the model at nominal parameters, bench logic in the clean-clone run of commit 34bfe32 |
+| lock error in the last 10 cycles before the step | lock, lock_typical | 50 ps | 1.48 (tt), 4.88 (ss), 5.27 (ff) ps | all | extracted line, clean-clone run of commit 81f2245, bench loop |
+| reference spur from the loop's period sequence | ref_spur | −35 dBc | −46.3 (tt), −41.5 (ss), −44.2 (ff) dBc | all | extracted line, clean-clone run of commit 81f2245, bench loop |
+| power at 800 MHz | power | 8 mW | 2.75 mW | tt | extracted line, clean-clone run of commit 81f2245, bench loop |
+| model against the transistor loop after a 100 ps reference step | model_agreement | 20 % | 39.4 (tt), 46.6 (ss), 42.3 (ff) %, not met (four attempts in doc/failures.rst) | all | model and extracted line, clean-clone run of commit 81f2245, bench loop |
+| loop gain a cycle fitted to the settling, and to the step | design | plan 0.061 to 0.172 | 0.126 and 0.172 (tt), 0.085 and 0.110 (ss), 0.226 and 0.281 (ff) | all | extracted line, clean-clone run of commit 81f2245, bench loop |
+| start band, VCTRL and ICP code of the loop | design | 0.45 to 1.35 V | band 13, 0.849 V, code 12 (tt); 15, 0.790 V, 22 (ss); 10, 0.888 V, 8 (ff) | all | extracted line, clean-clone run of commit 81f2245, bench loop |
+| CLKOUT's duty in the spur window | design | none | 45.7 (tt), 46.0 (ss), 44.7 (ff) % | all | extracted line, clean-clone run of commit 81f2245, bench loop |
+| loop bandwidth after pump trim, N=8 and N=6 | bandwidth_n8, bandwidth_n6 | 1.0 to 3.0 MHz | 1.65 and 1.86 (tt), 1.25 and 1.36 (ss), 2.25 and 2.21 (ff) MHz | all | model fitted to the extracted line, clean-clone run of commit 81f2245, bench model |
+| peaking after pump trim, N=8 and N=6 | peaking_n8, peaking_n6 | 1 dB | 0.38 and 0.41 (tt), 0.29 and 0.30 (ss), 0.52 and 0.49 (ff) dB | all | model, extracted line, clean-clone run of commit 81f2245, bench model |
+| integrated random jitter, 10 kHz to 50 MHz, N=8, bias nodes through the loop (an estimate) | jitter, jitter_typical_fast | 8 ps | 3.55 (tt), 4.04 (ss), 3.74 (ff) ps | all | estimate from .noise and the line's sensitivities, extracted line, clean-clone run of commit 81f2245, bench model |
+| the same from VBN_FIX, VDD − VBP and VDD − VNW together | jitter_bias_nodes | 2 ps | 2.26 (tt), 1.99 (ss), 2.08 (ff) ps, not met at tt and ff | all | estimate, extracted line, clean-clone run of commit 81f2245, bench model |
+| lock from reset and relock from N=8 to N=6, RTL closed around the model fitted at the corner | lock_time, relock_time | 10 and 3 µs | 5.84 and 2.88 (tt), 5.79 and 2.89 (ss), 5.82 and 2.82 (ff) µs | all | model, extracted line, clean-clone run of commit 81f2245, bench model |
+| static offset, nominal, sharp and 1 ns reference edge | offset_systematic, offset_slow_edge | 10 ps | 4.95 and 6.45 (tt), 8.43 and 9.10 (ss), −1.05 and 0.65 (ff) ps | all | extracted line, clean-clone run of commit 81f2245, bench offset |
+| static offset, ten mismatch samples | offset_mismatch | 20 ps | 1.83 to 23.28 ps, sample 4 over 20 ps, not met | tt | extracted line, clean-clone run of commit 81f2245, bench offset |
+| share of a 100 ps reference step left at the next injection, pump off, worst of N=8 and N=6 | line_memory, line_memory_tight | 5 %, 0.5 % | 1.48 (tt), 3.24 (ss), 0.88 (ff) %, the second not met | all | extracted line, clean-clone run of commit 81f2245, bench line_memory |
+| first reference cycle's share of a VCTRL step put in right after an injection, pump off, N=8 | line_first_cycle | at least 90 % | 99.4 (tt), 99.9 (ss), 100.4 (ff) % | all | extracted line, clean-clone run of commit 81f2245, bench line_memory |
+| supply sensitivity at the band and control of 800 MHz | line_supply | 2 % per 100 mV | 0.45 (tt), 3.12 (ss), 0.30 (ff) %, not met at ss | all | extracted line, clean-clone run of commit 81f2245, bench line_supply |
+| shift of CLKOUT's eighth edge per mV of a 5 mV, 7.1 MHz tone on the core's VDD, loop near lock | supply_tone | 2 ps/mV | 1.98 (tt), 3.08 (ss), 2.57 (ff) ps/mV, not met at ss and ff | all | extracted line, clean-clone run of commit 81f2245, bench supply_tone |
+| VBN_FIX's 90 % answer to a 50 mV, 1 ns supply step | bias_supply_step | 2 ns | 1.46 (tt), 1.75 (ss), 1.52 (ff) ns | all | schematic bias, extracted line as load, clean-clone run of commit 81f2245, bench line_bias |
+| the pull-ups' VSG at −40 and 125 °C, and its move from 1.71 to 1.89 V | bias_vsg, bias_vsg_supply | 1.40 V, 5 mV | 1.186 to 1.385 V; 17.4 (tt), 14.8 (ss), 20.0 (ff) mV, the second not met | all | schematic, clean-clone run of commit 81f2245, bench line_bias |
+| VBP sink's VDS − VDSsat and gm/ID at 1.71 V, −40 and 125 °C | bias_sink_headroom, bias_sink_gm_id | 50 mV, 12 | 224 to 389 mV; 12.39 to 15.93 | all | schematic, clean-clone run of commit 81f2245, bench line_bias |
+| band set, free-running, VCTRL 0.45 to 1.35 V | band_bottom, band_top, band_overlap | 560, 880 MHz, 1 % | 366 to 1144 MHz, 19.8 % (tt); 297 to 926 MHz, 9.8 % (ss); 449 to 1412 MHz, 33.9 % (ff) | all | extracted line, clean-clone run of commit 81f2245, bench line |
+| line at mid control, band 8, servo on and wells held | goals corner_ratio, corner_ratio_open | 1.8 | 489.9 (ss) and 731.0 (ff) MHz with the servo, ratio 1.492; 482.6 and 732.8 MHz held, ratio 1.519 | all | extracted line, clean-clone run of commit 81f2245, bench line |
+| servo's shift of that line against the wells held, at the corner and at its crossing | servo_shift_slow, servo_shift_slow_cold, servo_shift_fast, servo_shift_fast_hot | at least 0 (ss), at most 0 (ff) | +1.51 and +2.62 % (ss, and ss at −40 °C), −0.25 and −0.73 % (ff, and ff at 125 °C and 1.71 V) | ss, ff | extracted line, clean-clone run of commit 81f2245, bench line |
+| line at band 8 and mid control, ten mismatch samples | line_spread_servo | σ/μ 2 % | σ/μ 2.82 % with the servo, 2.73 % with the wells held, not met | tt | extracted line, clean-clone run of commit 81f2245, bench line_spread |
+| band 15 at VCTRL 1.35 V, ten mismatch samples | band_top_mismatch | mean − 3σ 880 MHz | mean 920.9 MHz, σ 9.3 MHz, mean − 3σ 893.0 MHz, lowest 910.3 MHz | ss | extracted line, clean-clone run of commit 81f2245, bench line_top |
+| top of the drawn line's band set, band code 15, VCTRL 1.35 V | drawn_band_top | 880 MHz | 1142.6 (tt), 924.4 (ss), 1414.1 (ff) MHz | all | extracted layout, `signoff run signoff/line.toml` in the clean-clone run of commit 81f2245 |
+| N=6 on transistors: line cycles a reference period, and the sign of the correction | n6_cycles, n6_correction | exactly 6, right sign | 6 in every period, right sign | all | extracted line, clean-clone run of commit 81f2245, bench loop_n6 |
+| bias, servo and line settling from PD release | powerup_settle | 3 µs | 1.63 (tt), 2.05 (ss), 1.39 (ff) µs | all | extracted line, clean-clone run of commit 81f2245, bench powerup |
+| well drop below VDD and reference start at both temperature and supply ends | servo_range, servo_headroom, reference_start | 0.05 to 0.4 V, 0.05 to 0.35 V, 3 µs | 0.174 to 0.253 V, 1.25 to 2.32 µs | all, at −40 and 125 °C, 1.71 and 1.89 V | schematic, benches/well_servo.sp and benches/bias_powerup.sp in the clean-clone run of commit 81f2245 |
+| count ripple from the late FB edge after CNT_EN falls, FB at 1 GHz at its worst phase | counter_ripple | 2.7 ns | 1.77 (tt), 2.46 (ss), 1.29 (ff) ns; 2.71 ns at slow and cold (make crossings on the third revision) | all | schematic counter, bench line_counter in the clean-clone run of commit 81f2245 |
+| logic bench closed around the model | logic_bench, logic_cases, logic_reset, logic_latches | 0 failures, 7 cases, 0 unknown bits, 0 latches | 0 failures, 16 cases, 0 unknown bits, 0 latches | tt | RTL in Icarus with the model at nominal parameters, bench logic in the clean-clone run of commit 81f2245 |
 | the same lock and relock at nominal model parameters | design | 10 and 3 µs | 5.79 and 2.75 µs | nominal | RTL with the model at nominal parameters, bench logic |
-| detailed-route violations, and worst setup and hold slack with a 5 % derate | route_violations, setup_slow, hold_slow, setup_fast, hold_fast, flow_derate | 0, at least 0 ns, 5 % | 0; +0.061 and +0.343 ns (slow); +0.833 and +0.159 ns (fast); 5 % | flow corners | logic, stock OpenROAD flow, bench flow in the clean-clone run of commit 34bfe32 |
-| band set at −40 and 125 °C and at 1.71 and 1.89 V of every corner | band_bottom, band_top, band_overlap at the ends (outside CI) | 560, 880 MHz, 1 % | not rerun on the third revision; make crossings gives a top band of 986 MHz at slow and cold and a bottom band of 319 MHz at fast devices with high R and C | crossings | extracted line, make crossings (doc/crossings.rst) |
-| corner ratio over the crossings | design (goal corner_ratio at the crossings, outside CI) | 1.8 | 1.75 with the servo, 1.71 with the wells held | crossings | extracted line, make crossings (doc/crossings.rst) |
-| lag, drift, supply step, INJ_EN phase, offset samples, cold start (make sweeps, inj-phase, offset-samples, cold-start) | design (outside CI) | as in doc/sweeps/ | not rerun on the third revision; the records in doc/sweeps/ are the second revision's | all | doc/sweeps/ |
+| detailed-route violations, and worst setup and hold slack with a 5 % derate | route_violations, setup_slow, hold_slow, setup_fast, hold_fast, flow_derate | 0, at least 0 ns, 5 % | 0; +0.076 and +0.403 ns (slow); +0.841 and +0.113 ns (fast); 5 % | flow corners | logic, stock OpenROAD flow, bench flow in the clean-clone run of commit 81f2245 |
+| band kept from calibration at one temperature and supply end, 800 and 600 MHz at the other ends | design (bench drift, outside CI) | no miss | no miss at tt, ss and ff with the band the search keeps and with the lock forced to mid; with the lock forced half a band step away 1 and 4 misses of 24 at ss, one step away 5 of 24 at tt and 5 and 11 at ss | all | extracted line, make sweeps (doc/sweeps/long.rst) |
+| loop through a 50 mV supply droop and rise in 1 ns | design (bench supply_step, outside CI) | 8 line cycles every period | met at tt, ss and ff; at slow devices and −40 °C the droop slips and the loop stays slipped | all, and slow and cold | extracted line, make sweeps (doc/sweeps/long.rst) |
+| band set at −40 and 125 °C and at 1.71 and 1.89 V of every corner, corner ratio over the crossings | band_bottom, band_top, band_overlap at the ends, goal corner_ratio at the crossings (outside CI) | 560, 880 MHz, 1 %, 1.8 | not recorded on the fourth revision: make crossings was stopped unfinished on a loaded machine (signoff/pending, crossings_fourth_revision); doc/crossings.rst is the third revision's | crossings | extracted line, make crossings (doc/crossings.rst) |
+| lag, INJ_EN phase, offset samples, cold start (make sweeps, inj-phase, offset-samples, cold-start) | design (outside CI) | as in doc/sweeps/ | not rerun on the fourth revision; the records in doc/sweeps/ are of earlier revisions | all | doc/sweeps/ |
 
 The jitter is an estimate: ngspice has no periodic noise analysis, so the line's impulse sensitivity comes from
-small charge kicks in one transient and the device noise from .noise at the cycle's bias points. At ss the bias
-(4.6 ps), the line's flicker noise (2.7 ps) and its thermal noise (1.8 ps) lead. signoff/pending lists every row
+small charge kicks in one transient and the device noise from .noise at the cycle's bias points. The bias nodes
+(VBN_FIX, VDD − VBP and VDD − VNW) enter through their .noise densities, the line's measured period change per
+volt on each and the model's loop (doc/jitter.rst). At ss the line's flicker noise (2.9 ps), the bias nodes
+(2.0 ps) and the line's thermal noise (1.9 ps) lead. signoff/pending lists every row
 not met yet with its reason, and doc/failures.rst the attempts at each.
 
 ![Band set](doc/bands.png) ![Lock transient at tt](doc/lock_tt.png)
@@ -103,7 +110,7 @@ not met yet with its reason, and doc/failures.rst the attempts at each.
 ![Jitter by source](doc/jitter_sources.png) ![Spread with and without the servo](doc/spread_servo.png)
 
 scripts/plots.py makes these plots and the phase noise by source (`make plots`) from the benches loop, line
-and model of the clean-clone CI run of commit 34bfe32, on the extracted line. doc/datasheet_figures.rst is
+and model of the clean-clone CI run of commit 81f2245, on the extracted line. doc/datasheet_figures.rst is
 generated from the rows of the same run by scripts/datasheet_figures.py (`make datasheet-figures`).
 doc/datasheet.rst is the datasheet.
 
@@ -312,30 +319,33 @@ signoff runs the benches and corners side by side, so bench line's parts are ben
 line_memory, line_supply). The model measures no offset of its own: its lock figures are the worse of two runs
 with the static offset at either end of row offset_mismatch (±20 ps), which moves them by a few tens of ns, so
 the offset's transistor runs are made once, by bench offset. Every command bench prints its wall time (wall_time_s). The clean-clone CI run of commit
-f943d8f ended with exit 0 in 58 minutes (spec check 2846 s, the three planted faults 575 s), with other design
-runs sharing the machine for its first part, so it overstates a clean run. The run of commit 34bfe32 took 50 minutes on
-8 cores with nothing else running, and the table below is from that run. Each bench's wall time a corner in that run (tt, ss, ff, in seconds;
-signoff runs up to eight at once, each with about two ngspice runs):
+81f2245, with an empty HOME, ended with exit 0 in 59 minutes (spec check 2969 s, the three planted faults
+512 s), with two to three design runs sharing the machine for most of it. The table below is from that run.
+Each bench's wall time a corner (tt, ss, ff, in seconds; signoff runs up to eight at once, each with about two
+ngspice runs):
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| loop | 1599 | 1231 | 1964 |
-| line_memory | 871 | 903 | 889 |
-| supply_tone | 578 | 466 | 535 |
-| line_supply | 425 | 323 | 423 |
-| line | 395 | 323 | 527 |
-| model | 402 | 376 | 592 |
-| offset (and each of ten samples at tt, 321 to 376) | 221 | 200 | stopped |
-| loop_n6 | 168 | 158 | 222 |
-| flow (no corner) | 474 | | |
-| logic (no corner) | 14 | | |
+| loop | 1068 | 1011 | 1867 |
+| line_memory | 1100 | 1078 | 1227 |
+| supply_tone | 786 | 721 | 743 |
+| line_supply | 526 | 446 | 534 |
+| powerup | 525 | 542 | 549 |
+| line | 349 | 323 | 394 |
+| model | 246 | 247 | 594 |
+| offset (and each of ten samples at tt, 191 to 416) | 442 | 439 | 449 |
+| loop_n6 | 214 | 150 | 291 |
+| line_spread (each of ten samples at tt) | 19 to 29 | | |
+| line_top (each of ten samples at ss) | | 12 to 33 | |
+| flow (no corner) | 792 | | |
+| logic (no corner) | 13 | | |
 
 | target | what it runs |
 |---|---|
 | `make loop`, `make loop-ss`, `make loop-ff` | the transistor loop at one corner, a design run on the extracted line that prints its figures (build/loop_CORNER/) |
 | `make logic` | the control logic's bench around the model, the reset test and the synthesis check |
 | `make flow` | the control logic through the stock OpenROAD flow (about 5 minutes), with its DRC, slacks and derate |
-| `make sweeps` | design runs on the extracted line at tt, ss and ff: benches line_memory and line_supply, which CI runs too, and lag, drift and supply_step, which are too long for CI (about four hours on three cores); logs in build/sweeps/, written up in doc/sweeps/long.rst, failures too |
+| `make sweeps` | design runs on the extracted line at tt, ss and ff of lag, drift (with the lock also forced half a band step and one step from mid control) and supply_step (also at slow devices and −40 °C), which are too long for CI (about four hours on three cores); logs in build/sweeps/, written up in doc/sweeps/long.rst, failures too |
 | `make benches`, `make tables`, `make plots` | block decks at tt, device tables, plots |
 | `make layout`, `make layout-plot` | the drawn delay line's GDS, and its picture |
 | `make line-ends` | the band set on the extracted line at −40 and 125 °C and at 1.71 and 1.89 V of tt, ss and ff (12 design runs of bench line's bands, 10 to 15 minutes each); logs in build/sweeps/, written up in doc/sweeps/ends.rst |
