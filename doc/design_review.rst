@@ -671,8 +671,8 @@ architecture.
      - high
      - Moot without the rail. Every decoupled bias node still settles within the 3 µs budget.
      - Bench powerup at every corner and make crossings. State: bench powerup settles in 1.63, 2.05 and 1.39
-       µs in the clean-clone run of commit 81f2245. make crossings is rerun on the fourth revision
-       (doc/crossings.rst).
+       µs in the clean-clone run of commit 81f2245. make crossings was stopped unfinished on a loaded
+       machine (signoff/pending).
    * - F3
      - The plan's CAL_FAIL sentence had the presets the wrong way round. The logic itself tests code 0 of band 0
        and code 31 of band 15, which is right, but no case held it.
@@ -729,7 +729,8 @@ architecture.
        row at every corner), and bench supply_step with a 50 mV droop and rise at tt, ss, ff and slow and cold.
        State: only VR is decoupled (2 pF, 0.1 µs). Row bias_supply_step reads 1.46, 1.75 and 1.52 ns at tt, ss
        and ff in the clean-clone run of commit 81f2245. Bench supply_step keeps 8 cycles a period at tt, ss and
-       ff, but at slow devices and −40 °C the droop slips (make sweeps, signoff/pending).
+       ff, but at slow devices and −40 °C the droop slips (make sweeps). At fast devices, 125 °C
+       and 1.71 V VBN_FIX takes 11.5 ns (crossings design run, signoff/pending).
    * - G4
      - With VSG at 1.4 to 1.5 V the sink that draws IREF_VBP from VBP has 0.21 to 0.31 V at 1.71 V, too little
        at low gm/ID, so VSG sags and follows VDD and the servo rails at ss.
