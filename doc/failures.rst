@@ -1125,6 +1125,13 @@ Line bias, fourth revision
    2.83 ns at tt and 125 °C, and at ff and 125 °C the static move is +0.6 mV, so the compensation does not act
    there. Neither is a row condition.
 
+   At the crossings (design runs of the line_bias deck by make crossings on commit 9f1753d) VBN_FIX takes 11.5 ns
+   at fast devices, 125 °C and 1.71 V and 3.6 ns at slow devices with fast passives at 125 °C, with static moves
+   of −1.6 and −5.8 mV, while slow and cold gives 1.16 ns. The pair's tail is smallest hot, so the answer to a
+   step slows where the correction is weakest. The rest of that crossings run was stopped unfinished, because a
+   CI run loaded the machine and the pfd_pump, select_cycles and line_counter decks ran past their 20-minute
+   guard.
+
 Supply droop at slow and cold
    Bench supply_step (make sweeps on commit 2647cf9, extracted line) keeps 8 line cycles in every reference
    period through a 50 mV droop and rise in 1 ns at tt, ss and ff (largest lag 66, 149 and 46 ps). At slow
